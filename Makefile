@@ -1,0 +1,39 @@
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+TCLSH := tclsh
+
+export PDK := ihp-sg13g2
+
+LEAVES := $(wildcard mag/leaf/*.mag)
+LIBRARY := $(wildcard lib/rebar/*.tcl)
+TABLES := $(wildcard cells/*.cells)
+REBAR_CELLS := $(shell awk '!/^[ \t]*(\#|$$)/ {print $$1}' $(TABLES))
+
+.PHONY: all layouts netlists test unit signoff clean
+all: layouts netlists
+
+layouts: build/mag/.built
+build/mag/.built: $(TABLES) $(LEAVES) $(LIBRARY)
+	@mkdir -p build/mag
+	REBAR_TABLE="$(TABLES)" REBAR_OUT=build/mag $(MAGIC) lib/rebar/build.tcl > build/mag/build.log 2>&1 \
+	    || { cat build/mag/build.log; exit 1; }
+	@for cell in $(REBAR_CELLS); do test -s build/mag/$$cell.mag || { echo "no layout for $$cell"; cat build/mag/build.log; exit 1; }; done
+	@touch $@
+
+netlists: build/spice/.built
+build/spice/.built: $(TABLES) $(LIBRARY)
+	$(TCLSH) lib/rebar/netlists.tcl build/spice $(TABLES)
+	@touch $@
+
+unit:
+	$(TCLSH) tests/all.tcl
+
+signoff: all
+	signoff run signoff/rebar.toml
+
+test: all
+	$(TCLSH) tests/all.tcl
+	signoff run signoff/rebar.toml
+
+clean:
+	rm -rf build

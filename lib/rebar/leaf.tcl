@@ -1,0 +1,39 @@
+# Where the tiler meets each hand-drawn leaf, in Magic's lambda (0.01 um).
+# tests/leaf.test reads the .mag files and holds these numbers to them.
+namespace eval rebar::leaf {
+    variable kit ihp-sg13g2
+    variable fingers {
+        hvn_w10_l2 {
+            model sg13_hv_nmos w 10 l 2 pitch 340 bottom -90 top 1060
+            source {33 63} drain {277 307} gate {155 185}
+            dummy hvn_w10_l2_dummy tie ptap_row
+        }
+    }
+    variable ties {
+        ptap_row {width 340 height 60}
+    }
+}
+
+proc rebar::leaf::finger {name} {
+    variable fingers
+    if {![dict exists $fingers $name]} {
+        error "no finger leaf \"$name\"; the library has [join [dict keys $fingers] {, }]"
+    }
+    return [dict get $fingers $name]
+}
+
+proc rebar::leaf::tie {name} {
+    variable ties
+    if {![dict exists $ties $name]} {
+        error "no tie leaf \"$name\""
+    }
+    return [dict get $ties $name]
+}
+
+# the leaves are drawn for one kit only
+proc rebar::leaf::require_kit {name} {
+    variable kit
+    if {$name ne $kit} {
+        error "the leaves are drawn for $kit, not for \"$name\""
+    }
+}

@@ -1,0 +1,96 @@
+namespace eval rebar::family {}
+
+# What a tiled cell holds, worked out once from its size-table entry so that
+# the layout and the LVS netlist can't disagree on it. Every family's plan
+# has ports (in order) and devices ({name model terminals size} each); the
+# rest is the family's own and is read by its tiler.
+proc rebar::plan {family parameters} {
+    set families [lmap name [namespace children ::rebar::family] {namespace tail $name}]
+    if {$family ni $families} {
+        error "unknown family \"$family\"; the library has [join [lsort $families] {, }]"
+    }
+    if {[catch {dict size $parameters}]} {
+        error "parameters of a $family must be a dictionary, got \"$parameters\""
+    }
+    set plan [::rebar::family::${family}::plan $parameters]
+    dict set plan family $family
+    return $plan
+}
+
+# parameters hold exactly the keys named
+proc rebar::Keys {family parameters keys} {
+    foreach key [dict keys $parameters] {
+        if {$key ni $keys} {
+            error "a $family takes [join $keys {, }], not \"$key\""
+        }
+    }
+    foreach key $keys {
+        if {![dict exists $parameters $key]} {
+            error "a $family needs \"$key\""
+        }
+    }
+}
+
+proc rebar::Number {value} {
+    return [string trimright [string trimright [format %.4f $value] 0] .]
+}
+
+# one device per place in a row of fingers, dummies shorted to VSS
+proc rebar::FingerDevices {row drains gates finger} {
+    set size "w=[Number [dict get $finger w]]u l=[Number [dict get $finger l]]u ng=1 m=1"
+    set model [dict get $finger model]
+    set devices {}
+    set index 0
+    foreach unit $row {
+        if {$unit eq "dummy"} {
+            set terminals {VSS VSS VSS VSS}
+        } else {
+            set terminals [list [dict get $drains $unit] [dict get $gates $unit] VSS VSS]
+        }
+        lappend devices [list U$index $model $terminals $size]
+        incr index
+    }
+    return $devices
+}
+
+# drain nets in the order their units are named, then gate nets, then VSS
+proc rebar::RowPorts {drains gates} {
+    set ports {}
+    foreach net [concat [dict values $drains] [lsort [dict values $gates]] VSS] {
+        if {$net ni $ports} {
+            lappend ports $net
+        }
+    }
+    return $ports
+}
+
+namespace eval rebar::family::mirror {}
+proc rebar::family::mirror::plan {parameters} {
+    rebar::Keys mirror $parameters {arrange finger units}
+    set finger [rebar::leaf::finger [dict get $parameters finger]]
+    set arrange [dict get $parameters arrange]
+    if {$arrange ne "interdigitated"} {
+        error "a mirror is arranged interdigitated, not \"$arrange\""
+    }
+    set units [dict get $parameters units]
+    set row [rebar::pattern::interdigitated $units]
+    foreach {name count} $units {
+        dict set drains $name D[string toupper $name]
+        dict set gates $name G
+    }
+    return [dict create finger [dict get $parameters finger] rows [list $row] \
+        drains $drains gates $gates ports [rebar::RowPorts $drains $gates] \
+        devices [rebar::FingerDevices $row $drains $gates $finger]]
+}
+
+namespace eval rebar::family::pair {}
+proc rebar::family::pair::plan {parameters} {
+    rebar::Keys pair $parameters {count finger}
+    set finger [rebar::leaf::finger [dict get $parameters finger]]
+    set row [rebar::pattern::abba [dict get $parameters count]]
+    set drains {A DA B DB}
+    set gates {A GA B GB}
+    return [dict create finger [dict get $parameters finger] rows [list $row] \
+        drains $drains gates $gates ports [rebar::RowPorts $drains $gates] \
+        devices [rebar::FingerDevices $row $drains $gates $finger]]
+}

@@ -1,0 +1,102 @@
+package require tcltest
+namespace import tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require rebar
+
+# layer -> rects, and FIXED_BBOX, of one leaf's own paint
+proc read_leaf {name} {
+    set channel [open [file join $::root mag leaf $name.mag]]
+    set lines [split [read $channel] \n]
+    close $channel
+    set layer {}
+    set found {}
+    foreach line $lines {
+        if {[regexp {^<< (\w+) >>$} $line -> layer]} continue
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x0 y0 x1 y1]} {
+            dict lappend found $layer [list $x0 $y0 $x1 $y1]
+        } elseif {[regexp {^string FIXED_BBOX (.*)$} $line -> box]} {
+            dict set found bbox $box
+        }
+    }
+    return $found
+}
+
+# is the box wholly covered by the rects; checked at the middle of every
+# cell of the grid that the rects' edges cut the box into
+proc covers {rects x0 y0 x1 y1} {
+    set xs [list $x0 $x1]
+    set ys [list $y0 $y1]
+    foreach rect $rects {
+        lassign $rect a b c d
+        foreach x [list $a $c] { if {$x > $x0 && $x < $x1} { lappend xs $x } }
+        foreach y [list $b $d] { if {$y > $y0 && $y < $y1} { lappend ys $y } }
+    }
+    set xs [lsort -real -unique $xs]
+    set ys [lsort -real -unique $ys]
+    foreach xa [lrange $xs 0 end-1] xb [lrange $xs 1 end] {
+        foreach ya [lrange $ys 0 end-1] yb [lrange $ys 1 end] {
+            set x [expr {($xa + $xb) / 2.0}]
+            set y [expr {($ya + $yb) / 2.0}]
+            set inside 0
+            foreach rect $rects {
+                lassign $rect a b c d
+                if {$x > $a && $x < $c && $y > $b && $y < $d} {
+                    set inside 1
+                    break
+                }
+            }
+            if {!$inside} {
+                return 0
+            }
+        }
+    }
+    return 1
+}
+
+proc spans {rects left right low high} {
+    covers $rects $left $low $right $high
+}
+
+set finger [rebar::leaf::finger hvn_w10_l2]
+dict with finger {}
+
+foreach leaf [list hvn_w10_l2 $dummy] {
+    test $leaf-bbox "$leaf box matches the pitch and ends the tiler uses" -body {
+        dict get [read_leaf $leaf] bbox
+    } -result [list 0 $bottom $pitch $top]
+
+    test $leaf-source "$leaf source column reaches the bottom edge" -body {
+        spans [dict get [read_leaf $leaf] metal1] {*}$source $bottom 0
+    } -result 1
+}
+
+test finger-gate {the gate stub reaches the bottom edge} -body {
+    spans [dict get [read_leaf hvn_w10_l2] metal1] {*}$gate $bottom [expr {$bottom + 10}]
+} -result 1
+
+test finger-drain {the drain column reaches the top edge} -body {
+    spans [dict get [read_leaf hvn_w10_l2] metal1] {*}$drain 1000 $top
+} -result 1
+
+test dummy-drain {a dummy's drain stays below the drain tracks} -body {
+    spans [dict get [read_leaf $dummy] metal1] {*}$drain 1000 $top
+} -result 0
+
+test finger-gate-size {the gate is W by L} -body {
+    lassign [lindex [dict get [read_leaf hvn_w10_l2] hvnmos] 0] x0 y0 x1 y1
+    list [expr {($y1 - $y0) / 100.0}] [expr {($x1 - $x0) / 100.0}]
+} -result [list [expr {double($w)}] [expr {double($l)}]]
+
+test tie-size {the tie row's metal is one pitch wide, contacts included} -body {
+    set paint [read_leaf $tie]
+    set rects [concat [dict get $paint metal1] [dict get $paint hvpsubdiffcont]]
+    set tie_size [rebar::leaf::tie $tie]
+    spans $rects 0 [dict get $tie_size width] 0 [dict get $tie_size height]
+} -result 1
+
+test tie-unknown {an unknown tie fails} -body {
+    rebar::leaf::tie ntap_row
+} -returnCodes error -result {no tie leaf "ntap_row"}
+
+cleanupTests

@@ -1,0 +1,120 @@
+package require tcltest
+namespace import tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require rebar
+
+proc devices {text} {
+    lmap line [split $text \n] {
+        if {![string match X* $line]} continue
+        lrange $line 1 4
+    }
+}
+
+proc sizes {text} {
+    lsort -unique [lmap line [split $text \n] {
+        if {![string match X* $line]} continue
+        lrange $line 5 end
+    }]
+}
+
+set table [rebar::netlist::read_table [file join $root cells rebar.cells]]
+proc netlist {name} {
+    global table
+    lassign [dict get $table $name] family parameters
+    rebar::netlist::cell $name [rebar::plan $family $parameters]
+}
+
+test table-names {the table holds the six cells} -body {
+    dict keys $table
+} -result {mirror_ic_s mirror_ic_m mirror_ic_l pair_s pair_m pair_l}
+
+foreach {name ports outputs references dummies} {
+    mirror_ic_s {DREF DOUT G VSS} 4 1 2
+    mirror_ic_m {DREF DOUT G VSS} 8 1 2
+    mirror_ic_l {DREF DOUT G VSS} 16 1 2
+} {
+    test $name-ports "$name port order" -body {
+        lrange [lindex [split [netlist $name] \n] 0] 2 end
+    } -result $ports
+    test $name-devices "$name units by terminal" -body {
+        set found [devices [netlist $name]]
+        list [llength [lsearch -all -exact $found {DOUT G VSS VSS}]] \
+            [llength [lsearch -all -exact $found {DREF G VSS VSS}]] \
+            [llength [lsearch -all -exact $found {VSS VSS VSS VSS}]] [llength $found]
+    } -result [list $outputs $references $dummies [expr {$outputs + $references + $dummies}]]
+    test $name-sizes "$name every device is the unit finger" -body {
+        sizes [netlist $name]
+    } -result {{sg13_hv_nmos w=10u l=2u ng=1 m=1}}
+}
+
+foreach {name count} {pair_s 2 pair_m 4 pair_l 8} {
+    test $name-ports "$name port order" -body {
+        lrange [lindex [split [netlist $name] \n] 0] 2 end
+    } -result {DA DB GA GB VSS}
+    test $name-devices "$name units by terminal" -body {
+        set found [devices [netlist $name]]
+        list [llength [lsearch -all -exact $found {DA GA VSS VSS}]] \
+            [llength [lsearch -all -exact $found {DB GB VSS VSS}]] \
+            [llength [lsearch -all -exact $found {VSS VSS VSS VSS}]]
+    } -result [list $count $count 2]
+}
+
+test netlist-ends {a subcircuit closes} -body {
+    lindex [split [string trim [netlist pair_s]] \n] end
+} -result .ends
+
+test plan-family {an unknown family fails} -body {
+    rebar::plan ladder {finger hvn_w10_l2}
+} -returnCodes error -match glob -result {unknown family "ladder"*}
+
+test plan-key {an unknown parameter fails} -body {
+    rebar::plan pair {finger hvn_w10_l2 count 2 rows 2}
+} -returnCodes error -result {a pair takes count, finger, not "rows"}
+
+test plan-missing {a missing parameter fails} -body {
+    rebar::plan mirror {finger hvn_w10_l2 units {ref 1 out 4}}
+} -returnCodes error -result {a mirror needs "arrange"}
+
+test plan-garbled {a parameter list that is no dictionary fails} -body {
+    rebar::plan pair {finger hvn_w10_l2 count}
+} -returnCodes error -match glob -result {parameters of a pair must be a dictionary*}
+
+test plan-finger {an unknown finger fails} -body {
+    rebar::plan pair {finger hvn_w1_l1 count 2}
+} -returnCodes error -match glob -result {no finger leaf "hvn_w1_l1"*}
+
+test plan-count {a garbled count fails} -body {
+    rebar::plan pair {finger hvn_w10_l2 count two}
+} -returnCodes error -match glob -result {count of A must be a whole number*}
+
+test plan-arrange {a mirror arrangement the library lacks fails} -body {
+    rebar::plan mirror {arrange spiral finger hvn_w10_l2 units {ref 1 out 4}}
+} -returnCodes error -result {a mirror is arranged interdigitated, not "spiral"}
+
+test kit-wrong {a kit the leaves are not drawn for fails} -body {
+    rebar::leaf::require_kit nokit
+} -returnCodes error -result {the leaves are drawn for ihp-sg13g2, not for "nokit"}
+
+test kit-right {the leaves' own kit passes} -body {
+    rebar::leaf::require_kit ihp-sg13g2
+} -result {}
+
+set cases [file join $root tests cases]
+test table-missing {a missing table fails} -body {
+    rebar::netlist::read_table [file join $cases no_such.cells]
+} -returnCodes error -match glob -result {couldn't open*}
+
+test table-garbled {a line with too few words fails} -body {
+    rebar::netlist::read_table [file join $cases garbled.cells]
+} -returnCodes error -match glob -result {*a line needs a cell name, a family and parameters*}
+
+test table-twice {a cell given twice fails} -body {
+    rebar::netlist::read_table [file join $cases twice.cells]
+} -returnCodes error -match glob -result {*pair_s is given twice}
+
+test table-empty {a table with no cell fails} -body {
+    rebar::netlist::read_table [file join $cases empty.cells]
+} -returnCodes error -match glob -result {*holds no cell}
+
+cleanupTests

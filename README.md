@@ -1,0 +1,19 @@
+# rebar-cells
+
+rebar-cells is a Magic Tcl library that tiles hand-drawn leaf cells into matched device structures on the IHP SG13G2 3.3 V devices (sg13_hv_nmos and its kin). Its proving design is sink4, a four-channel 2 mA triode-mirror current sink for LED and sensor-excitation channels.
+
+The leaves are drawn in Magic and kept under `mag/leaf/`. The Tcl package in `lib/rebar/` works out each tiled cell from its entry in `cells/rebar.cells`, tiles the leaves into a layout and writes the cell's LVS netlist from the same entry, never from the layout. The library manual is `doc/rebar.rst`.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make` | builds every layout (`build/mag/`) and LVS netlist (`build/spice/`) from source |
+| `make test` | runs the project's tests and the sign-off, `signoff run signoff/rebar.toml` |
+| `make study` | reruns the sizing study of the sink (`doc/sink4_sizing.rst`) |
+
+On a fresh machine `bash .ci/run` installs the packages the project uses and then calls `make test`.
+
+## Tools
+
+The project needs Magic, ngspice, KLayout, netgen, tclsh with tcllib, python3 with numpy, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`, the sign-off command of this machine. `signoff run` judges the built cells against the locked specification in `signoff/*.limits.toml`. Its last line gives the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of rows not yet met and parts not yet built, which CI prints at every run together with `tests/misses`.
