@@ -1,4 +1,5 @@
-# Tiling inside Magic. Coordinates are lambda (0.01 um), as in the leaves.
+# Tiling inside Magic; the procedures are only called there. Coordinates are
+# lambda (0.01 um), as in the leaves.
 namespace eval rebar {
     variable track_gap 50
     variable gate_track 50
