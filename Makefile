@@ -12,6 +12,8 @@ REBAR_CELLS := $(shell awk '!/^[ \t]*(\#|$$)/ {print $$1}' $(TABLES))
 .PHONY: all layouts netlists test unit signoff clean
 all: layouts netlists
 
+include study/study.mk
+
 layouts: build/mag/.built
 build/mag/.built: $(TABLES) $(LEAVES) $(LIBRARY)
 	@mkdir -p build/mag
@@ -33,6 +35,7 @@ signoff: all
 
 test: all
 	$(TCLSH) tests/all.tcl
+	$(MAKE) --no-print-directory study-short
 	signoff run signoff/rebar.toml
 
 clean:

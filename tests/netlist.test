@@ -25,9 +25,9 @@ proc netlist {name} {
     rebar::netlist::cell $name [rebar::plan $family $parameters]
 }
 
-test table-names {the table holds the six cells} -body {
+test table-names {the table holds the mirrors and pairs} -body {
     dict keys $table
-} -result {mirror_ic_s mirror_ic_m mirror_ic_l pair_s pair_m pair_l}
+} -result {mirror_ic_s mirror_ic_m mirror_ic_l pair_s pair_m pair_l mirror_cc_s mirror_cc_m mirror_cc_l}
 
 foreach {name ports outputs references dummies} {
     mirror_ic_s {DREF DOUT G VSS} 4 1 2
@@ -58,6 +58,26 @@ foreach {name count} {pair_s 2 pair_m 4 pair_l 8} {
             [llength [lsearch -all -exact $found {DB GB VSS VSS}]] \
             [llength [lsearch -all -exact $found {VSS VSS VSS VSS}]]
     } -result [list $count $count 2]
+}
+
+foreach {name ports outputs units} {
+    mirror_cc_s {DREF DA DB G VSS} {DA DB} 4
+    mirror_cc_m {DREF DA DB DC DD G VSS} {DA DB DC DD} 6
+    mirror_cc_l {DREF DA DB DC DD G VSS} {DA DB DC DD} 16
+} {
+    test $name-ports "$name port order" -body {
+        lrange [lindex [split [netlist $name] \n] 0] 2 end
+    } -result $ports
+    test $name-devices "$name units of each output, the reference and the dummies" -body {
+        set found [devices [netlist $name]]
+        set counts {}
+        foreach output $outputs {
+            lappend counts [llength [lsearch -all -exact $found [list $output G VSS VSS]]]
+        }
+        list $counts [llength [lsearch -all -exact $found {DREF G VSS VSS}]] \
+            [llength [lsearch -all -exact $found {VSS VSS VSS VSS}]]
+    } -result [list [lrepeat [llength $outputs] $units] 1 \
+        [expr {2 * [llength [dict get [rebar::plan {*}[dict get $table $name]] rows]]}]]
 }
 
 test netlist-ends {a subcircuit closes} -body {

@@ -86,4 +86,65 @@ test abba-zero {a count of zero can't be built} -body {
     rebar::pattern::abba 0
 } -returnCodes error -match glob -result {count of A must be*}
 
+proc centroid_of {rows name} {
+    set sum_row 0
+    set sum_column 0
+    set count 0
+    set index 0
+    foreach row $rows {
+        foreach column [lsearch -all -exact $row $name] {
+            incr sum_row $index
+            incr sum_column $column
+            incr count
+        }
+        incr index
+    }
+    list [expr {$sum_row / double($count)}] [expr {$sum_column / double($count)}]
+}
+
+test centroid-shared {every device has its centroid at the array centre} -body {
+    set rows [rebar::pattern::centroid {ref 1 a 16 b 16 c 16 d 16} 5]
+    lmap name {ref a b c d} {centroid_of $rows $name}
+} -result {{2.0 7.0} {2.0 7.0} {2.0 7.0} {2.0 7.0} {2.0 7.0}}
+
+test centroid-counts {each device keeps its units} -body {
+    set rows [rebar::pattern::centroid {ref 1 a 6 b 6 c 6 d 6} 5]
+    set flat [concat {*}$rows]
+    lmap name {ref a b c d dummy} {count $flat $name}
+} -result {1 6 6 6 6 10}
+
+test centroid-ends {every row ends in a dummy on both sides} -body {
+    lmap row [rebar::pattern::centroid {ref 1 a 4 b 4} 3] {
+        list [lindex $row 0] [lindex $row end] [count [lrange $row 1 end-1] dummy]
+    }
+} -result {{dummy dummy 0} {dummy dummy 0} {dummy dummy 0}}
+
+test centroid-centre {the odd device sits at the centre} -body {
+    lindex [rebar::pattern::centroid {ref 1 a 4 b 4} 3] 1 2
+} -result ref
+
+test centroid-fill {units must fill equal rows} -body {
+    rebar::pattern::centroid {ref 1 a 4 b 4} 2
+} -returnCodes error -result {9 units do not fill 2 equal rows}
+
+test centroid-two-odd {two odd counts have no common centre} -body {
+    rebar::pattern::centroid {ref 1 a 3 b 5} 3
+} -returnCodes error -result {only one device may have an odd count, but ref and a both do}
+
+test centroid-odd-even-grid {an odd count needs an odd grid} -body {
+    rebar::pattern::centroid {ref 1 a 4 b 5 c 2} 4
+} -returnCodes error -match glob -result {only one device may have an odd count*}
+
+test centroid-rows {a garbled row count fails} -body {
+    rebar::pattern::centroid {a 2 b 2} two
+} -returnCodes error -result {rows must be a whole number of at least 1, got "two"}
+
+test centroid-widest {64 units a row fit} -body {
+    llength [lindex [rebar::pattern::centroid {a 64 b 64} 2] 0]
+} -result 66
+
+test centroid-too-wide {65 units a row do not} -body {
+    rebar::pattern::centroid {a 65 b 65} 2
+} -returnCodes error -result {65 units do not fit one row of at most 64}
+
 cleanupTests

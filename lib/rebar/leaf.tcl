@@ -8,6 +8,10 @@ namespace eval rebar::leaf {
             source {33 63} drain {277 307} gate {155 185}
             dummy hvn_w10_l2_dummy tie ptap_row
         }
+        hvp_w10_l2 {
+            model sg13_hv_pmos w 10 l 2 pitch 340 bottom -90 top 1060
+            source {33 63} drain {277 307} gate {155 185}
+        }
     }
     variable ties {
         ptap_row {width 340 height 60}

@@ -1,10 +1,10 @@
 namespace eval rebar::pattern {
-    namespace export interdigitated abba
+    namespace export interdigitated abba centroid
     variable most_units 64
 }
 
 # {name count ...} -> checked list of names and counts
-proc rebar::pattern::Units {units} {
+proc rebar::pattern::Units {units {rows 1}} {
     variable most_units
     if {[catch {llength $units} size] || $size == 0 || $size % 2} {
         error "units must be a list of names and counts, got \"$units\""
@@ -24,7 +24,7 @@ proc rebar::pattern::Units {units} {
         lappend seen $name
         incr total $count
     }
-    if {$total > $most_units} {
+    if {$rows == 1 && $total > $most_units} {
         error "$total units do not fit one row of at most $most_units"
     }
     return $total
@@ -63,4 +63,56 @@ proc rebar::pattern::abba {count {first A} {second B}} {
     }
     lappend row dummy
     return $row
+}
+
+# Rows of a point-symmetric array: each place and its mirror through the
+# centre hold the same device, so every device's centroid is the centre.
+# The pairs are dealt out like an interdigitated row, and a device with an
+# odd count takes the centre place (with one odd count the total is odd, so
+# rows and columns are odd too).
+proc rebar::pattern::centroid {units rows} {
+    variable most_units
+    if {![string is integer -strict $rows] || $rows < 1} {
+        error "rows must be a whole number of at least 1, got \"$rows\""
+    }
+    set total [Units $units $rows]
+    if {$total % $rows} {
+        error "$total units do not fill $rows equal rows"
+    }
+    set columns [expr {$total / $rows}]
+    if {$columns > $most_units} {
+        error "$columns units do not fit one row of at most $most_units"
+    }
+    set pairs {}
+    set centre {}
+    foreach {name count} $units {
+        if {$count % 2} {
+            if {$centre ne ""} {
+                error "only one device may have an odd count, but $centre and $name both do"
+            }
+            set centre $name
+        }
+        if {$count / 2} {
+            lappend pairs $name [expr {$count / 2}]
+        }
+    }
+
+    set order [expr {[llength $pairs] ? [lrange [interdigitated $pairs] 1 end-1] : {}}]
+    set places [lrepeat $total {}]
+    set index 0
+    foreach name $order {
+        lset places $index $name
+        lset places [expr {$total - 1 - $index}] $name
+        incr index
+    }
+    if {$centre ne ""} {
+        lset places [expr {$total / 2}] $centre
+    }
+
+    set result {}
+    for {set row 0} {$row < $rows} {incr row} {
+        set first [expr {$row * $columns}]
+        lappend result [list dummy {*}[lrange $places $first [expr {$first + $columns - 1}]] dummy]
+    }
+    return $result
 }

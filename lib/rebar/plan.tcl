@@ -94,3 +94,18 @@ proc rebar::family::pair::plan {parameters} {
         drains $drains gates $gates ports [rebar::RowPorts $drains $gates] \
         devices [rebar::FingerDevices $row $drains $gates $finger]]
 }
+
+namespace eval rebar::family::mirror_cc {}
+proc rebar::family::mirror_cc::plan {parameters} {
+    rebar::Keys mirror_cc $parameters {finger rows units}
+    set finger [rebar::leaf::finger [dict get $parameters finger]]
+    set units [dict get $parameters units]
+    set rows [rebar::pattern::centroid $units [dict get $parameters rows]]
+    foreach {name count} $units {
+        dict set drains $name D[string toupper $name]
+        dict set gates $name G
+    }
+    return [dict create finger [dict get $parameters finger] rows $rows \
+        drains $drains gates $gates ports [rebar::RowPorts $drains $gates] \
+        devices [rebar::FingerDevices [concat {*}$rows] $drains $gates $finger]]
+}

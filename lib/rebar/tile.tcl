@@ -5,6 +5,8 @@ namespace eval rebar {
     variable gate_track 50
     variable bus_height 300
     variable via_height 50
+    variable strap_gap 60
+    variable bar_pitch 100
 }
 
 proc rebar::Box {x0 y0 x1 y1} {
@@ -27,6 +29,22 @@ proc rebar::Place {leaf use x y} {
     identify $use
 }
 
+# Vias as bars 0.3 um wide across the current's path. Magic's resistance
+# extraction takes a whole via area as one node, so a via painted along a
+# strap would hide the strap's own resistance.
+proc rebar::Bars {layer x0 y0 x1 y1 along} {
+    variable bar_pitch
+    if {$along eq "x"} {
+        for {set x $x0} {$x + 30 <= $x1} {incr x $bar_pitch} {
+            Paint $layer $x $y0 [expr {$x + 30}] $y1
+        }
+    } else {
+        for {set y $y0} {$y + 30 <= $y1} {incr y $bar_pitch} {
+            Paint $layer $x0 $y [expr {$x1}] [expr {$y + 30}]
+        }
+    }
+}
+
 # drain track height grows with the current it carries
 proc rebar::TrackHeight {units} {
     return [expr {max(50, 25 * $units)}]
@@ -37,104 +55,242 @@ proc rebar::tile {name plan} {
 }
 
 proc rebar::family::mirror::tile {name plan} {
-    rebar::TileRow $name $plan
+    rebar::TileRows $name $plan
 }
 
 proc rebar::family::pair::tile {name plan} {
-    rebar::TileRow $name $plan
+    rebar::TileRows $name $plan
 }
 
-# one row of fingers with its gate tracks, drain tracks and tie bus
-proc rebar::TileRow {name plan} {
+proc rebar::family::mirror_cc::tile {name plan} {
+    rebar::TileRows $name $plan
+}
+
+# Rows of fingers, each with its gate tracks and tie bus below and a drain
+# track for every drain net above. Rows are stacked in one orientation, so
+# every unit sees the same surroundings.
+proc rebar::TileRows {name plan} {
     variable track_gap
     variable gate_track
     variable bus_height
-    variable via_height
 
     set finger [leaf::finger [dict get $plan finger]]
     set pitch [dict get $finger pitch]
     set bottom [dict get $finger bottom]
     set top [dict get $finger top]
-    set row [lindex [dict get $plan rows] 0]
-    set width [expr {[llength $row] * $pitch}]
+    set rows [dict get $plan rows]
+    set width [expr {[llength [lindex $rows 0]] * $pitch}]
 
-    load $name -silent
-
-    set index 0
-    foreach unit $row {
-        set leaf [expr {$unit eq "dummy" ? [dict get $finger dummy] : [dict get $plan finger]}]
-        Place $leaf U$index [expr {$index * $pitch}] 0
-        incr index
-    }
-
-    # gate tracks below the fingers
-    set gate_nets [lsort -unique [dict values [dict get $plan gates]]]
-    set y [expr {$bottom - $track_gap}]
-    foreach net $gate_nets {
-        set gate_y($net) [list [expr {$y - $gate_track}] $y]
-        Paint metal2 0 {*}[lindex $gate_y($net) 0] $width $y
-        set y [expr {$y - $gate_track - $track_gap}]
-    }
-
-    # tie row and supply bus
-    set bus_top $y
-    set bus_bottom [expr {$bus_top - $bus_height}]
-    set tie [dict get $finger tie]
-    set tie_height [dict get [leaf::tie $tie] height]
-    for {set index 0} {$index < [llength $row]} {incr index} {
-        Place $tie T$index [expr {$index * $pitch}] [expr {$bus_top - $tie_height}]
-    }
-    Paint metal1 0 $bus_bottom $width $bus_top
-    Paint metal2 0 $bus_bottom $width $bus_top
-    Paint via1 20 [expr {$bus_bottom + 20}] [expr {$width - 20}] [expr {$bus_top - $tie_height - 20}]
-    Label VSS metal2 [expr {$width / 2 - 15}] [expr {$bus_bottom + 20}] [expr {$width / 2 + 15}] [expr {$bus_bottom + 50}]
-
-    # drain tracks above the fingers, each as tall as its current needs
+    # track heights from the most units a net has in any one row
     set drain_nets {}
+    set per_row {}
     dict for {unit net} [dict get $plan drains] {
-        dict incr units_on $net [llength [lsearch -all -exact $row $unit]]
         if {$net ni $drain_nets} {
             lappend drain_nets $net
         }
+        foreach row $rows {
+            set count [llength [lsearch -all -exact $row $unit]]
+            dict set per_row $net [expr {max([Get $per_row $net 0], $count)}]
+        }
     }
+    set gate_nets [lsort -unique [dict values [dict get $plan gates]]]
+
+    # one row's tracks, relative to its fingers
+    set y [expr {$bottom - $track_gap}]
+    foreach net $gate_nets {
+        dict set tracks $net [list [expr {$y - $gate_track}] $y]
+        set y [expr {$y - $gate_track - $track_gap}]
+    }
+    dict set tracks VSS [list [expr {$y - $bus_height}] $y]
+    set row_bottom [expr {$y - $bus_height}]
     set y [expr {$top + $track_gap}]
     foreach net $drain_nets {
-        set height [TrackHeight [dict get $units_on $net]]
-        set drain_y($net) [list $y [expr {$y + $height}]]
-        Paint metal2 0 $y $width [expr {$y + $height}]
+        set height [TrackHeight [dict get $per_row $net]]
+        dict set tracks $net [list $y [expr {$y + $height}]]
         set y [expr {$y + $height + $track_gap}]
+    }
+    set row_pitch [expr {$y - $row_bottom}]
+
+    load $name -silent
+    set index 0
+    foreach row $rows {
+        if {[llength $row] * $pitch != $width} {
+            error "rows of $name differ in length"
+        }
+        DrawRow $plan $finger $row $index [expr {$index * $row_pitch}] $tracks $width
+        incr index
+    }
+
+    if {[llength $rows] == 1} {
+        # port labels mid-row on the tracks
+        set middle [expr {$width / 2}]
+        dict for {net span} $tracks {
+            lassign $span low high
+            Label $net metal2 [expr {$middle - 15}] $low [expr {$middle + 15}] [expr {min($high, $low + 50)}]
+        }
+        return
+    }
+    Straps $plan $rows $tracks $row_pitch $width $drain_nets $gate_nets
+}
+
+# one row of leaves, its tie row, tracks and columns
+proc rebar::DrawRow {plan finger row index y0 tracks width} {
+    variable via_height
+
+    set pitch [dict get $finger pitch]
+    set bottom [expr {$y0 + [dict get $finger bottom]}]
+    set top [expr {$y0 + [dict get $finger top]}]
+    set tie [dict get $finger tie]
+    set tie_height [dict get [leaf::tie $tie] height]
+    lassign [dict get $tracks VSS] bus_bottom bus_top
+    set bus_bottom [expr {$y0 + $bus_bottom}]
+    set bus_top [expr {$y0 + $bus_top}]
+
+    set column 0
+    foreach unit $row {
+        set leaf [expr {$unit eq "dummy" ? [dict get $finger dummy] : [dict get $plan finger]}]
+        Place $leaf U${index}_$column [expr {$column * $pitch}] $y0
+        Place $tie T${index}_$column [expr {$column * $pitch}] [expr {$bus_top - $tie_height}]
+        incr column
+    }
+
+    # tie bus and tracks
+    Paint metal1 0 $bus_bottom $width $bus_top
+    Paint metal2 0 $bus_bottom $width $bus_top
+    Bars via1 20 [expr {$bus_bottom + 20}] [expr {$width - 20}] [expr {$bus_top - $tie_height - 20}] x
+    dict for {net span} $tracks {
+        if {$net ne "VSS"} {
+            lassign $span low high
+            Paint metal2 0 [expr {$y0 + $low}] $width [expr {$y0 + $high}]
+        }
     }
 
     # columns down to the bus and to the tracks; every drain column gets the
-    # same via, since a larger one on the wide track would lower the output
+    # same via, since a larger one on a wider track would lower the output
     # fingers' resistance against the reference finger's
     lassign [dict get $finger source] source_left source_right
     lassign [dict get $finger gate] gate_left gate_right
     lassign [dict get $finger drain] drain_left drain_right
-    set index 0
+    set column 0
     foreach unit $row {
-        set x [expr {$index * $pitch}]
-        incr index
+        set x [expr {$column * $pitch}]
+        incr column
         Paint metal1 [expr {$x + $source_left}] $bus_top [expr {$x + $source_right}] $bottom
         if {$unit eq "dummy"} {
             continue
         }
-        lassign $gate_y([dict get $plan gates $unit]) low high
+        lassign [dict get $tracks [dict get $plan gates $unit]] low high
+        set low [expr {$y0 + $low}]
+        set high [expr {$y0 + $high}]
         Paint metal1 [expr {$x + $gate_left}] $low [expr {$x + $gate_right}] $bottom
         Paint via1 [expr {$x + $gate_left}] $low [expr {$x + $gate_right}] $high
-        lassign $drain_y([dict get $plan drains $unit]) low high
+        lassign [dict get $tracks [dict get $plan drains $unit]] low high
+        set low [expr {$y0 + $low}]
+        set high [expr {$y0 + $high}]
         Paint metal1 [expr {$x + $drain_left}] $top [expr {$x + $drain_right}] $high
         Paint via1 [expr {$x + $drain_left}] $low [expr {$x + $drain_right}] [expr {$low + $via_height}]
     }
+}
 
-    # port labels mid-row
+# Vertical straps of Metal3 and Metal4 over the middle of the array join each
+# net's tracks in every row, and carry the port labels at the middle row.
+# Metal3 alone left the outputs 0.25 to 0.55 % low at ss, from the drop along
+# the straps, which the reference does not share. A strap's width
+# follows the units it collects, and a net held by the middle row alone (the
+# reference) gets its strap right over the middle column.
+proc rebar::Straps {plan rows tracks row_pitch width drain_nets gate_nets} {
+    variable strap_gap
+    set middle_row [expr {[llength $rows] / 2}]
     set middle [expr {$width / 2}]
-    foreach net $gate_nets {
-        lassign $gate_y($net) low high
-        Label $net metal2 [expr {$middle - 15}] $low [expr {$middle + 15}] $high
+
+    set units {}
+    dict for {unit net} [dict get $plan drains] {
+        foreach row $rows {
+            dict incr units $net [llength [lsearch -all -exact $row $unit]]
+        }
     }
-    foreach net $drain_nets {
-        lassign $drain_y($net) low high
-        Label $net metal2 [expr {$middle - 15}] $low [expr {$middle + 15}] [expr {min($high, $low + 50)}]
+    foreach row $rows {
+        dict incr units VSS [expr {[llength $row] - [llength [lsearch -all -exact $row dummy]]}]
     }
+
+    set centre {}
+    set sides {}
+    set nets [concat $drain_nets $gate_nets VSS]
+    foreach net $nets {
+        set present {}
+        set index 0
+        foreach row $rows {
+            if {$net in $gate_nets || $net eq "VSS"} {
+                lappend present $index
+            } else {
+                foreach {unit owner} [dict get $plan drains] {
+                    if {$owner eq $net && $unit in $row} {
+                        lappend present $index
+                        break
+                    }
+                }
+            }
+            incr index
+        }
+        dict set reach $net [list [tcl::mathfunc::min {*}$present] [tcl::mathfunc::max {*}$present]]
+        if {$present eq [list $middle_row] && $centre eq ""} {
+            set centre $net
+        } else {
+            lappend sides $net
+        }
+    }
+
+    # widths share 80 % of the array in proportion to the units collected
+    set budget [expr {0.8 * $width - ([llength $nets] + 1) * $strap_gap - 100 * [llength $gate_nets]}]
+    set total [tcl::mathop::+ {*}[dict values $units]]
+    foreach net $nets {
+        set share [expr {$net in $gate_nets ? 0 : $budget * [Get $units $net 0] / $total}]
+        dict set widths $net [expr {max(100, 10 * int($share / 10))}]
+    }
+
+    # centre strap, then the rest, widest first, on whichever side is shorter
+    set left [expr {$middle - $strap_gap / 2}]
+    set right [expr {$middle + $strap_gap / 2}]
+    if {$centre ne ""} {
+        set left [expr {$middle - [dict get $widths $centre] / 2}]
+        set right [expr {$left + [dict get $widths $centre]}]
+        dict set place $centre [list $left $right]
+        set left [expr {$left - $strap_gap}]
+        set right [expr {$right + $strap_gap}]
+    }
+    foreach net [lsort -command [list rebar::Wider $widths] $sides] {
+        set strap [dict get $widths $net]
+        if {$right - $middle <= $middle - $left} {
+            dict set place $net [list $right [expr {$right + $strap}]]
+            set right [expr {$right + $strap + $strap_gap}]
+        } else {
+            dict set place $net [list [expr {$left - $strap}] $left]
+            set left [expr {$left - $strap - $strap_gap}]
+        }
+    }
+    if {$left < 0 || $right > $width} {
+        error "the straps need [expr {($right - $left) / 100.0}] um, more than the array's [expr {$width / 100.0}] um"
+    }
+
+    dict for {net span} $place {
+        lassign $span x0 x1
+        lassign [dict get $reach $net] first last
+        lassign [dict get $tracks $net] low high
+        Paint metal3 $x0 [expr {$first * $row_pitch + $low}] $x1 [expr {$last * $row_pitch + $high}]
+        Paint metal4 $x0 [expr {$first * $row_pitch + $low}] $x1 [expr {$last * $row_pitch + $high}]
+        Bars via3 $x0 [expr {$first * $row_pitch + $low + 10}] $x1 [expr {$last * $row_pitch + $high - 10}] y
+        for {set index $first} {$index <= $last} {incr index} {
+            Paint via2 $x0 [expr {$index * $row_pitch + $low}] $x1 [expr {$index * $row_pitch + $high}]
+        }
+        set y [expr {$middle_row * $row_pitch + $low}]
+        Label $net metal3 $x0 $y $x1 [expr {$y + 50}]
+    }
+}
+
+proc rebar::Get {dictionary key default} {
+    expr {[dict exists $dictionary $key] ? [dict get $dictionary $key] : $default}
+}
+
+proc rebar::Wider {widths a b} {
+    expr {[dict get $widths $b] - [dict get $widths $a]}
 }

@@ -1,0 +1,74 @@
+set here [file dirname [file normalize [info script]]]
+source [file join $here ngspice.tcl]
+
+set options [study::arguments {
+    report build/study/gate_voltage.txt
+    figures_file build/study/gate_voltage.figures
+} $argv]
+dict with options {}
+
+set resistor {tt typ ss wcs ff bcs sf typ fs typ}
+set corners {tt ss ff sf fs}
+set temperatures {-40 27 125}
+
+# 16 units at VD = 0.2 V swept for 2 mA, then the reference finger and
+# RSET at that VG give the loop factor from VG to XR
+proc deck {corner temperature resistor} {
+    return "gate voltage for 2 mA, $corner $temperature C
+.lib cornerMOShv.lib mos_$corner
+.lib cornerRES.lib res_$resistor
+.temp $temperature
+vg g 0 1.6
+vd d 0 0.2
+vm d dm 0
+x1 dm g 0 0 sg13_hv_nmos w=10u l=2u m=16
+vmr d dr 0
+xr dr g 0 0 sg13_hv_nmos w=10u l=2u
+vxr xr 0 0.2
+iset 0 xs 125u
+xrset xs xr 0 rppd w=1u l=30.85u
+.control
+set num_threads=1
+dc vg 1.0 2.6 0.01
+meas dc vg2ma when i(vm)=2m
+set vgate = \$&vg2ma
+alter vg = \$vgate
+op
+echo point $corner $temperature
+print v(g) i(vm) i(vmr) v(xs) @n.xr.nsg13_hv_nmos\[gm\] @n.xr.nsg13_hv_nmos\[gds\]
+.endc
+.end
+"
+}
+
+set text "[study::command gate_voltage.tcl $argv]\n"
+append text "VG for 2 mA through 16 units (sg13_hv_nmos W = 10 um, L = 2 um) at VD = 0.2 V\n"
+append text "loop factor gm/(gds + 1/RSET) of the reference finger at that VG, RSET rppd 1 um x 30.85 um\n\n"
+append text [format "%-6s %5s %4s | %7s | %8s %7s %8s %8s | %6s\n" \
+    corner T res VG I_ref_uA RSET_k gm_uS gds_uS loop]
+set figures "[study::command gate_voltage.tcl $argv]\n"
+foreach corner $corners {
+    foreach temperature $temperatures {
+        set name gate_voltage_${corner}_$temperature
+        set lines [study::run $name [deck $corner $temperature [dict get $resistor $corner]]]
+        lassign [study::points $lines] label values
+        set vg [study::value $values v(g)]
+        set current [study::value $values i(vm)]
+        if {abs($current - 2e-3) > 2e-6} {study::fail "$name: $current A at VG = $vg"}
+        set reference [study::value $values i(vmr)]
+        set gm [study::value $values @n.xr.nsg13_hv_nmos\[gm\]]
+        set gds [study::value $values @n.xr.nsg13_hv_nmos\[gds\]]
+        set rset [expr {([study::value $values v(xs)] - 0.2) / 125e-6}]
+        set loop [expr {$gm / ($gds + 1.0 / $rset)}]
+        append text [format "%-6s %5s %4s | %7.4f | %8.2f %7.3f %8.1f %8.1f | %6.3f\n" \
+            $corner $temperature [dict get $resistor $corner] $vg [expr {$reference * 1e6}] \
+            [expr {$rset / 1e3}] [expr {$gm * 1e6}] [expr {$gds * 1e6}] $loop]
+        append figures "vg.$corner.$temperature = $vg\n"
+        append figures "loop.$corner.$temperature = $loop\n"
+        append figures "gds_over_i.$corner.$temperature = [expr {$gds / $reference}]\n"
+    }
+}
+study::report $report $text
+set handle [open $figures_file w]
+puts -nonewline $handle $figures
+close $handle
