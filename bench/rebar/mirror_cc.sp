@@ -24,15 +24,25 @@ set num_threads=1
 op
 * one figure per output, so no worst case is picked here
 let error_sa = 100 * abs(i(va_s) / (4 * i(vref_s)) - 1)
+let signed_sa = 100 * (i(va_s) / (4 * i(vref_s)) - 1)
 let error_sb = 100 * abs(i(vb_s) / (4 * i(vref_s)) - 1)
+let signed_sb = 100 * (i(vb_s) / (4 * i(vref_s)) - 1)
 let error_ma = 100 * abs(i(va_m) / (6 * i(vref_m)) - 1)
+let signed_ma = 100 * (i(va_m) / (6 * i(vref_m)) - 1)
 let error_mb = 100 * abs(i(vb_m) / (6 * i(vref_m)) - 1)
+let signed_mb = 100 * (i(vb_m) / (6 * i(vref_m)) - 1)
 let error_mc = 100 * abs(i(vc_m) / (6 * i(vref_m)) - 1)
+let signed_mc = 100 * (i(vc_m) / (6 * i(vref_m)) - 1)
 let error_md = 100 * abs(i(vd_m) / (6 * i(vref_m)) - 1)
+let signed_md = 100 * (i(vd_m) / (6 * i(vref_m)) - 1)
 let error_la = 100 * abs(i(va_l) / (16 * i(vref_l)) - 1)
+let signed_la = 100 * (i(va_l) / (16 * i(vref_l)) - 1)
 let error_lb = 100 * abs(i(vb_l) / (16 * i(vref_l)) - 1)
+let signed_lb = 100 * (i(vb_l) / (16 * i(vref_l)) - 1)
 let error_lc = 100 * abs(i(vc_l) / (16 * i(vref_l)) - 1)
+let signed_lc = 100 * (i(vc_l) / (16 * i(vref_l)) - 1)
 let error_ld = 100 * abs(i(vd_l) / (16 * i(vref_l)) - 1)
+let signed_ld = 100 * (i(vd_l) / (16 * i(vref_l)) - 1)
 echo "error_pct = $&error_sa"
 echo "error_pct = $&error_sb"
 echo "error_pct = $&error_ma"
@@ -43,6 +53,17 @@ echo "error_pct = $&error_la"
 echo "error_pct = $&error_lb"
 echo "error_pct = $&error_lc"
 echo "error_pct = $&error_ld"
+* signed errors, for the record only
+echo "signed_pct = $&signed_sa"
+echo "signed_pct = $&signed_sb"
+echo "signed_pct = $&signed_ma"
+echo "signed_pct = $&signed_mb"
+echo "signed_pct = $&signed_mc"
+echo "signed_pct = $&signed_md"
+echo "signed_pct = $&signed_la"
+echo "signed_pct = $&signed_lb"
+echo "signed_pct = $&signed_lc"
+echo "signed_pct = $&signed_ld"
 echo "runs = 1"
 .endc
 .end

@@ -1,0 +1,157 @@
+Design review findings
+======================
+
+The plan of rebar-cells and sink4 was reviewed before design work began. Each finding
+below is tracked to the test or run in this project that covers it. A finding whose part
+is not built yet is held by a row of signoff/pending, which CI prints at every run, and
+the row is named here. Figures are quoted from the runs named beside them.
+
+Findings DR1 to DR10
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR1
+     - high
+     - At 0.35 V out, 2.7 V, 125 C a 30 um x 0.45 um cascode with its gate at 2.4 V
+       carries 1.45 mA (ss) to 1.72 mA (ff), 6 to 13 % short of its 3.0 V current. The
+       cascode had been sized at ss, -40 C, its easiest corner, since its triode
+       resistance follows mobility.
+     - Cascode sized at ss, 125 C, 2.7 V with 20 % current margin. The amplifier output
+       must reach VDD - 0.3 V.
+     - ``tclsh study/cascode.tcl`` (doc/sink4_sizing.rst): 50 um is the narrowest that
+       carries 2.4 mA there, and 60 um carries 2.90 mA. The compliance bench on schematic
+       and extracted netlists is not built: rows ``unbuilt:sink4:bench_compliance`` and
+       ``sink4:spec:compliance*``.
+   * - DR2
+     - high
+     - A 1 pF Miller capacitor on the reference amplifier, driving the 6 pF gate line,
+       gives 36 degrees at ff, -40 C, 3.6 V. The loop factor from VG to XR runs from 0.10
+       (ss, 125 C) to 0.50 (ff, -40 C).
+     - The reference amplifier gets its own compensation, about 2 pF with a nulling
+       resistor, sized at the fast, cold end, with settling checked at 125 C.
+     - ``tclsh study/gate_voltage.tcl``: the loop factor at 2 mA runs from 0.117 (ss,
+       125 C) to 0.437 (ff, -40 C). The amplifier, its compensation and the loop bench
+       are not built: rows ``unbuilt:sink4:bench_loop`` and
+       ``sink4:spec:phase_margin_reference*``.
+   * - DR3
+     - high
+     - A unit's gds/I is about 4 per volt, so 2 mV of drop on a shared strap moves a
+       channel by 0.8 %, in the same direction for all four, and the reference finger
+       sees no matching drop.
+     - Equal IR drop on every finger, upper-metal straps, Kelvin sensing of each drain,
+       and the wiring term budgeted from extracted resistance.
+     - In the library every drain column has the same via, wide tracks follow the units
+       they carry, and multi-row arrays join their rows through Metal3 and Metal4 straps
+       whose widths follow their current. The extracted systematic ratio is held by the
+       rows mirror_ic_ratio, mirror_cc_ratio and pair_ratio of
+       ``signoff run signoff/rebar.toml`` (worst 0.17 %, 0.32 % and 0.06 % at ss, limit
+       0.5 %). For the sink: rows ``sink4:spec:ratio_error*`` and
+       ``unbuilt:sink4:ratio_cross_check``.
+   * - DR4
+     - medium
+     - The NMOS mirror load adds nearly as much offset as the PMOS pair, so the offset
+       is 0.6 to 0.84 mV and the pairwise 3 sigma 1.1 to 1.7 %.
+     - Budget with the load term, and lengthen or degenerate the load, checked for
+       headroom at sf, 125 C.
+     - ``tclsh study/amplifier.tcl -samples 400``: 0.802 mV with the baseline 20 um x
+       10 um load, 0.553 mV with a 14 um x 28 um load, whose headroom at sf, 125 C is
+       0.335 V. The 40-sample sink run is not built: rows ``sink4:spec:mismatch_12*`` to
+       ``sink4:spec:mismatch_41*``.
+   * - DR5
+     - high
+     - An analog configuration with no binding row ends in SIGNOFF FAIL, and a ring cell
+       alone holds no device and fails LVS.
+     - The locked rebar limits hold a ratio row for each array family, and each ring
+       size is drawn around a small device that it encloses.
+     - ``signoff run signoff/rebar.toml`` ends in SIGNOFF PASS over fifteen cells. ring_s
+       and ring_l enclose sg13_hv_nmos devices and ring_m an sg13_hv_pmos finger, and all
+       three pass LVS.
+   * - DR6
+     - medium
+     - On an RC-extracted netlist only one piece of a net keeps its name and an ABBA
+       input comes out as several fingers, so a probe that matches exact names moves one
+       finger and prints a wrong phase margin.
+     - The probe matches the name before "__", requires the schematic's finger count and
+       fails otherwise.
+     - Not built: row ``unbuilt:sink4:bench_loop`` (the probe script and its two-finger
+       fixture with a phase margin worked out from its poles).
+   * - DR7
+     - medium
+     - CI time. The work totals about 45 to 50 CPU minutes, and a later machine may have
+       2 cores.
+     - Budgets by count of runs and points, each bench printing its run count, and the
+       whole run's time printed at each landing.
+     - .ci/run prints the number of ngspice runs of every bench and the whole run's
+       time. Each rebar bench is one operating point a corner. The time is printed, not
+       gated.
+   * - DR8
+     - medium
+     - A range bit that switches output and reference fingers together keeps the ratio
+       at 16, and moving the current through VREF scales VDREF to 50 mV, where the offset
+       gives 4 to 7 % mismatch.
+     - The range bit changes the output-to-reference ratio (16 or 64 fingers a channel)
+       at the same IREF, VG and VDREF, and gets its own review first.
+     - Not built: row ``unbuilt:sink4:range_bit``.
+   * - DR9
+     - medium
+     - signoff accepts a planted fault only against a row that passes without it, so the
+       half-width finger fault could not land while the mismatch rows are pending.
+     - The two half-width entries are added once mismatch_12 and mismatch_41 pass on the
+       extracted layout.
+     - Not built: row ``unbuilt:sink4:fault_half_width``.
+   * - DR10
+     - low
+     - With RSET at its best case IREF and every output rise 11 %, and at ss, 125 C VG
+       must reach 2.23 V.
+     - Each bench trims VREF in at most eight steps to a mean channel current of
+       2.000 mA and prints the VREF it found.
+     - ``tclsh study/gate_voltage.tcl`` gives the gate line at 2 mA from 1.354 V (ff,
+       -40 C) to 2.080 V (ss, 125 C). The trimming benches are not built: rows
+       ``unbuilt:sink4:bench_compliance``, ``unbuilt:sink4:bench_supply``,
+       ``unbuilt:sink4:bench_mc`` and ``unbuilt:sink4:bench_drift``.
+
+Cases from the second review
+----------------------------
+
+These cases came from a reading of the plan and the specification, without simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - No.
+     - Case
+     - Result
+     - Status
+   * - 1
+     - The single reference finger's mismatch, with the channel amplifiers' mean offset,
+       uses up the whole 1 % ratio limit, and no bench shows it because the mc bench
+       prints only channel-to-channel differences, in which the reference cancels.
+     - The case holds. ``tclsh study/reference_finger.tcl -samples 400`` gives mean plus
+       three sigma of the channel-to-reference ratio of 1.018 % with the 10 um x 2 um
+       finger and the baseline amplifier, and 0.954 % with the longer load. A 20 um x
+       4 um finger brings it to 0.559 %, which leaves 0.44 % for wiring.
+     - Not built yet. The mc bench must also print the channel-to-reference ratio
+       error, held to plus and minus 1 % as mean plus and minus 3 sigma by a row of the
+       project's own sink4 configuration, and the sink must be sized with the larger
+       finger (reference amplifier compensation resized for the larger gate line). Held by
+       ``unbuilt:sink4:bench_mc``.
+   * - 2
+     - The bias has a stable zero-current state. Every binding row starts from a DC
+       operating point, and a sink whose bias stays dead after EN rises shows a settling
+       time of about zero, because each channel's final current is its leakage.
+       Power-up with EN tied to VDD is never simulated.
+     - Not simulated: the sink and its enable bench are not built. The bias study found
+       its operating points by DC analysis only.
+     - Not built yet. The enable bench must take its final current from the trimmed
+       2 mA operating point and fail when any channel does not reach it, and must run a
+       slow VDD ramp with EN tied to VDD under the same check. Held by
+       ``unbuilt:sink4:bench_enable``.

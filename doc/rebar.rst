@@ -1,0 +1,173 @@
+rebar library manual
+====================
+
+rebar tiles hand-drawn leaf cells into matched device structures for the IHP SG13G2 kit
+(ihp-sg13g2). Device geometry is drawn only in the leaves. The tiling procedures place
+the leaves, paint the wiring between them and label the ports, and the LVS netlist of
+every tiled cell is written from the same size-table entry, never from the layout, so
+LVS compares two independent views.
+
+Leaf cells
+----------
+
+The leaves are .mag files under mag/leaf/, drawn as rectangles of Magic's types in units
+of 0.01 um. No kit PCell, macro or Magic device generator is used or copied.
+
+==================== =================================================================
+Leaf                 Contents
+==================== =================================================================
+hvn_w10_l2           sg13_hv_nmos finger, W = 10 um, L = 2 um, on a 3.4 um pitch. Its
+                     source column leaves at the bottom, its drain column at the top,
+                     and its gate stub below the poly contact row.
+hvn_w10_l2_dummy     the same finger with gate, source and drain joined, used as the
+                     shorted end dummy of every row
+hvp_w10_l2           sg13_hv_pmos finger, W = 10 um, L = 2 um, in its own NWell, with the
+                     columns of hvn_w10_l2
+sd_w10, pc_l2        the source/drain contact row (10 um) and the poly contact row
+                     (2 um gate) that the fingers place
+ptap_row             p+ substrate tie strip with contacts and Metal1, one finger pitch
+                     long, tiled under every finger row
+ring_p_edge,         p+ substrate tie ring pieces: an edge 1 um long and a corner, each
+ring_p_corner        0.6 um across, with contacts and Metal1
+ring_n_edge,         n+ well tie ring pieces in NWell, for PMOS devices
+ring_n_corner
+rppd_w1_l7p5         rppd unit, 1 um x 7.5 um body (about 2 kohm at tt) with its heads
+                     and contacts, on a 1.9 um pitch
+rppd_w1_l7p5_dummy   the same unit with both heads joined
+ptap_row_lv          substrate tie strip of one rppd pitch
+==================== =================================================================
+
+Magic writes no EXTBlock layer for a drawn rppd, and the kit's LVS then finds no
+resistor. The rppd leaves therefore carry the layer as a MASKHINTS_EXTBLOCK property,
+which Magic writes into the GDS. Every tiled cell carries its own substrate ties, because
+rule LU.b wants a pSD-PWell tie within 20 um of any N+ active.
+
+Procedures
+----------
+
+The package is loaded with ``lappend auto_path lib; package require rebar``. The pattern
+and plan procedures are pure Tcl. The tilers run inside Magic.
+
+Patterns
+~~~~~~~~
+
+``rebar::pattern::interdigitated {name count ...}`` returns one row of unit names with a
+``dummy`` at each end. Each unit is put at its ideal place, (k + 1/2) N / count, so a lone
+reference lands mid-row: ``{ref 1 out 4}`` gives ``dummy out out ref out out dummy``.
+
+``rebar::pattern::abba count`` returns ``dummy A B B A ... dummy`` for an even count per
+device.
+
+``rebar::pattern::centroid {name count ...} rows`` returns rows of equal length in which
+every place and its mirror through the array centre hold the same device, so every
+device's centroid is the centre. At most one device may have an odd count, and it takes
+the centre place. Every row ends in a dummy on both sides.
+
+A row holds at most 64 units. A count that is not a whole number of at least 1, a name
+given twice, the reserved name ``dummy``, or units that do not fill equal rows fail with
+a message that says so.
+
+Plans and the netlister
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``rebar::plan family parameters`` checks the parameters and returns the cell's plan: its
+ports in order, its devices, and what the family's tiler needs. An unknown family or key,
+a missing key, or parameters that are no dictionary fail.
+``rebar::netlist::cell name plan`` returns the LVS subcircuit. Dummies appear in it with
+all terminals on VSS, as the shorted devices that LVS drops.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 50 36
+
+   * - Family
+     - Parameters
+     - Ports
+   * - mirror
+     - arrange interdigitated, finger, units (for example ``{ref 1 out 16}``)
+     - DREF DOUT G VSS (a drain for each unit name, D and the name)
+   * - mirror_cc
+     - finger, rows, units (for example ``{ref 1 a 16 b 16 c 16 d 16}``)
+     - DREF DA ... G VSS
+   * - pair
+     - finger, count (units per device, even)
+     - DA DB GA GB VSS
+   * - ring
+     - tie (p or n), width and height of the inner box in whole um, content
+       (``{finger LEAF}`` or ``{family mirror|pair parameters {...}}``)
+     - D G S and the tie net (VSS or VNW), or the row's ports and the tie net
+   * - rppd_array
+     - connect (series or parallel), leaf, units
+     - NAME_A NAME_B for each section, then VSS
+
+Size tables
+~~~~~~~~~~~
+
+Each line of a table in cells/ names a cell, its family and its parameters.
+``lib/rebar/build.tcl`` builds every cell of the tables in Magic, and
+``lib/rebar/netlists.tcl`` writes their netlists. ``make`` runs both, into build/mag and
+build/spice.
+
+Wiring
+------
+
+A finger row has its gate tracks and a Metal1/Metal2 tie bus below the fingers and one
+Metal2 drain track for every drain net above them. A track's height follows the most
+units its net has in one row. Every drain column meets its track through the same via,
+since a larger via on a wider track would lower the output fingers' resistance against
+the reference finger's. Vias along a strap or bus are painted as bars across the current
+path, because Magic's resistance extraction takes a whole via area as one node and would
+hide the strap's resistance.
+
+A single row is labelled mid-row on its tracks. Rows of a common-centroid array are
+stacked in one orientation and joined by vertical straps of Metal3 and Metal4 over the
+middle of the array. The straps share 80 % of the array width in proportion to the units
+they collect, a net held by the middle row alone (the reference) has its strap over the
+middle column, and every port is labelled on its strap at the middle row.
+
+Guard rings are edge leaves placed along each side of the inner box with a corner leaf at
+each corner, and the tie net is labelled on a Metal1 pad over the lower left corner. A
+ring cell encloses a device, since a ring alone holds nothing for LVS to compare.
+
+Cells
+-----
+
+The first release holds fifteen cells. Every figure below comes from
+``signoff run signoff/rebar.toml`` at commit 0dac8d5 (SIGNOFF PASS, 2026-12-20). The error
+is the extracted systematic ratio at the library's working point, VG = 1.6 V with every
+drain at 0.2 V for the transistor arrays and 0.25 V across every unit for the rppd arrays,
+with limit 0.5 %. For a common-centroid mirror one figure is given for each output.
+
+============== ================================== ========= ============================= ============================= =============================
+Cell           Contents                           Area      error_pct tt                  error_pct ss                  error_pct ff
+                                                  (um2)     (%)                           (%)                           (%)
+============== ================================== ========= ============================= ============================= =============================
+mirror_ic_s    1:4, one row                       450.3     0.047                         0.050                         0.039
+mirror_ic_m    1:8, one row                       739.8     0.075                         0.081                         0.062
+mirror_ic_l    1:16, one row                      1400.5    0.155                         0.171                         0.127
+mirror_cc_s    2 outputs of 4 and a reference,    1017.3    0.092, 0.032                  0.102, 0.036                  0.075, 0.026
+               3 rows
+mirror_cc_m    4 outputs of 6 and a reference,    2604.4    0.292, 0.270, 0.166, 0.222    0.324, 0.298, 0.184, 0.244    0.239, 0.220, 0.135, 0.182
+               5 rows
+mirror_cc_l    4 outputs of 16 and a reference,   6030.2    0.143, 0.173, 0.198, 0.289    0.163, 0.195, 0.220, 0.318    0.115, 0.140, 0.161, 0.237
+               5 rows
+pair_s         2 + 2 units, ABBA                  397.9     0.011                         0.012                         0.009
+pair_m         4 + 4 units                        690.8     0.046                         0.049                         0.038
+pair_l         8 + 8 units                        1358.3    0.057                         0.061                         0.047
+ring_s         p+ ring, 6 um x 14 um, around one  121.8     no bench                      no bench                      no bench
+               hvn_w10_l2
+ring_m         n+ ring in NWell, 7 um x 14 um,    155.2     no bench                      no bench                      no bench
+               around one hvp_w10_l2
+ring_l         p+ ring, 24 um x 24 um, around an  662.6     no bench                      no bench                      no bench
+               ABBA pair of 2 + 2 units
+rppd_array_s   1 + 4 units in series              245.8     0.020                         0.018                         0.021
+rppd_array_m   1 + 8 units in series              385.7     0.008                         0.008                         0.009
+rppd_array_l   1 + 16 units in series             665.3     0.003                         0.003                         0.003
+============== ================================== ========= ============================= ============================= =============================
+
+Every common-centroid output reads low against its reference, because the outputs share
+the drop along their tracks and straps and the reference, alone in its row, does not. The
+mirror_cc bench also prints the signed error as signed_pct, which runs from -0.324 % to
+-0.036 % at ss (``signoff sim signoff/rebar.toml mirror_cc --corner ss`` on the same
+layout). An earlier layout with Metal3 straps alone, simulated the same way during design,
+left the outputs 0.25 % to 0.55 % low at ss.
