@@ -9,7 +9,7 @@ LIBRARY := $(wildcard lib/rebar/*.tcl)
 TABLES := $(wildcard cells/*.cells)
 REBAR_CELLS := $(shell awk '!/^[ \t]*(\#|$$)/ {print $$1}' $(TABLES))
 
-.PHONY: all layouts netlists test unit signoff clean
+.PHONY: all layouts netlists test unit check-layout signoff clean
 all: layouts netlists
 
 include study/study.mk
@@ -27,6 +27,9 @@ build/spice/.built: $(TABLES) $(LIBRARY)
 	$(TCLSH) lib/rebar/netlists.tcl build/spice $(TABLES)
 	@touch $@
 
+check-layout: layouts
+	$(TCLSH) lib/rebar/check.tcl -path mag/leaf $(REBAR_CELLS:%=build/mag/%.mag)
+
 unit:
 	$(TCLSH) tests/all.tcl
 
@@ -35,6 +38,7 @@ signoff: all
 
 test: all
 	$(TCLSH) tests/all.tcl
+	$(MAKE) --no-print-directory check-layout
 	$(MAKE) --no-print-directory study-short
 	signoff run signoff/rebar.toml
 

@@ -129,6 +129,33 @@ Guard rings are edge leaves placed along each side of the inner box with a corne
 each corner, and the tie net is labelled on a Metal1 pad over the lower left corner. A
 ring cell encloses a device, since a ring alone holds nothing for LVS to compare.
 
+Layout check
+------------
+
+Shorted dummies drop out of LVS, and a ring with a gap is still one net, so neither a lost
+dummy nor an open ring shows in LVS or in the extracted netlist. ``make check-layout``
+runs ``tclsh lib/rebar/check.tcl -path mag/leaf`` on every built cell. It reads the built
+layout and its leaves, has Magic flatten and extract a copy in a temporary folder, and
+judges the flat paint and the extracted devices. A cell fails when:
+
+- a device is met by tie diffusion of one kind on three or four sides but lies in no
+  closed ring (the ring is not closed);
+- a ring has no contact, a point of its diffusion lies more than 0.5 um from a contact,
+  or its contacts reach no labelled metal (the ring is not tied);
+- the first or last device of a row is not a dummy. A row is a line of devices of one
+  model at the spacing of their nearest neighbours, broken by a gap of more than two
+  pitches. A dummy transistor has its gate, source and drain on one node, and a dummy
+  resistor both ends on one node.
+
+A layout that is missing, garbled, drawn for another kit, holds no device, or that Magic
+cannot flatten or extract within 120 s fails as well. Tie diffusion that meets a device on
+two sides only, as the tie strips of a finger row do, is not taken for a ring, so a ring
+that has lost two whole sides is not reported. "Tied" accepts any labelled net.
+
+The check has two planted faults in tests/faults, which signoff applies to a copy of the
+project: end_dummy.patch leaves out the right-end dummy of the first row of every finger
+row, and ring_segment.patch leaves out one edge leaf of every ring.
+
 Cells
 -----
 

@@ -1,0 +1,995 @@
+namespace eval rebar::check {
+    variable kit ihp-sg13g2
+
+    # Farthest that ring diffusion may lie from a contact, in nm along the
+    # diffusion. In a 0.6 um ring that lets contacts stand 0.7 um apart. A
+    # ring of the ring leaves reaches 300 (the outer point of a corner), and
+    # one 1 um edge leaf drawn without contacts would reach 750.
+    variable reach 500
+    variable step 100
+    variable seconds 120
+
+    variable ties {
+        p+ {psubdiff ptapdiff hvpsubdiff hvptapdiff psubdiffcont ptapdiffcont hvpsubdiffcont hvptapdiffcont}
+        n+ {nsubdiff ntapdiff hvnsubdiff hvntapdiff nsubdiffcont ntapdiffcont hvnsubdiffcont hvntapdiffcont}
+    }
+    variable tie_contacts {
+        psubdiffcont ptapdiffcont hvpsubdiffcont hvptapdiffcont
+        nsubdiffcont ntapdiffcont hvnsubdiffcont hvntapdiffcont
+    }
+    variable planes {
+        metal1 {
+            metal1 via1 polycont ndiffc pdiffc hvndiffc hvpdiffc ndiodecont pdiodecont
+            schottkycont nemitterc hvnemitterc varcontact
+            psubdiffcont ptapdiffcont hvpsubdiffcont hvptapdiffcont
+            nsubdiffcont ntapdiffcont hvnsubdiffcont hvntapdiffcont
+        }
+        metal2 {metal2 via1 via2}
+        metal3 {metal3 via2 via3}
+        metal4 {metal4 via3 via4}
+        metal5 {metal5 via4 via5}
+        metal6 {metal6 via5 via6 mimcapcontact}
+        metal7 {metal7 via6}
+    }
+}
+
+# .mag reading
+
+# strict: any line Magic would not write is an error, and so is a file that
+# stops before << end >>; coordinates come back in nm
+proc rebar::check::read_mag {path} {
+    variable kit
+    if {![file exists $path]} {
+        error "no layout at $path"
+    }
+    if {![file isfile $path] || ![file readable $path]} {
+        error "$path cannot be read"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set lines [split [string trimright $text \n] \n]
+    if {[lindex $lines 0] ne "magic"} {
+        error "$path is not a Magic layout"
+    }
+
+    set scale 10
+    set tech ""
+    set section ""
+    set ended 0
+    set paint {}
+    set labels {}
+    set uses {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        if {$ended} {
+            error "$path line $number follows << end >>"
+        }
+        if {[regexp {^tech (\S+)$} $line -> tech]} {
+        } elseif {[regexp {^magscale (\d+) (\d+)$} $line -> numerator denominator]} {
+            if {$denominator == 0 || (10 * $numerator) % $denominator} {
+                error "$path line $number: magscale $numerator $denominator is not a whole number of nm"
+            }
+            set scale [expr {10 * $numerator / $denominator}]
+        } elseif {[regexp {^timestamp -?\d+$} $line]} {
+        } elseif {$line eq "<< end >>"} {
+            set ended 1
+        } elseif {[regexp {^<< ([\w.-]+) >>$} $line -> section]} {
+        } elseif {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x0 y0 x1 y1]} {
+            if {$section in {"" labels properties}} {
+                error "$path line $number: a rect outside a paint section"
+            }
+            if {$x0 > $x1 || $y0 > $y1} {
+                error "$path line $number: a rect with its corners swapped"
+            }
+            if {$section ne "checkpaint"} {
+                dict lappend paint $section [lmap value [list $x0 $y0 $x1 $y1] {expr {$value * $scale}}]
+            }
+        } elseif {[regexp {^rlabel (\S+) (?:s )?(-?\d+) (-?\d+) (-?\d+) (-?\d+) -?\d+ (.+)$} $line -> layer x0 y0 x1 y1 name]
+                || [regexp {^flabel (\S+) (?:s )?(-?\d+) (-?\d+) (-?\d+) (-?\d+)(?: -?\d+){5} \S+ (\S+)$} $line -> layer x0 y0 x1 y1 name]} {
+            lappend labels [list $name $layer {*}[lmap value [list $x0 $y0 $x1 $y1] {expr {$value * $scale}}]]
+        } elseif {[regexp {^use (\S+) +(\S+)(?: (\S+))?$} $line -> cell use folder]} {
+            lappend uses [list $cell $use $folder]
+        } elseif {[regexp {^transform(?: -?\d+){6}$} $line]
+                || [regexp {^box(?: -?\d+){4}$} $line]
+                || [regexp {^array(?: -?\d+){6}$} $line]
+                || [regexp {^port \d+ \w+$} $line]
+                || [regexp {^string \S+ .*$} $line]} {
+        } else {
+            error "$path line $number cannot be read: \"$line\""
+        }
+    }
+    if {!$ended} {
+        error "$path stops before << end >>"
+    }
+    if {$tech ne $kit} {
+        error "$path is drawn for \"$tech\", not $kit"
+    }
+    return [dict create paint $paint labels $labels uses $uses]
+}
+
+# Every file of a layout's hierarchy, read strictly, as cell -> path. Magic
+# itself shrugs at a garbled or missing subcell, so the tree is read here
+# first. A use is looked up where Magic looks: the folder it names, then the
+# parent's folder, then the search path.
+proc rebar::check::read_tree {path paths} {
+    set top [file rootname [file tail $path]]
+    set files [dict create $top [file normalize $path]]
+    set queue [list $top]
+    while {[llength $queue]} {
+        set queue [lassign $queue cell]
+        set file [dict get $files $cell]
+        set layout [read_mag $file]
+        foreach use [dict get $layout uses] {
+            lassign $use child name folder
+            if {$folder eq "" && [dict exists $files $child]} {
+                continue
+            }
+            set places {}
+            if {$folder ne ""} {
+                lappend places [file join [file dirname $file] $folder] $folder
+            }
+            lappend places [file dirname $file] {*}$paths
+            set found ""
+            foreach place $places {
+                set candidate [file join $place $child.mag]
+                if {[file exists $candidate]} {
+                    set found [file normalize $candidate]
+                    break
+                }
+            }
+            if {$found eq ""} {
+                error "subcell $child of $cell is found in none of [join $places {, }]"
+            }
+            if {[dict exists $files $child]} {
+                if {[dict get $files $child] ne $found} {
+                    error "subcell $child is both [dict get $files $child] and $found"
+                }
+                continue
+            }
+            dict set files $child $found
+            lappend queue $child
+        }
+    }
+    return $files
+}
+
+# .ext reading
+
+# devices as dicts: class model, x y (nm, lower left of the device), centre
+# (of the point Magic gives) and dummy (gate, source and drain, or both
+# resistor ends, on one node)
+proc rebar::check::read_ext {path} {
+    variable kit
+    if {![file isfile $path]} {
+        error "Magic wrote no extraction $path"
+    }
+    set channel [open $path]
+    set lines [split [string trimright [read $channel] \n] \n]
+    close $channel
+
+    set scale ""
+    set records {}
+    set joins {}
+    set number 0
+    foreach line $lines {
+        incr number
+        if {![string is list $line] || [llength $line] == 0} {
+            error "[file tail $path] line $number cannot be read: \"$line\""
+        }
+        set words $line
+        switch -- [lindex $words 0] {
+            scale {
+                if {[llength $words] != 4 || ![string is double -strict [lindex $words 3]]} {
+                    error "[file tail $path] line $number cannot be read: \"$line\""
+                }
+                set scale [expr {10.0 * [lindex $words 3]}]
+            }
+            tech {
+                if {[lindex $words 1] ne $kit} {
+                    error "[file tail $path] is extracted for \"[lindex $words 1]\", not $kit"
+                }
+            }
+            equiv - merge {
+                lappend joins [lrange $words 1 2]
+            }
+            device {
+                lappend records [list $number $words]
+            }
+            version - style - timestamp - resistclasses - parameters - node - substrate -
+            attr - cap - subcap - resist - distance - killnode - port - use - abstract {
+            }
+            default {
+                error "[file tail $path] line $number cannot be read: \"$line\""
+            }
+        }
+    }
+    if {$scale eq ""} {
+        error "[file tail $path] has no scale line"
+    }
+
+    # nodes joined by equiv or merge lines are one
+    set alias {}
+    foreach pair $joins {
+        lassign $pair first second
+        set first [Root $alias $first]
+        set second [Root $alias $second]
+        if {$first ne $second} {
+            dict set alias $second $first
+        }
+    }
+
+    set devices {}
+    foreach record $records {
+        lassign $record number words
+        set problem "[file tail $path] line $number is not a device record Magic writes"
+        lassign $words - class model x0 y0 x1 y1
+        if {$class ni {msubckt rsubckt csubckt dsubckt subckt veriloga}} {
+            error "[file tail $path] line $number holds a $class device, which the check cannot judge"
+        }
+        if {![string is integer -strict $x0] || ![string is integer -strict $y0]
+                || ![string is integer -strict $x1] || ![string is integer -strict $y1]} {
+            error $problem
+        }
+        set rest [lrange $words 7 end]
+        while {[llength $rest] && [regexp {^\w+=} [lindex $rest 0]]} {
+            set rest [lrange $rest 1 end]
+        }
+        set terminals [lrange $rest 1 end]
+        if {[llength $rest] < 4 || [llength $terminals] % 3} {
+            error $problem
+        }
+        set nodes {}
+        foreach {node length attributes} $terminals {
+            if {![string is double -strict $length]} {
+                error $problem
+            }
+            lappend nodes [Root $alias $node]
+        }
+        # a resistor's first node is its body's own
+        set shorted [expr {$class eq "rsubckt" ? [lrange $nodes 1 end] : $nodes}]
+        if {[llength $shorted] < 2} {
+            error $problem
+        }
+        lappend devices [dict create class $class model $model \
+            x [expr {$x0 * $scale}] y [expr {$y0 * $scale}] \
+            centre [list [expr {($x0 + $x1) * $scale / 2}] [expr {($y0 + $y1) * $scale / 2}]] nodes $nodes \
+            dummy [expr {[llength [lsort -unique $shorted]] == 1}]]
+    }
+    return $devices
+}
+
+proc rebar::check::Root {alias name} {
+    while {[dict exists $alias $name]} {
+        set name [dict get $alias $name]
+    }
+    return $name
+}
+
+# geometry, in nm
+
+# sharing an edge of some length, or overlapping; a corner alone is no touch
+proc rebar::check::Touch {a b} {
+    lassign $a ax0 ay0 ax1 ay1
+    lassign $b bx0 by0 bx1 by1
+    set dx [expr {min($ax1, $bx1) - max($ax0, $bx0)}]
+    set dy [expr {min($ay1, $by1) - max($ay0, $by0)}]
+    expr {($dx > 0 && $dy >= 0) || ($dx >= 0 && $dy > 0)}
+}
+
+# rects in groups that touch, as lists of indices
+proc rebar::check::Components {rects} {
+    set order [lsort -integer -index 0 -indices $rects]
+    set parent [lsearch -all $rects *]
+    for {set k 0} {$k < [llength $order]} {incr k} {
+        set i [lindex $order $k]
+        set right [lindex $rects $i 2]
+        for {set m [expr {$k + 1}]} {$m < [llength $order]} {incr m} {
+            set j [lindex $order $m]
+            if {[lindex $rects $j 0] > $right} {
+                break
+            }
+            if {[Touch [lindex $rects $i] [lindex $rects $j]]} {
+                set a [Find $parent $i]
+                set b [Find $parent $j]
+                if {$a != $b} {
+                    lset parent $b $a
+                }
+            }
+        }
+    }
+    set groups {}
+    for {set i 0} {$i < [llength $rects]} {incr i} {
+        dict lappend groups [Find $parent $i] $i
+    }
+    return [dict values $groups]
+}
+
+proc rebar::check::Find {parent i} {
+    while {[lindex $parent $i] != $i} {
+        set i [lindex $parent $i]
+    }
+    return $i
+}
+
+# Space that rects enclose, on the grid of their edges with a free border.
+# Space is flooded to its eight neighbours, so two rects that meet only at
+# a corner leave a ring open, as they do in silicon.
+proc rebar::check::Holes {rects} {
+    set xs {}
+    set ys {}
+    foreach rect $rects {
+        lassign $rect x0 y0 x1 y1
+        lappend xs $x0 $x1
+        lappend ys $y0 $y1
+    }
+    set xs [lsort -real -unique $xs]
+    set ys [lsort -real -unique $ys]
+    set xs [list [expr {[lindex $xs 0] - 1}] {*}$xs [expr {[lindex $xs end] + 1}]]
+    set ys [list [expr {[lindex $ys 0] - 1}] {*}$ys [expr {[lindex $ys end] + 1}]]
+    set columns [expr {[llength $xs] - 1}]
+    set lines [expr {[llength $ys] - 1}]
+
+    foreach rect $rects {
+        lassign $rect x0 y0 x1 y1
+        for {set i [lsearch -real -sorted $xs $x0]} {[lindex $xs $i] < $x1} {incr i} {
+            for {set j [lsearch -real -sorted $ys $y0]} {[lindex $ys $j] < $y1} {incr j} {
+                set filled($i,$j) 1
+            }
+        }
+    }
+
+    set seen(0,0) 1
+    set stack {{0 0}}
+    while {[llength $stack]} {
+        lassign [lindex $stack end] i j
+        set stack [lrange $stack 0 end-1]
+        foreach {di dj} {-1 -1 -1 0 -1 1 0 -1 0 1 1 -1 1 0 1 1} {
+            set a [expr {$i + $di}]
+            set b [expr {$j + $dj}]
+            if {$a < 0 || $b < 0 || $a >= $columns || $b >= $lines
+                    || [info exists filled($a,$b)] || [info exists seen($a,$b)]} {
+                continue
+            }
+            set seen($a,$b) 1
+            lappend stack [list $a $b]
+        }
+    }
+
+    set holes {}
+    for {set i 0} {$i < $columns} {incr i} {
+        for {set j 0} {$j < $lines} {incr j} {
+            if {![info exists filled($i,$j)] && ![info exists seen($i,$j)]} {
+                dict set holes $i,$j 1
+            }
+        }
+    }
+    return [dict create xs $xs ys $ys holes $holes]
+}
+
+proc rebar::check::Inside {grid x y} {
+    set i [lsearch -real -sorted -bisect [dict get $grid xs] $x]
+    set j [lsearch -real -sorted -bisect [dict get $grid ys] $y]
+    dict exists [dict get $grid holes] $i,$j
+}
+
+# which of the four ways out of a point run into the rects
+proc rebar::check::Sides {rects x y} {
+    set sides {}
+    foreach rect $rects {
+        lassign $rect x0 y0 x1 y1
+        if {$y0 <= $y && $y <= $y1} {
+            if {$x0 < $x} { dict set sides left 1 }
+            if {$x1 > $x} { dict set sides right 1 }
+        }
+        if {$x0 <= $x && $x <= $x1} {
+            if {$y0 < $y} { dict set sides down 1 }
+            if {$y1 > $y} { dict set sides up 1 }
+        }
+    }
+    return [dict keys $sides]
+}
+
+# Farthest point of the diffusion from a contact, on Manhattan paths inside
+# the diffusion, as {distance x y}. Distances are found at the nodes of the
+# grid of the drawn edges, split to at most step, and bounded between them.
+proc rebar::check::Reach {rects contacts step} {
+    foreach axis {0 1} {
+        set edges {}
+        foreach rect [concat $rects $contacts] {
+            lappend edges [lindex $rect $axis] [lindex $rect [expr {$axis + 2}]]
+        }
+        set edges [lsort -real -unique $edges]
+        set fine [list [lindex $edges 0]]
+        foreach low [lrange $edges 0 end-1] high [lrange $edges 1 end] {
+            set parts [expr {int(ceil(($high - $low) / double($step)))}]
+            for {set k 1} {$k < $parts} {incr k} {
+                lappend fine [expr {$low + ($high - $low) * $k / double($parts)}]
+            }
+            lappend fine $high
+        }
+        set grid($axis) $fine
+    }
+    set xs $grid(0)
+    set ys $grid(1)
+
+    foreach {name list} [list diffusion $rects contact $contacts] {
+        foreach rect $list {
+            lassign $rect x0 y0 x1 y1
+            for {set i [lsearch -real -sorted $xs $x0]} {[lindex $xs $i] < $x1} {incr i} {
+                for {set j [lsearch -real -sorted $ys $y0]} {[lindex $ys $j] < $y1} {incr j} {
+                    set ${name}($i,$j) 1
+                }
+            }
+        }
+    }
+
+    set queue {}
+    foreach cell [array names contact] {
+        lassign [split $cell ,] i j
+        foreach node [list "$i,$j" "[expr {$i + 1}],$j" "$i,[expr {$j + 1}]" "[expr {$i + 1}],[expr {$j + 1}]"] {
+            if {![info exists distance($node)]} {
+                set distance($node) 0.0
+                lappend queue $node
+            }
+        }
+    }
+    if {![llength $queue]} {
+        return {}
+    }
+
+    # shortest paths, relaxed until nothing improves
+    set head 0
+    while {$head < [llength $queue]} {
+        set node [lindex $queue $head]
+        incr head
+        unset -nocomplain queued($node)
+        lassign [split $node ,] i j
+        foreach {a b} [Steps diffusion $i $j] {
+            set length [expr {abs([lindex $xs $a] - [lindex $xs $i]) + abs([lindex $ys $b] - [lindex $ys $j])}]
+            set next [expr {$distance($node) + $length}]
+            if {![info exists distance($a,$b)] || $next < $distance($a,$b) - 1e-9} {
+                set distance($a,$b) $next
+                if {![info exists queued($a,$b)]} {
+                    set queued($a,$b) 1
+                    lappend queue $a,$b
+                }
+            }
+        }
+    }
+
+    # Bound the distance along every step of the grid: through its two ends,
+    # or straight across a diffusion cell from the step beside it, whichever
+    # is less. Steps on a contact are at zero. The bound never falls below
+    # the true distance, so the result can only err towards a failure.
+    set queue {}
+    foreach node [array names distance] {
+        lassign [split $node ,] i j
+        foreach {a b} [Steps diffusion $i $j] {
+            if {$a < $i || $b < $j} {
+                continue
+            }
+            set x0 [lindex $xs $i]
+            set y0 [lindex $ys $j]
+            set x1 [lindex $xs $a]
+            set y1 [lindex $ys $b]
+            if {$a > $i} {
+                set key h,$i,$j
+                set on_contact [expr {[info exists contact($i,$j)] || [info exists contact($i,[expr {$j - 1}])]}]
+            } else {
+                set key v,$i,$j
+                set on_contact [expr {[info exists contact($i,$j)] || [info exists contact([expr {$i - 1}],$j)]}]
+            }
+            set near $distance($node)
+            set far $distance($a,$b)
+            set length [expr {abs($x1 - $x0) + abs($y1 - $y0)}]
+            if {$on_contact} {
+                set bound($key) [list 0.0 [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]]
+            } elseif {$far - $near >= $length} {
+                set bound($key) [list $far $x1 $y1]
+            } elseif {$near - $far >= $length} {
+                set bound($key) [list $near $x0 $y0]
+            } else {
+                set t [expr {($far + $length - $near) / 2.0 / $length}]
+                set bound($key) [list [expr {$near + $t * $length}] \
+                    [expr {$x0 + $t * ($x1 - $x0)}] [expr {$y0 + $t * ($y1 - $y0)}]]
+            }
+            lappend queue $key
+        }
+    }
+
+    set head 0
+    while {$head < [llength $queue]} {
+        set key [lindex $queue $head]
+        incr head
+        unset -nocomplain queued($key)
+        lassign [split $key ,] direction i j
+        lassign $bound($key) value x y
+        if {$direction eq "h"} {
+            set beside [list [expr {$j + 1}] $i,$j [expr {$j - 1}] $i,[expr {$j - 1}]]
+        } else {
+            set beside [list [expr {$i + 1}] $i,$j [expr {$i - 1}] [expr {$i - 1}],$j]
+        }
+        foreach {other cell} $beside {
+            if {![info exists diffusion($cell)]} {
+                continue
+            }
+            if {$direction eq "h"} {
+                set next h,$i,$other
+                set across [expr {abs([lindex $ys $other] - [lindex $ys $j])}]
+                set place [list $x [lindex $ys $other]]
+            } else {
+                set next v,$other,$j
+                set across [expr {abs([lindex $xs $other] - [lindex $xs $i])}]
+                set place [list [lindex $xs $other] $y]
+            }
+            if {[info exists bound($next)] && $value + $across < [lindex $bound($next) 0] - 1e-9} {
+                set bound($next) [list [expr {$value + $across}] {*}$place]
+                if {![info exists queued($next)]} {
+                    set queued($next) 1
+                    lappend queue $next
+                }
+            }
+        }
+    }
+
+    set worst {-1 0 0}
+    foreach key [array names bound] {
+        if {[lindex $bound($key) 0] > [lindex $worst 0]} {
+            set worst $bound($key)
+        }
+    }
+    return $worst
+}
+
+# grid neighbours of node i,j joined by a step along the diffusion's edge or
+# through it
+proc rebar::check::Steps {name i j} {
+    upvar 1 $name cells
+    set steps {}
+    if {[info exists cells($i,$j)] || [info exists cells($i,[expr {$j - 1}])]} {
+        lappend steps [expr {$i + 1}] $j
+    }
+    if {[info exists cells([expr {$i - 1}],$j)] || [info exists cells([expr {$i - 1}],[expr {$j - 1}])]} {
+        lappend steps [expr {$i - 1}] $j
+    }
+    if {[info exists cells($i,$j)] || [info exists cells([expr {$i - 1}],$j)]} {
+        lappend steps $i [expr {$j + 1}]
+    }
+    if {[info exists cells($i,[expr {$j - 1}])] || [info exists cells([expr {$i - 1}],[expr {$j - 1}])]} {
+        lappend steps $i [expr {$j - 1}]
+    }
+    return $steps
+}
+
+# names of the labels on metal that the start rects reach through contacts,
+# metal and vias; start and paint hold {type rect} items
+proc rebar::check::Reached {paint labels start} {
+    variable planes
+    set bin 5000
+
+    set items {}
+    set key {}
+    dict for {type rects} $paint {
+        foreach rect $rects {
+            dict set key [list $type $rect] [llength $items]
+            lappend items [list $type $rect]
+        }
+    }
+    set index {}
+    set on_planes {}
+    dict for {plane types} $planes {
+        foreach type $types {
+            dict set on_planes $type [concat [Get $on_planes $type {}] $plane]
+        }
+    }
+    set count 0
+    foreach item $items {
+        lassign $item type rect
+        foreach plane [Get $on_planes $type {}] {
+            foreach cell [Bins $rect $bin] {
+                dict lappend index [list $plane {*}$cell] $count
+            }
+        }
+        incr count
+    }
+
+    set queue {}
+    foreach item $start {
+        if {[dict exists $key $item]} {
+            set id [dict get $key $item]
+            set reached($id) 1
+            lappend queue $id
+        }
+    }
+    while {[llength $queue]} {
+        set queue [lassign $queue id]
+        lassign [lindex $items $id] type rect
+        foreach plane [Get $on_planes $type {}] {
+            foreach cell [Bins $rect $bin] {
+                foreach other [Get $index [list $plane {*}$cell] {}] {
+                    if {![info exists reached($other)] && [Touch $rect [lindex $items $other 1]]} {
+                        set reached($other) 1
+                        lappend queue $other
+                    }
+                }
+            }
+        }
+    }
+
+    set names {}
+    foreach label $labels {
+        lassign $label name layer x0 y0 x1 y1
+        foreach plane [Get $on_planes $layer {}] {
+            foreach cell [Bins [list $x0 $y0 $x1 $y1] $bin] {
+                foreach other [Get $index [list $plane {*}$cell] {}] {
+                    lassign [lindex $items $other 1] a b c d
+                    if {[info exists reached($other)] && $x0 <= $c && $a <= $x1 && $y0 <= $d && $b <= $y1} {
+                        lappend names $name
+                    }
+                }
+            }
+        }
+    }
+    return [lsort -unique $names]
+}
+
+proc rebar::check::Bins {rect size} {
+    lassign $rect x0 y0 x1 y1
+    set cells {}
+    for {set i [expr {int(floor($x0 / double($size)))}]} {$i <= int(floor($x1 / double($size)))} {incr i} {
+        for {set j [expr {int(floor($y0 / double($size)))}]} {$j <= int(floor($y1 / double($size)))} {incr j} {
+            lappend cells [list $i $j]
+        }
+    }
+    return $cells
+}
+
+proc rebar::check::Get {dictionary key default} {
+    if {[dict exists $dictionary $key]} {
+        return [dict get $dictionary $key]
+    }
+    return $default
+}
+
+proc rebar::check::Um {nm} {
+    format %.2f [expr {$nm / 1000.0}]
+}
+
+# rows of matched devices
+
+# Devices of one model form a row where they line up along x (or along y,
+# if that is where the nearest neighbours are) at the pitch of their
+# nearest neighbours. A gap of more than two pitches ends a row, and a
+# device with no neighbour in line is no row.
+proc rebar::check::Rows {devices} {
+    set groups {}
+    foreach device $devices {
+        dict lappend groups [list [dict get $device class] [dict get $device model]] $device
+    }
+    set rows {}
+    dict for {kind members} $groups {
+        set pitch(x) Inf
+        set pitch(y) Inf
+        foreach {axis across} {x y y x} {
+            set lines {}
+            foreach device $members {
+                dict lappend lines [dict get $device $across] [dict get $device $axis]
+            }
+            dict for {line places} $lines {
+                set places [lsort -real $places]
+                foreach a [lrange $places 0 end-1] b [lrange $places 1 end] {
+                    if {$b > $a} {
+                        set pitch($axis) [expr {min($pitch($axis), $b - $a)}]
+                    }
+                }
+            }
+        }
+        if {$pitch(x) == Inf && $pitch(y) == Inf} {
+            continue
+        }
+        lassign [expr {$pitch(x) <= $pitch(y) ? {x y} : {y x}}] axis across
+
+        set lines {}
+        foreach device $members {
+            dict lappend lines [dict get $device $across] $device
+        }
+        dict for {line row} $lines {
+            set row [lmap pair [lsort -real -index 0 [lmap device $row {list [dict get $device $axis] $device}]] {
+                lindex $pair 1
+            }]
+            set piece [list [lindex $row 0]]
+            foreach device [lrange $row 1 end] {
+                if {[dict get $device $axis] - [dict get [lindex $piece end] $axis] > 2 * $pitch($axis)} {
+                    lappend rows [list $axis $line $piece]
+                    set piece {}
+                }
+                lappend piece $device
+            }
+            lappend rows [list $axis $line $piece]
+        }
+    }
+    return [lmap row $rows {expr {[llength [lindex $row 2]] > 1 ? $row : [continue]}}]
+}
+
+# judging one flattened cell
+
+# findings, each a message, and counts of what was judged
+proc rebar::check::judge {layout devices} {
+    variable ties
+    variable tie_contacts
+    variable reach
+    variable step
+
+    set paint [dict get $layout paint]
+    set findings {}
+    if {![dict size $paint]} {
+        return [dict create findings {"holds no paint"} rows 0 rings 0 devices 0]
+    }
+    if {![llength $devices]} {
+        return [dict create findings {"holds no device, so nothing can be judged"} rows 0 rings 0 devices 0]
+    }
+
+    # rings
+    set rings 0
+    dict for {kind types} $ties {
+        set rects {}
+        set typed {}
+        foreach type $types {
+            foreach rect [Get $paint $type {}] {
+                lappend rects $rect
+                lappend typed [list $type $rect]
+            }
+        }
+        set pieces [lmap members [Components $rects] {
+            list [lmap i $members {lindex $rects $i}] [lmap i $members {lindex $typed $i}]
+        }]
+        set closed {}
+        set grids {}
+        foreach piece $pieces {
+            set grid [Holes [lindex $piece 0]]
+            if {[dict size [dict get $grid holes]]} {
+                lappend closed $piece
+                lappend grids $grid
+            }
+        }
+
+        # A device that no closed piece encloses, but that tie diffusion of
+        # this kind meets on three or four sides, sits in a ring with a gap.
+        # The pieces are taken together, since two gaps leave two of them.
+        set open {}
+        foreach device $devices {
+            lassign [dict get $device centre] x y
+            set enclosed 0
+            foreach grid $grids {
+                if {[Inside $grid $x $y]} {
+                    set enclosed 1
+                    break
+                }
+            }
+            if {$enclosed} {
+                continue
+            }
+            set sides {}
+            set around {}
+            foreach piece $pieces {
+                set hit [Sides [lindex $piece 0] $x $y]
+                if {[llength $hit]} {
+                    lappend around $piece
+                    set sides [lsort -unique [concat $sides $hit]]
+                }
+            }
+            if {[llength $sides] >= 3} {
+                lappend findings [format "%s tie ring is not closed around the device at (%s, %s) um" \
+                    $kind [Um [dict get $device x]] [Um [dict get $device y]]]
+                set open $around
+                break
+            }
+        }
+
+        foreach piece [concat $closed [lmap piece $open {expr {$piece in $closed ? [continue] : $piece}}]] {
+            lassign $piece ring items
+            incr rings
+
+            set box [Box $ring]
+            set where [format "ring from (%s, %s) to (%s, %s) um" {*}[lmap value $box {Um $value}]]
+            set contacts [lmap item $items {expr {[lindex $item 0] in $tie_contacts ? [lindex $item 1] : [continue]}}]
+            set farthest [Reach $ring $contacts $step]
+            if {![llength $farthest]} {
+                lappend findings "$kind tie ring is not tied: its diffusion has no contact ($where)"
+                continue
+            }
+            lassign $farthest distance x y
+            if {$distance > $reach} {
+                lappend findings [format "%s tie ring is not tied: its diffusion at (%s, %s) um lies %s um from a contact, more than %s um" \
+                    $kind [Um $x] [Um $y] [Um $distance] [Um $reach]]
+            }
+            set start [lmap item $items {expr {[lindex $item 0] in $tie_contacts ? $item : [continue]}}]
+            set names [Reached $paint [dict get $layout labels] $start]
+            if {![llength $names]} {
+                lappend findings "$kind tie ring is not tied: its contacts reach no labelled metal ($where)"
+            }
+        }
+    }
+
+    # end dummies
+    set rows [Rows $devices]
+    foreach row $rows {
+        lassign $row axis line members
+        set model [dict get [lindex $members 0] model]
+        set across [expr {$axis eq "x" ? "y" : "x"}]
+        set ends [expr {$axis eq "x" ? {left right} : {bottom top}}]
+        foreach end $ends device [list [lindex $members 0] [lindex $members end]] {
+            if {![dict get $device dummy]} {
+                lappend findings [format "row of %d %s at %s = %s um has no dummy at its %s end (device at %s = %s um)" \
+                    [llength $members] $model $across [Um $line] $end $axis [Um [dict get $device $axis]]]
+            }
+        }
+    }
+    return [dict create findings $findings rows [llength $rows] rings $rings devices [llength $devices]]
+}
+
+proc rebar::check::Box {rects} {
+    lassign [lindex $rects 0] left bottom right top
+    foreach rect $rects {
+        lassign $rect x0 y0 x1 y1
+        set left [expr {min($left, $x0)}]
+        set bottom [expr {min($bottom, $y0)}]
+        set right [expr {max($right, $x1)}]
+        set top [expr {max($top, $y1)}]
+    }
+    return [list $left $bottom $right $top]
+}
+
+# Magic
+
+# Flattens the cell in a scratch folder, saves the flat copy and extracts
+# it; returns the paths of the flat .mag and its .ext.
+proc rebar::check::flatten {path paths folder} {
+    variable seconds
+    global env
+    foreach tool {magic timeout} {
+        if {[auto_execok $tool] eq ""} {
+            error "$tool is not on PATH"
+        }
+    }
+    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set"
+    }
+    set rcfile [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+    if {![file isfile $rcfile]} {
+        error "no Magic setup at $rcfile"
+    }
+
+    set script [file join $folder flatten.tcl]
+    set channel [open $script w]
+    puts $channel [list set top [file rootname [file normalize $path]]]
+    puts $channel [list set paths $paths]
+    puts $channel [list set folder $folder]
+    puts $channel {
+        drc off
+        crashbackups stop
+        foreach place $paths {
+            addpath $place
+        }
+        if {[catch {
+            cd $folder
+            load $top -silent
+            select top cell
+            flatten rebar_check_flat
+            load rebar_check_flat -silent
+            save rebar_check_flat
+            extract all
+        } problem]} {
+            puts stderr "flattening failed: $problem"
+            exit 1
+        }
+        quit -noprompt
+    }
+    close $channel
+
+    set log [file join $folder magic.log]
+    if {[catch {exec timeout $seconds magic -dnull -noconsole -rcfile $rcfile $script >& $log} problem options]} {
+        set code [lindex [dict get $options -errorcode] end]
+        if {[lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS" && $code == 124} {
+            error "Magic took more than $seconds s"
+        }
+        error "Magic failed: [Tail $log]"
+    }
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+    foreach pattern {{couldn't be read} {^Error}} {
+        if {[regexp -line -- "$pattern.*" $text message]} {
+            error "Magic said \"$message\""
+        }
+    }
+    return [list [file join $folder rebar_check_flat.mag] [file join $folder rebar_check_flat.ext]]
+}
+
+proc rebar::check::Tail {log} {
+    if {[catch {open $log} channel]} {
+        return "no log"
+    }
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    return [join [lrange $lines end-3 end] " / "]
+}
+
+# one cell: {pass|fail lines}
+proc rebar::check::cell {path paths} {
+    global env
+    set name [file rootname [file tail $path]]
+    set scratch [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]
+    set folder [file join $scratch rebar_check_[pid]_[clock clicks]]
+    file mkdir $folder
+    set failed [catch {
+        set files [read_tree $path $paths]
+        set top [read_mag $path]
+        if {![dict size [dict get $top paint]] && ![llength [dict get $top uses]]} {
+            error "it holds no paint"
+        }
+        set folders [lsort -unique [lmap file [dict values $files] {file dirname $file}]]
+        lassign [flatten $path $folders $folder] flat extraction
+        set layout [read_mag $flat]
+        set result [judge $layout [read_ext $extraction]]
+    } problem]
+    file delete -force $folder
+    if {$failed} {
+        return [list fail [list "$name: cannot be checked: $problem"]]
+    }
+
+    set lines [lmap finding [dict get $result findings] {string cat "$name: " $finding}]
+    set verdict [expr {[llength $lines] ? "fail" : "pass"}]
+    lappend lines [format "%s: %s (%d %s, %d %s, %d %s)" $name $verdict \
+        [dict get $result rows] [Plural [dict get $result rows] row] \
+        [dict get $result rings] [Plural [dict get $result rings] ring] \
+        [dict get $result devices] [Plural [dict get $result devices] device]]
+    return [list $verdict $lines]
+}
+
+proc rebar::check::Plural {count word} {
+    expr {$count == 1 ? $word : "${word}s"}
+}
+
+# tclsh check.tcl [-path FOLDER]... CELL.mag...
+proc rebar::check::main {arguments} {
+    set paths {}
+    set layouts {}
+    while {[llength $arguments]} {
+        set arguments [lassign $arguments word]
+        if {$word eq "-path"} {
+            if {![llength $arguments]} {
+                puts "layout check: -path needs a folder"
+                return 1
+            }
+            set arguments [lassign $arguments folder]
+            lappend paths [file normalize $folder]
+        } else {
+            lappend layouts $word
+        }
+    }
+    if {![llength $layouts]} {
+        puts "layout check: no layout given"
+        return 1
+    }
+
+    set failed 0
+    foreach path $layouts {
+        lassign [cell $path $paths] verdict lines
+        puts [join $lines \n]
+        flush stdout
+        if {$verdict ne "pass"} {
+            incr failed
+        }
+    }
+    puts "layout check: [llength $layouts] [Plural [llength $layouts] cell], $failed failed"
+    return [expr {$failed > 0}]
+}
+
+# The package index sources this file into every interpreter that loads
+# rebar, Magic's included, so the check runs only when it is the script.
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    exit [rebar::check::main $::argv]
+}

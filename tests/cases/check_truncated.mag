@@ -1,0 +1,20 @@
+magic
+tech ihp-sg13g2
+timestamp 0
+<< via1 >>
+rect 10 -150 30 -120
+rect 210 -150 230 -120
+rect 250 -100 280 -70
+rect 300 110 320 140
+rect 410 -150 430 -120
+rect 450 -100 480 -70
+rect 500 110 520 140
+rect 610 -150 630 -120
+rect 650 -100 680 -70
+rect 700 110 720 140
+rect 810 -150 830 -120
+<< metal2 >>
+rect 0 110 930 140
+rect 0 -100 930 -70
+rect 0 -150 930 -120
+use check_dummy  U0

@@ -1,0 +1,254 @@
+package require tcltest
+namespace import tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require rebar
+
+set cases [file join $root tests cases]
+set script [file join $root lib rebar check.tcl]
+
+# verdict and lines of one case layout
+proc judged {name} {
+    lassign [rebar::check::cell [file join $::cases $name.mag] {}] verdict lines
+    return [list $verdict [join $lines \n]]
+}
+
+# exit code and output of the check as a command
+proc command {prefix arguments} {
+    set status 0
+    if {[catch {exec {*}$prefix [info nameofexecutable] $::script {*}$arguments 2>@1} output options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            return -options $options $output
+        }
+        set status [lindex $code 2]
+        regsub {\nchild process exited abnormally$} $output {} output
+    }
+    return [list $status $output]
+}
+
+proc ext {name} {
+    rebar::check::read_ext [file join $::cases $name.ext]
+}
+
+# rows
+
+test row-clean {a row with a shorted dummy at each end passes} {
+    judged check_row_clean
+} {pass {check_row_clean: pass (1 row, 0 rings, 5 devices)}}
+
+test row-no-left {a row without its left dummy fails} -body {
+    judged check_row_no_left
+} -match glob -result {fail {check_row_no_left: row of 4 sg13_hv_nmos at y = 0.00 um has no dummy at its left end (device at x = 2.40 um)*}}
+
+test row-no-right {a row without its right dummy fails} -body {
+    judged check_row_no_right
+} -match glob -result {fail {check_row_no_right: row of 4 sg13_hv_nmos at y = 0.00 um has no dummy at its right end (device at x = 6.40 um)*}}
+
+test row-loose-end {an end device with a floating gate and drain is no dummy} -body {
+    judged check_row_loose_end
+} -match glob -result {fail {*has no dummy at its right end (device at x = 8.40 um)*}}
+
+proc device {x y {dummy 1} {model m}} {
+    dict create class msubckt model $model x $x y $y centre [list $x $y] dummy $dummy
+}
+
+proc row_summary {devices} {
+    lmap row [rebar::check::Rows $devices] {
+        lassign $row axis line members
+        list $axis $line [lmap member $members {dict get $member [expr {$axis eq "x" ? "x" : "y"}]}]
+    }
+}
+
+test rows-gap-two-pitches {a gap of two pitches stays within the row} {
+    row_summary [list [device 0 0] [device 100 0] [device 300 0] [device 400 0]]
+} {{x 0 {0 100 300 400}}}
+
+test rows-gap-past-two-pitches {a gap just past two pitches ends the row} {
+    row_summary [list [device 0 0] [device 100 0] [device 301 0] [device 401 0]]
+} {{x 0 {0 100}} {x 0 {301 401}}}
+
+test rows-lone-device {a device with no neighbour in line is no row} {
+    row_summary [list [device 0 0] [device 50 70]]
+} {}
+
+test rows-columns {devices closer along y than along x form columns} {
+    lsort [row_summary [list [device 0 0] [device 0 100] [device 500 0] [device 500 100] [device 0 200] [device 500 200]]]
+} {{y 0 {0 100 200}} {y 500 {0 100 200}}}
+
+test rows-columns-either-order {the nearer axis wins whatever the order} {
+    lsort [row_summary [list [device 0 200] [device 500 100] [device 500 0] [device 0 0] [device 500 200] [device 0 100]]]
+} {{y 0 {0 100 200}} {y 500 {0 100 200}}}
+
+test rows-by-model {devices of two models make two rows} {
+    llength [rebar::check::Rows [list [device 0 0 1 a] [device 100 0 1 b] [device 200 0 1 a] [device 300 0 1 b]]]
+} 2
+
+# rings
+
+test ring-closed {a closed, contacted, labelled ring passes} {
+    judged check_ring_closed
+} {pass {check_ring_closed: pass (0 rows, 1 ring, 1 device)}}
+
+test ring-gap {a ring with a 1 um gap in one side is not closed} -body {
+    judged check_ring_gap
+} -match glob -result {fail {check_ring_gap: p+ tie ring is not closed around the device at (0.40, 0.00) um*}}
+
+test ring-two-pieces {a ring cut at two corners into two pieces is not closed} -body {
+    judged check_ring_two_pieces
+} -match glob -result {fail {check_ring_two_pieces: p+ tie ring is not closed around the device at (0.40, 0.00) um*}}
+
+test ring-three-sides {a tie on three sides of a device is a ring with a gap} -body {
+    judged check_tie_three_sides
+} -match glob -result {fail {*p+ tie ring is not closed*}}
+
+test ring-two-sides {a tie on two sides of a device is no ring} {
+    judged check_tie_two_sides
+} {pass {check_tie_two_sides: pass (0 rows, 0 rings, 1 device)}}
+
+test ring-unlabelled {a ring whose metal carries no label is not tied} -body {
+    judged check_ring_unlabelled
+} -match glob -result {fail {*p+ tie ring is not tied: its contacts reach no labelled metal*}}
+
+test ring-far-label {a label on metal the ring does not touch does not tie it} -body {
+    judged check_ring_far_label
+} -match glob -result {fail {*p+ tie ring is not tied: its contacts reach no labelled metal*}}
+
+test ring-uncontacted {a ring of bare diffusion is not tied} -body {
+    judged check_ring_uncontacted
+} -match glob -result {fail {*p+ tie ring is not tied: its diffusion has no contact*}}
+
+test ring-reach-limit {diffusion exactly 0.5 um from a contact passes} {
+    judged check_ring_reach_limit
+} {pass {check_ring_reach_limit: pass (0 rows, 1 ring, 1 device)}}
+
+test ring-reach-over {diffusion 0.51 um from a contact fails} -body {
+    judged check_ring_reach_over
+} -match glob -result {fail {*not tied: its diffusion at (0.66, 3.00) um lies 0.51 um from a contact, more than 0.50 um*}}
+
+test ring-gaps-wide-left {of two contact gaps the wider one, on the left, is reported} -body {
+    judged check_ring_gaps_wide_left
+} -match glob -result {fail {*its diffusion at (-1.40, 3.00) um lies 0.55 um from a contact*}}
+
+test ring-gaps-wide-right {of two contact gaps the wider one, on the right, is reported} -body {
+    judged check_ring_gaps_wide_right
+} -match glob -result {fail {*its diffusion at (1.40, 3.00) um lies 0.55 um from a contact*}}
+
+test holes-corner {sides that meet only at corners enclose nothing} {
+    dict size [dict get [rebar::check::Holes {{0 0 100 10} {100 10 110 100} {10 100 100 110} {0 10 10 100}}] holes]
+} 0
+
+test holes-closed {four sides that share edges enclose the middle} {
+    set grid [rebar::check::Holes {{0 0 110 10} {100 10 110 100} {0 100 110 110} {0 10 10 100}}]
+    list [rebar::check::Inside $grid 50 50] [rebar::check::Inside $grid 200 50] [rebar::check::Inside $grid 5 50]
+} {1 0 0}
+
+test reach-strip {a strip contacted at one end reaches its far end} {
+    rebar::check::Reach {{0 0 1000 60} {0 0 100 60}} {{0 0 100 60}} 100
+} {900.0 1000 30.0}
+
+test reach-middle {a contact mid-strip leaves the far corner of the longer side farthest} {
+    rebar::check::Reach {{0 0 1000 60}} {{400 20 500 40}} 100
+} {520.0 1000 0}
+
+test reach-none {diffusion with no contact has no reach} {
+    rebar::check::Reach {{0 0 1000 60}} {} 100
+} {}
+
+# layouts that can't be judged
+
+test missing-layout {a layout that is not there fails} -body {
+    judged check_not_there
+} -match glob -result {fail {check_not_there: cannot be checked: no layout at *check_not_there.mag}}
+
+test garbled-layout {a garbled rect line fails} -body {
+    judged check_garbled
+} -match glob -result {fail {check_garbled: cannot be checked: *line 6 cannot be read: "rect 0 0 1OO 100"}}
+
+test garbled-subcell {a garbled subcell fails} -body {
+    judged check_garbled_subcell
+} -match glob -result {fail {check_garbled_subcell: cannot be checked: *check_garbled.mag line 6 cannot be read: "rect 0 0 1OO 100"}}
+
+test truncated-layout {a layout that stops early fails} -body {
+    judged check_truncated
+} -match glob -result {fail {*cannot be checked: *stops before << end >>}}
+
+test wrong-kit {a layout of another kit fails} -body {
+    judged check_nokit
+} -match glob -result {fail {*cannot be checked: *is drawn for "nokit", not ihp-sg13g2}}
+
+test empty-layout {an empty cell fails} {
+    judged check_empty
+} {fail {check_empty: cannot be checked: it holds no paint}}
+
+test no-device {a cell with no device fails} -body {
+    judged check_no_device
+} -match glob -result {fail {check_no_device: holds no device, so nothing can be judged*}}
+
+test lost-subcell {a subcell that is found nowhere fails} -body {
+    judged check_lost_subcell
+} -match glob -result {fail {*cannot be checked: subcell check_absent_leaf of check_lost_subcell is found in none of *}}
+
+test time-out {Magic past its time fails} -setup {
+    set saved $rebar::check::seconds
+    set rebar::check::seconds 0.05
+} -body {
+    judged check_row_clean
+} -cleanup {
+    set rebar::check::seconds $saved
+} -result {fail {check_row_clean: cannot be checked: Magic took more than 0.05 s}}
+
+# extraction records
+
+test ext-dummy-by-equiv {nodes joined by equiv make a shorted dummy} {
+    lmap device [ext check_equiv] {dict get $device dummy}
+} {1 0 1 0}
+
+test ext-short-device {a device record with a terminal cut short fails} -body {
+    ext check_short_device
+} -returnCodes error -match glob -result {check_short_device.ext line 5 is not a device record Magic writes}
+
+test ext-unknown-line {a line of no known kind fails} -body {
+    ext check_unknown_line
+} -returnCodes error -match glob -result {check_unknown_line.ext line 4 cannot be read: "noise 1 2 3"}
+
+test ext-unknown-class {a device class the check cannot judge fails} -body {
+    ext check_resistor_class
+} -returnCodes error -match glob -result {check_resistor_class.ext line 5 holds a resistor device, which the check cannot judge}
+
+test ext-no-scale {an extraction without its scale line fails} -body {
+    ext check_no_scale
+} -returnCodes error -result {check_no_scale.ext has no scale line}
+
+test ext-missing {a missing extraction fails} -body {
+    ext check_not_there
+} -returnCodes error -match glob -result {Magic wrote no extraction *check_not_there.ext}
+
+# the command
+
+test command-mixed {one failing cell makes the run fail} {
+    command {} [list [file join $cases check_row_clean.mag] [file join $cases check_row_no_left.mag]]
+} [list 1 [join {
+    {check_row_clean: pass (1 row, 0 rings, 5 devices)}
+    {check_row_no_left: row of 4 sg13_hv_nmos at y = 0.00 um has no dummy at its left end (device at x = 2.40 um)}
+    {check_row_no_left: fail (1 row, 0 rings, 4 devices)}
+    {layout check: 2 cells, 1 failed}
+} \n]]
+
+test command-pass {a clean cell exits 0} {
+    lindex [command {} [list [file join $cases check_row_clean.mag]]] 0
+} 0
+
+test command-nothing {no layout given fails} {
+    command {} {}
+} {1 {layout check: no layout given}}
+
+test command-no-magic {a missing Magic fails} -body {
+    command {env PATH=/nonexistent} [list [file join $cases check_row_clean.mag]]
+} -match glob -result {1 {check_row_clean: cannot be checked: magic is not on PATH*layout check: 1 cell, 1 failed}}
+
+test command-no-kit {an unset PDK_ROOT fails} -body {
+    command {env -u PDK_ROOT} [list [file join $cases check_row_clean.mag]]
+} -match glob -result {1 {check_row_clean: cannot be checked: PDK_ROOT is not set*}}
+
+cleanupTests

@@ -1,0 +1,87 @@
+package require tcltest
+namespace import tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+
+set magicrc [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+
+# a copy of the working tree without its build
+proc copy {} {
+    global env
+    set scratch [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]
+    set folder [file join $scratch rebar_faults_[pid]_[clock clicks]]
+    file mkdir $folder
+    exec rsync -a --exclude /build/ --exclude /.git/ $::root/ $folder/
+    return $folder
+}
+
+# exit code and output of a command run in a folder
+proc run {folder args} {
+    set here [pwd]
+    cd $folder
+    set status 0
+    try {
+        exec {*}$args 2>@1
+    } trap CHILDSTATUS {output options} {
+        set status [lindex [dict get $options -errorcode] 2]
+        regsub {\nchild process exited abnormally$} $output {} output
+    } on ok output {
+    } finally {
+        cd $here
+    }
+    return [list $status $output]
+}
+
+proc build {folder table cell} {
+    lassign [run $folder env REBAR_TABLE=$table REBAR_OUT=build/mag REBAR_CELLS=$cell \
+        magic -dnull -noconsole -rcfile $::magicrc lib/rebar/build.tcl] status output
+    if {$status} {
+        error "building $cell failed: $output"
+    }
+}
+
+proc check {folder cell} {
+    run $folder [info nameofexecutable] lib/rebar/check.tcl -path mag/leaf build/mag/$cell.mag
+}
+
+# built clean, checked, patched, built again and checked again
+proc planted {patch table cell} {
+    set folder [copy]
+    try {
+        build $folder $table $cell
+        set clean [check $folder $cell]
+        lassign [run $folder patch -p1 -s -i tests/faults/$patch] status output
+        if {$status} {
+            error "$patch does not apply: $output"
+        }
+        build $folder $table $cell
+        set faulty [check $folder $cell]
+    } finally {
+        file delete -force $folder
+    }
+    return [list $clean $faulty]
+}
+
+foreach patch {end_dummy.patch ring_segment.patch} {
+    test header-$patch "$patch says first that it is a deliberate test bug" {
+        set channel [open [file join $root tests faults $patch]]
+        set first [gets $channel]
+        close $channel
+        string match -nocase "*deliberate test bug*" $first
+    } 1
+}
+
+test fault-end-dummy {a dropped end dummy fails the layout check} -body {
+    lassign [planted end_dummy.patch cells/rebar.cells mirror_ic_s] clean faulty
+    list $clean $faulty
+} -match glob -result [list \
+    {0 {mirror_ic_s: pass (1 row, 0 rings, 7 devices)*layout check: 1 cell, 0 failed}} \
+    {1 {mirror_ic_s: row of 6 sg13_hv_nmos at y = 0.00 um has no dummy at its right end*layout check: 1 cell, 1 failed}}]
+
+test fault-ring-segment {a deleted ring segment fails the layout check} -body {
+    lassign [planted ring_segment.patch cells/ring.cells ring_s] clean faulty
+    list $clean $faulty
+} -match glob -result [list \
+    {0 {ring_s: pass (0 rows, 1 ring, 1 device)*layout check: 1 cell, 0 failed}} \
+    {1 {ring_s: p+ tie ring is not closed around the device at*layout check: 1 cell, 1 failed}}]
+
+cleanupTests
