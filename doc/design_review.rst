@@ -1,8 +1,8 @@
 Design review findings
 ======================
 
-The plan of rebar-cells and sink4 was reviewed before design work began. Each finding
-below is tracked to the test or run in this project that covers it. A finding whose part
+Each finding of the design review of the rebar-cells and sink4 plan is tracked below to
+the test or run in this project that covers it. A finding whose part
 is not built yet is held by a row of signoff/pending, which CI prints at every run, and
 the row is named here. Figures are quoted from the runs named beside them.
 

@@ -1,7 +1,7 @@
 * stand-ins with the reference of mirror_ic_s left open; otherwise as
 * mirror_ratio.spice
 * stand-ins for the mirrors and pairs: resistors from each drain to VSS, so
-* the currents at 0.2 V are set by hand. Reference 1.6 kohm (125 uA).
+* the currents at 0.2 V follow from the values. Reference 1.6 kohm (125 uA).
 * mirror_ic_s output 0.51 % high, mirror_ic_m 0.51 % low, mirror_ic_l exact
 .subckt mirror_ic_s dref dout g vss
 rout dout vss 397.970351

@@ -1,5 +1,5 @@
 * stand-ins for the mirrors and pairs: resistors from each drain to VSS, so
-* the currents at 0.2 V are set by hand. Reference 1.6 kohm (125 uA).
+* the currents at 0.2 V follow from the values. Reference 1.6 kohm (125 uA).
 * mirror_ic_s output 0.51 % high, mirror_ic_m 0.51 % low, mirror_ic_l exact
 .subckt mirror_ic_s dref dout g vss
 rref dref vss 1.6k
