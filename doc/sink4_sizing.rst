@@ -7,7 +7,7 @@ of a saturated mirror (Design and implementation of a high precision and wide ra
 adjustable LED drive controller, section 3.1, equations 13 and 14). This document sets
 that claim against the kit's models and sizes the sink from simulation. Every figure
 comes from a report under study/results, and each report names in its first line the
-command that made it. ``make study`` reruns all of them in about 3 minutes on one core.
+command that made it. ``make study`` reruns all of them in about 4 minutes on one core.
 
 All runs use the kit's models (cornerMOShv.lib, cornerRES.lib), one ngspice thread and a
 run folder of their own. Monte Carlo runs use mos_tt_mismatch with a fixed seed, and every
@@ -98,24 +98,52 @@ Gate voltage and reference loop factor
 
 VG is found for 2 mA through 16 unit fingers at VD = 0.2 V. At that VG the loop factor from
 VG to XR is gm/(gds + 1/RSET) of the reference finger, with RSET an rppd of 1 um x 30.85 um
-(8.0 kohm at typ, 27 C) at the resistor corner that goes with the transistor corner.
+(8.0 kohm at typ, 27 C) at the resistor corner that goes with the transistor corner. Both
+finger sizes are simulated.
 
-Run: ``tclsh study/gate_voltage.tcl`` (report study/results/gate_voltage.txt).
+Runs: ``tclsh study/gate_voltage.tcl`` (report study/results/gate_voltage.txt) and
+``tclsh study/gate_voltage.tcl -finger 20x4`` (report study/results/gate_voltage_20x4.txt).
 
-====== ====== ============ ============ ============ ============ ============ ============
-corner res    VG at -40 C  VG at 27 C   VG at 125 C  loop, -40 C  loop, 27 C   loop, 125 C
-====== ====== ============ ============ ============ ============ ============ ============
-tt     typ    1.432        1.579        1.951        0.414        0.255        0.129
-ss     wcs    1.509        1.670        2.080        0.391        0.238        0.117
-ff     bcs    1.354        1.488        1.820        0.437        0.273        0.143
-sf     typ    1.470        1.624        2.014        0.399        0.245        0.122
-fs     typ    1.393        1.533        1.884        0.431        0.267        0.138
-====== ====== ============ ============ ============ ============ ============ ============
+====== ====== ====== ============ ============ ============ ============ ============ ============
+finger corner res    VG at -40 C  VG at 27 C   VG at 125 C  loop, -40 C  loop, 27 C   loop, 125 C
+====== ====== ====== ============ ============ ============ ============ ============ ============
+10 x 2 tt     typ    1.432        1.579        1.951        0.414        0.255        0.129
+10 x 2 ss     wcs    1.509        1.670        2.080        0.391        0.238        0.117
+10 x 2 ff     bcs    1.354        1.488        1.820        0.437        0.273        0.143
+10 x 2 sf     typ    1.470        1.624        2.014        0.399        0.245        0.122
+10 x 2 fs     typ    1.393        1.533        1.884        0.431        0.267        0.138
+20 x 4 tt     typ    1.425        1.569        1.937        0.414        0.257        0.130
+20 x 4 ss     wcs    1.504        1.660        2.069        0.391        0.240        0.118
+20 x 4 ff     bcs    1.345        1.475        1.804        0.438        0.276        0.145
+20 x 4 sf     typ    1.464        1.614        2.002        0.399        0.246        0.123
+20 x 4 fs     typ    1.385        1.521        1.869        0.431        0.270        0.139
+====== ====== ====== ============ ============ ============ ============ ============ ============
 
-The gate line runs from 1.354 V (ff, -40 C) to 2.080 V (ss, 125 C). The loop factor runs
-from 0.117 (ss, 125 C) to 0.437 (ff, -40 C), a little narrower than the 0.10 to 0.50 of
-finding DR2, so compensation of the reference amplifier stays sized at the fast, cold end.
-This is the DC loop factor only; the loop's phase margin was not simulated.
+With the 10 um x 2 um finger the gate line runs from 1.354 V (ff, -40 C) to 2.080 V (ss,
+125 C), and the loop factor from 0.117 (ss, 125 C) to 0.437 (ff, -40 C), a little narrower
+than the 0.10 to 0.50 of finding DR2. The 20 um x 4 um finger has the same W/L and sits 6 to
+16 mV lower, from 1.345 V to 2.069 V. Its loop factor is within 0.003 of the smaller finger's at every corner, so the
+compensation of the reference amplifier stays sized at the fast, cold end. Only the DC loop
+factor was simulated, not the loop's phase margin.
+
+The gate line's capacitance is the second pole of the reference loop. It is found in the same
+runs from a 1 MHz AC analysis with every drain held at 0.2 V. The gate current of the 17
+fingers in the deck is divided by 17 and scaled to the 65 fingers of the array (4 x 16 and the
+reference finger). This figure is the model's cgg plus the gate overlaps, which cgg leaves out,
+and is checked against their sum within 2 %. Wiring is not included.
+
+====== ============== ============== ============== ==============
+finger unit, tt 27 C  line, tt 27 C  line, ff -40 C line, range
+       (fF)           (pF)           (pF)           (pF)
+====== ============== ============== ============== ==============
+10 x 2 90.3           5.87           6.05           5.66 - 6.12
+20 x 4 348.2          22.63          23.38          21.83 - 23.61
+====== ============== ============== ============== ==============
+
+The larger finger raises the gate line from about 6 pF to about 23 pF, 3.85 times, slightly
+less than the area ratio because the overlaps scale with width alone. The reference amplifier's
+compensation (finding DR2) must be sized again for 23.4 pF at ff, -40 C, where the loop factor
+is highest.
 
 Cascode
 ~~~~~~~
@@ -196,8 +224,55 @@ ss 125 C 3.6 V    3.42           67.1           126.0          193.2
 At ff, 125 C, 3.6 V the bias current is 0.90 times its tt value, and the quiescent total
 is 197.8 uA against the 300 uA limit. The largest total of the twelve corners simulated is
 215.8 uA, at ff, -40 C, 3.6 V. The start-up pull-up adds 0.24 to 0.72 uA. The operating
-points were found by DC analysis from ngspice's own initial guess. A start-up transient
-from a VDD ramp was not run.
+points were found by DC analysis from ngspice's own initial guess. The finger size does not
+enter the total, because the deck holds XR with an ideal source in place of the reference
+amplifier and the reference finger, and VREF is trimmed for IREF.
+
+Bias start-up
+~~~~~~~~~~~~~
+
+The generator also has a stable state with no current in either branch, and a DC operating
+point can land on the running state even where the circuit would stay at zero. Start-up is
+therefore simulated as a transient from rest. VDD is ramped linearly from 0 V to its corner
+value in 10 us and in 1 ms and then held for 200 us. The run uses uic with no initial
+conditions, so every node starts at 0 V, and the script fails unless the branch current at
+the first time point is below 1 nA. The study's bias has no enable input, so the ramp is the
+power-up with EN tied to VDD. The five amplifiers load the mirror with their inputs tied
+together at 0.2 V and no feedback, because the study's amplifier has no compensation and
+would oscillate as a follower. Every run is repeated without the start-up's pull-down (xs3)
+as a control, to show that the same deck can stay at zero current.
+
+Besides tt, 27 C, 3.3 V, three corners are simulated where start-up is hardest. At ss, -40 C,
+2.7 V the thresholds are highest and the supply lowest, so the weak pull-up and the pull-down
+have the least drive and no leakage helps. At ff, 125 C, 3.6 V and fs, 125 C, 2.7 V the
+off-state leakage of xs2 works against the pull-up, most of all at fs, 2.7 V, where the PMOS
+pull-up is slow and its gate drive lowest while the NMOS is fast.
+
+Run: ``tclsh study/startup.tcl`` (report study/results/startup.txt).
+
+================= ======== ========== ========== ======== ============ ==============
+corner            ramp     operating  end of     end over within 1 %   without
+                           point (uA) run (uA)   DC       from (us)    start-up (uA)
+================= ======== ========== ========== ======== ============ ==============
+tt 27 C 3.3 V     10 us    4.076      4.076      1.0000   5.9          0.0000
+tt 27 C 3.3 V     1 ms     4.076      4.076      1.0000   588.6        0.0001
+ss -40 C 2.7 V    10 us    4.198      4.198      1.0000   7.9          0.0000
+ss -40 C 2.7 V    1 ms     4.198      4.198      1.0000   781.7        0.0000
+ff 125 C 3.6 V    10 us    3.655      3.655      1.0000   4.9          3.6549
+ff 125 C 3.6 V    1 ms     3.655      3.655      1.0000   472.7        3.6550
+fs 125 C 2.7 V    10 us    3.367      3.367      1.0000   6.4          3.3672
+fs 125 C 2.7 V    1 ms     3.367      3.367      1.0000   643.9        3.3672
+================= ======== ========== ========== ======== ============ ==============
+
+The bias starts at every corner with both ramps and ends within 0.01 % of its operating
+point, so no change to the start-up was needed. The branch stays within 1 % from the time
+given, which on the slow ramp is when VDD passes 1.7 V to 2.1 V. At 27 C and -40 C the
+control stays at zero, so there the start-up is what starts the core. At 125 C the control
+starts as well, from leakage, and those corners show only that the start-up does not hold the
+core away from its operating point. Each run has at most 2000 time steps, and
+``tclsh study/startup.tcl -corners "ss -40 2.7" -steps 8000`` gives the same currents and
+settling times within 0.1 us. Power-up with the enable switches, the real amplifiers and
+their compensation, and EN switching with VDD up, was not simulated.
 
 Reference drain voltage
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -256,8 +331,9 @@ together, is above the review's 0.25 % mainly because the kit's 3 nm length term
 worse, since mean plus 3 sigma is 1.02 %, outside the 1 % ratio limit. The longer amplifier load brings it to 0.95 %, which leaves no useful
 room for wiring. Scaling W and L together by 2, to 20 um x 4 um, keeps W/L and therefore
 VG, and brings mean plus 3 sigma to 0.56 %, leaving 0.44 % for wiring. The cost is four
-times the gate area of the output array and of the gate line's capacitance, which the
-reference loop's compensation (finding DR2) must be sized again for.
+times the gate area of the output array and 3.85 times the gate line's capacitance (see the
+gate voltage section), which the reference loop's compensation (finding DR2) must be sized
+again for.
 
 Changes from the baseline
 -------------------------
@@ -274,17 +350,23 @@ RSET                             8 kohm of rppd          1 um x 30.85 um rppd   
 bias generator                   not chosen              VGS/R, 0.5 um x 365 um  0.90 times its tt current at ff
                                                          rppd                    125 C 3.6 V
 VDREF                            0.2 V                   0.2 V                   see the drain voltage table
+gate line, 65 fingers            about 6 pF              22.6 pF at tt 27 C,     20 um x 4 um finger, reference
+                                                         23.4 pF at ff -40 C     amplifier compensation (DR2) to
+                                                                                 be sized again
+VG range over corners            1.354 to 2.080 V        1.345 to 2.069 V        20 um x 4 um finger
 ================================ ======================= ======================= ==================================
 
-The gate voltage table, the loop factor, the cascode and the quiescent current were
-simulated with the 10 um x 2 um finger. The 20 um x 4 um finger has the same W/L, and its
-gate voltage and loop factor were not simulated again.
+The gate voltage, the loop factor and the gate line were simulated with both fingers (see
+the gate voltage tables). The cascode and the quiescent current do not depend on the finger.
+The drain voltage table was simulated with the 10 um x 2 um finger only. The reference
+amplifier's compensation was not sized again for the larger gate line.
 
 Reruns and CI
 -------------
 
 ``make study`` runs the full study (1000 pairs, 400 amplifiers, 400 reference samples at
-three finger sizes) and rewrites study/results. ``make study-short`` is the CI form: the
-same seeds with 100 pairs, 40 amplifiers and 40 reference samples of the 10 um x 2 um
-finger, writing only under build/study/short. It takes about 16 s. Both run one ngspice
-process at a time.
+three finger sizes, gate voltage for both fingers, start-up at four corners) and rewrites
+study/results. ``make study-short`` is the CI form: the same seeds with 100 pairs, 40
+amplifiers and 40 reference samples of the 10 um x 2 um finger, and start-up at ss, -40 C,
+2.7 V only, writing only under build/study/short. It takes about 25 s. Both run one ngspice
+process at a time, and either fails on any ngspice error or figure that cannot be computed.
