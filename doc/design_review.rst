@@ -38,7 +38,9 @@ Findings DR1 to DR10
      - The reference amplifier gets its own compensation, about 2 pF with a nulling
        resistor, sized at the fast, cold end, with settling checked at 125 C.
      - ``tclsh study/gate_voltage.tcl``: the loop factor at 2 mA runs from 0.117 (ss,
-       125 C) to 0.437 (ff, -40 C). The amplifier, its compensation and the loop bench
+       125 C) to 0.437 (ff, -40 C). With the 20 um x 4 um finger of case 1 below the gate
+       line grows from 5.9 pF to 21.8 to 23.6 pF (``tclsh study/gate_voltage.tcl -finger
+       20x4``), so the compensation must be sized for that. The amplifier, its compensation and the loop bench
        are not built: rows ``unbuilt:sink4:bench_loop`` and
        ``sink4:spec:phase_margin_reference*``.
    * - DR3
@@ -149,8 +151,11 @@ These cases came from a reading of the plan and the specification, without simul
        operating point, and a sink whose bias stays dead after EN rises shows a settling
        time of about zero, because each channel's final current is its leakage.
        Power-up with EN tied to VDD is never simulated.
-     - Not simulated: the sink and its enable bench are not built. The bias study found
-       its operating points by DC analysis only.
+     - For the bias block alone the case does not hold. ``tclsh study/startup.tcl``
+       ramps VDD over 10 us and over 1 ms from every node at 0 V, and the study's bias
+       generator reaches its DC current at tt 27 C 3.3 V, ss -40 C 2.7 V, ff 125 C 3.6 V
+       and fs 125 C 2.7 V. Without its start-up pull-down it stays at zero at 27 C and
+       -40 C, so the deck can show a dead bias. The sink and its enable are not built.
      - Not built yet. The enable bench must take its final current from the trimmed
        2 mA operating point and fail when any channel does not reach it, and must run a
        slow VDD ramp with EN tied to VDD under the same check. Held by
