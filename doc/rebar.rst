@@ -196,5 +196,5 @@ Every common-centroid output reads low against its reference, because the output
 the drop along their tracks and straps and the reference, alone in its row, does not. The
 mirror_cc bench also prints the signed error as signed_pct, which runs from -0.324 % to
 -0.036 % at ss (``signoff sim signoff/rebar.toml mirror_cc --corner ss`` on the same
-layout). An earlier layout with Metal3 straps alone, simulated the same way during design,
-left the outputs 0.25 % to 0.55 % low at ss.
+layout). An earlier layout with straps of Metal3 alone, 0.25 um wide for each unit they collect,
+simulated the same way during design, left the outputs 0.25 % to 0.55 % low at ss.

@@ -194,9 +194,10 @@ proc rebar::DrawRow {plan finger row index y0 tracks width} {
 
 # Vertical straps of Metal3 and Metal4 over the middle of the array join each
 # net's tracks in every row, and carry the port labels at the middle row.
-# Metal3 alone left the outputs 0.25 to 0.55 % low at ss, from the drop along
-# the straps, which the reference does not share. A strap's width
-# follows the units it collects, and a net held by the middle row alone (the
+# The outputs share the drop along their straps and the reference does not,
+# so the straps are made as wide as the array allows: Metal3 alone at 0.25 um
+# a unit left the outputs 0.25 to 0.55 % low at ss. A strap's width follows
+# the units it collects, and a net held by the middle row alone (the
 # reference) gets its strap right over the middle column.
 proc rebar::Straps {plan rows tracks row_pitch width drain_nets gate_nets} {
     variable strap_gap
