@@ -62,12 +62,11 @@ append deck ".control\nset num_threads=1\nop\necho point offset\nprint all\n.end
 lassign [study::points [study::run amplifier_offset $deck]] label values
 set common [study::value $values inp]
 set file [file join $study::build amplifier_offset samples.txt]
-set handle [open $file w]
-puts $handle "# input offset in mV, one amplifier a row\noffset"
+set rows {}
 for {set copy 1} {$copy <= $samples} {incr copy} {
-    puts $handle [expr {1e3 * ([study::value $values inm$copy] - $common)}]
+    lappend rows [expr {1e3 * ([study::value $values inm$copy] - $common)}]
 }
-close $handle
+study::samples $file "input offset in mV, one amplifier a row" offset $rows
 set stats [study::mcstats $file --min $minimum]
 append text "\noffset Monte Carlo, mos_tt_mismatch, 27 C, 3.3 V, seed $seed, $samples amplifiers\n"
 append text [format "mean %.3f mV, sigma %.3f mV\n" [dict get $stats offset.mean] [dict get $stats offset.sigma]]
@@ -75,6 +74,4 @@ append figures "offset.mean_mv = [dict get $stats offset.mean]\n"
 append figures "offset.sigma_mv = [dict get $stats offset.sigma]\n"
 
 study::report $report $text
-set handle [open $figures_file w]
-puts -nonewline $handle $figures
-close $handle
+study::write $figures_file $figures

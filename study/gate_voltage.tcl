@@ -86,6 +86,4 @@ foreach corner $corners {
     }
 }
 study::report $report $text
-set handle [open $figures_file w]
-puts -nonewline $handle $figures
-close $handle
+study::write $figures_file $figures

@@ -85,12 +85,25 @@ proc study::arguments {defaults argv} {
     return $options
 }
 
-proc study::report {path text} {
+proc study::write {path text} {
     file mkdir [file dirname $path]
     set handle [open $path w]
     puts -nonewline $handle $text
     close $handle
+}
+
+proc study::report {path text} {
+    write $path $text
     puts -nonewline $text
+}
+
+# samples for mcstats: a comment, the column names, then one row a line
+proc study::samples {path comment columns rows} {
+    set lines [list "# $comment" [join $columns]]
+    foreach row $rows {
+        lappend lines [join $row]
+    }
+    write $path [join $lines \n]\n
 }
 
 # numpy statistics, "name = value" lines back as a dict

@@ -60,12 +60,9 @@ foreach size $sizes {
 }
 
 set file [file join $study::build reference_finger samples.txt]
-file mkdir [file dirname $file]
-set handle [open $file w]
-puts $handle "# channel over 16 times reference, less one, percent, one sample a row"
-puts $handle [join $columns]
-for {set sample 1} {$sample <= $samples} {incr sample} {puts $handle [join $row($sample)]}
-close $handle
+set rows {}
+for {set sample 1} {$sample <= $samples} {incr sample} {lappend rows $row($sample)}
+study::samples $file "channel over 16 times reference, less one, percent, one sample a row" $columns $rows
 
 set extra {}
 foreach column $columns {lappend extra --extra $column=$averaged}

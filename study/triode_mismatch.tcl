@@ -166,11 +166,9 @@ foreach {label values} [study::points [study::run pairs $deck]] {
 }
 
 set file [file join $study::build pairs samples.txt]
-set handle [open $file w]
-puts $handle "# current ratio of unit finger pairs, percent, one pair a row"
-puts $handle [join $columns]
-for {set pair 1} {$pair <= $pairs} {incr pair} {puts $handle [join $rows($pair)]}
-close $handle
+set lines {}
+for {set pair 1} {$pair <= $pairs} {incr pair} {lappend lines $rows($pair)}
+study::samples $file "current ratio of unit finger pairs, percent, one pair a row" $columns $lines
 
 set ratios {}
 foreach vg $vgs {lappend ratios --ratio sat_$vg/tri_$vg}
