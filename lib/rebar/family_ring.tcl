@@ -101,31 +101,17 @@ proc rebar::family::ring::Content {content model tie net} {
         ports $ports devices [dict get $inner devices]]
 }
 
-# The box that rebar::TileRows paints for a one-row plan, from the same
-# variables it reads: tie bus at the bottom, gate tracks, fingers, drain
-# tracks. The tiler compares it with what was drawn.
+# The box that rebar::TileRows paints for a one-row plan. The tiler
+# compares it with what was drawn.
 proc rebar::family::ring::RowExtent {plan} {
     set rows [dict get $plan rows]
     if {[llength $rows] != 1} {
         error "a ring encloses a single row, and this plan has [llength $rows]"
     }
-    set row [lindex $rows 0]
-    set finger [rebar::leaf::finger [dict get $plan finger]]
-    set gap $::rebar::track_gap
-
-    set gates [llength [lsort -unique [dict values [dict get $plan gates]]]]
-    set low [expr {[dict get $finger bottom] - $gap - $gates * ($::rebar::gate_track + $gap) - $::rebar::bus_height}]
-
-    set high [dict get $finger top]
-    set units {}
-    dict for {unit net} [dict get $plan drains] {
-        dict incr units $net [llength [lsearch -all -exact $row $unit]]
-    }
-    dict for {net count} $units {
-        set high [expr {$high + $gap + [rebar::TrackHeight $count]}]
-    }
-
-    return [list 0 $low [expr {[llength $row] * [dict get $finger pitch]}] $high]
+    set pitch [dict get [rebar::leaf::finger [dict get $plan finger]] pitch]
+    set tracks [rebar::RowTracks $plan]
+    return [list 0 [dict get $tracks row_bottom] \
+        [expr {[llength [lindex $rows 0]] * $pitch}] [dict get $tracks row_top]]
 }
 
 proc rebar::family::ring::tile {name plan} {

@@ -66,22 +66,16 @@ proc rebar::family::mirror_cc::tile {name plan} {
     rebar::TileRows $name $plan
 }
 
-# Rows of fingers, each with its gate tracks and tie bus below and a drain
-# track for every drain net above. Rows are stacked in one orientation, so
-# every unit sees the same surroundings.
-proc rebar::TileRows {name plan} {
+# One row's tracks relative to its fingers, from the plan alone, so that a
+# ring can be planned around a row before the row is drawn. Track heights
+# come from the most units a net has in any one row.
+proc rebar::RowTracks {plan} {
     variable track_gap
     variable gate_track
     variable bus_height
 
     set finger [leaf::finger [dict get $plan finger]]
-    set pitch [dict get $finger pitch]
-    set bottom [dict get $finger bottom]
-    set top [dict get $finger top]
     set rows [dict get $plan rows]
-    set width [expr {[llength [lindex $rows 0]] * $pitch}]
-
-    # track heights from the most units a net has in any one row
     set drain_nets {}
     set per_row {}
     dict for {unit net} [dict get $plan drains] {
@@ -95,21 +89,33 @@ proc rebar::TileRows {name plan} {
     }
     set gate_nets [lsort -unique [dict values [dict get $plan gates]]]
 
-    # one row's tracks, relative to its fingers
-    set y [expr {$bottom - $track_gap}]
+    set y [expr {[dict get $finger bottom] - $track_gap}]
     foreach net $gate_nets {
         dict set tracks $net [list [expr {$y - $gate_track}] $y]
         set y [expr {$y - $gate_track - $track_gap}]
     }
     dict set tracks VSS [list [expr {$y - $bus_height}] $y]
     set row_bottom [expr {$y - $bus_height}]
-    set y [expr {$top + $track_gap}]
+    set y [expr {[dict get $finger top] + $track_gap}]
     foreach net $drain_nets {
         set height [TrackHeight [dict get $per_row $net]]
         dict set tracks $net [list $y [expr {$y + $height}]]
         set y [expr {$y + $height + $track_gap}]
     }
-    set row_pitch [expr {$y - $row_bottom}]
+    return [dict create tracks $tracks drain_nets $drain_nets gate_nets $gate_nets \
+        row_bottom $row_bottom row_top [expr {$y - $track_gap}] row_pitch [expr {$y - $row_bottom}]]
+}
+
+# Rows of fingers, each with its gate tracks and tie bus below and a drain
+# track for every drain net above. Rows are stacked in one orientation, so
+# every unit sees the same surroundings.
+proc rebar::TileRows {name plan} {
+    set finger [leaf::finger [dict get $plan finger]]
+    set pitch [dict get $finger pitch]
+    set rows [dict get $plan rows]
+    set width [expr {[llength [lindex $rows 0]] * $pitch}]
+    set layout [RowTracks $plan]
+    dict with layout {}
 
     load $name -silent
     set index 0
