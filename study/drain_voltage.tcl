@@ -23,11 +23,7 @@ vgc gc 0 $gate
 xc out gc d 0 sg13_hv_nmos w=60u l=0.45u
 .control
 set num_threads=1
-dc vg 1.0 3.6 0.01
-meas dc vg2ma when i(vm)=2m
-set vgate = \$&vg2ma
-alter vg = \$vgate
-op
+[study::gate_for_2ma 3.6]
 echo point drain
 print v(g) i(vm) i(vout) @n.x1.nsg13_hv_nmos\[gds\] @n.x1.nsg13_hv_nmos\[ids\]
 .endc

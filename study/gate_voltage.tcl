@@ -32,11 +32,7 @@ iset 0 xs 125u
 xrset xs xr 0 rppd w=1u l=30.85u
 .control
 set num_threads=1
-dc vg 1.0 2.6 0.01
-meas dc vg2ma when i(vm)=2m
-set vgate = \$&vg2ma
-alter vg = \$vgate
-op
+[study::gate_for_2ma 2.6]
 echo point $corner $temperature
 print v(g) i(vm) i(vmr) v(xs) @n.xr.nsg13_hv_nmos\[gm\] @n.xr.nsg13_hv_nmos\[gds\] @n.xr.nsg13_hv_nmos\[cgg\] @n.xr.nsg13_hv_nmos\[cgsol\] @n.xr.nsg13_hv_nmos\[cgdol\]
 ac lin 1 1meg 1meg

@@ -92,6 +92,16 @@ proc study::write {path text} {
     close $handle
 }
 
+# control lines that sweep vg up to top, set it where i(vm) is 2 mA and
+# take the operating point there
+proc study::gate_for_2ma {top} {
+    return "dc vg 1.0 $top 0.01
+meas dc vg2ma when i(vm)=2m
+set vgate = \$&vg2ma
+alter vg = \$vgate
+op"
+}
+
 proc study::report {path text} {
     write $path $text
     puts -nonewline $text
