@@ -9,8 +9,10 @@ LIBRARY := $(wildcard lib/rebar/*.tcl)
 TABLES := $(wildcard cells/*.cells)
 REBAR_CELLS := $(shell awk '!/^[ \t]*(\#|$$)/ {print $$1}' $(TABLES))
 
-.PHONY: all layouts netlists test unit check-layout signoff clean
-all: layouts netlists
+SINK4_TABLE := sink4/sink4.cells
+
+.PHONY: all layouts netlists sink4 test unit check-layout signoff clean
+all: layouts netlists sink4
 
 include study/study.mk
 
@@ -27,6 +29,12 @@ build/spice/.built: $(TABLES) $(LIBRARY)
 	$(TCLSH) lib/rebar/netlists.tcl build/spice $(TABLES)
 	@touch $@
 
+sink4: build/spice/sink4.spice
+build/spice/sink4.spice: $(SINK4_TABLE) sink4/sink4.spice $(LIBRARY)
+	$(TCLSH) lib/rebar/netlists.tcl build/spice/sink4 $(SINK4_TABLE)
+	{ echo "* sink4: library cells written from $(SINK4_TABLE), then sink4/sink4.spice, joined by make"; \
+	  cat build/spice/sink4/*.spice sink4/sink4.spice; } > $@
+
 check-layout: layouts
 	$(TCLSH) lib/rebar/check.tcl -path mag/leaf $(REBAR_CELLS:%=build/mag/%.mag)
 
@@ -35,12 +43,14 @@ unit:
 
 signoff: all
 	signoff run signoff/rebar.toml
+	signoff run signoff/sink4.toml
 
 test: all
 	$(TCLSH) tests/all.tcl
 	$(MAKE) --no-print-directory check-layout
 	$(MAKE) --no-print-directory study-short
 	signoff run signoff/rebar.toml
+	signoff run signoff/sink4.toml
 
 clean:
 	rm -rf build

@@ -73,7 +73,7 @@ proc rebar::family::ring::Content {content model tie net} {
 
     if {$keys eq "finger"} {
         set leaf [dict get $content finger]
-        set finger [rebar::leaf::finger $leaf]
+        set finger [rebar::leaf::drawn $leaf]
         if {[dict get $finger model] ne $model} {
             error "a $tie ring encloses $model, and $leaf is [dict get $finger model]"
         }
@@ -108,7 +108,7 @@ proc rebar::family::ring::RowExtent {plan} {
     if {[llength $rows] != 1} {
         error "a ring encloses a single row, and this plan has [llength $rows]"
     }
-    set pitch [dict get [rebar::leaf::finger [dict get $plan finger]] pitch]
+    set pitch [dict get [rebar::leaf::drawn [dict get $plan finger]] pitch]
     set tracks [rebar::RowTracks $plan]
     return [list 0 [dict get $tracks row_bottom] \
         [expr {[llength [lindex $rows 0]] * $pitch}] [dict get $tracks row_top]]
@@ -165,7 +165,7 @@ proc rebar::family::ring::tile {name plan} {
 # one finger at the origin, its terminals labelled on metal1 pads in the top
 # cell so that the labels do not sit on subcell paint alone
 proc rebar::family::ring::TileFinger {leaf} {
-    set finger [rebar::leaf::finger $leaf]
+    set finger [rebar::leaf::drawn $leaf]
     rebar::Place $leaf U0 0 0
     set bottom [dict get $finger bottom]
     set top [dict get $finger top]

@@ -9,6 +9,7 @@ namespace eval rebar::leaf {
             body {45 0 145 750} column {80 110}
             dummy rppd_w1_l7p5_dummy tie ptap_row_lv
         }
+        rppd_w0p5_l126 {model rppd w 0.5 l 126}
     }
     variable ties
     dict set ties ptap_row_lv {width 190 height 60}
@@ -141,6 +142,9 @@ proc rebar::family::rppd_array::tile {name plan} {
     variable ::rebar::bus_height
 
     set leaf [rebar::leaf::resistor [dict get $plan leaf]]
+    if {![dict exists $leaf pitch]} {
+        error "resistor \"[dict get $plan leaf]\" has no leaf drawn yet"
+    }
     set pitch [dict get $leaf pitch]
     set bottom [dict get $leaf bottom]
     set top [dict get $leaf top]

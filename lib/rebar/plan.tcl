@@ -35,17 +35,27 @@ proc rebar::Number {value} {
     return [string trimright [string trimright [format %.4f $value] 0] .]
 }
 
-# one device per place in a row of fingers, dummies shorted to VSS
+# source and bulk of a row: NMOS rows sit on VSS, PMOS rows in their own
+# well with a common source S
+proc rebar::RowSupplies {finger} {
+    if {[dict get $finger model] eq "sg13_hv_pmos"} {
+        return {S NW}
+    }
+    return {VSS VSS}
+}
+
+# one device per place in a row of fingers, dummies shorted to the bulk
 proc rebar::FingerDevices {row drains gates finger} {
     set size "w=[Number [dict get $finger w]]u l=[Number [dict get $finger l]]u ng=1 m=1"
     set model [dict get $finger model]
+    lassign [RowSupplies $finger] source bulk
     set devices {}
     set index 0
     foreach unit $row {
         if {$unit eq "dummy"} {
-            set terminals {VSS VSS VSS VSS}
+            set terminals [list $bulk $bulk $bulk $bulk]
         } else {
-            set terminals [list [dict get $drains $unit] [dict get $gates $unit] VSS VSS]
+            set terminals [list [dict get $drains $unit] [dict get $gates $unit] $source $bulk]
         }
         lappend devices [list U$index $model $terminals $size]
         incr index
@@ -53,10 +63,10 @@ proc rebar::FingerDevices {row drains gates finger} {
     return $devices
 }
 
-# drain nets in the order their units are named, then gate nets, then VSS
-proc rebar::RowPorts {drains gates} {
+# drain nets in the order their units are named, then gate nets, then source and bulk
+proc rebar::RowPorts {drains gates finger} {
     set ports {}
-    foreach net [concat [dict values $drains] [lsort [dict values $gates]] VSS] {
+    foreach net [concat [dict values $drains] [lsort [dict values $gates]] [RowSupplies $finger]] {
         if {$net ni $ports} {
             lappend ports $net
         }
@@ -79,7 +89,7 @@ proc rebar::family::mirror::plan {parameters} {
         dict set gates $name G
     }
     return [dict create finger [dict get $parameters finger] rows [list $row] \
-        drains $drains gates $gates ports [rebar::RowPorts $drains $gates] \
+        drains $drains gates $gates ports [rebar::RowPorts $drains $gates $finger] \
         devices [rebar::FingerDevices $row $drains $gates $finger]]
 }
 
@@ -91,7 +101,7 @@ proc rebar::family::pair::plan {parameters} {
     set drains {A DA B DB}
     set gates {A GA B GB}
     return [dict create finger [dict get $parameters finger] rows [list $row] \
-        drains $drains gates $gates ports [rebar::RowPorts $drains $gates] \
+        drains $drains gates $gates ports [rebar::RowPorts $drains $gates $finger] \
         devices [rebar::FingerDevices $row $drains $gates $finger]]
 }
 
@@ -106,6 +116,6 @@ proc rebar::family::mirror_cc::plan {parameters} {
         dict set gates $name G
     }
     return [dict create finger [dict get $parameters finger] rows $rows \
-        drains $drains gates $gates ports [rebar::RowPorts $drains $gates] \
+        drains $drains gates $gates ports [rebar::RowPorts $drains $gates $finger] \
         devices [rebar::FingerDevices [concat {*}$rows] $drains $gates $finger]]
 }

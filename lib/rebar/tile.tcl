@@ -74,7 +74,7 @@ proc rebar::RowTracks {plan} {
     variable gate_track
     variable bus_height
 
-    set finger [leaf::finger [dict get $plan finger]]
+    set finger [leaf::drawn [dict get $plan finger]]
     set rows [dict get $plan rows]
     set drain_nets {}
     set per_row {}
@@ -110,7 +110,7 @@ proc rebar::RowTracks {plan} {
 # track for every drain net above. Rows are stacked in one orientation, so
 # every unit sees the same surroundings.
 proc rebar::TileRows {name plan} {
-    set finger [leaf::finger [dict get $plan finger]]
+    set finger [leaf::drawn [dict get $plan finger]]
     set pitch [dict get $finger pitch]
     set rows [dict get $plan rows]
     set width [expr {[llength [lindex $rows 0]] * $pitch}]

@@ -1,0 +1,10 @@
+* stand-in sink4: the VREF pin resistance rises 0.01 % a kelvin, so the
+* channel-to-reference ratio rises with it
+.subckt sink4 VDD VSS VREF EN OUT1 OUT2 OUT3 OUT4
+bout1 OUT1 VSS i = 2e-3 * v(VREF)
+bout2 OUT2 VSS i = 2e-3 * v(VREF)
+bout3 OUT3 VSS i = 2e-3 * v(VREF)
+bout4 OUT4 VSS i = 2e-3 * v(VREF)
+rref VREF VSS 7950.311 tc1=1e-4
+rdd VDD VSS 33k
+.ends

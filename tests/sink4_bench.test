@@ -1,0 +1,105 @@
+package require tcltest
+namespace import tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+if {![info exists ::env(PDK_ROOT)]} {set ::env(PDK_ROOT) /opt/pdk}
+
+source [file join $root tests standin.tcl]
+
+proc figures {deck case names} {
+    set log [sink4_bench $deck $deck.$case [list [sink4_case $case]]]
+    lmap name $names {
+        lmap value [printed $log $name] {format %.4f $value}
+    }
+}
+
+# trim
+test trim-from-above {2.4 mA at the first step is scaled down to 1.0 V} -body {
+    figures compliance sink4_linear {vref_trim_v trim_steps trim_current_ma}
+} -result {1.0000 2.0000 2.0000}
+
+test trim-from-below {1.6 mA at the first step is scaled up to 1.5 V} -body {
+    figures compliance sink4_low_gain {vref_trim_v trim_steps trim_current_ma}
+} -result {1.5000 2.0000 2.0000}
+
+test trim-secant {an offset in VREF takes a secant step after the first} -body {
+    figures mc sink4_offset {vref_trim_v trim_steps trim_current_ma}
+} -result {1.0000 3.0000 2.0000}
+
+test trim-out-of-reach {a channel current that saturates at 1.5 mA voids the run} -body {
+    figures supply sink4_saturating {vref_trim_v}
+} -returnCodes error -match glob -result {ngspice failed:*trim: 2 mA would need VREF outside 0.6 V to 2.4 V, after 2 steps*}
+
+# figure arithmetic
+test mc-mismatch-signs {OUT1 high and OUT3 low give each pair its own sign} -body {
+    figures mc sink4_spread {mismatch_12_pct mismatch_23_pct mismatch_34_pct mismatch_41_pct}
+} -result {0.9950 1.0050 -1.0050 -0.9950}
+
+test mc-mismatch-reversed {OUT1 low and OUT3 high turn every sign} -body {
+    figures mc sink4_spread_reversed {mismatch_12_pct mismatch_23_pct mismatch_34_pct mismatch_41_pct}
+} -result {-1.0050 -0.9950 0.9950 1.0050}
+
+test ratio-exact {pin currents in the design ratio read zero} -body {
+    figures mc sink4_linear {ratio_n ratio_error_pct}
+} -result {15.9006 0.0000}
+
+test ratio-sense {a reference current 0.5 % low reads +0.5 %} -body {
+    figures compliance sink4_reference_low {ratio_error_pct}
+} -result {0.5000}
+
+test compliance-worst {OUT3's 0.3 % a volt wins over OUT1's 0.1 %, at 0.35 V} -body {
+    figures compliance sink4_droop {error_pct points}
+} -result {0.7950 33.0000}
+
+test compliance-worst-reversed {the same with OUT1 and OUT3 swapped} -body {
+    figures compliance sink4_droop_reversed {error_pct}
+} -result {0.7950}
+
+test compliance-flat {a flat channel reads zero} -body {
+    figures compliance sink4_linear {error_pct}
+} -result {0.0000}
+
+test supply-worst {OUT4's 0.4 % a volt wins over OUT2's 0.2 %, at 2.7 V} -body {
+    figures supply sink4_droop {line_pct}
+} -result {0.2400}
+
+test supply-worst-reversed {the same with OUT2 and OUT4 swapped} -body {
+    figures supply sink4_droop_reversed {line_pct}
+} -result {0.2400}
+
+test supply-quiescent {VDD and VREF pin currents together, largest at 3.6 V} -body {
+    figures supply sink4_linear {iq_ua}
+} -result {234.8720}
+
+test drift-worst {0.01 % a kelvin on the reference reads 0.98 %, at 125 C} -body {
+    figures drift sink4_warm_reference {ratio_drift_pct sweep_check_pct}
+} -result {0.9800 0.0000}
+
+test drift-flat {no temperature term reads zero} -body {
+    figures drift sink4_linear {ratio_drift_pct}
+} -result {0.0000}
+
+# hand calculation at tt, 27 C: unit R = rsh l / (w + 12 nm) + 2 rzspec / w
+# from the kit's rppd card, RSET = R / 8, RDIV = 24 R, k = 4 / 24, and
+# VREF = (2 mA / N) / ((1 - k) / RSET + 1 / RDIV)
+test trim-hand {the sink's trimmed VREF at tt is within 0.5 % of the hand value} -body {
+    set unit [expr {260.0 * 126 / 0.512 + 2 * 35e-6 / 0.5e-6}]
+    set n [expr {16.0 / (1 + (1.0 / 8) / ((1 - 4.0 / 24) * 24))}]
+    set hand [expr {(2e-3 / $n) / ((1 - 4.0 / 24) / ($unit / 8) + 1 / (24 * $unit))}]
+    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    set log [sink4_bench mc hand [list \
+        ".lib $models/cornerMOShv.lib mos_tt" ".lib $models/cornerRES.lib res_typ" \
+        ".lib $models/cornerCAP.lib cap_typ" ".include [file join $::root build spice sink4.spice]"]]
+    set trimmed [printed $log vref_trim_v]
+    list [format %.4f $hand] [expr {abs($trimmed / $hand - 1) < 0.005}]
+} -result {1.2023 1}
+
+# broken inputs
+test bench-misnamed {a netlist with no sink4 stops the bench} -body {
+    figures compliance sink4_misnamed {error_pct}
+} -returnCodes error -match glob -result {ngspice failed:*}
+
+test bench-garbled {a netlist cut off in an expression stops the bench} -body {
+    figures mc sink4_garbled {ratio_error_pct}
+} -returnCodes error -match glob -result {ngspice failed:*}
+
+cleanupTests

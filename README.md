@@ -4,12 +4,14 @@ rebar-cells is a Magic Tcl library that tiles hand-drawn leaf cells into matched
 
 The leaves are drawn in Magic and kept under `mag/leaf/`. The Tcl package in `lib/rebar/` works out each tiled cell from its entry in `cells/rebar.cells`, tiles the leaves into a layout and writes the cell's LVS netlist from the same entry, never from the layout. The library manual is `doc/rebar.rst`.
 
+The sink's netlist is the hand-written `sink4/sink4.spice` joined with the library cells listed in `sink4/sink4.cells`, and its testbenches are under `bench/sink4/`. Its design manual is `doc/sink4.rst`.
+
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make` | builds every layout (`build/mag/`) and LVS netlist (`build/spice/`) from source |
-| `make test` | runs the project's tests and the sign-off, `signoff run signoff/rebar.toml` |
+| `make` | builds every layout (`build/mag/`) and LVS netlist (`build/spice/`) from source, and the sink's netlist `build/spice/sink4.spice` |
+| `make test` | runs the project's tests and the sign-off, `signoff run signoff/rebar.toml` and then `signoff run signoff/sink4.toml` |
 | `make study` | reruns the sizing study of the sink (`doc/sink4_sizing.rst`) |
 
 On a fresh machine `bash .ci/run` installs the packages the project uses and then calls `make test`.
