@@ -28,7 +28,7 @@ build/spice/.built: $(TABLES) $(LIBRARY)
 	@touch $@
 
 check-layout: layouts
-	$(TCLSH) lib/rebar/check.tcl -path mag/leaf $(REBAR_CELLS:%=build/mag/%.mag)
+	$(TCLSH) lib/rebar/check.tcl -path mag/leaf $(TABLES:%=-table %) $(REBAR_CELLS:%=build/mag/%.mag)
 
 unit:
 	$(TCLSH) tests/all.tcl

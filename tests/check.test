@@ -7,9 +7,14 @@ package require rebar
 set cases [file join $root tests cases]
 set script [file join $root lib rebar check.tcl]
 
-# verdict and lines of one case layout
-proc judged {name} {
-    lassign [rebar::check::cell [file join $::cases $name.mag] {}] verdict lines
+set table [file join $cases check.cells]
+
+# verdict and lines of one case layout, planned from a table
+proc judged {name {table ""}} {
+    if {$table eq ""} {
+        set table $::table
+    }
+    lassign [rebar::check::cell [file join $::cases $name.mag] {} [list $table]] verdict lines
     return [list $verdict [join $lines \n]]
 }
 
@@ -28,7 +33,7 @@ proc command {prefix arguments} {
 }
 
 proc ext {name} {
-    rebar::check::read_ext [file join $::cases $name.ext]
+    dict get [rebar::check::read_ext [file join $::cases $name.ext]] devices
 }
 
 # rows
@@ -134,6 +139,88 @@ test ring-gaps-wide-right {of two contact gaps the wider one, on the right, is r
     judged check_ring_gaps_wide_right
 } -match glob -result {fail {*its diffusion at (1.40, 3.00) um lies 0.55 um from a contact*}}
 
+# rings of the plan
+
+# two closed rings, one around two of the wanted devices and one around the third
+set encloser_grids [list \
+    [rebar::check::Holes {{0 0 1000 10} {0 990 1000 1000} {0 10 10 990} {990 10 1000 990}}] \
+    [rebar::check::Holes {{2000 0 3000 10} {2000 990 3000 1000} {2000 10 2010 990} {2990 10 3000 990}}]]
+set encloser_devices [list [device 100 100] [device 200 200] [device 2100 100] [device 5000 100]]
+
+test encloser-first {the ring around more of the wanted devices wins when it comes first} {
+    rebar::check::Encloser $encloser_grids $encloser_devices {m 3}
+} {0 2}
+
+test encloser-second {the ring around more of the wanted devices wins when it comes second} {
+    rebar::check::Encloser [lreverse $encloser_grids] $encloser_devices {m 3}
+} {1 2}
+
+test encloser-model {devices of another model do not count} {
+    rebar::check::Encloser $encloser_grids $encloser_devices {other 3}
+} {-1 0}
+
+test uncovered-flush {a cover flush with the rect leaves nothing} {
+    rebar::check::Uncovered {{0 0 100 10}} {{0 0 100 10}}
+} {}
+
+test uncovered-short {a cover 1 short leaves a sliver} {
+    rebar::check::Uncovered {{0 0 100 10}} {{0 0 99 10}}
+} {{99 0 100 10}}
+
+test overlaps-abutting {rects that share an edge do not overlap} {
+    rebar::check::Overlaps {{0 0 100 10}} {{100 0 200 10}}
+} {}
+
+test overlaps-one {rects 1 into each other overlap by 1} {
+    rebar::check::Overlaps {{0 0 100 10}} {{99 0 200 10}}
+} {{99 0 100 10}}
+
+# plans
+
+test plan-ring-n {an n ring's plan holds an n+ ring on VNW in nwell} {
+    rebar::check::planned_rings ring_m [list [file join $root cells ring.cells]]
+} {{kind n+ net VNW well nwell devices {sg13_hv_pmos 1}}}
+
+test plan-ring-row {a ring around a pair holds all six of its fingers} {
+    rebar::check::planned_rings ring_l [list [file join $root cells ring.cells]]
+} {{kind p+ net VSS well {} devices {sg13_hv_nmos 6}}}
+
+test plan-no-ring {a mirror's plan holds no ring} {
+    rebar::check::planned_rings mirror_ic_s [glob [file join $root cells *.cells]]
+} {}
+
+test plan-no-table {no size table fails} -body {
+    rebar::check::planned_rings ring_s {}
+} -returnCodes error -result {no size table is given, so its plan is unknown}
+
+test plan-missing-table {a size table that is not there fails} -body {
+    rebar::check::planned_rings ring_s [list [file join $cases not_there.cells]]
+} -returnCodes error -match glob -result {its size table cannot be read: couldn't open *not_there.cells*}
+
+test plan-garbled-table {a garbled size table fails} -body {
+    rebar::check::planned_rings pair_s [list [file join $cases garbled.cells]]
+} -returnCodes error -match glob -result {its size table cannot be read: *garbled.cells: a line needs a cell name, a family and parameters*}
+
+test plan-not-found {a layout in no size table fails} -body {
+    judged check_ring_closed [file join $root cells ring.cells]
+} -match glob -result {fail {check_ring_closed: cannot be checked: check_ring_closed is in no size table (*ring.cells)}}
+
+test plan-unreadable {a closed, tied ring fails when its plan cannot be read} -body {
+    judged check_ring_closed [file join $cases check_bad_plan.cells]
+} -match glob -result {fail {check_ring_closed: cannot be checked: its plan cannot be read: an inner box of 5 x 14 um is too small*}}
+
+test plan-strange-ring {a ring of a kind the check does not know fails} -setup {
+    rename rebar::family::ring::rings saved_rings
+    proc rebar::family::ring::rings {plan} {
+        list {kind x+ net VSS well {} devices {m 1}}
+    }
+} -body {
+    rebar::check::planned_rings ring_s [list [file join $root cells ring.cells]]
+} -cleanup {
+    rename rebar::family::ring::rings {}
+    rename saved_rings rebar::family::ring::rings
+} -returnCodes error -result {its plan holds a ring the check cannot judge: "kind x+ net VSS well {} devices {m 1}"}
+
 test holes-corner {sides that meet only at corners enclose nothing} {
     dict size [dict get [rebar::check::Holes {{0 0 100 10} {100 10 110 100} {10 100 100 110} {0 10 10 100}}] holes]
 } 0
@@ -220,6 +307,16 @@ test ext-no-scale {an extraction without its scale line fails} -body {
     ext check_no_scale
 } -returnCodes error -result {check_no_scale.ext has no scale line}
 
+test ext-nodes {a name on two node records comes back with two points} {
+    lsort -stride 2 [dict map {name points} [dict get [rebar::check::read_ext [file join $cases check_nodes.ext]] nodes] {
+        set points
+    }]
+} {GND {{-2600.0 -3600.0}} SRC {{0.0 0.0}} VSS {{0.0 0.0} {-2600.0 -3600.0}} a_80_n120# {{400.0 -600.0}}}
+
+test ext-short-node {a node record cut short fails} -body {
+    ext check_short_node
+} -returnCodes error -result {check_short_node.ext line 6 cannot be read: "node "VSS" 1 147.782"}
+
 test ext-missing {a missing extraction fails} -body {
     ext check_not_there
 } -returnCodes error -match glob -result {Magic wrote no extraction *check_not_there.ext}
@@ -227,7 +324,7 @@ test ext-missing {a missing extraction fails} -body {
 # the command
 
 test command-mixed {one failing cell makes the run fail} {
-    command {} [list [file join $cases check_row_clean.mag] [file join $cases check_row_no_left.mag]]
+    command {} [list -table $table [file join $cases check_row_clean.mag] [file join $cases check_row_no_left.mag]]
 } [list 1 [join {
     {check_row_clean: pass (1 row, 0 rings, 5 devices)}
     {check_row_no_left: row of 4 sg13_hv_nmos at y = 0.00 um has no dummy at its left end (device at x = 2.40 um)}
@@ -236,19 +333,27 @@ test command-mixed {one failing cell makes the run fail} {
 } \n]]
 
 test command-pass {a clean cell exits 0} {
-    lindex [command {} [list [file join $cases check_row_clean.mag]]] 0
+    lindex [command {} [list -table $table [file join $cases check_row_clean.mag]]] 0
 } 0
 
 test command-nothing {no layout given fails} {
-    command {} {}
+    command {} [list -table $table]
 } {1 {layout check: no layout given}}
 
+test command-no-table {no size table given fails} {
+    command {} [list [file join $cases check_row_clean.mag]]
+} {1 {layout check: no size table given}}
+
+test command-table-no-file {-table without a file fails} {
+    command {} [list [file join $cases check_row_clean.mag] -table]
+} {1 {layout check: -table needs a file}}
+
 test command-no-magic {a missing Magic fails} -body {
-    command {env PATH=/nonexistent} [list [file join $cases check_row_clean.mag]]
+    command {env PATH=/nonexistent} [list -table $table [file join $cases check_row_clean.mag]]
 } -match glob -result {1 {check_row_clean: cannot be checked: magic is not on PATH*layout check: 1 cell, 1 failed}}
 
 test command-no-kit {an unset PDK_ROOT fails} -body {
-    command {env -u PDK_ROOT} [list [file join $cases check_row_clean.mag]]
+    command {env -u PDK_ROOT} [list -table $table [file join $cases check_row_clean.mag]]
 } -match glob -result {1 {check_row_clean: cannot be checked: PDK_ROOT is not set*}}
 
 cleanupTests

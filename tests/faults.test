@@ -39,8 +39,8 @@ proc build {folder table cell} {
     }
 }
 
-proc check {folder cell} {
-    run $folder [info nameofexecutable] lib/rebar/check.tcl -path mag/leaf build/mag/$cell.mag
+proc check {folder table cell} {
+    run $folder [info nameofexecutable] lib/rebar/check.tcl -path mag/leaf -table $table build/mag/$cell.mag
 }
 
 # built clean, checked, patched, built again and checked again
@@ -48,13 +48,13 @@ proc planted {patch table cell} {
     set folder [copy]
     try {
         build $folder $table $cell
-        set clean [check $folder $cell]
+        set clean [check $folder $table $cell]
         lassign [run $folder patch -p1 -s -i tests/faults/$patch] status output
         if {$status} {
             error "$patch does not apply: $output"
         }
         build $folder $table $cell
-        set faulty [check $folder $cell]
+        set faulty [check $folder $table $cell]
     } finally {
         file delete -force $folder
     }

@@ -8,6 +8,7 @@ namespace eval rebar::check {
     variable reach 500
     variable step 100
     variable seconds 120
+    variable n_well nwell
 
     variable ties {
         p+ {psubdiff ptapdiff hvpsubdiff hvptapdiff psubdiffcont ptapdiffcont hvpsubdiffcont hvptapdiffcont}
@@ -157,9 +158,11 @@ proc rebar::check::read_tree {path paths} {
 
 # .ext reading
 
-# devices as dicts: class model, x y (nm, lower left of the device), centre
+# Devices as dicts: class model, x y (nm, lower left of the device), centre
 # (of the point Magic gives) and dummy (gate, source and drain, or both
-# resistor ends, on one node)
+# resistor ends, on one node). Nodes map each name to the points (nm) of the
+# node records that carry it, so a name on two records is a label that sits
+# on two unconnected nodes.
 proc rebar::check::read_ext {path} {
     variable kit
     if {![file isfile $path]} {
@@ -172,6 +175,7 @@ proc rebar::check::read_ext {path} {
     set scale ""
     set records {}
     set joins {}
+    set named {}
     set number 0
     foreach line $lines {
         incr number
@@ -193,11 +197,24 @@ proc rebar::check::read_ext {path} {
             }
             equiv - merge {
                 lappend joins [lrange $words 1 2]
+
+                # Magic writes the other names of a node right after its record
+                if {[lindex $words 0] eq "equiv" && [llength $named]
+                        && [lindex $words 1] in [lindex $named end 0]} {
+                    lset named end 0 [lsort -unique [concat [lindex $named end 0] [lrange $words 1 2]]]
+                }
             }
             device {
                 lappend records [list $number $words]
             }
-            version - style - timestamp - resistclasses - parameters - node - substrate -
+            node - substrate {
+                lassign $words - name - - x y
+                if {[llength $words] < 7 || ![string is integer -strict $x] || ![string is integer -strict $y]} {
+                    error "[file tail $path] line $number cannot be read: \"$line\""
+                }
+                lappend named [list [list $name] $x $y]
+            }
+            version - style - timestamp - resistclasses - parameters -
             attr - cap - subcap - resist - distance - killnode - port - use - abstract {
             }
             default {
@@ -257,7 +274,15 @@ proc rebar::check::read_ext {path} {
             centre [list [expr {($x0 + $x1) * $scale / 2}] [expr {($y0 + $y1) * $scale / 2}]] nodes $nodes \
             dummy [expr {[llength [lsort -unique $shorted]] == 1}]]
     }
-    return $devices
+
+    set nodes {}
+    foreach record $named {
+        lassign $record names x y
+        foreach name $names {
+            dict lappend nodes $name [list [expr {$x * $scale}] [expr {$y * $scale}]]
+        }
+    }
+    return [dict create devices $devices nodes $nodes]
 }
 
 proc rebar::check::Root {alias name} {
@@ -715,13 +740,15 @@ proc rebar::check::Rows {devices} {
 
 # judging one flattened cell
 
-# findings, each a message, and counts of what was judged
-proc rebar::check::judge {layout devices} {
+# findings, each a message, and counts of what was judged; planned holds the
+# rings of the cell's plan
+proc rebar::check::judge {layout extraction {planned {}}} {
     variable ties
     variable tie_contacts
     variable reach
     variable step
 
+    set devices [dict get $extraction devices]
     set paint [dict get $layout paint]
     set findings {}
     if {![dict size $paint]} {
@@ -811,6 +838,12 @@ proc rebar::check::judge {layout devices} {
                 lappend findings "$kind tie ring is not tied: its contacts reach no labelled metal ($where)"
             }
         }
+
+        foreach ring $planned {
+            if {[dict get $ring kind] eq $kind} {
+                lappend findings {*}[Planned $ring $pieces $closed $grids $devices $layout [dict get $extraction nodes]]
+            }
+        }
     }
 
     # end dummies
@@ -830,6 +863,155 @@ proc rebar::check::judge {layout devices} {
     return [dict create findings $findings rows [llength $rows] rings $rings devices [llength $devices]]
 }
 
+# One ring of the plan against the closed rings of its kind. It must
+# enclose the plan's devices, reach the label of its own net and no other,
+# and lie in its own well (or clear of NWell, if the plan names no well).
+proc rebar::check::Planned {ring pieces closed grids devices layout nodes} {
+    variable tie_contacts
+    variable n_well
+    set kind [dict get $ring kind]
+    set net [dict get $ring net]
+    set wanted [dict get $ring devices]
+    set name "planned $kind ring around [Counted $wanted]"
+    set paint [dict get $layout paint]
+
+    lassign [Encloser $grids $devices $wanted] best enclosed
+    if {$enclosed == 0} {
+        if {![llength $pieces]} {
+            return [list "$name is missing, and the layout holds no $kind tie diffusion"]
+        }
+        return [list "$name is not closed around its devices"]
+    }
+    lassign [lindex $closed $best] rects items
+    set where [format "ring from (%s, %s) to (%s, %s) um" {*}[lmap value [Box $rects] {Um $value}]]
+    set findings {}
+    set total [tcl::mathop::+ {*}[dict values $wanted]]
+    if {$enclosed < $total} {
+        lappend findings "$name encloses only $enclosed of them ($where)"
+    }
+
+    # own net
+    set start [lmap item $items {expr {[lindex $item 0] in $tie_contacts ? $item : [continue]}}]
+    set names [Reached $paint [dict get $layout labels] $start]
+    if {$names ne [list $net]} {
+        if {![llength $names]} {
+            set found "no labelled net"
+        } else {
+            set found [join $names " and "]
+        }
+        set expected [expr {$net in $names ? "$net alone" : $net}]
+        lappend findings "$name is tied to $found, not $expected ($where)"
+    }
+    set points [Get $nodes $net {}]
+    if {[llength $points] > 1} {
+        set places [join [lmap point $points {format "(%s, %s)" [Um [lindex $point 0]] [Um [lindex $point 1]]}] " and "]
+        lappend findings "$net of the $name is labelled on [llength $points] unconnected nodes (at $places um), which Magic's netlist joins by name"
+    }
+
+    # own well
+    set well [dict get $ring well]
+    if {$well ne ""} {
+        set outside [Uncovered $rects [Get $paint $well {}]]
+        if {[llength $outside]} {
+            lappend findings [format "%s leaves %s between (%s, %s) and (%s, %s) um" \
+                $name $well {*}[lmap value [Box $outside] {Um $value}]]
+        }
+    } else {
+        set inside [Overlaps $rects [Get $paint $n_well {}]]
+        if {[llength $inside]} {
+            lappend findings [format "%s lies in %s between (%s, %s) and (%s, %s) um, and its plan names no well" \
+                $name $n_well {*}[lmap value [Box $inside] {Um $value}]]
+        }
+    }
+    return $findings
+}
+
+# Of the closed rings (as grids), the one that encloses the most of the
+# wanted devices (model -> count), as {index count}; the first of equals
+# wins, and none at all gives {-1 0}.
+proc rebar::check::Encloser {grids devices wanted} {
+    set best {-1 0}
+    set index 0
+    foreach grid $grids {
+        set inside {}
+        foreach device $devices {
+            lassign [dict get $device centre] x y
+            if {[dict exists $wanted [dict get $device model]] && [Inside $grid $x $y]} {
+                dict incr inside [dict get $device model]
+            }
+        }
+        set count 0
+        dict for {model number} $wanted {
+            incr count [expr {min($number, [Get $inside $model 0])}]
+        }
+        if {$count > [lindex $best 1]} {
+            set best [list $index $count]
+        }
+        incr index
+    }
+    return $best
+}
+
+# "4 sg13_hv_nmos and 2 sg13_hv_pmos"
+proc rebar::check::Counted {models} {
+    join [lmap model [lsort [dict keys $models]] {string cat [dict get $models $model] " " $model}] " and "
+}
+
+# parts of rects that no cover rect covers
+proc rebar::check::Uncovered {rects cover} {
+    foreach hole $cover {
+        set rest {}
+        foreach rect $rects {
+            lappend rest {*}[Subtract $rect $hole]
+        }
+        set rects $rest
+    }
+    return $rects
+}
+
+proc rebar::check::Subtract {rect hole} {
+    lassign $rect x0 y0 x1 y1
+    lassign $hole a b c d
+    if {$c <= $x0 || $a >= $x1 || $d <= $y0 || $b >= $y1} {
+        return [list $rect]
+    }
+    set parts {}
+    if {$b > $y0} {
+        lappend parts [list $x0 $y0 $x1 $b]
+    }
+    if {$d < $y1} {
+        lappend parts [list $x0 $d $x1 $y1]
+    }
+    set low [expr {max($y0, $b)}]
+    set high [expr {min($y1, $d)}]
+    if {$a > $x0} {
+        lappend parts [list $x0 $low $a $high]
+    }
+    if {$c < $x1} {
+        lappend parts [list $c $low $x1 $high]
+    }
+    return $parts
+}
+
+# areas shared by rects of the two lists, edges and corners not counted
+proc rebar::check::Overlaps {rects others} {
+    set shared {}
+    foreach rect $rects {
+        lassign $rect x0 y0 x1 y1
+        foreach other $others {
+            lassign $other a b c d
+            set left [expr {max($x0, $a)}]
+            set bottom [expr {max($y0, $b)}]
+            set right [expr {min($x1, $c)}]
+            set top [expr {min($y1, $d)}]
+            if {$right > $left && $top > $bottom} {
+                lappend shared [list $left $bottom $right $top]
+            }
+        }
+    }
+    return $shared
+}
+
 proc rebar::check::Box {rects} {
     lassign [lindex $rects 0] left bottom right top
     foreach rect $rects {
@@ -840,6 +1022,41 @@ proc rebar::check::Box {rects} {
         set top [expr {max($top, $y1)}]
     }
     return [list $left $bottom $right $top]
+}
+
+# plans
+
+# The rings of a cell's plan, from its size-table entry, found by the
+# layout's name. A family that draws rings says which through its own
+# rings procedure; the other families hold none.
+proc rebar::check::planned_rings {name tables} {
+    variable ties
+    if {![llength $tables]} {
+        error "no size table is given, so its plan is unknown"
+    }
+    if {[catch {rebar::netlist::read_table $tables} entries]} {
+        error "its size table cannot be read: $entries"
+    }
+    if {![dict exists $entries $name]} {
+        error "$name is in no size table ([join $tables {, }])"
+    }
+    lassign [dict get $entries $name] family parameters
+    if {[catch {
+        set plan [rebar::plan $family $parameters]
+        set command ::rebar::family::${family}::rings
+        set rings [expr {[llength [info commands $command]] ? [$command $plan] : {}}]
+    } problem]} {
+        error "its plan cannot be read: $problem"
+    }
+    foreach ring $rings {
+        if {[catch {
+            expr {[dict exists $ties [dict get $ring kind]] && [dict get $ring net] ne ""
+                && [dict exists $ring well] && [dict size [dict get $ring devices]] > 0}
+        } valid] || !$valid} {
+            error "its plan holds a ring the check cannot judge: \"$ring\""
+        }
+    }
+    return $rings
 }
 
 # Magic
@@ -918,7 +1135,7 @@ proc rebar::check::Tail {log} {
 }
 
 # one cell: {pass|fail lines}
-proc rebar::check::cell {path paths} {
+proc rebar::check::cell {path paths tables} {
     global env
     set name [file rootname [file tail $path]]
     set scratch [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]
@@ -930,10 +1147,11 @@ proc rebar::check::cell {path paths} {
         if {![dict size [dict get $top paint]] && ![llength [dict get $top uses]]} {
             error "it holds no paint"
         }
+        set rings [planned_rings $name $tables]
         set folders [lsort -unique [lmap file [dict values $files] {file dirname $file}]]
         lassign [flatten $path $folders $folder] flat extraction
         set layout [read_mag $flat]
-        set result [judge $layout [read_ext $extraction]]
+        set result [judge $layout [read_ext $extraction] $rings]
     } problem]
     file delete -force $folder
     if {$failed} {
@@ -953,19 +1171,24 @@ proc rebar::check::Plural {count word} {
     expr {$count == 1 ? $word : "${word}s"}
 }
 
-# tclsh check.tcl [-path FOLDER]... CELL.mag...
+# tclsh check.tcl [-path FOLDER]... -table TABLE.cells... CELL.mag...
 proc rebar::check::main {arguments} {
     set paths {}
+    set tables {}
     set layouts {}
     while {[llength $arguments]} {
         set arguments [lassign $arguments word]
-        if {$word eq "-path"} {
+        if {$word in {-path -table}} {
             if {![llength $arguments]} {
-                puts "layout check: -path needs a folder"
+                puts "layout check: $word needs a [expr {$word eq "-path" ? "folder" : "file"}]"
                 return 1
             }
-            set arguments [lassign $arguments folder]
-            lappend paths [file normalize $folder]
+            set arguments [lassign $arguments value]
+            if {$word eq "-path"} {
+                lappend paths [file normalize $value]
+            } else {
+                lappend tables $value
+            }
         } else {
             lappend layouts $word
         }
@@ -974,10 +1197,14 @@ proc rebar::check::main {arguments} {
         puts "layout check: no layout given"
         return 1
     }
+    if {![llength $tables]} {
+        puts "layout check: no size table given"
+        return 1
+    }
 
     set failed 0
     foreach path $layouts {
-        lassign [cell $path $paths] verdict lines
+        lassign [cell $path $paths $tables] verdict lines
         puts [join $lines \n]
         flush stdout
         if {$verdict ne "pass"} {
@@ -990,6 +1217,10 @@ proc rebar::check::main {arguments} {
 
 # The package index sources this file into every interpreter that loads
 # rebar, Magic's included, so the check runs only when it is the script.
-if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+# Loading the package sources it once more from inside a procedure, which
+# the level test tells apart from the run itself.
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]] && [info level] == 0} {
+    lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
+    package require rebar
     exit [rebar::check::main $::argv]
 }

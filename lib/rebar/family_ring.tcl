@@ -200,3 +200,14 @@ proc rebar::family::ring::Drawn {} {
     select clear
     return $drawn
 }
+
+# what the layout check holds the drawn ring to: its tie kind, net and well,
+# and the devices inside as model -> count
+proc rebar::family::ring::rings {plan} {
+    set devices {}
+    foreach device [dict get $plan devices] {
+        dict incr devices [lindex $device 1]
+    }
+    return [list [dict create kind [dict get $plan tie]+ net [dict get $plan net] \
+        well [dict get $plan well] devices $devices]]
+}
