@@ -141,6 +141,75 @@ test ring-gaps-wide-right {of two contact gaps the wider one, on the right, is r
 
 # rings of the plan
 
+test planned-lost-sides {a planned ring with two adjacent sides and their corner gone fails} {
+    judged check_ring_lost_sides
+} {fail {check_ring_lost_sides: planned p+ ring around 1 sg13_hv_nmos is not closed around its devices
+check_ring_lost_sides: fail (0 rows, 0 rings, 1 device)}}
+
+test planned-two-sides-unplanned {the same two sides in a cell without a ring plan still pass} {
+    judged check_tie_two_sides
+} {pass {check_tie_two_sides: pass (0 rows, 0 rings, 1 device)}}
+
+test planned-absent {a planned ring with no tie diffusion at all fails} {
+    judged check_ring_absent
+} {fail {check_ring_absent: planned p+ ring around 1 sg13_hv_nmos is missing, and the layout holds no p+ tie diffusion
+check_ring_absent: fail (0 rows, 0 rings, 1 device)}}
+
+test planned-gap {a planned ring with a gap fails on its plan as well} -body {
+    judged check_ring_gap
+} -match glob -result {fail {*planned p+ ring around 1 sg13_hv_nmos is not closed around its devices*}}
+
+test planned-row {a planned ring around all five devices of its plan passes} {
+    judged check_ring_row
+} {pass {check_ring_row: pass (1 row, 1 ring, 5 devices)}}
+
+test planned-row-one-out {a planned ring around four of its five devices fails} {
+    judged check_ring_row_one_out
+} {fail {check_ring_row_one_out: planned p+ ring around 5 sg13_hv_nmos encloses only 4 of them (ring from (-2.60, -3.60) to (8.30, 3.60) um)
+check_ring_row_one_out: fail (1 row, 1 ring, 5 devices)}}
+
+test planned-wrong-net {a p+ ring tied to another label fails} {
+    judged check_ring_wrong_net
+} {fail {check_ring_wrong_net: planned p+ ring around 1 sg13_hv_nmos is tied to VDD, not VSS (ring from (-2.60, -3.60) to (3.90, 3.60) um)
+check_ring_wrong_net: fail (0 rows, 1 ring, 1 device)}}
+
+test planned-two-labels {a p+ ring that reaches its own label and another fails} {
+    judged check_ring_two_labels
+} {fail {check_ring_two_labels: planned p+ ring around 1 sg13_hv_nmos is tied to S and VSS, not VSS alone (ring from (-2.60, -3.60) to (3.90, 3.60) um)
+check_ring_two_labels: fail (0 rows, 1 ring, 1 device)}}
+
+test planned-unlabelled {a planned ring that reaches no label fails on its plan as well} -body {
+    judged check_ring_unlabelled
+} -match glob -result {fail {*planned p+ ring around 1 sg13_hv_nmos is tied to no labelled net, not VSS*}}
+
+test planned-two-wires {the ring's net labelled on two separate wires fails} {
+    judged check_ring_two_wires
+} {fail {check_ring_two_wires: VSS of the planned p+ ring around 1 sg13_hv_nmos is labelled on 2 unconnected nodes (at (0.00, 0.00) and (-2.60, -3.60) um), which Magic's netlist joins by name
+check_ring_two_wires: fail (0 rows, 1 ring, 1 device)}}
+
+test planned-n-closed {an n+ ring with NWell flush with its outer edge passes} {
+    judged check_ring_n_closed
+} {pass {check_ring_n_closed: pass (0 rows, 1 ring, 1 device)}}
+
+test planned-n-well-short {an n+ ring 10 nm outside its NWell fails} {
+    judged check_ring_n_well_short
+} {fail {check_ring_n_well_short: planned n+ ring around 1 sg13_hv_pmos leaves nwell between (3.89, -3.60) and (3.90, 3.60) um
+check_ring_n_well_short: fail (0 rows, 1 ring, 1 device)}}
+
+test planned-n-outside-well {an n+ ring with one side outside NWell fails} {
+    judged check_ring_n_outside_well
+} {fail {check_ring_n_outside_well: planned n+ ring around 1 sg13_hv_pmos leaves nwell between (3.30, -3.60) and (3.90, 3.60) um
+check_ring_n_outside_well: fail (0 rows, 1 ring, 1 device)}}
+
+test planned-p-beside-well {a p+ ring that only abuts an NWell passes} {
+    judged check_ring_p_beside_well
+} {pass {check_ring_p_beside_well: pass (0 rows, 1 ring, 1 device)}}
+
+test planned-p-in-well {a p+ ring 10 nm into an NWell fails} {
+    judged check_ring_p_in_well
+} {fail {check_ring_p_in_well: planned p+ ring around 1 sg13_hv_nmos lies in nwell between (3.80, -3.60) and (3.90, 3.60) um, and its plan names no well
+check_ring_p_in_well: fail (0 rows, 1 ring, 1 device)}}
+
 # two closed rings, one around two of the wanted devices and one around the third
 set encloser_grids [list \
     [rebar::check::Holes {{0 0 1000 10} {0 990 1000 1000} {0 10 10 990} {990 10 1000 990}}] \
