@@ -61,7 +61,7 @@ proc planted {patch table cell} {
     return [list $clean $faulty]
 }
 
-foreach patch {end_dummy.patch ring_segment.patch} {
+foreach patch {end_dummy.patch ring_segment.patch ring_two_sides.patch} {
     test header-$patch "$patch says first that it is a deliberate test bug" {
         set channel [open [file join $root tests faults $patch]]
         set first [gets $channel]
@@ -83,5 +83,12 @@ test fault-ring-segment {a deleted ring segment fails the layout check} -body {
 } -match glob -result [list \
     {0 {ring_s: pass (0 rows, 1 ring, 1 device)*layout check: 1 cell, 0 failed}} \
     {1 {ring_s: p+ tie ring is not closed around the device at*layout check: 1 cell, 1 failed}}]
+
+test fault-ring-two-sides {a ring without two adjacent sides and their corner fails the layout check} -body {
+    lassign [planted ring_two_sides.patch cells/ring.cells ring_s] clean faulty
+    list $clean $faulty
+} -result [list \
+    [list 0 "ring_s: pass (0 rows, 1 ring, 1 device)\nlayout check: 1 cell, 0 failed"] \
+    [list 1 "ring_s: planned p+ ring around 1 sg13_hv_nmos is not closed around its devices\nring_s: fail (0 rows, 0 rings, 1 device)\nlayout check: 1 cell, 1 failed"]]
 
 cleanupTests
