@@ -134,9 +134,11 @@ Layout check
 
 Shorted dummies drop out of LVS, and a ring with a gap is still one net, so neither a lost
 dummy nor an open ring shows in LVS or in the extracted netlist. ``make check-layout``
-runs ``tclsh lib/rebar/check.tcl -path mag/leaf`` on every built cell. It reads the built
-layout and its leaves, has Magic flatten and extract a copy in a temporary folder, and
-judges the flat paint and the extracted devices. A cell fails when:
+runs ``tclsh lib/rebar/check.tcl -path mag/leaf -table cells/rebar.cells ...`` on every
+built cell, with every size table given once. It reads the built layout and its leaves,
+finds the cell's entry in the size tables by the layout's name and works out its plan as
+the tiler and the netlister do, has Magic flatten and extract a copy in a temporary
+folder, and judges the flat paint and the extracted devices. A cell fails when:
 
 - a device is met by tie diffusion of one kind on three or four sides but lies in no
   closed ring (the ring is not closed);
@@ -147,14 +149,55 @@ judges the flat paint and the extracted devices. A cell fails when:
   pitches. A dummy transistor has its gate, source and drain on one node, and a dummy
   resistor both ends on one node.
 
-A layout that is missing, garbled, drawn for another kit, holds no device, or that Magic
-cannot flatten or extract within 120 s fails as well. Tie diffusion that meets a device on
-two sides only, as the tie strips of a finger row do, is not taken for a ring, so a ring
-that has lost two whole sides is not reported. "Tied" accepts any labelled net.
+Every ring that the plan holds is also compared with the layout, as LVS compares the
+layout with the netlist. A ring cell's plan holds one ring, with its tie kind, its net,
+its well and the devices it encloses. The ring of the plan is matched to the closed ring
+of its kind that encloses the most of those devices, which are counted by model at the
+point Magic gives for each.
 
-The check has two planted faults in tests/faults, which signoff applies to a copy of the
+======================= ===================================================================
+Rule                    The cell fails when
+======================= ===================================================================
+closed                  no closed ring of the planned kind encloses the devices of the
+                        plan, whatever tie diffusion is left, or the best one encloses
+                        only some of them
+tied to its own net     the ring's contacts reach a label other than the planned net (VSS
+                        for a p+ ring, VNW for an n+ ring), or no label
+one node for its net    Magic extracts the planned net on more than one node
+in its own well         an n+ ring leaves NWell anywhere along its length, or a p+ ring,
+                        whose plan names no well, overlaps NWell
+======================= ===================================================================
+
+Magic does not keep two separate wires that carry the same label apart in its netlist. It
+warns that the label is attached to more than one unconnected node, writes both nodes
+under that name, and ext2spice puts both on one net, so LVS passes. The check reads the
+node names from the extraction for that reason.
+
+A layout that is missing, garbled, drawn for another kit or holds no device fails as
+well, and so does one that is in none of the size tables, whose table or plan cannot be
+read, or that Magic cannot flatten or extract within 120 s. The check still cannot see
+the following:
+
+- In a cell whose plan holds no ring, rings are inferred from the geometry alone. Tie
+  diffusion that meets a device on two sides only, as the tie strips of a finger row do,
+  is not taken for a ring, and a ring found there counts as tied when it reaches any
+  label.
+- Devices are matched to a planned ring by model and count, not by name, and the ring's
+  size and place are not compared with the inner box of the plan.
+- Labels are followed through the flat cell's contacts, metal and vias only, so a net that
+  is joined in a parent cell is not seen as joined. Only the planned ring's net is held to
+  one node.
+- The NWell under an n+ ring is not checked to be the well of the enclosed PMOS devices.
+
+The check has three planted faults in tests/faults, which signoff applies to a copy of the
 project: end_dummy.patch leaves out the right-end dummy of the first row of every finger
-row, and ring_segment.patch leaves out one edge leaf of every ring.
+row, ring_segment.patch leaves out one edge leaf of every ring, and ring_two_sides.patch
+leaves the bottom side, the right side and the corner between them out of ring_s. Only
+the comparison with the plan catches the last one, since what is left meets the finger on
+two sides. At commit b4de126, ``tclsh tests/all.tcl`` passed its 298 tests, ``make
+check-layout`` passed the fifteen cells, and ``signoff run signoff/rebar.toml`` ended in
+SIGNOFF PASS with the three faults caught. The review's forty random faults were not drawn
+again against this check.
 
 Cells
 -----
