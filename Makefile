@@ -36,7 +36,7 @@ build/spice/sink4.spice: $(SINK4_TABLE) sink4/sink4.spice $(LIBRARY)
 	  cat build/spice/sink4/*.spice sink4/sink4.spice; } > $@
 
 check-layout: layouts
-	$(TCLSH) lib/rebar/check.tcl -path mag/leaf $(REBAR_CELLS:%=build/mag/%.mag)
+	$(TCLSH) lib/rebar/check.tcl -path mag/leaf $(TABLES:%=-table %) $(REBAR_CELLS:%=build/mag/%.mag)
 
 unit:
 	$(TCLSH) tests/all.tcl

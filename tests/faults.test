@@ -39,8 +39,8 @@ proc build {folder table cell} {
     }
 }
 
-proc check {folder cell} {
-    run $folder [info nameofexecutable] lib/rebar/check.tcl -path mag/leaf build/mag/$cell.mag
+proc check {folder table cell} {
+    run $folder [info nameofexecutable] lib/rebar/check.tcl -path mag/leaf -table $table build/mag/$cell.mag
 }
 
 # built clean, checked, patched, built again and checked again
@@ -48,20 +48,20 @@ proc planted {patch table cell} {
     set folder [copy]
     try {
         build $folder $table $cell
-        set clean [check $folder $cell]
+        set clean [check $folder $table $cell]
         lassign [run $folder patch -p1 -s -i tests/faults/$patch] status output
         if {$status} {
             error "$patch does not apply: $output"
         }
         build $folder $table $cell
-        set faulty [check $folder $cell]
+        set faulty [check $folder $table $cell]
     } finally {
         file delete -force $folder
     }
     return [list $clean $faulty]
 }
 
-foreach patch {end_dummy.patch ring_segment.patch} {
+foreach patch {end_dummy.patch ring_segment.patch ring_two_sides.patch} {
     test header-$patch "$patch says first that it is a deliberate test bug" {
         set channel [open [file join $root tests faults $patch]]
         set first [gets $channel]
@@ -83,5 +83,12 @@ test fault-ring-segment {a deleted ring segment fails the layout check} -body {
 } -match glob -result [list \
     {0 {ring_s: pass (0 rows, 1 ring, 1 device)*layout check: 1 cell, 0 failed}} \
     {1 {ring_s: p+ tie ring is not closed around the device at*layout check: 1 cell, 1 failed}}]
+
+test fault-ring-two-sides {a ring without two adjacent sides and their corner fails the layout check} -body {
+    lassign [planted ring_two_sides.patch cells/ring.cells ring_s] clean faulty
+    list $clean $faulty
+} -result [list \
+    [list 0 "ring_s: pass (0 rows, 1 ring, 1 device)\nlayout check: 1 cell, 0 failed"] \
+    [list 1 "ring_s: planned p+ ring around 1 sg13_hv_nmos is not closed around its devices\nring_s: fail (0 rows, 0 rings, 1 device)\nlayout check: 1 cell, 1 failed"]]
 
 cleanupTests
