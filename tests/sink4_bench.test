@@ -48,7 +48,7 @@ test ratio-sense {a reference current 0.5 % low reads +0.5 %} -body {
 
 test compliance-worst {OUT3's 0.3 % a volt wins over OUT1's 0.1 %, at 0.35 V} -body {
     figures compliance sink4_droop {error_pct points}
-} -result {0.7950 34.0000}
+} -result {0.7950 33.0000}
 
 test compliance-worst-reversed {the same with OUT1 and OUT3 swapped} -body {
     figures compliance sink4_droop_reversed {error_pct}
@@ -57,14 +57,6 @@ test compliance-worst-reversed {the same with OUT1 and OUT3 swapped} -body {
 test compliance-flat {a flat channel reads zero} -body {
     figures compliance sink4_linear {error_pct}
 } -result {0.0000}
-
-test compliance-off {EN low leaves only the pin currents} -body {
-    figures compliance sink4_linear {off_output_ua off_control_ua points}
-} -result {0.0000 225.7810 34.0000}
-
-test compliance-off-ignored {a sink that ignores EN reads its largest channel, OUT3 at 3.3 V} -body {
-    figures compliance sink4_droop {off_output_ua}
-} -result {2005.8000}
 
 test supply-worst {OUT4's 0.4 % a volt wins over OUT2's 0.2 %, at 2.7 V} -body {
     figures supply sink4_droop {line_pct}

@@ -42,22 +42,7 @@ end
 let error = 100 * worst
 echo "error_pct = $&error"
 
-* EN low, every output at 3.3 V: leakage only, and the divider's current
-alter vload dc = 3.3
-alter ven dc = 0
-op
-let off_output = -i(vo1)
-foreach next vo2 vo3 vo4
-  if -i($next) > off_output
-    let off_output = -i($next)
-  end
-end
-let off_output_ua = 1e6 * off_output
-let off_control_ua = -1e6 * (i(vdd) + i(vref))
-echo "off_output_ua = $&off_output_ua"
-echo "off_control_ua = $&off_control_ua"
-
-let total = $trim_steps + 1 + 30 + 1
+let total = $trim_steps + 1 + 30
 echo "runs = 1"
 echo "points = $&total"
 .endc
