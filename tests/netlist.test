@@ -121,6 +121,25 @@ test kit-right {the leaves' own kit passes} -body {
 } -result {}
 
 set cases [file join $root tests cases]
+test pmos-pair {a PMOS pair has a common source and its well as ports} -body {
+    set text [rebar::netlist::cell input [rebar::plan pair {finger hvp_w20_l5 count 2}]]
+    list [lrange [lindex [split $text \n] 0] 2 end] [devices $text]
+} -result {{DA DB GA GB S NW} {{NW NW NW NW} {DA GA S NW} {DB GB S NW} {DB GB S NW} {DA GA S NW} {NW NW NW NW}}}
+
+test sink4-table {the sink's cells are planned from its own table} -body {
+    set sink [rebar::netlist::read_table [file join $root sink4 sink4.cells]]
+    set counts {}
+    dict for {name entry} $sink {
+        lassign $entry family parameters
+        lappend counts $name [llength [devices [rebar::netlist::cell $name [rebar::plan $family $parameters]]]]
+    }
+    set counts
+} -result {sink4_array 75 sink4_input 6 sink4_load 6 sink4_rset 10 sink4_rdiv 26 sink4_rbias 5}
+
+test undrawn-finger {a finger sized for a netlist but not drawn can't be tiled} -body {
+    rebar::leaf::drawn hvn_w20_l4
+} -returnCodes error -result {finger "hvn_w20_l4" has no leaf drawn yet}
+
 test table-missing {a missing table fails} -body {
     rebar::netlist::read_table [file join $cases no_such.cells]
 } -returnCodes error -match glob -result {couldn't open*}

@@ -159,7 +159,11 @@ test tie-size {the tie's metal and contacts span one pitch} -body {
 
 test resistor-unknown {an unknown resistor leaf fails} -body {
     rebar::leaf::resistor rppd_w2_l15
-} -returnCodes error -result {no resistor leaf "rppd_w2_l15"; the library has rppd_w1_l7p5}
+} -returnCodes error -result {no resistor leaf "rppd_w2_l15"; the library has rppd_w1_l7p5, rppd_w0p5_l126}
+
+test resistor-undrawn {a resistor sized for a netlist but not drawn can't be tiled} -body {
+    rebar::family::rppd_array::tile sink4_rset [rebar::plan rppd_array {connect parallel leaf rppd_w0p5_l126 units {set 8}}]
+} -returnCodes error -result {resistor "rppd_w0p5_l126" has no leaf drawn yet}
 
 # plans
 test plan-ports {two ports a section, in order, then VSS} -body {
