@@ -47,8 +47,8 @@ test ratio-sense {a reference current 0.5 % low reads +0.5 %} -body {
 } -result {0.5000}
 
 test compliance-worst {OUT3's 0.3 % a volt wins over OUT1's 0.1 %, at 0.35 V} -body {
-    figures compliance sink4_droop {error_pct points}
-} -result {0.7950 33.0000}
+    figures compliance sink4_droop {error_pct points sweep_check_pct}
+} -result {0.7950 33.0000 0.0000}
 
 test compliance-worst-reversed {the same with OUT1 and OUT3 swapped} -body {
     figures compliance sink4_droop_reversed {error_pct}

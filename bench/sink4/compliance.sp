@@ -42,6 +42,12 @@ end
 let error = 100 * worst
 echo "error_pct = $&error"
 
+* the sweep at 1.0 V against the trim's own operating point
+let swept_mean = (i(vo1)[6] + i(vo2)[6] + i(vo3)[6] + i(vo4)[6]) / 4
+let trimmed_mean = ({$trim_plot}.vo1#branch + {$trim_plot}.vo2#branch + {$trim_plot}.vo3#branch + {$trim_plot}.vo4#branch) / 4
+let sweep_check = 100 * abs(swept_mean / trimmed_mean - 1)
+echo "sweep_check_pct = $&sweep_check"
+
 let total = $trim_steps + 1 + 30
 echo "runs = 1"
 echo "points = $&total"
