@@ -27,9 +27,11 @@ Findings DR1 to DR10
      - Cascode sized at ss, 125 C, 2.7 V with 20 % current margin. The amplifier output
        must reach VDD - 0.3 V.
      - ``tclsh study/cascode.tcl`` (doc/sink4_sizing.rst): 50 um is the narrowest that
-       carries 2.4 mA there, and 60 um carries 2.90 mA. The compliance bench on schematic
-       and extracted netlists is not built: rows ``unbuilt:sink4:bench_compliance`` and
-       ``sink4:spec:compliance*``.
+       carries 2.4 mA there, and 60 um carries 2.90 mA. The compliance bench of
+       ``signoff run signoff/sink4.toml`` (commit 1225569) gives 0.309 % at ss, 125 C,
+       2.7 V on the schematic, and 0.478 % at worst (ff, -40 C, 3.6 V, set by the
+       cascode's impact ionisation at 3.3 V, doc/sink4.rst). The extracted item waits for
+       the layout: row ``sink4:spec:compliance``.
    * - DR2
      - high
      - A 1 pF Miller capacitor on the reference amplifier, driving the 6 pF gate line,
@@ -40,9 +42,10 @@ Findings DR1 to DR10
      - ``tclsh study/gate_voltage.tcl``: the loop factor at 2 mA runs from 0.117 (ss,
        125 C) to 0.437 (ff, -40 C). With the 20 um x 4 um finger of case 1 below the gate
        line grows from 5.9 pF to 21.8 to 23.6 pF (``tclsh study/gate_voltage.tcl -finger
-       20x4``), so the compensation must be sized for that. The amplifier, its compensation and the loop bench
-       are not built: rows ``unbuilt:sink4:bench_loop`` and
-       ``sink4:spec:phase_margin_reference*``.
+       20x4``), so the compensation must be sized for that. The netlist holds AR with a
+       40 uA second stage, 12 cap_cmim units (about 3.6 pF) and a 64 kohm rppd nulling
+       resistor as first values (doc/sink4.rst). The loop bench is not built: rows
+       ``unbuilt:sink4:bench_loop`` and ``sink4:spec:phase_margin_reference*``.
    * - DR3
      - high
      - A unit's gds/I is about 4 per volt, so 2 mV of drop on a shared strap moves a
@@ -65,8 +68,10 @@ Findings DR1 to DR10
        headroom at sf, 125 C.
      - ``tclsh study/amplifier.tcl -samples 400``: 0.802 mV with the baseline 20 um x
        10 um load, 0.553 mV with a 14 um x 28 um load, whose headroom at sf, 125 C is
-       0.335 V. The 40-sample sink run is not built: rows ``sink4:spec:mismatch_12*`` to
-       ``sink4:spec:mismatch_41*``.
+       0.335 V. The 40-sample mc bench of ``signoff run signoff/sink4.toml`` (commit
+       1225569) gives three-sigma pairwise mismatch of 0.82 to 1.19 % on the schematic,
+       inside the 1.7 % budget. The extracted items wait for the layout: rows
+       ``sink4:spec:mismatch_12`` to ``sink4:spec:mismatch_41``.
    * - DR5
      - high
      - An analog configuration with no binding row ends in SIGNOFF FAIL, and a ring cell
@@ -116,9 +121,12 @@ Findings DR1 to DR10
      - Each bench trims VREF in at most eight steps to a mean channel current of
        2.000 mA and prints the VREF it found.
      - ``tclsh study/gate_voltage.tcl`` gives the gate line at 2 mA from 1.354 V (ff,
-       -40 C) to 2.080 V (ss, 125 C). The trimming benches are not built: rows
-       ``unbuilt:sink4:bench_compliance``, ``unbuilt:sink4:bench_supply``,
-       ``unbuilt:sink4:bench_mc`` and ``unbuilt:sink4:bench_drift``.
+       -40 C) to 2.080 V (ss, 125 C). The compliance, supply, drift and mc benches share
+       ``bench/sink4/trim.inc`` and print the VREF they trimmed to. In
+       ``signoff run signoff/sink4.toml`` (commit 1225569) VREF runs from 1.072 V (ff,
+       -40 C) to 1.350 V (ss, 125 C), every one of the 88 trims converged in one or two
+       steps, and tests/sink4_bench.test holds the trim at tt, 27 C within 0.5 % of the
+       hand value of doc/sink4.rst (1.2023 V).
 
 Cases from the second review
 ----------------------------
@@ -141,11 +149,12 @@ These cases came from a reading of the plan and the specification, without simul
        three sigma of the channel-to-reference ratio of 1.018 % with the 10 um x 2 um
        finger and the baseline amplifier, and 0.954 % with the longer load. A 20 um x
        4 um finger brings it to 0.559 %, which leaves 0.44 % for wiring.
-     - Not built yet. The mc bench must also print the channel-to-reference ratio
-       error, held to plus and minus 1 % as mean plus and minus 3 sigma by a row of the
-       project's own sink4 configuration, and the sink must be sized with the larger
-       finger (reference amplifier compensation resized for the larger gate line). Held by
-       ``unbuilt:sink4:bench_mc``.
+     - The sink is netlisted with the 20 um x 4 um finger. The mc bench prints the
+       channel-to-reference ratio error, and the project's row reference_ratio holds it
+       to plus and minus 1 % as mean plus and minus 3 sigma. ``signoff run
+       signoff/sink4.toml`` (commit 1225569, 40 samples at tt) gives -0.49 % to +0.43 % on
+       the schematic. The extracted item waits for the layout: row
+       ``sink4:spec:reference_ratio``.
    * - 2
      - The bias has a stable zero-current state. Every binding row starts from a DC
        operating point, and a sink whose bias stays dead after EN rises shows a settling

@@ -1,0 +1,226 @@
+sink4 design manual
+===================
+
+sink4 sinks 2 mA into each of four outputs. Each output current flows through an
+sg13_hv_nmos cascode and an array of 16 unit fingers held in triode, with their drains at
+a fixed 0.2 V. All 64 output fingers and one reference finger share the gate line VG. The
+reference amplifier sets VG so that the reference finger carries the reference current
+IREF at the reference drain voltage, and each channel amplifier drives its cascode gate so
+that its drains sit at the reference finger's drain. With equal gate and drain voltages,
+every output carries 16 times IREF whatever its load voltage (Design and implementation of
+a high precision and wide range adjustable LED drive controller, section 3.1).
+
+The unit finger, the amplifiers, the cascode and the bias were sized in
+doc/sink4_sizing.rst. This manual describes the circuit as netlisted and its
+schematic-level results.
+
+Ports
+-----
+
+======== ========= ==============================================================
+Port     Direction Description
+======== ========= ==============================================================
+VDD      supply    2.7 V to 3.6 V
+VSS      ground    ground and substrate
+VREF     input     reference voltage, about 1.2 V, trimmed; sources IREF and the
+                   divider current
+EN       input     3.3 V logic, high enables the sink
+OUT1-4   output    current sink outputs, 0.35 V to 3.3 V
+======== ========= ==============================================================
+
+Netlist
+-------
+
+The schematic netlist ``build/spice/sink4.spice`` is made by ``make``. It joins the
+library cells listed in ``sink4/sink4.cells``, written by the library's netlister from their
+size-table entries, with the hand-written subcircuits of ``sink4/sink4.spice``. The
+library cells are the ones that the layout will tile, so the layout's LVS will compare
+against the same subcircuits. Every element is a kit device (sg13_hv_nmos, sg13_hv_pmos,
+rppd, cap_cmim).
+
+============== ============================ =================================================
+Block          Cell or device               Contents
+============== ============================ =================================================
+output array   sink4_array (mirror_cc)      4 x 16 channel fingers and 1 reference finger,
+                                            sg13_hv_nmos 20 um x 4 um, in 5 common-centroid
+                                            rows with a dummy at each row end
+cascodes       hand-written                 one a channel, sg13_hv_nmos, six fingers of
+                                            10 um x 0.45 um, bulk at VSS
+amplifiers     sink4_amp, sink4_amp_ref     two-stage, see below, four channel amplifiers
+                                            and the reference amplifier AR
+input pair     sink4_input (pair)           sg13_hv_pmos, ABBA, two fingers of
+                                            20 um x 5 um a side (40 um x 5 um)
+load           sink4_load (pair)            sg13_hv_nmos, ABBA, two fingers of
+                                            7 um x 28 um a side (14 um x 28 um)
+RSET           sink4_rset (rppd_array)      8 units in parallel
+divider        sink4_rdiv (rppd_array)      24 units in series, tapped 4 units above VSS
+bias           sink4_bias, sink4_rbias      VGS/R reference with 3 units in series, start-up
+                                            and enable switches
+enable         hand-written                 inverter, pull-downs on VG and every cascode gate
+============== ============================ =================================================
+
+Every resistor is the same rppd unit, 0.5 um x 126 um, 64.1 kohm at tt, 27 C. Sharing
+one unit lets the design ratio be worked out from unit counts alone.
+
+Reference current and design ratio
+----------------------------------
+
+VREF drives RSET into XR, the reference finger's drain, and the divider makes
+VDREF = k VREF with k = 4/24 = 1/6. AR holds XR at VDREF, so
+
+    IREF = VREF (1 - k) / RSET,    IDIV = VREF / RDIV
+
+With RSET = R/8 and RDIV = 24 R, IDIV/IREF = (1/8) / ((1 - k) 24) = 1/160. The benches
+measure the reference current as the whole VREF pin current, so the design ratio is
+
+    N = 16 / (1 + IDIV/IREF) = 15.9006
+
+At 2 mA a channel the VREF pin carries 125.78 uA, of which the divider takes 0.78 uA.
+
+Hand check of the trimmed VREF at tt, 27 C: the kit's rppd card gives a unit of
+260 ohm x 126 um / 0.512 um + 2 x 70 ohm = 64.12 kohm (sheet resistance, effective width
+and head resistance of res_typ). Then RSET = 8.016 kohm, RDIV = 1.539 Mohm and
+
+    VREF = (2 mA / N) / ((1 - k) / RSET + 1 / RDIV) = 1.2023 V
+
+The compliance bench trims to 1.20274 V at tt, 27 C, 3.3 V, 0.04 % above. The difference is
+the -0.027 % ratio error of the array and the amplifiers' offset. tests/sink4_bench.test
+runs the same point and holds it within 0.5 %.
+
+Amplifiers
+----------
+
+Both amplifiers have a PMOS input pair (sink4_input, well at VDD) fed by an 8 um x 4 um
+tail from the bias mirror (about 4 uA), an NMOS mirror load (sink4_load) and an NMOS
+common-source second stage with a PMOS current-source load. The non-inverting input is
+the gate of the pair's B side.
+
+========================= ===================== ======================================
+Quantity                  Channel (sink4_amp)   Reference (sink4_amp_ref)
+========================= ===================== ======================================
+non-inverting input       XR                    XR
+inverting input           its drain D1 to D4    VDREF
+output                    cascode gate G1 to G4 VG
+second stage              20 um x 4 um, ~10 uA  4 x 20 um x 4 um, ~40 uA
+Miller capacitor          8 cap_cmim units of   12 units (about 3.6 pF)
+                          14 um x 14 um
+                          (about 2.4 pF)
+nulling resistor          none                  one rppd unit (64 kohm)
+========================= ===================== ======================================
+
+The reference amplifier drives the 22 to 24 pF gate line, which is the second pole of its
+loop, so its second stage runs four times the channel amplifier's current. The
+compensation values are present so that every DC figure below is that of the compensated
+circuit. They are first values: the loop bench that proves both loops over loads and
+corners is not built yet (``unbuilt:sink4:bench_loop``).
+
+Bias and enable
+---------------
+
+The bias generator sets the current of one sg13_hv_nmos (10 um x 4 um) from its own
+gate-source voltage across three rppd units in series (192 kohm), about 4 uA a branch, and
+its PMOS mirror (pbias) feeds the tails and second stages of all five amplifiers. A weak
+PMOS pull-up (0.5 um x 100 um) and two small NMOS devices form the start-up, which pulls
+pbias down until the core conducts.
+
+When EN is high, ENB is low, the start-up pull-up is on and every pull-down is off. When EN
+is low:
+
+- pbias is pulled to VDD, which turns off every tail and second-stage source;
+- the bias core node and the start-up node are pulled to VSS;
+- VG and the four cascode gates are pulled to VSS, so every output finger and cascode is
+  off and the outputs carry only leakage;
+- the divider alone keeps drawing from VREF (0.78 uA at 1.2 V).
+
+Note that a DC operating point with EN low does not converge by Newton iteration at
+-40 C: most nodes are then held only by off devices, and ngspice falls back to its
+transient operating point, whose pin currents are not a DC result. The EN-low state is
+therefore to be simulated as a transient in the enable bench, which is not built yet
+(``unbuilt:sink4:bench_enable``).
+
+Testbenches
+-----------
+
+The benches under ``bench/sink4`` are plain ngspice decks run by
+``signoff run signoff/sink4.toml``, which supplies the models, temperature and supply of
+each corner and point. Each one loads every output with a voltage source and first trims
+VREF (``bench/sink4/trim.inc``): an operating point at 1 V on every output, a proportional
+step, then secant steps, until the mean channel current is 2.000 mA within 0.01 %. A trim
+that has not converged after eight operating points, or that would take VREF outside
+0.6 V to 2.4 V, ends the run with exit status 1, which voids it. Every bench prints the
+VREF it found (vref_trim_v), the steps it took and the number of points it simulated.
+
+=========== ============================================ =======================================
+Bench       Analysis after the trim                      Figures
+=========== ============================================ =======================================
+compliance  operating point at 0.35 V, then DC sweep of  error_pct (largest
+            all four outputs together from 0.4 V to      \|I(Vout)/I(3.0 V) - 1\| of any
+            3.3 V in 0.1 V steps (31 points)             channel), ratio_error_pct at 1 V
+supply      DC sweep of VDD from 2.7 V to 3.6 V in       iq_ua (largest VDD and VREF pin
+            0.05 V steps (19 points), EN tied to VDD,    current), line_pct (largest change
+            outputs at 1 V                               of a channel against 3.3 V)
+drift       trimmed at 27 C, then DC sweep of            ratio_drift_pct (largest change of
+            temperature from -40 C to 125 C in 5 K steps the mean channel-to-reference ratio
+            (34 points)                                  from 27 C)
+mc          the trimmed operating point, one mismatch    mismatch_12_pct to mismatch_41_pct,
+            sample a run                                 ratio_error_pct
+=========== ============================================ =======================================
+
+ratio_error_pct (``bench/sink4/ratio.inc``) is the mean of the four channel currents
+against N times the VREF pin current, less one, with N from the unit counts above. The
+compliance bench also holds its sweep at 1 V to the trim's operating point, and the drift
+bench its sweep at 125 C to an operating point at 125 C (sweep_check_pct, below 0.0001 %
+in every run).
+
+Besides the specification's rows, signoff/sink4.toml holds two rows of the project's own:
+reference_ratio (mc.ratio_error_pct, 3 sigma about the mean within plus and minus 1 % over
+40 samples, from the second review's case 1) and the stretch row line_regulation
+(supply.line_pct at most 0.5 %).
+
+Schematic-level results
+-----------------------
+
+Every row is simulated at tt (3.3 V, 27 C), ss (2.7 V, -40 C, resistors and capacitors
+worst) and ff (3.6 V, 125 C, best), and at every temperature and supply that the row
+names. The Monte Carlo rows run 40 mismatch samples at tt. The figures come from
+``signoff run signoff/sink4.toml`` at commit 1225569, which ends in SIGNOFF OPEN: every
+schematic item passes, and the extracted items wait for the layout.
+
+===================== ==================== =========== ========================= ==========
+Row                   Limit                Worst       Where                     Status
+===================== ==================== =========== ========================= ==========
+mismatch_12           3 sigma within 2.5 % -0.984 %    tt, 40 samples            met
+mismatch_23           3 sigma within 2.5 % 0.845 %     tt, 40 samples            met
+mismatch_34           3 sigma within 2.5 % -1.190 %    tt, 40 samples            met
+mismatch_41           3 sigma within 2.5 % 1.060 %     tt, 40 samples            met
+ratio_error           within 1 %           -0.046 %    ff, 125 C, 2.7 V          met
+compliance            at most 1 %          0.478 %     ff, -40 C, 3.6 V          met
+ratio_drift           at most 1 %          0.012 %     ff, 2.7 V                 met
+quiescent             at most 300 uA       244.6 uA    ff, -40 C                 met
+reference_ratio       3 sigma within 1 %   -0.493 %    tt, 40 samples            met
+line_regulation       at most 0.5 %        0.0052 %    ff, 125 C                 met
+phase_margin_channel  at least 50 deg      not run     no loop bench yet         open
+phase_margin_refer.   at least 50 deg      not run     no loop bench yet         open
+settling (stretch)    at most 5 us         not run     no enable bench yet       open
+area (stretch)        at most 60000 um2    not run     no layout yet             open
+===================== ==================== =========== ========================= ==========
+
+The compliance error is set by impact ionisation in the cascode. From 0.35 V to 2.2 V
+every channel stays within 0.005 % of 2 mA. Above that the cascode's substrate current,
+which enters through the output pin, adds to the channel current, most at -40 C. At ff,
+-40 C, 3.6 V a channel carries 2.0056 mA at 3.0 V and 2.0152 mA at 3.3 V, so the 3.3 V
+point sets the figure, and the 0.35 V point reads 0.28 %. The ratio error is -0.02 to
+-0.05 % at every point, largest when hot. The trimmed VREF runs from 1.072 V (ff, -40 C)
+to 1.350 V (ss, 125 C), and every trim of the 88 runs converged in one or two steps.
+
+The three-sigma mismatch of 0.8 to 1.2 % is below the 1.7 % budget of finding DR4,
+because the amplifier's offset is 0.55 mV with the 14 um x 28 um load. The reference ratio
+of plus and minus 0.49 % at three sigma agrees with the study's 0.56 % for the
+20 um x 4 um finger (doc/sink4_sizing.rst).
+
+The quiescent current of 214.6 to 244.6 uA is 20 to 30 uA above the study's estimate,
+because the reference amplifier's second stage runs 40 uA instead of 10 uA.
+
+Not yet simulated at schematic level: the loop gain of either loop, the enable and
+power-up transients, and the corner crossings (sf, fs, and transistors and resistors at
+opposite corners).
