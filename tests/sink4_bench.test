@@ -93,6 +93,17 @@ test trim-hand {the sink's trimmed VREF at tt is within 0.5 % of the hand value}
     list [format %.4f $hand] [expr {abs($trimmed / $hand - 1) < 0.005}]
 } -result {1.2023 1}
 
+# enable: EN rises at 20 us over 10 ns; a 1 us lag is within 1 % after
+# ln(100) = 4.605 us, and the ramps leave 100 us for it to arrive
+test enable-settle {a channel lagging EN by 1 us settles 4.6 us after EN rises} -body {
+    lassign [figures enable sink4_slow {settle_us final_error_pct}] settle final
+    list [expr {abs($settle - 4.610) < 0.03}] $final
+} -result {1 0.0000}
+
+test enable-dead {a channel that never arrives reads its whole current as the final error} -body {
+    figures enable sink4_dead {en_step_final_pct ramp_final_pct final_error_pct}
+} -result {99.9960 {99.9895 99.9400} 99.9960}
+
 # broken inputs
 test bench-misnamed {a netlist with no sink4 stops the bench} -body {
     figures compliance sink4_misnamed {error_pct}

@@ -1,0 +1,146 @@
+# tclsh bench/sink4/loop.tcl, run by signoff from the project's root
+source [file join [file dirname [file normalize [info script]]] probe.tcl]
+
+proc fail {message} {
+    puts stderr "loop: $message"
+    exit 1
+}
+
+proc setting {name} {
+    if {![info exists ::env(SIGNOFF_$name)] || $::env(SIGNOFF_$name) eq ""} {
+        fail "SIGNOFF_$name is not set"
+    }
+    return $::env(SIGNOFF_$name)
+}
+
+# each loop is broken at the amplifier input that senses it: {name gate source}
+set loops {
+    a1 D1 xa1_tail
+    a2 D2 xa2_tail
+    a3 D3 xa3_tail
+    a4 D4 xa4_tail
+    ar XR xar_tail
+}
+set load_ohm 100
+set frequencies {10 1e9}
+set per_decade 15
+
+set root [pwd]
+set folder [setting DIR]
+# the reference row's grid has no load, so its runs load every output at 1 V and 10 pF
+set vout 1.0
+set cload 10p
+if {[info exists ::env(SIGNOFF_VOUT)] || [info exists ::env(SIGNOFF_CLOAD)]} {
+    set vout [setting VOUT]
+    set cload [setting CLOAD]
+}
+set header [setting HEADER]
+set netlist [setting NETLIST]
+
+if {[catch {
+    lassign [probe::subcircuits [probe::read_lines $netlist]] cells
+    set devices [probe::flatten $cells sink4]
+    set ports [dict get $cells sink4 ports]
+    lassign [probe::subcircuits [probe::read_lines [file join $root build spice sink4.spice]]] schematic_cells
+    set schematic [probe::flatten $schematic_cells sink4]
+} problem]} {
+    fail $problem
+}
+
+# break every loop with its own injection, each silent until its AC run
+set injections {}
+foreach {name gate source} $loops {
+    set expected [probe::count $schematic [probe::fingers $schematic $gate $source]]
+    if {$expected == 0} {
+        fail "the schematic has no input finger on $gate with its source on $source"
+    }
+    if {[catch {probe::break_loop $devices [probe::fingers $devices $gate $source] probe_$name $expected} broken]} {
+        fail $broken
+    }
+    lassign $broken devices sensed
+    lappend devices [list Vprobe_$name "" [list probe_$name $sensed] [list dc 0 ac 0]]
+    dict set injections $name [string tolower $sensed]
+}
+
+set deck [open [file join $folder loop.sp] w]
+puts $deck "sink4 loop gain, each loop broken at its amplifier input
+.include $header
+[probe::write_cell sink4 $ports $devices]
+vdd vdd 0 {vdd}
+vref vref 0 1.2
+ven en 0 {vdd}"
+foreach output {1 2 3 4} {
+    puts $deck "vo$output source$output 0 [expr {$vout + 2e-3 * $load_ohm}]"
+    puts $deck "rload$output source$output out$output $load_ohm"
+    puts $deck "cload$output out$output 0 $cload"
+    # the trim reads each output current through vo1 to vo4
+}
+puts $deck "xdut vdd 0 vref en out1 out2 out3 out4 sink4
+.include [file join $root bench sink4 trim.inc]
+.control"
+set previous ""
+foreach name [dict keys $injections] {
+    if {$previous ne ""} {
+        puts $deck "alter v.xdut.vprobe_$previous ac = 0"
+    }
+    puts $deck "alter v.xdut.vprobe_$name ac = 1
+ac dec $per_decade [join $frequencies]
+let gain = -v(xdut.[dict get $injections $name]) / v(xdut.probe_$name)
+let gain_db = db(gain)
+let gain_phase = 180 / pi * cph(gain)
+wrdata loop_$name.txt gain_db gain_phase"
+    set previous $name
+}
+puts $deck "echo \"trim_steps_done = \$trim_steps\"
+.endc
+.end"
+close $deck
+
+cd $folder
+set status [catch {exec ngspice -b loop.sp > loop.log 2>@1} message]
+if {$status} {
+    fail "ngspice failed ($message), see [file join $folder loop.log]"
+}
+set channel [open loop.log]
+set log [read $channel]
+close $channel
+foreach line [split $log \n] {
+    # singular-matrix warnings of the operating point's first iterations are
+    # not failures; an error, or loop data cut short, is
+    if {[regexp -nocase {^\s*error|simulation interrupted|timestep too small|no convergence} $line]} {
+        fail "ngspice: $line"
+    }
+    if {[regexp {^(vref_trim_v|trim_steps) = } $line]} {
+        puts $line
+    }
+}
+
+set channel_margins {}
+foreach name [dict keys $injections] {
+    if {[catch {
+        set points [probe::read_loop loop_$name.txt]
+        if {[llength $points] != $per_decade * 8 + 1} {
+            error "[llength $points] points, not [expr {$per_decade * 8 + 1}]"
+        }
+        probe::margins $points
+    } result]} {
+        fail "loop $name: $result"
+    }
+    lassign $result pm fc gm
+    puts [format "pm_%s_deg = %.2f" $name $pm]
+    puts [format "fc_%s_hz = %.4g" $name $fc]
+    puts [format "gm_%s_db = %.2f" $name $gm]
+    if {$name eq "ar"} {
+        set reference $pm
+    } else {
+        lappend channel_margins $name $pm
+    }
+}
+lassign [probe::worst $channel_margins] worst_name worst_pm
+puts [format "pm_channel_deg = %.2f" $worst_pm]
+puts [format "pm_reference_deg = %.2f" $reference]
+puts "worst channel loop: $worst_name"
+puts "vout = $vout"
+puts "cload_f = [string map {p e-12 n e-9} $cload]"
+puts "runs = 1"
+puts "points = [expr {5 * ($per_decade * 8 + 1)}]"

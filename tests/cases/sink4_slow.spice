@@ -1,0 +1,12 @@
+* stand-in sink4: every channel follows EN through a 1 us time constant,
+* 2 mA at VREF = 1.0 V once settled
+.subckt sink4 VDD VSS VREF EN OUT1 OUT2 OUT3 OUT4
+ren EN on 1k
+con on VSS 1n
+bout1 OUT1 VSS i = 2e-3 * v(VREF) * v(on) / 3.3
+bout2 OUT2 VSS i = 2e-3 * v(VREF) * v(on) / 3.3
+bout3 OUT3 VSS i = 2e-3 * v(VREF) * v(on) / 3.3
+bout4 OUT4 VSS i = 2e-3 * v(VREF) * v(on) / 3.3
+rref VREF VSS 7950.311
+rdd VDD VSS 33k
+.ends
