@@ -28,7 +28,7 @@ Findings DR1 to DR10
        must reach VDD - 0.3 V.
      - ``tclsh study/cascode.tcl`` (doc/sink4_sizing.rst): 50 um is the narrowest that
        carries 2.4 mA there, and 60 um carries 2.90 mA. The compliance bench of
-       ``signoff run signoff/sink4.toml`` (commit 1225569) gives 0.309 % at ss, 125 C,
+       ``signoff run signoff/sink4.toml`` (commit 103ad2d) gives 0.309 % at ss, 125 C,
        2.7 V on the schematic, and 0.478 % at worst (ff, -40 C, 3.6 V, set by the
        cascode's impact ionisation at 3.3 V, doc/sink4.rst). The extracted item waits for
        the layout: row ``sink4:spec:compliance``.
@@ -42,10 +42,14 @@ Findings DR1 to DR10
      - ``tclsh study/gate_voltage.tcl``: the loop factor at 2 mA runs from 0.117 (ss,
        125 C) to 0.437 (ff, -40 C). With the 20 um x 4 um finger of case 1 below the gate
        line grows from 5.9 pF to 21.8 to 23.6 pF (``tclsh study/gate_voltage.tcl -finger
-       20x4``), so the compensation must be sized for that. The netlist holds AR with a
-       40 uA second stage, 12 cap_cmim units (about 3.6 pF) and a 64 kohm rppd nulling
-       resistor as first values (doc/sink4.rst). The loop bench is not built: rows
-       ``unbuilt:sink4:bench_loop`` and ``sink4:spec:phase_margin_reference*``.
+       20x4``), so the compensation must be sized for that. AR has a 40 uA second stage,
+       12 cap_cmim units (about 3.6 pF) and a 64 kohm rppd nulling resistor, sized with
+       the loop bench at ff, -40 C (doc/sink4.rst, compensation attempts). In
+       ``signoff run signoff/sink4.toml`` (commit 103ad2d) the reference loop's margin is
+       81.0 degrees (ff, -40 C, 3.3 V) at worst over tt, ss and ff at every temperature and supply, and the
+       enable bench settles within 2.46 us (ff, 125 C). The ff corner with wcs
+       resistors is a crossing, not run (``unbuilt:sink4:corner_crossings``). The extracted
+       item waits for the layout: row ``sink4:spec:phase_margin_reference``.
    * - DR3
      - high
      - A unit's gds/I is about 4 per volt, so 2 mV of drop on a shared strap moves a
@@ -69,7 +73,7 @@ Findings DR1 to DR10
      - ``tclsh study/amplifier.tcl -samples 400``: 0.802 mV with the baseline 20 um x
        10 um load, 0.553 mV with a 14 um x 28 um load, whose headroom at sf, 125 C is
        0.335 V. The 40-sample mc bench of ``signoff run signoff/sink4.toml`` (commit
-       1225569) gives three-sigma pairwise mismatch of 0.82 to 1.19 % on the schematic,
+       103ad2d) gives three-sigma pairwise mismatch of 0.82 to 1.19 % on the schematic,
        inside the 1.7 % budget. The extracted items wait for the layout: rows
        ``sink4:spec:mismatch_12`` to ``sink4:spec:mismatch_41``.
    * - DR5
@@ -88,8 +92,13 @@ Findings DR1 to DR10
        finger and prints a wrong phase margin.
      - The probe matches the name before "__", requires the schematic's finger count and
        fails otherwise.
-     - Not built: row ``unbuilt:sink4:bench_loop`` (the probe script and its two-finger
-       fixture with a phase margin worked out from its poles).
+     - ``bench/sink4/probe.tcl`` matches nets up to "__", counts the input fingers
+       against the schematic and fails on any other count. tests/probe.test runs it on a
+       two-finger fixture written with RC-style net pieces: 66 degrees by hand from its
+       poles, read within 2 degrees, and within 3 degrees of the margin from the
+       overshoot of a step; a fixture with one finger fewer fails. The fixture's
+       extracted form from a real layout, and the probe on the extracted sink, wait for
+       the layout (``unbuilt:sink4:layout``).
    * - DR7
      - medium
      - CI time. The work totals about 45 to 50 CPU minutes, and a later machine may have
@@ -97,8 +106,10 @@ Findings DR1 to DR10
      - Budgets by count of runs and points, each bench printing its run count, and the
        whole run's time printed at each landing.
      - .ci/run prints the number of ngspice runs of every bench and the whole run's
-       time. Each rebar bench is one operating point a corner. The time is printed, not
-       gated.
+       time. Each rebar bench is one operating point a corner. Every sink4 bench prints
+       its points: DC sweeps of 19 to 34 points, AC analyses of 15 points a decade, one
+       injection a loop at an amplifier input gate, and transient steps held to a count.
+       The time is printed, not gated.
    * - DR8
      - medium
      - A range bit that switches output and reference fingers together keeps the ratio
@@ -123,7 +134,7 @@ Findings DR1 to DR10
      - ``tclsh study/gate_voltage.tcl`` gives the gate line at 2 mA from 1.354 V (ff,
        -40 C) to 2.080 V (ss, 125 C). The compliance, supply, drift and mc benches share
        ``bench/sink4/trim.inc`` and print the VREF they trimmed to. In
-       ``signoff run signoff/sink4.toml`` (commit 1225569) VREF runs from 1.072 V (ff,
+       ``signoff run signoff/sink4.toml`` (commit 103ad2d) VREF runs from 1.072 V (ff,
        -40 C) to 1.350 V (ss, 125 C), every one of the 88 trims converged in one or two
        steps, and tests/sink4_bench.test holds the trim at tt, 27 C within 0.5 % of the
        hand value of doc/sink4.rst (1.2023 V).
@@ -152,7 +163,7 @@ These cases came from a reading of the plan and the specification, without simul
      - The sink is netlisted with the 20 um x 4 um finger. The mc bench prints the
        channel-to-reference ratio error, and the project's row reference_ratio holds it
        to plus and minus 1 % as mean plus and minus 3 sigma. ``signoff run
-       signoff/sink4.toml`` (commit 1225569, 40 samples at tt) gives -0.49 % to +0.43 % on
+       signoff/sink4.toml`` (commit 103ad2d, 40 samples at tt) gives -0.49 % to +0.43 % on
        the schematic. The extracted item waits for the layout: row
        ``sink4:spec:reference_ratio``.
    * - 2
@@ -164,8 +175,11 @@ These cases came from a reading of the plan and the specification, without simul
        ramps VDD over 10 us and over 1 ms from every node at 0 V, and the study's bias
        generator reaches its DC current at tt 27 C 3.3 V, ss -40 C 2.7 V, ff 125 C 3.6 V
        and fs 125 C 2.7 V. Without its start-up pull-down it stays at zero at 27 C and
-       -40 C, so the deck can show a dead bias. The sink and its enable are not built.
-     - Not built yet. The enable bench must take its final current from the trimmed
-       2 mA operating point and fail when any channel does not reach it, and must run a
-       slow VDD ramp with EN tied to VDD under the same check. Held by
-       ``unbuilt:sink4:bench_enable``.
+       -40 C, so the deck can show a dead bias.
+     - The enable bench takes each channel's final value from the trimmed operating
+       point, steps EN with VDD up, and ramps VDD from 0 V over 10 us and 1 ms with EN
+       tied to it. The project's row power_up holds the largest final error to 1 %. In
+       ``signoff run signoff/sink4.toml`` (commit 103ad2d) it is 0.047 % (ss) at worst on the
+       schematic, and tests/sink4_bench.test shows that a stand-in channel that never
+       arrives reads 99.996 %. The extracted item waits for the layout: row
+       ``sink4:spec:power_up``.

@@ -109,10 +109,35 @@ nulling resistor          none                  one rppd unit (64 kohm)
 ========================= ===================== ======================================
 
 The reference amplifier drives the 22 to 24 pF gate line, which is the second pole of its
-loop, so its second stage runs four times the channel amplifier's current. The
-compensation values are present so that every DC figure below is that of the compensated
-circuit. They are first values: the loop bench that proves both loops over loads and
-corners is not built yet (``unbuilt:sink4:bench_loop``).
+loop, so its second stage runs four times the channel amplifier's current.
+
+Compensation
+------------
+
+Each channel loop runs from the channel amplifier through the cascode, acting as a source
+follower, to the output fingers' drain. The output capacitance reaches that node only
+through the cascode, so the amplifier's Miller pole dominates. The reference loop runs
+from AR through the gate line to the reference finger's drain XR, with a loop factor of
+0.117 to 0.438 from VG to XR (doc/sink4_sizing.rst). Its gate line of 22 to 24 pF is the
+second pole, so AR has the larger capacitor, a nulling resistor that puts a
+left-half-plane zero near that pole, and a second stage with four times the current.
+
+Both loops were sized with the loop bench (below) at ff, -40 C, where the reference loop
+factor and the channel amplifiers' bandwidth are highest. The design goal is 60 degrees
+everywhere, with 50 degrees the limit.
+
+======= ================= =================================== ================== =================
+Attempt Channel Miller    AR Miller and nulling resistor      Channel margin     Reference margin
+======= ================= =================================== ================== =================
+1       4 units, 1.2 pF   8 units, 2.4 pF; rppd 0.5 x 40 um   55.2 deg, 1.41 MHz 51.4 deg, 601 kHz
+                          (20 kohm)
+2       8 units, 2.4 pF   12 units, 3.6 pF; one 64 kohm unit  60.3 deg, 849 kHz  81.1 deg, 497 kHz
+======= ================= =================================== ================== =================
+
+The margins are given with their crossover frequencies. Both attempts are
+``signoff sim signoff/sink4.toml loop --corner ff --at temp=-40 --at vdd=3.3 --at vout=3.3
+--at cload=10p`` with the netlist at each attempt's values. The second is the netlist as
+committed, and its margins over the whole grid are in the results below.
 
 Bias and enable
 ---------------
@@ -134,9 +159,9 @@ is low:
 
 Note that a DC operating point with EN low does not converge by Newton iteration at
 -40 C: most nodes are then held only by off devices, and ngspice falls back to its
-transient operating point, whose pin currents are not a DC result. The EN-low state is
-therefore to be simulated as a transient in the enable bench, which is not built yet
-(``unbuilt:sink4:bench_enable``).
+transient operating point, whose pin currents are not a DC result. The enable bench
+therefore starts each EN step from that state and holds EN low for 20 us before it rises,
+and no row reads a DC operating point with EN low.
 
 Testbenches
 -----------
@@ -164,6 +189,13 @@ drift       trimmed at 27 C, then DC sweep of            ratio_drift_pct (larges
             (34 points)                                  from 27 C)
 mc          the trimmed operating point, one mismatch    mismatch_12_pct to mismatch_41_pct,
             sample a run                                 ratio_error_pct
+loop        each loop broken at its amplifier input      pm_channel_deg (least of the four),
+            gate, one AC analysis a loop, 10 Hz to       pm_reference_deg, and each loop's
+            1 GHz at 15 points a decade (121 points)     margin, crossover and gain margin
+enable      transient: EN rises at 20 us with VDD up     settle_us, final_error_pct
+            (60 us); then VDD ramps from 0 V over 10 us
+            and over 1 ms with EN tied to it, every node
+            from 0 V, each followed by 100 us
 =========== ============================================ =======================================
 
 ratio_error_pct (``bench/sink4/ratio.inc``) is the mean of the four channel currents
@@ -172,9 +204,40 @@ compliance bench also holds its sweep at 1 V to the trim's operating point, and 
 bench its sweep at 125 C to an operating point at 125 C (sweep_check_pct, below 0.0001 %
 in every run).
 
-Besides the specification's rows, signoff/sink4.toml holds two rows of the project's own:
+The loop bench is a command, ``tclsh bench/sink4/loop.tcl`` (with
+``bench/sink4/probe.tcl``), run once for each corner and grid point. It copies the netlist
+that signoff gives it, flattens it with the inner nets named INSTANCE_NET as signoff names
+extracted nets, and breaks each loop with a voltage injection between the sensed net and
+the gates of the input fingers that sense it. The fingers are found by gate net and source
+net: the channel loops at the fingers on Dk with their source on xak_tail, and the
+reference loop at the fingers on XR with their source on xar_tail, since XR also drives one
+input of every channel amplifier. A net name is matched up to "__", so every piece of an
+RC-extracted net counts, and the number of fingers found must equal the schematic's
+(build/spice/sink4.spice), or the run fails. The loop gain is T = -v(sensed)/v(gate side),
+and the margin is 180 degrees plus its phase where its magnitude crosses 0 dB. A loop
+whose gain never crosses 0 dB, crosses it more than once, or starts near 180 degrees
+(positive feedback) fails the run. Each output is loaded by a 100 ohm resistor to a
+source at vout + 0.2 V, so that the pin sits at vout at 2 mA, with cload at the pin. The
+reference row's grid names no load, so its runs load every output at 1 V and 10 pF.
+
+tests/probe.test holds the probe to a two-stage fixture with a two-finger PMOS pair
+(tests/cases/probe_amp.spice, and probe_amp_rc.spice with the sensing fingers on separate
+net pieces). Its margin worked out by hand from its two poles is 66 degrees, and the probe
+reads it within 2 degrees and the crossover within 5 %. The overshoot of the closed
+loop's step response, read as a second-order loop, gives the same margin within 3 degrees.
+A fixture with one sensing finger fewer, and one whose gain never reaches 0 dB, fail.
+
+The enable bench takes each channel's final value from the trimmed operating point, never
+from the end of the transient. settle_us is the time from EN rising until every channel
+stays within 1 % of that value. final_error_pct is the largest error of any channel at the
+end of the EN step and of both ramps, so a channel that never arrives, as a dead bias
+would leave it, fails the project's row power_up. Each transient's time step is held to a
+count (at most 1/3000 of the EN step's window and 1/4000 of a ramp's).
+
+Besides the specification's rows, signoff/sink4.toml holds three rows of the project's own:
 reference_ratio (mc.ratio_error_pct, 3 sigma about the mean within plus and minus 1 % over
-40 samples, from the second review's case 1) and the stretch row line_regulation
+40 samples, from the second review's case 1), power_up (enable.final_error_pct at most
+1 %, from the second review's case 2) and the stretch row line_regulation
 (supply.line_pct at most 0.5 %).
 
 Schematic-level results
@@ -183,8 +246,10 @@ Schematic-level results
 Every row is simulated at tt (3.3 V, 27 C), ss (2.7 V, -40 C, resistors and capacitors
 worst) and ff (3.6 V, 125 C, best), and at every temperature and supply that the row
 names. The Monte Carlo rows run 40 mismatch samples at tt. The figures come from
-``signoff run signoff/sink4.toml`` at commit 1225569, which ends in SIGNOFF OPEN: every
-schematic item passes, and the extracted items wait for the layout.
+``signoff run signoff/sink4.toml`` at commit 103ad2d (7 minutes on 8 cores, 36 CPU
+minutes), which ends in SIGNOFF OPEN: every schematic item passes, and the extracted items
+wait for the layout. The loop rows run at every corner, temperature and supply, and the
+channel loop also at vout 0.35, 1.0 and 3.3 V with cload 10 pF and 1 nF (162 runs).
 
 ===================== ==================== =========== ========================= ==========
 Row                   Limit                Worst       Where                     Status
@@ -199,9 +264,11 @@ ratio_drift           at most 1 %          0.012 %     ff, 2.7 V                
 quiescent             at most 300 uA       244.6 uA    ff, -40 C                 met
 reference_ratio       3 sigma within 1 %   -0.493 %    tt, 40 samples            met
 line_regulation       at most 0.5 %        0.0052 %    ff, 125 C                 met
-phase_margin_channel  at least 50 deg      not run     no loop bench yet         open
-phase_margin_refer.   at least 50 deg      not run     no loop bench yet         open
-settling (stretch)    at most 5 us         not run     no enable bench yet       open
+phase_margin_channel  at least 50 deg      60.07 deg   ff, -40 C, 2.7 V, 3.3 V,  met
+                                                       10 pF
+phase_margin_refer.   at least 50 deg      80.99 deg   ff, -40 C, 3.3 V          met
+power_up              at most 1 %          0.047 %     ss                        met
+settling (stretch)    at most 5 us         2.46 us     ff                        met
 area (stretch)        at most 60000 um2    not run     no layout yet             open
 ===================== ==================== =========== ========================= ==========
 
@@ -221,6 +288,13 @@ of plus and minus 0.49 % at three sigma agrees with the study's 0.56 % for the
 The quiescent current of 214.6 to 244.6 uA is 20 to 30 uA above the study's estimate,
 because the reference amplifier's second stage runs 40 uA instead of 10 uA.
 
-Not yet simulated at schematic level: the loop gain of either loop, the enable and
-power-up transients, and the corner crossings (sf, fs, and transistors and resistors at
-opposite corners).
+Every channel loop keeps 60.1 degrees or more over the whole grid, at least the design
+goal, and the reference loop 81 degrees. Both are least at ff, -40 C, where the amplifiers'
+bandwidth and the reference loop factor are highest. The sink settles 1.31 us (tt) to
+2.46 us (ff, 125 C) after EN rises, and after both VDD ramps every channel ends within
+0.00001 % of its trimmed current, so neither the bias nor the loops have a dead state at
+these corners. The EN-low state that each EN step starts from is ngspice's transient
+operating point (see Bias and enable), which signoff notes for the enable bench.
+
+Not yet simulated at schematic level: the corner crossings (sf, fs, and transistors and
+resistors at opposite corners) and EN falling.
