@@ -58,42 +58,56 @@ proc spans {rects left right low high} {
     covers $rects $left $low $right $high
 }
 
-set finger [rebar::leaf::finger hvn_w10_l2]
-dict with finger {}
+dict for {name finger} $rebar::leaf::fingers {
+    if {![dict exists $finger pitch]} {
+        continue
+    }
+    dict with finger {}
+    set gate_type [expr {$model eq "sg13_hv_pmos" ? "hvpmos" : "hvnmos"}]
+    set contact_type [expr {$model eq "sg13_hv_pmos" ? "hvnsubdiffcont" : "hvpsubdiffcont"}]
+    set height [expr {round($w * 100)}]
 
-foreach leaf [list hvn_w10_l2 $dummy] {
-    test $leaf-bbox "$leaf box matches the pitch and ends the tiler uses" -body {
-        dict get [read_leaf $leaf] bbox
-    } -result [list 0 $bottom $pitch $top]
+    foreach leaf [list $name $dummy] {
+        test $leaf-bbox "$leaf box matches the pitch and ends the tiler uses" -body {
+            dict get [read_leaf $leaf] bbox
+        } -result [list 0 $bottom $pitch $top]
 
-    test $leaf-source "$leaf source column reaches the bottom edge" -body {
-        spans [dict get [read_leaf $leaf] metal1] {*}$source $bottom 0
+        test $leaf-source "$leaf source column reaches the bottom edge" -body {
+            spans [dict get [read_leaf $leaf] metal1] {*}$source $bottom 0
+        } -result 1
+
+        test $leaf-gate-size "$leaf gate is W by L" -body {
+            lassign [lindex [dict get [read_leaf $leaf] $gate_type] 0] x0 y0 x1 y1
+            list [expr {($y1 - $y0) / 100.0}] [expr {($x1 - $x0) / 100.0}]
+        } -result [list [expr {double($w)}] [expr {double($l)}]]
+    }
+
+    test $name-gate "$name gate stub reaches the bottom edge" -body {
+        spans [dict get [read_leaf $name] metal1] {*}$gate $bottom [expr {$bottom + 10}]
     } -result 1
+
+    test $name-drain "$name drain column reaches the top edge" -body {
+        spans [dict get [read_leaf $name] metal1] {*}$drain $height $top
+    } -result 1
+
+    test $dummy-drain "$dummy drain stays below the drain tracks" -body {
+        spans [dict get [read_leaf $dummy] metal1] {*}$drain $height $top
+    } -result 0
+
+    test $name-tie-size "$tie metal is one pitch of $name wide, contacts included" -body {
+        set paint [read_leaf $tie]
+        set rects [concat [dict get $paint metal1] [dict get $paint $contact_type]]
+        set tie_size [rebar::leaf::tie $tie]
+        list [dict get $tie_size width] [spans $rects 0 [dict get $tie_size width] 0 [dict get $tie_size height]]
+    } -result [list $pitch 1]
+
+    if {$model eq "sg13_hv_pmos"} {
+        test $name-tie-well "$tie lies in the well that the tiler paints" -body {
+            set tie_size [rebar::leaf::tie $tie]
+            list [dict get $tie_size well] [covers [dict get [read_leaf $tie] nwell] 0 0 $pitch [dict get $tie_size height]]
+        } -result {nwell 1}
+    }
 }
-
-test finger-gate {the gate stub reaches the bottom edge} -body {
-    spans [dict get [read_leaf hvn_w10_l2] metal1] {*}$gate $bottom [expr {$bottom + 10}]
-} -result 1
-
-test finger-drain {the drain column reaches the top edge} -body {
-    spans [dict get [read_leaf hvn_w10_l2] metal1] {*}$drain 1000 $top
-} -result 1
-
-test dummy-drain {a dummy's drain stays below the drain tracks} -body {
-    spans [dict get [read_leaf $dummy] metal1] {*}$drain 1000 $top
-} -result 0
-
-test finger-gate-size {the gate is W by L} -body {
-    lassign [lindex [dict get [read_leaf hvn_w10_l2] hvnmos] 0] x0 y0 x1 y1
-    list [expr {($y1 - $y0) / 100.0}] [expr {($x1 - $x0) / 100.0}]
-} -result [list [expr {double($w)}] [expr {double($l)}]]
-
-test tie-size {the tie row's metal is one pitch wide, contacts included} -body {
-    set paint [read_leaf $tie]
-    set rects [concat [dict get $paint metal1] [dict get $paint hvpsubdiffcont]]
-    set tie_size [rebar::leaf::tie $tie]
-    spans $rects 0 [dict get $tie_size width] 0 [dict get $tie_size height]
-} -result 1
 
 test tie-unknown {an unknown tie fails} -body {
     rebar::leaf::tie ntap_row

@@ -11,13 +11,42 @@ namespace eval rebar::leaf {
         hvp_w10_l2 {
             model sg13_hv_pmos w 10 l 2 pitch 340 bottom -90 top 1060
             source {33 63} drain {277 307} gate {155 185}
+            dummy hvp_w10_l2_dummy tie ntap_row_3p4
         }
-        hvn_w20_l4 {model sg13_hv_nmos w 20 l 4}
-        hvp_w20_l5 {model sg13_hv_pmos w 20 l 5}
-        hvn_w7_l28 {model sg13_hv_nmos w 7 l 28}
+        hvn_w20_l4 {
+            model sg13_hv_nmos w 20 l 4 pitch 540 bottom -90 top 2060
+            source {33 63} drain {477 507} gate {255 285}
+            dummy hvn_w20_l4_dummy tie ptap_row_5p4
+        }
+        hvp_w20_l5 {
+            model sg13_hv_pmos w 20 l 5 pitch 640 bottom -90 top 2060
+            source {33 63} drain {577 607} gate {305 335}
+            dummy hvp_w20_l5_dummy tie ntap_row_6p4
+        }
+        hvn_w7_l28 {
+            model sg13_hv_nmos w 7 l 28 pitch 2940 bottom -90 top 760
+            source {33 63} drain {2877 2907} gate {1455 1485}
+            dummy hvn_w7_l28_dummy tie ptap_row_29p4
+        }
+        hvn_w3p5_l14 {
+            model sg13_hv_nmos w 3.5 l 14 pitch 1540 bottom -90 top 410
+            source {33 63} drain {1477 1507} gate {755 785}
+            dummy hvn_w3p5_l14_dummy tie ptap_row_15p4
+        }
+        hvn_w10_l0p45 {
+            model sg13_hv_nmos w 10 l 0.45 pitch 217 bottom -90 top 1060
+            source {33 63} drain {154 184} gate {93 123}
+            dummy hvn_w10_l0p45_dummy tie ptap_row_2p17
+        }
     }
     variable ties {
         ptap_row {width 340 height 60}
+        ptap_row_5p4 {width 540 height 60}
+        ptap_row_29p4 {width 2940 height 60}
+        ptap_row_15p4 {width 1540 height 60}
+        ptap_row_2p17 {width 217 height 60}
+        ntap_row_3p4 {width 340 height 60 well nwell}
+        ntap_row_6p4 {width 640 height 60 well nwell}
     }
 }
 
@@ -29,7 +58,7 @@ proc rebar::leaf::finger {name} {
     return [dict get $fingers $name]
 }
 
-# the sink's fingers are sized for its netlist before their leaves are drawn
+# a finger can be sized for a netlist before its leaf is drawn
 proc rebar::leaf::drawn {name} {
     set finger [finger $name]
     if {![dict exists $finger pitch]} {
