@@ -110,8 +110,9 @@ proc rebar::family::ring::RowExtent {plan} {
     }
     set pitch [dict get [rebar::leaf::drawn [dict get $plan finger]] pitch]
     set tracks [rebar::RowTracks $plan]
-    return [list 0 [dict get $tracks row_bottom] \
-        [expr {[llength [lindex $rows 0]] * $pitch}] [dict get $tracks row_top]]
+    set margin [dict get $tracks margin]
+    return [list [expr {-$margin}] [dict get $tracks row_bottom] \
+        [expr {[llength [lindex $rows 0]] * $pitch + $margin}] [dict get $tracks row_top]]
 }
 
 proc rebar::family::ring::tile {name plan} {

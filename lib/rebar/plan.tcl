@@ -44,8 +44,20 @@ proc rebar::RowSupplies {finger} {
     return {VSS VSS}
 }
 
-# one device per place in a row of fingers, dummies shorted to the bulk
-proc rebar::FingerDevices {row drains gates finger} {
+# source net of every unit name of a row plan
+proc rebar::UnitSources {plan} {
+    set common [lindex [RowSupplies [leaf::finger [dict get $plan finger]]] 0]
+    set given [Get $plan sources {}]
+    set sources {}
+    foreach unit [dict keys [dict get $plan drains]] {
+        dict set sources $unit [Get $given $unit $common]
+    }
+    return $sources
+}
+
+# One device per place in a row of fingers, dummies shorted to the bulk.
+# Sources default to the row's common source.
+proc rebar::FingerDevices {row drains gates finger {sources {}}} {
     set size "w=[Number [dict get $finger w]]u l=[Number [dict get $finger l]]u ng=1 m=1"
     set model [dict get $finger model]
     lassign [RowSupplies $finger] source bulk
@@ -55,7 +67,8 @@ proc rebar::FingerDevices {row drains gates finger} {
         if {$unit eq "dummy"} {
             set terminals [list $bulk $bulk $bulk $bulk]
         } else {
-            set terminals [list [dict get $drains $unit] [dict get $gates $unit] $source $bulk]
+            set terminals [list [dict get $drains $unit] [dict get $gates $unit] \
+                [Get $sources $unit $source] $bulk]
         }
         lappend devices [list U$index $model $terminals $size]
         incr index
@@ -118,4 +131,26 @@ proc rebar::family::mirror_cc::plan {parameters} {
     return [dict create finger [dict get $parameters finger] rows $rows \
         drains $drains gates $gates ports [rebar::RowPorts $drains $gates $finger] \
         devices [rebar::FingerDevices [concat {*}$rows] $drains $gates $finger]]
+}
+
+# A row of separate devices, each with its own drain, gate and source and
+# all on one bulk, interdigitated so that every device sees the same wiring
+namespace eval rebar::family::cascode {}
+proc rebar::family::cascode::plan {parameters} {
+    rebar::Keys cascode $parameters {finger units}
+    set finger [rebar::leaf::finger [dict get $parameters finger]]
+    set units [dict get $parameters units]
+    set row [rebar::pattern::interdigitated $units]
+    set ports {}
+    foreach {name count} $units {
+        set tag [string toupper $name]
+        dict set drains $name D$tag
+        dict set gates $name G$tag
+        dict set sources $name S$tag
+        lappend ports D$tag G$tag S$tag
+    }
+    lappend ports [lindex [rebar::RowSupplies $finger] 1]
+    return [dict create finger [dict get $parameters finger] rows [list $row] \
+        drains $drains gates $gates sources $sources ports $ports \
+        devices [rebar::FingerDevices $row $drains $gates $finger $sources]]
 }

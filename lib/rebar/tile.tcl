@@ -7,6 +7,7 @@ namespace eval rebar {
     variable via_height 50
     variable strap_gap 60
     variable bar_pitch 100
+    variable well_margin 62
 }
 
 proc rebar::Box {x0 y0 x1 y1} {
@@ -66,9 +67,15 @@ proc rebar::family::mirror_cc::tile {name plan} {
     rebar::TileRows $name $plan
 }
 
+proc rebar::family::cascode::tile {name plan} {
+    rebar::TileRows $name $plan
+}
+
 # One row's tracks relative to its fingers, from the plan alone, so that a
 # ring can be planned around a row before the row is drawn. Track heights
-# come from the most units a net has in any one row.
+# come from the most units a net has in any one row. Below the fingers lie
+# the source tracks of sources that are not the bulk, the gate tracks and
+# the tie bus, which carries the bulk net.
 proc rebar::RowTracks {plan} {
     variable track_gap
     variable gate_track
@@ -76,25 +83,48 @@ proc rebar::RowTracks {plan} {
 
     set finger [leaf::drawn [dict get $plan finger]]
     set rows [dict get $plan rows]
+    set bus [lindex [RowSupplies $finger] 1]
     set drain_nets {}
+    set source_nets {}
     set per_row {}
+    set sources [UnitSources $plan]
     dict for {unit net} [dict get $plan drains] {
+        set source [dict get $sources $unit]
         if {$net ni $drain_nets} {
             lappend drain_nets $net
+        }
+        if {$source ne $bus && $source ni $source_nets} {
+            lappend source_nets $source
         }
         foreach row $rows {
             set count [llength [lsearch -all -exact $row $unit]]
             dict set per_row $net [expr {max([Get $per_row $net 0], $count)}]
         }
     }
+    foreach row $rows {
+        set counts {}
+        foreach unit $row {
+            if {$unit ne "dummy"} {
+                dict incr counts [dict get $sources $unit]
+            }
+        }
+        dict for {net count} $counts {
+            dict set per_row $net [expr {max([Get $per_row $net 0], $count)}]
+        }
+    }
     set gate_nets [lsort -unique [dict values [dict get $plan gates]]]
 
     set y [expr {[dict get $finger bottom] - $track_gap}]
+    foreach net $source_nets {
+        set height [TrackHeight [dict get $per_row $net]]
+        dict set tracks $net [list [expr {$y - $height}] $y]
+        set y [expr {$y - $height - $track_gap}]
+    }
     foreach net $gate_nets {
         dict set tracks $net [list [expr {$y - $gate_track}] $y]
         set y [expr {$y - $gate_track - $track_gap}]
     }
-    dict set tracks VSS [list [expr {$y - $bus_height}] $y]
+    dict set tracks $bus [list [expr {$y - $bus_height}] $y]
     set row_bottom [expr {$y - $bus_height}]
     set y [expr {[dict get $finger top] + $track_gap}]
     foreach net $drain_nets {
@@ -102,7 +132,20 @@ proc rebar::RowTracks {plan} {
         dict set tracks $net [list $y [expr {$y + $height}]]
         set y [expr {$y + $height + $track_gap}]
     }
-    return [dict create tracks $tracks drain_nets $drain_nets gate_nets $gate_nets \
+
+    # a row in a well has a second tie row above its drain tracks, and the
+    # well reaches past both tie rows
+    set tie [leaf::tie [dict get $finger tie]]
+    set top_tie {}
+    set margin 0
+    if {[dict exists $tie well]} {
+        variable well_margin
+        set top_tie [list $y [expr {$y + [dict get $tie height]}]]
+        set y [expr {$y + [dict get $tie height] + $well_margin + $track_gap}]
+        set margin $well_margin
+    }
+    return [dict create tracks $tracks drain_nets $drain_nets source_nets $source_nets \
+        gate_nets $gate_nets bus $bus top_tie $top_tie margin $margin \
         row_bottom $row_bottom row_top [expr {$y - $track_gap}] row_pitch [expr {$y - $row_bottom}]]
 }
 
@@ -123,7 +166,7 @@ proc rebar::TileRows {name plan} {
         if {[llength $row] * $pitch != $width} {
             error "rows of $name differ in length"
         }
-        DrawRow $plan $finger $row $index [expr {$index * $row_pitch}] $tracks $width
+        DrawRow $plan $finger $row $index [expr {$index * $row_pitch}] $layout $width
         incr index
     }
 
@@ -136,19 +179,24 @@ proc rebar::TileRows {name plan} {
         }
         return
     }
-    Straps $plan $rows $tracks $row_pitch $width $drain_nets $gate_nets
+    Straps $plan $rows $layout $width
 }
 
 # one row of leaves, its tie row, tracks and columns
-proc rebar::DrawRow {plan finger row index y0 tracks width} {
+proc rebar::DrawRow {plan finger row index y0 layout width} {
     variable via_height
+    variable well_margin
 
+    set tracks [dict get $layout tracks]
+    set bus [dict get $layout bus]
+    set sources [UnitSources $plan]
     set pitch [dict get $finger pitch]
     set bottom [expr {$y0 + [dict get $finger bottom]}]
     set top [expr {$y0 + [dict get $finger top]}]
     set tie [dict get $finger tie]
-    set tie_height [dict get [leaf::tie $tie] height]
-    lassign [dict get $tracks VSS] bus_bottom bus_top
+    set tie_size [leaf::tie $tie]
+    set tie_height [dict get $tie_size height]
+    lassign [dict get $tracks $bus] bus_bottom bus_top
     set bus_bottom [expr {$y0 + $bus_bottom}]
     set bus_top [expr {$y0 + $bus_top}]
 
@@ -160,12 +208,31 @@ proc rebar::DrawRow {plan finger row index y0 tracks width} {
         incr column
     }
 
+    # Tie rows in a well lie below the fingers and above the drain tracks,
+    # so that no part of a long finger is far from a tie (rule LU.a wants
+    # 20 um at most). Metal1 at both ends joins the upper row to the bus,
+    # and one well covers both rows and the fingers.
+    if {[dict exists $tie_size well]} {
+        lassign [dict get $layout top_tie] low high
+        set low [expr {$y0 + $low}]
+        set high [expr {$y0 + $high}]
+        set column 0
+        foreach unit $row {
+            Place $tie V${index}_$column [expr {$column * $pitch}] $low
+            incr column
+        }
+        Paint metal1 -40 $bus_bottom 0 $high
+        Paint metal1 $width $bus_bottom [expr {$width + 40}] $high
+        Paint [dict get $tie_size well] -$well_margin [expr {$bus_top - $tie_height - $well_margin}] \
+            [expr {$width + $well_margin}] [expr {$high + $well_margin}]
+    }
+
     # tie bus and tracks
     Paint metal1 0 $bus_bottom $width $bus_top
     Paint metal2 0 $bus_bottom $width $bus_top
     Bars via1 20 [expr {$bus_bottom + 20}] [expr {$width - 20}] [expr {$bus_top - $tie_height - 20}] x
     dict for {net span} $tracks {
-        if {$net ne "VSS"} {
+        if {$net ne $bus} {
             lassign $span low high
             Paint metal2 0 [expr {$y0 + $low}] $width [expr {$y0 + $high}]
         }
@@ -181,7 +248,15 @@ proc rebar::DrawRow {plan finger row index y0 tracks width} {
     foreach unit $row {
         set x [expr {$column * $pitch}]
         incr column
-        Paint metal1 [expr {$x + $source_left}] $bus_top [expr {$x + $source_right}] $bottom
+        if {$unit eq "dummy" || [dict get $sources $unit] eq $bus} {
+            Paint metal1 [expr {$x + $source_left}] $bus_top [expr {$x + $source_right}] $bottom
+        } else {
+            lassign [dict get $tracks [dict get $sources $unit]] low high
+            set low [expr {$y0 + $low}]
+            set high [expr {$y0 + $high}]
+            Paint metal1 [expr {$x + $source_left}] $low [expr {$x + $source_right}] $bottom
+            Paint via1 [expr {$x + $source_left}] [expr {$high - $via_height}] [expr {$x + $source_right}] $high
+        }
         if {$unit eq "dummy"} {
             continue
         }
@@ -205,33 +280,38 @@ proc rebar::DrawRow {plan finger row index y0 tracks width} {
 # a unit left the outputs 0.25 to 0.55 % low at ss. A strap's width follows
 # the units it collects, and a net held by the middle row alone (the
 # reference) gets its strap right over the middle column.
-proc rebar::Straps {plan rows tracks row_pitch width drain_nets gate_nets} {
+proc rebar::Straps {plan rows layout width} {
     variable strap_gap
+    dict with layout {}
     set middle_row [expr {[llength $rows] / 2}]
     set middle [expr {$width / 2}]
 
+    # units collected by each net, and the rows it is found in
+    set sources [UnitSources $plan]
     set units {}
+    set owners {}
     dict for {unit net} [dict get $plan drains] {
+        dict lappend owners $net $unit
+        dict lappend owners [dict get $sources $unit] $unit
         foreach row $rows {
-            dict incr units $net [llength [lsearch -all -exact $row $unit]]
+            set count [llength [lsearch -all -exact $row $unit]]
+            dict incr units $net $count
+            dict incr units [dict get $sources $unit] $count
         }
-    }
-    foreach row $rows {
-        dict incr units VSS [expr {[llength $row] - [llength [lsearch -all -exact $row dummy]]}]
     }
 
     set centre {}
     set sides {}
-    set nets [concat $drain_nets $gate_nets VSS]
+    set nets [concat $drain_nets $source_nets $gate_nets $bus]
     foreach net $nets {
         set present {}
         set index 0
         foreach row $rows {
-            if {$net in $gate_nets || $net eq "VSS"} {
+            if {$net in $gate_nets || $net eq $bus} {
                 lappend present $index
             } else {
-                foreach {unit owner} [dict get $plan drains] {
-                    if {$owner eq $net && $unit in $row} {
+                foreach unit [dict get $owners $net] {
+                    if {$unit in $row} {
                         lappend present $index
                         break
                     }
