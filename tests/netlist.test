@@ -136,9 +136,73 @@ test sink4-table {the sink's cells are planned from its own table} -body {
     set counts
 } -result {sink4_array 75 sink4_input 6 sink4_load 6 sink4_rset 10 sink4_rdiv 26 sink4_rbias 5}
 
-test undrawn-finger {a finger sized for a netlist but not drawn can't be tiled} -body {
-    rebar::leaf::drawn hvn_w20_l4
-} -returnCodes error -result {finger "hvn_w20_l4" has no leaf drawn yet}
+test undrawn-finger {a finger sized for a netlist but not drawn can't be tiled} -setup {
+    set saved $rebar::leaf::fingers
+    dict set rebar::leaf::fingers hvn_w40_l8 {model sg13_hv_nmos w 40 l 8}
+} -body {
+    rebar::leaf::drawn hvn_w40_l8
+} -cleanup {
+    set rebar::leaf::fingers $saved
+} -returnCodes error -result {finger "hvn_w40_l8" has no leaf drawn yet}
+
+test sink-fingers-drawn {every finger of the sink's table has its leaf} -body {
+    set sink [rebar::netlist::read_table [file join $root sink4 sink4.cells]]
+    set fingers {}
+    dict for {name entry} $sink {
+        set parameters [lindex $entry 1]
+        if {[dict exists $parameters finger]} {
+            dict set fingers [dict get $parameters finger] [dict exists [rebar::leaf::drawn [dict get $parameters finger]] dummy]
+        }
+    }
+    set fingers
+} -result {hvn_w20_l4 1 hvp_w20_l5 1 hvn_w7_l28 1}
+
+# the largest cell of each family for the sink is the sink's own entry
+set devices_table [rebar::netlist::read_table [file join $root cells sink_devices.cells]]
+foreach {cell entry} {mirror_cc_w20_l sink4_array pair_p_l sink4_input pair_long_l sink4_load} {
+    test $cell-sink "$cell is exactly $entry" -body {
+        set sink [rebar::netlist::read_table [file join $root sink4 sink4.cells]]
+        expr {[dict get $devices_table $cell] eq [dict get $sink $entry]}
+    } -result 1
+}
+
+test devices-table-names {the table of the sink's devices holds four families at three sizes} -body {
+    dict keys $devices_table
+} -result {mirror_cc_w20_s mirror_cc_w20_m mirror_cc_w20_l pair_p_s pair_p_m pair_p_l pair_long_s pair_long_m pair_long_l cascode_s cascode_m cascode_l}
+
+foreach {name count} {pair_p_s 2 pair_p_m 4 pair_p_l 2} {
+    test $name-ports "$name has its common source and well as ports" -body {
+        lassign [dict get $devices_table $name] family parameters
+        set text [rebar::netlist::cell $name [rebar::plan $family $parameters]]
+        set found [devices $text]
+        list [lrange [lindex [split $text \n] 0] 2 end] \
+            [llength [lsearch -all -exact $found {DA GA S NW}]] [llength [lsearch -all -exact $found {DB GB S NW}]] \
+            [llength [lsearch -all -exact $found {NW NW NW NW}]]
+    } -result [list {DA DB GA GB S NW} $count $count 2]
+}
+
+test cascode-ports {each device of a cascode row has its own drain, gate and source} -body {
+    set text [rebar::netlist::cell c [rebar::plan cascode {finger hvn_w10_l0p45 units {a 2 b 2}}]]
+    list [lrange [lindex [split $text \n] 0] 2 end] [devices $text]
+} -result {{DA GA SA DB GB SB VSS} {{VSS VSS VSS VSS} {DA GA SA VSS} {DB GB SB VSS} {DA GA SA VSS} {DB GB SB VSS} {VSS VSS VSS VSS}}}
+
+test cascode-sink {the large cascode row holds the sink's four cascodes of six fingers} -body {
+    lassign [dict get $devices_table cascode_l] family parameters
+    set text [rebar::netlist::cell cascode_l [rebar::plan $family $parameters]]
+    set counts {}
+    foreach tag {A B C D} {
+        lappend counts [llength [lsearch -all -exact [devices $text] [list D$tag G$tag S$tag VSS]]]
+    }
+    list $counts [sizes $text]
+} -result {{6 6 6 6} {{sg13_hv_nmos w=10u l=0.45u ng=1 m=1}}}
+
+test cascode-missing {a cascode row without units fails} -body {
+    rebar::plan cascode {finger hvn_w10_l0p45}
+} -returnCodes error -result {a cascode needs "units"}
+
+test cascode-key {a cascode row takes no count} -body {
+    rebar::plan cascode {finger hvn_w10_l0p45 units {a 2} count 2}
+} -returnCodes error -result {a cascode takes finger, units, not "count"}
 
 test table-missing {a missing table fails} -body {
     rebar::netlist::read_table [file join $cases no_such.cells]
