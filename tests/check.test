@@ -210,6 +210,99 @@ test planned-p-in-well {a p+ ring 10 nm into an NWell fails} {
 } {fail {check_ring_p_in_well: planned p+ ring around 1 sg13_hv_nmos lies in nwell between (3.80, -3.60) and (3.90, 3.60) um, and its plan names no well
 check_ring_p_in_well: fail (0 rows, 1 ring, 1 device)}}
 
+# tie rows of the plan
+
+test tie-rows-clean {a PMOS row with an n+ tie row below and above in its well passes} {
+    judged check_prow_clean
+} {pass {check_prow_clean: pass (1 row, 0 rings, 2 tie rows, 6 devices)}}
+
+test tie-rows-count {a planned row of another size finds no row} {
+    judged check_prow_count
+} {fail {check_prow_count: planned n+ tie rows of a row of 10 sg13_hv_pmos find no such row of devices
+check_prow_count: fail (1 row, 0 rings, 2 tie rows, 6 devices)}}
+
+test tie-rows-gap {a tie row cut in two is not continuous} {
+    judged check_prow_gap
+} {fail {check_prow_gap: n+ tie row below the row of 6 sg13_hv_pmos at y = 0.00 um is not continuous: it runs under x = 0.40 to 5.00 um of the row's 0.40 to 10.90 um
+check_prow_gap: fail (1 row, 0 rings, 2 tie rows, 6 devices)}}
+
+test tie-rows-flush {a tie row that ends exactly with the gates passes} {
+    judged check_prow_flush
+} {pass {check_prow_flush: pass (1 row, 0 rings, 2 tie rows, 6 devices)}}
+
+test tie-rows-short {a tie row 10 nm short of the last gate fails} {
+    judged check_prow_short
+} {fail {check_prow_short: n+ tie row below the row of 6 sg13_hv_pmos at y = 0.00 um is not continuous: it runs under x = 0.40 to 10.89 um of the row's 0.40 to 10.90 um
+check_prow_short: fail (1 row, 0 rings, 2 tie rows, 6 devices)}}
+
+test tie-rows-no-above {a row without its upper tie row fails} {
+    judged check_prow_no_above
+} {fail {check_prow_no_above: n+ tie row above the row of 6 sg13_hv_pmos at y = 0.00 um is missing
+check_prow_no_above: fail (1 row, 0 rings, 2 tie rows, 6 devices)}}
+
+test tie-rows-wrong-net {tie rows labelled with another net fail} {
+    judged check_prow_wrong_net
+} {fail {check_prow_wrong_net: n+ tie row below the row of 6 sg13_hv_pmos at y = 0.00 um is tied to S, not NW
+check_prow_wrong_net: n+ tie row above the row of 6 sg13_hv_pmos at y = 0.00 um is tied to S, not NW
+check_prow_wrong_net: fail (1 row, 0 rings, 2 tie rows, 6 devices)}}
+
+test tie-rows-well-flush {a tie row flush with the edge of its well passes} {
+    judged check_prow_well_flush
+} {pass {check_prow_well_flush: pass (1 row, 0 rings, 2 tie rows, 6 devices)}}
+
+test tie-rows-well-short {a tie row 10 nm outside its well fails} {
+    judged check_prow_well_short
+} {fail {check_prow_well_short: n+ tie row below the row of 6 sg13_hv_pmos at y = 0.00 um leaves nwell between (0.00, -3.00) and (11.30, -2.99) um
+check_prow_well_short: fail (1 row, 0 rings, 2 tie rows, 6 devices)}}
+
+test tie-rows-other-well {a tie row in a well of its own fails} {
+    judged check_prow_other_well
+} {fail {check_prow_other_well: n+ tie row below the row of 6 sg13_hv_pmos at y = 0.00 um lies in another piece of nwell than the row's devices
+check_prow_other_well: fail (1 row, 0 rings, 2 tie rows, 6 devices)}}
+
+test tie-rows-reach-limit {tie diffusion exactly 0.5 um from a contact passes} {
+    judged check_prow_reach_limit
+} {pass {check_prow_reach_limit: pass (1 row, 0 rings, 2 tie rows, 6 devices)}}
+
+test tie-rows-reach-over {tie diffusion 0.51 um from a contact fails} {
+    judged check_prow_reach_over
+} {fail {check_prow_reach_over: n+ tie row below the row of 6 sg13_hv_pmos at y = 0.00 um is not tied: its diffusion at (5.36, -3.00) um lies 0.51 um from a contact, more than 0.50 um
+check_prow_reach_over: fail (1 row, 0 rings, 2 tie rows, 6 devices)}}
+
+test tie-rows-well-joined {two tie rows joined only through their well, each labelled, pass} {
+    judged check_prow_well_joined
+} {pass {check_prow_well_joined: pass (1 row, 0 rings, 2 tie rows, 6 devices)}}
+
+test covered-whole {rects that meet cover the whole stretch} {
+    rebar::check::Covered {{0 0 100 10} {100 0 200 10}} 0 200
+} {0 200}
+
+test covered-longer-right {of two stretches the longer one, on the right, is given} {
+    list [rebar::check::Covered {{0 0 50 10} {60 0 200 10}} 0 200] [rebar::check::Covered {{60 0 200 10} {0 0 50 10}} 0 200]
+} {{60 200} {60 200}}
+
+test covered-longer-left {of two stretches the longer one, on the left, is given} {
+    list [rebar::check::Covered {{0 0 150 10} {160 0 200 10}} 0 200] [rebar::check::Covered {{160 0 200 10} {0 0 150 10}} 0 200]
+} {{0 150} {0 150}}
+
+test covered-none {rects beside the stretch cover none of it} {
+    rebar::check::Covered {{300 0 400 10}} 0 200
+} {0 0}
+
+set near_piece {{{0 -100 200 -80}} {}}
+set far_piece {{{0 -300 200 -280}} {}}
+test nearest-first {the nearer piece below wins when it comes first} {
+    lindex [rebar::check::Nearest [list $near_piece $far_piece] below 0 0 200 100] 0
+} {{0 -100 200 -80}}
+
+test nearest-second {the nearer piece below wins when it comes second} {
+    lindex [rebar::check::Nearest [list $far_piece $near_piece] below 0 0 200 100] 0
+} {{0 -100 200 -80}}
+
+test nearest-side {a piece below is no tie row above} {
+    rebar::check::Nearest [list $near_piece] above 0 0 200 100
+} {}
+
 # two closed rings, one around two of the wanted devices and one around the third
 set encloser_grids [list \
     [rebar::check::Holes {{0 0 1000 10} {0 990 1000 1000} {0 10 10 990} {990 10 1000 990}}] \
@@ -257,6 +350,26 @@ test plan-ring-row {a ring around a pair holds all six of its fingers} {
 test plan-no-ring {a mirror's plan holds no ring} {
     rebar::check::planned_rings mirror_ic_s [glob [file join $root cells *.cells]]
 } {}
+
+test plan-tie-rows-pmos {a PMOS pair plans an n+ tie row pair on NW in nwell} {
+    rebar::check::planned_tie_rows pair_p_l [list [file join $root cells sink_devices.cells]]
+} {{kind n+ net NW well nwell model sg13_hv_pmos count 6}}
+
+test plan-tie-rows-nmos {an NMOS mirror plans no tie row for the check} {
+    rebar::check::planned_tie_rows mirror_cc_w20_s [list [file join $root cells sink_devices.cells]]
+} {}
+
+test plan-strange-tie-row {a tie row the check cannot judge fails} -setup {
+    rename rebar::family::pair::tie_rows saved_tie_rows
+    proc rebar::family::pair::tie_rows {plan} {
+        list {kind n+ net NW well nwell model sg13_hv_pmos count many}
+    }
+} -body {
+    rebar::check::planned_tie_rows pair_p_l [list [file join $root cells sink_devices.cells]]
+} -cleanup {
+    rename rebar::family::pair::tie_rows {}
+    rename saved_tie_rows rebar::family::pair::tie_rows
+} -returnCodes error -result {its plan holds a tie row the check cannot judge: "kind n+ net NW well nwell model sg13_hv_pmos count many"}
 
 test plan-no-table {no size table fails} -body {
     rebar::check::planned_rings ring_s {}

@@ -61,7 +61,7 @@ proc planted {patch table cell} {
     return [list $clean $faulty]
 }
 
-foreach patch {end_dummy.patch ring_segment.patch ring_two_sides.patch} {
+foreach patch {end_dummy.patch ring_segment.patch ring_two_sides.patch tie_row_gap.patch} {
     test header-$patch "$patch says first that it is a deliberate test bug" {
         set channel [open [file join $root tests faults $patch]]
         set first [gets $channel]
@@ -90,5 +90,12 @@ test fault-ring-two-sides {a ring without two adjacent sides and their corner fa
 } -result [list \
     [list 0 "ring_s: pass (0 rows, 1 ring, 1 device)\nlayout check: 1 cell, 0 failed"] \
     [list 1 "ring_s: planned p+ ring around 1 sg13_hv_nmos is not closed around its devices\nring_s: fail (0 rows, 0 rings, 1 device)\nlayout check: 1 cell, 1 failed"]]
+
+test fault-tie-row-gap {an upper n+ tie row cut in two fails the layout check} -body {
+    lassign [planted tie_row_gap.patch cells/sink_devices.cells pair_p_s] clean faulty
+    list $clean $faulty
+} -result [list \
+    [list 0 "pair_p_s: pass (1 row, 0 rings, 2 tie rows, 6 devices)\nlayout check: 1 cell, 0 failed"] \
+    [list 1 "pair_p_s: n+ tie row above the row of 6 sg13_hv_pmos at y = 0.00 um is not continuous: it runs under x = 0.70 to 10.20 um of the row's 0.70 to 19.70 um\npair_p_s: fail (1 row, 0 rings, 2 tie rows, 6 devices)\nlayout check: 1 cell, 1 failed"]]
 
 cleanupTests

@@ -9,6 +9,7 @@ namespace eval rebar::check {
     variable step 100
     variable seconds 120
     variable n_well nwell
+    variable gates {nmos pmos hvnmos hvpmos}
 
     variable ties {
         p+ {psubdiff ptapdiff hvpsubdiff hvptapdiff psubdiffcont ptapdiffcont hvpsubdiffcont hvptapdiffcont}
@@ -741,8 +742,8 @@ proc rebar::check::Rows {devices} {
 # judging one flattened cell
 
 # findings, each a message, and counts of what was judged; planned holds the
-# rings of the cell's plan
-proc rebar::check::judge {layout extraction {planned {}}} {
+# rings of the cell's plan and tie_rows its tie rows
+proc rebar::check::judge {layout extraction {planned {}} {tie_rows {}}} {
     variable ties
     variable tie_contacts
     variable reach
@@ -752,10 +753,10 @@ proc rebar::check::judge {layout extraction {planned {}}} {
     set paint [dict get $layout paint]
     set findings {}
     if {![dict size $paint]} {
-        return [dict create findings {"holds no paint"} rows 0 rings 0 devices 0]
+        return [dict create findings {"holds no paint"} rows 0 rings 0 tie_rows 0 devices 0]
     }
     if {![llength $devices]} {
-        return [dict create findings {"holds no device, so nothing can be judged"} rows 0 rings 0 devices 0]
+        return [dict create findings {"holds no device, so nothing can be judged"} rows 0 rings 0 tie_rows 0 devices 0]
     }
 
     # rings
@@ -848,6 +849,7 @@ proc rebar::check::judge {layout extraction {planned {}}} {
 
     # end dummies
     set rows [Rows $devices]
+    lappend findings {*}[TieRows $tie_rows $rows $layout [dict get $extraction nodes]]
     foreach row $rows {
         lassign $row axis line members
         set model [dict get [lindex $members 0] model]
@@ -860,7 +862,222 @@ proc rebar::check::judge {layout extraction {planned {}}} {
             }
         }
     }
-    return [dict create findings $findings rows [llength $rows] rings $rings devices [llength $devices]]
+    return [dict create findings $findings rows [llength $rows] rings $rings \
+        tie_rows [expr {2 * [llength $tie_rows]}] devices [llength $devices]]
+}
+
+# Tie rows of the plan against the rows of devices found. Each planned row
+# takes the next row of its model and size, from the bottom up, and needs a
+# tie row of its kind below it and one above it. A tie row is the nearest
+# piece of tie diffusion on that side that reaches under the row. It must
+# run the whole length of the row's gates in one piece, lie in its well,
+# in the same piece of well as the row's devices, and reach its own net's
+# label and no other within the contact reach of a ring.
+proc rebar::check::TieRows {planned rows layout nodes} {
+    variable ties
+    variable tie_contacts
+    variable reach
+    variable step
+    set paint [dict get $layout paint]
+    set findings {}
+    set used {}
+    foreach tie_row $planned {
+        set kind [dict get $tie_row kind]
+        set net [dict get $tie_row net]
+        set model [dict get $tie_row model]
+        set count [dict get $tie_row count]
+        set name "planned $kind tie rows of a row of $count $model"
+
+        # the next unused row of devices of that model and size
+        set found ""
+        set index 0
+        foreach row [lsort -real -index 1 $rows] {
+            lassign $row axis line members
+            if {$axis eq "x" && $index ni $used && [llength $members] == $count
+                    && [dict get [lindex $members 0] model] eq $model} {
+                set found $members
+                lappend used $index
+                break
+            }
+            incr index
+        }
+        if {$found eq ""} {
+            lappend findings "$name find no such row of devices"
+            continue
+        }
+        lassign [RowBox $found $paint] left bottom right top
+        set name "$kind tie row %s the row of $count $model at y = [Um $bottom] um"
+
+        set rects {}
+        set typed {}
+        foreach type [dict get $ties $kind] {
+            foreach rect [Get $paint $type {}] {
+                lappend rects $rect
+                lappend typed [list $type $rect]
+            }
+        }
+        set pieces [lmap members [Components $rects] {
+            list [lmap i $members {lindex $rects $i}] [lmap i $members {lindex $typed $i}]
+        }]
+
+        foreach side {below above} {
+            set title [format $name $side]
+            set piece [Nearest $pieces $side $left $bottom $right $top]
+            if {$piece eq ""} {
+                lappend findings "$title is missing"
+                continue
+            }
+            lassign $piece part items
+            set covered [Covered $part $left $right]
+            if {[lindex $covered 0] > $left || [lindex $covered 1] < $right} {
+                lappend findings [format "%s is not continuous: it runs under x = %s to %s um of the row's %s to %s um" \
+                    $title {*}[lmap value $covered {Um $value}] [Um $left] [Um $right]]
+            }
+
+            # own net, within reach of its contacts
+            set start [lmap item $items {expr {[lindex $item 0] in $tie_contacts ? $item : [continue]}}]
+            set contacts [lmap item $start {lindex $item 1}]
+            set farthest [Reach [lindex $piece 2] $contacts $step]
+            if {![llength $farthest]} {
+                lappend findings "$title has no contact"
+            } elseif {[lindex $farthest 0] > $reach} {
+                lassign $farthest distance x y
+                lappend findings [format "%s is not tied: its diffusion at (%s, %s) um lies %s um from a contact, more than %s um" \
+                    $title [Um $x] [Um $y] [Um $distance] [Um $reach]]
+            }
+            set names [Reached $paint [dict get $layout labels] $start]
+            if {$names ne [list $net]} {
+                set reached [expr {[llength $names] ? [join $names " and "] : "no labelled net"}]
+                set expected [expr {$net in $names ? "$net alone" : $net}]
+                lappend findings "$title is tied to $reached, not $expected"
+            }
+
+            # own well, shared with the devices
+            set well [dict get $tie_row well]
+            set outside [Uncovered [lindex $piece 2] [Get $paint $well {}]]
+            if {[llength $outside]} {
+                lappend findings [format "%s leaves %s between (%s, %s) and (%s, %s) um" \
+                    $title $well {*}[lmap value [Box $outside] {Um $value}]]
+            } elseif {![SameWell [Get $paint $well {}] [lindex $piece 2] $found]} {
+                lappend findings "$title lies in another piece of $well than the row's devices"
+            }
+        }
+        set points [Get $nodes $net {}]
+        if {[llength $points] > 1} {
+            set places [join [lmap point $points {format "(%s, %s)" [Um [lindex $point 0]] [Um [lindex $point 1]]}] " and "]
+            lappend findings "$net of the [format $name around] is labelled on [llength $points] unconnected nodes (at $places um), which Magic's netlist joins by name"
+        }
+    }
+    return $findings
+}
+
+# Box of the gates of a row of devices. Magic gives a device as the lower
+# left point of its gate, so the gate is the paint of a gate type there.
+proc rebar::check::RowBox {members paint} {
+    variable gates
+    set boxes {}
+    foreach device $members {
+        set x [dict get $device x]
+        set y [dict get $device y]
+        set box [list $x $y $x $y]
+        foreach type $gates {
+            foreach rect [Get $paint $type {}] {
+                lassign $rect x0 y0 x1 y1
+                if {$x0 <= $x && $x < $x1 && $y0 <= $y && $y < $y1} {
+                    set box $rect
+                }
+            }
+        }
+        lappend boxes $box
+    }
+    return [Box $boxes]
+}
+
+# Of the pieces ({rects items} each), the one nearest to the row on the
+# given side that has a rect wholly on that side and reaching under the
+# row; returns {rects items side_rects}, or nothing.
+proc rebar::check::Nearest {pieces side left bottom right top} {
+    set best ""
+    set distance Inf
+    foreach piece $pieces {
+        set part {}
+        foreach rect [lindex $piece 0] {
+            lassign $rect x0 y0 x1 y1
+            if {$x1 <= $left || $x0 >= $right} {
+                continue
+            }
+            if {($side eq "below" && $y1 <= $bottom) || ($side eq "above" && $y0 >= $top)} {
+                lappend part $rect
+            }
+        }
+        if {![llength $part]} {
+            continue
+        }
+        lassign [Box $part] x0 y0 x1 y1
+        set gap [expr {$side eq "below" ? $bottom - $y1 : $y0 - $top}]
+        if {$gap < $distance} {
+            set distance $gap
+            set best [list $part [lindex $piece 1] [lindex $piece 0]]
+        }
+    }
+    return $best
+}
+
+# the longest stretch of x between left and right that the rects cover
+# without a break, as {from to}; {left left} when they cover none of it
+proc rebar::check::Covered {rects left right} {
+    set best [list $left $left]
+    set from ""
+    set to ""
+    foreach span [lsort -real -index 0 [lmap rect $rects {list [lindex $rect 0] [lindex $rect 2]}]] {
+        lassign $span x0 x1
+        set x0 [expr {max($x0, $left)}]
+        set x1 [expr {min($x1, $right)}]
+        if {$x1 <= $x0} {
+            continue
+        }
+        if {$from eq "" || $x0 > $to} {
+            set from $x0
+            set to $x1
+        } else {
+            set to [expr {max($to, $x1)}]
+        }
+        if {$to - $from > [lindex $best 1] - [lindex $best 0]} {
+            set best [list $from $to]
+        }
+    }
+    return $best
+}
+
+# does one connected piece of the well cover both the tie and the centre
+# of every device of the row
+proc rebar::check::SameWell {well tie members} {
+    foreach piece [Components $well] {
+        set rects [lmap i $piece {lindex $well $i}]
+        if {![llength [Overlaps $tie $rects]]} {
+            continue
+        }
+        set all 1
+        foreach device $members {
+            lassign [dict get $device centre] x y
+            set inside 0
+            foreach rect $rects {
+                lassign $rect x0 y0 x1 y1
+                if {$x0 <= $x && $x <= $x1 && $y0 <= $y && $y <= $y1} {
+                    set inside 1
+                    break
+                }
+            }
+            if {!$inside} {
+                set all 0
+                break
+            }
+        }
+        if {$all} {
+            return 1
+        }
+    }
+    return 0
 }
 
 # One ring of the plan against the closed rings of its kind. It must
@@ -1059,6 +1276,30 @@ proc rebar::check::planned_rings {name tables} {
     return $rings
 }
 
+# The tie rows of a cell's plan that the check holds to the layout: those
+# of rows in a well, from the family's own tie_rows procedure.
+proc rebar::check::planned_tie_rows {name tables} {
+    variable ties
+    lassign [dict get [rebar::netlist::read_table $tables] $name] family parameters
+    if {[catch {
+        set plan [rebar::plan $family $parameters]
+        set command ::rebar::family::${family}::tie_rows
+        set tie_rows [expr {[llength [info commands $command]] ? [$command $plan] : {}}]
+    } problem]} {
+        error "its plan cannot be read: $problem"
+    }
+    foreach tie_row $tie_rows {
+        if {[catch {
+            expr {[dict exists $ties [dict get $tie_row kind]] && [dict get $tie_row net] ne ""
+                && [dict get $tie_row well] ne "" && [dict get $tie_row model] ne ""
+                && [string is integer -strict [dict get $tie_row count]] && [dict get $tie_row count] > 0}
+        } valid] || !$valid} {
+            error "its plan holds a tie row the check cannot judge: \"$tie_row\""
+        }
+    }
+    return $tie_rows
+}
+
 # Magic
 
 # Flattens the cell in a scratch folder, saves the flat copy and extracts
@@ -1148,10 +1389,11 @@ proc rebar::check::cell {path paths tables} {
             error "it holds no paint"
         }
         set rings [planned_rings $name $tables]
+        set tie_rows [planned_tie_rows $name $tables]
         set folders [lsort -unique [lmap file [dict values $files] {file dirname $file}]]
         lassign [flatten $path $folders $folder] flat extraction
         set layout [read_mag $flat]
-        set result [judge $layout [read_ext $extraction] $rings]
+        set result [judge $layout [read_ext $extraction] $rings $tie_rows]
     } problem]
     file delete -force $folder
     if {$failed} {
@@ -1160,10 +1402,13 @@ proc rebar::check::cell {path paths tables} {
 
     set lines [lmap finding [dict get $result findings] {string cat "$name: " $finding}]
     set verdict [expr {[llength $lines] ? "fail" : "pass"}]
-    lappend lines [format "%s: %s (%d %s, %d %s, %d %s)" $name $verdict \
-        [dict get $result rows] [Plural [dict get $result rows] row] \
-        [dict get $result rings] [Plural [dict get $result rings] ring] \
-        [dict get $result devices] [Plural [dict get $result devices] device]]
+    set counts [list [dict get $result rows] row [dict get $result rings] ring]
+    if {[dict get $result tie_rows]} {
+        lappend counts [dict get $result tie_rows] "tie row"
+    }
+    lappend counts [dict get $result devices] device
+    set counted [join [lmap {count word} $counts {string cat $count " " [Plural $count $word]}] ", "]
+    lappend lines "$name: $verdict ($counted)"
     return [list $verdict $lines]
 }
 

@@ -212,3 +212,11 @@ proc rebar::family::ring::rings {plan} {
     return [list [dict create kind [dict get $plan tie]+ net [dict get $plan net] \
         well [dict get $plan well] devices $devices]]
 }
+
+# the tie rows of a row drawn inside the ring
+proc rebar::family::ring::tie_rows {plan} {
+    if {[dict get $plan content] ne "family"} {
+        return {}
+    }
+    rebar::TieRows [dict get $plan inside]
+}

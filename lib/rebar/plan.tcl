@@ -154,3 +154,25 @@ proc rebar::family::cascode::plan {parameters} {
         drains $drains gates $gates sources $sources ports $ports \
         devices [rebar::FingerDevices $row $drains $gates $finger $sources]]
 }
+
+# The tie rows that the layout check holds a row plan to: a row whose tie
+# leaf lies in a well has one below and one above it, on the bulk net.
+proc rebar::TieRows {plan} {
+    set finger [leaf::drawn [dict get $plan finger]]
+    set tie [leaf::tie [dict get $finger tie]]
+    if {![dict exists $tie well]} {
+        return {}
+    }
+    set tie_rows {}
+    foreach row [dict get $plan rows] {
+        lappend tie_rows [dict create kind n+ net [lindex [RowSupplies $finger] 1] \
+            well [dict get $tie well] model [dict get $finger model] count [llength $row]]
+    }
+    return $tie_rows
+}
+
+foreach family {mirror pair mirror_cc cascode} {
+    proc rebar::family::${family}::tie_rows {plan} {
+        rebar::TieRows $plan
+    }
+}
