@@ -23,6 +23,7 @@ hvn_w10_l2_dummy     the same finger with gate, source and drain joined, used as
                      shorted end dummy of every row
 hvp_w10_l2           sg13_hv_pmos finger, W = 10 um, L = 2 um, in its own NWell, with the
                      columns of hvn_w10_l2
+hvp_w10_l2_dummy     its shorted dummy
 sd_w10, pc_l2        the source/drain contact row (10 um) and the poly contact row
                      (2 um gate) that the fingers place
 ptap_row             p+ substrate tie strip with contacts and Metal1, one finger pitch
@@ -36,6 +37,38 @@ rppd_w1_l7p5         rppd unit, 1 um x 7.5 um body (about 2 kohm at tt) with its
 rppd_w1_l7p5_dummy   the same unit with both heads joined
 ptap_row_lv          substrate tie strip of one rppd pitch
 ==================== =================================================================
+
+The fingers of the sink's devices are drawn in the same way, each flat in one leaf with a
+shorted dummy (the leaf name with ``_dummy``) and a tie strip of its own pitch, 0.6 um
+tall. The source column leaves at the bottom, the drain column at the top and the gate
+stub below the middle of the gate. The cascode finger is too short for its gate stub to
+clear the source column, so its source and drain diffusions are 0.16 um wider on the gate
+side. A PMOS leaf holds its own NWell, 0.62 um past its diffusion, and so does its n+ tie
+strip.
+
+============== ============= ======== ========== ============= ============== ==============
+Finger         Model         W x L    Pitch (um) Box (um2)     Dummy          Tie strip
+                             (um)
+============== ============= ======== ========== ============= ============== ==============
+hvn_w20_l4     sg13_hv_nmos  20 x 4   5.40       116.1         hvn_w20_l4     ptap_row_5p4
+                                                               _dummy
+hvp_w20_l5     sg13_hv_pmos  20 x 5   6.40       137.6         hvp_w20_l5     ntap_row_6p4
+                                                               _dummy
+hvn_w7_l28     sg13_hv_nmos  7 x 28   29.40      249.9         hvn_w7_l28     ptap_row_29p4
+                                                               _dummy
+hvn_w3p5_l14   sg13_hv_nmos  3.5 x 14 15.40      77.0          hvn_w3p5_l14   ptap_row_15p4
+                                                               _dummy
+hvn_w10_l0p45  sg13_hv_nmos  10 x     2.17       25.0          hvn_w10_l0p45  ptap_row_2p17
+                             0.45                              _dummy
+hvp_w10_l2     sg13_hv_pmos  10 x 2   3.40       39.1          hvp_w10_l2     ntap_row_3p4
+                                                               _dummy
+============== ============= ======== ========== ============= ============== ==============
+
+The box is the leaf's FIXED_BBOX, one pitch wide and from 0.9 um below the gate to
+0.6 um above it. lib/rebar/leaf.tcl gives the pitch, the box and the columns of every
+finger to the tiler, and tests/leaf.test holds them, W and L, the dummy's open drain and
+the tie strip's width to the .mag files. hvn_w3p5_l14 serves only the two smaller sizes of
+the long NMOS pair (see Cells for the sink).
 
 Magic writes no EXTBlock layer for a drawn rppd, and the kit's LVS then finds no
 resistor. The rppd leaves therefore carry the layer as a MASKHINTS_EXTBLOCK property,
@@ -91,7 +124,7 @@ all terminals on VSS, as the shorted devices that LVS drops.
      - DREF DA ... G VSS
    * - pair
      - finger, count (units per device, even)
-     - DA DB GA GB VSS
+     - DA DB GA GB VSS, or DA DB GA GB S NW for a PMOS finger
    * - ring
      - tie (p or n), width and height of the inner box in whole um, content
        (``{finger LEAF}`` or ``{family mirror|pair parameters {...}}``)
@@ -99,6 +132,9 @@ all terminals on VSS, as the shorted devices that LVS drops.
    * - rppd_array
      - connect (series or parallel), leaf, units
      - NAME_A NAME_B for each section, then VSS
+   * - cascode
+     - finger, units (for example ``{a 6 b 6 c 6 d 6}``), interdigitated in one row
+     - DA GA SA for each device, then VSS
 
 Size tables
 ~~~~~~~~~~~
@@ -118,6 +154,16 @@ since a larger via on a wider track would lower the output fingers' resistance a
 the reference finger's. Vias along a strap or bus are painted as bars across the current
 path, because Magic's resistance extraction takes a whole via area as one node and would
 hide the strap's resistance.
+
+A source that is not the bulk, the common source S of a PMOS row or the source of each
+device of a cascode row, has a Metal2 track of its own between the fingers and the gate
+tracks, met by every source column through the same via. Dummies keep their source
+column down to the bus. A PMOS row's bus carries its well net NW, and the row has a
+second n+ tie row above its drain tracks, because rule LU.a wants every part of a PMOS
+diffusion within 20 um of a well tie and a 20 um finger with its tracks below is farther
+than that from the lower row. Metal1 at both ends of the row joins the upper tie row to
+the bus, and one NWell covers both tie rows and the fingers, 0.62 um past the tie rows
+and the row's ends.
 
 A single row is labelled mid-row on its tracks. Rows of a common-centroid array are
 stacked in one orientation and joined by vertical straps of Metal3 and Metal4 over the
@@ -168,6 +214,29 @@ in its own well         an n+ ring leaves NWell anywhere along its length, or a 
                         whose plan names no well, overlaps NWell
 ======================= ===================================================================
 
+The plan of a PMOS row also holds its two n+ tie rows, on the row's well net NW and in
+NWell, and the check holds them to the layout in the same way. Each row of the plan takes
+the next row of devices of its model and size in the layout, from the bottom up, and its
+tie rows are the nearest pieces of n+ tie diffusion below and above it that reach under
+its gates.
+
+======================= ===================================================================
+Rule                    The cell fails when
+======================= ===================================================================
+a row for the plan      no row of devices of the planned model and size is left
+continuous              a side has no such piece, or the piece does not run in one stretch
+                        from the left edge of the row's first gate to the right edge of
+                        its last
+tied to its own net     a point of the tie row lies more than 0.5 um from a contact, or its
+                        contacts reach a label other than NW, or no label
+one node for its net    Magic extracts NW on more than one node
+in its own well         the tie row leaves NWell anywhere, or lies in another piece of
+                        NWell than the row's devices
+======================= ===================================================================
+
+Two tie rows that each reach a label NW and are joined only through their well pass,
+because Magic extracts the well and both ties as one node.
+
 Magic does not keep two separate wires that carry the same label apart in its netlist. It
 warns that the label is attached to more than one unconnected node, writes both nodes
 under that name, and ext2spice puts both on one net, so LVS passes. The check reads the
@@ -188,8 +257,10 @@ the following:
   is joined in a parent cell is not seen as joined. Only the planned ring's net is held to
   one node.
 - The NWell under an n+ ring is not checked to be the well of the enclosed PMOS devices.
+- The p+ tie strips of NMOS rows are held to no plan, so a gap in one is not seen unless
+  it leaves a device met by tie diffusion on three sides.
 
-The check has three planted faults in tests/faults, which signoff applies to a copy of the
+The check has planted faults in tests/faults, which signoff applies to a copy of the
 project: end_dummy.patch leaves out the right-end dummy of the first row of every finger
 row, ring_segment.patch leaves out one edge leaf of every ring, and ring_two_sides.patch
 leaves the bottom side, the right side and the corner between them out of ring_s. Only
@@ -198,6 +269,12 @@ two sides. At commit b4de126, ``tclsh tests/all.tcl`` passed its 298 tests, ``ma
 check-layout`` passed the fifteen cells, and ``signoff run signoff/rebar.toml`` ended in
 SIGNOFF PASS with the three faults caught. The review's forty random faults were not drawn
 again against this check.
+
+A fourth fault, tie_row_gap.patch, leaves out the middle leaf of the upper tie row of every
+PMOS row, and the comparison of the tie rows with the plan catches it in pair_p_s,
+pair_p_m and pair_p_l. At commit c03d2a2, ``tclsh tests/all.tcl`` passed its 421 tests,
+``make check-layout`` passed the 27 cells, and ``signoff run signoff/rebar.toml`` ended in
+SIGNOFF PASS with the four faults caught.
 
 Cells
 -----
@@ -241,3 +318,52 @@ mirror_cc bench also prints the signed error as signed_pct, which runs from -0.3
 -0.036 % at ss (``signoff sim signoff/rebar.toml mirror_cc --corner ss`` on the same
 layout). An earlier layout with straps of Metal3 alone, 0.25 um wide for each unit they collect,
 simulated the same way during design, left the outputs 0.25 % to 0.55 % low at ss.
+
+Cells for the sink
+~~~~~~~~~~~~~~~~~~
+
+cells/sink_devices.cells tiles the sink's own devices, four families at three sizes each.
+The largest size of each is exactly an entry of the sink's table (sink4/sink4.cells) or
+its hand-written cascodes: mirror_cc_w20_l is sink4_array, pair_p_l is sink4_input,
+pair_long_l is sink4_load, and cascode_l holds the four cascodes of six 10 um x 0.45 um
+fingers each. The sink's pairs have two units per device, the fewest an ABBA pair can
+have, so the two smaller pairs of each kind take a smaller finger: hvp_w10_l2 for the
+PMOS pair and hvn_w3p5_l14, of the same W/L as the load, for the long NMOS pair.
+
+The PMOS pairs are measured at the library's working point turned over: source and well
+at 3.3 V, gates at 1.7 V and every drain at 3.1 V, so the gate is 1.6 V and the drain
+0.2 V below the source. Every figure below comes from ``signoff run signoff/rebar.toml``
+at commit c03d2a2 (SIGNOFF PASS). The ss corner is -40 C and ff is 125 C.
+
+=============== ================================ ========= ============================= ============================= =============================
+Cell            Contents                         Area      error_pct tt                  error_pct ss                  error_pct ff
+                                                 (um2)     (%)                           (%)                           (%)
+=============== ================================ ========= ============================= ============================= =============================
+mirror_cc_w20_s hvn_w20_l4, 2 outputs of 4 and   2423.5    0.009, 0.009                  0.007, 0.008                  0.008, 0.008
+                a reference, 3 rows
+mirror_cc_w20_m hvn_w20_l4, 4 outputs of 6 and   6019.4    0.159, 0.151, 0.098, 0.179    0.177, 0.168, 0.110, 0.196    0.128, 0.122, 0.080, 0.147
+                a reference, 5 rows
+mirror_cc_w20_l hvn_w20_l4, 4 outputs of 16 and  13617     0.114, 0.158, 0.211, 0.339    0.130, 0.176, 0.232, 0.369    0.091, 0.127, 0.172, 0.280
+                a reference, 5 rows
+pair_p_s        hvp_w10_l2, 2 + 2 units          480.8     0.009                         0.009                         0.008
+pair_p_m        hvp_w10_l2, 4 + 4 units          853.5     0.014                         0.014                         0.013
+pair_p_l        hvp_w20_l5, 2 + 2 units          1277.2    0.016                         0.017                         0.014
+pair_long_s     hvn_w3p5_l14, 2 + 2 units        1161.8    0.006                         0.007                         0.005
+pair_long_m     hvn_w3p5_l14, 4 + 4 units        2086.3    0.005                         0.006                         0.004
+pair_long_l     hvn_w7_l28, 2 + 2 units          2831.0    0.013                         0.014                         0.011
+cascode_s       hvn_w10_l0p45, 2 devices of 2    284.8     no bench                      no bench                      no bench
+cascode_m       hvn_w10_l0p45, 4 devices of 3    896.7     no bench                      no bench                      no bench
+cascode_l       hvn_w10_l0p45, 4 devices of 6    1993.6    no bench                      no bench                      no bench
+=============== ================================ ========= ============================= ============================= =============================
+
+The outputs of mirror_cc_w20_m and mirror_cc_w20_l read low against their references, as
+in mirror_cc_m and mirror_cc_l, by up to 0.369 % at ss (signed_pct of the same run), which
+leaves 0.13 % of the 0.5 % limit. Those of mirror_cc_w20_s read 0.007 % and 0.008 % high
+at ss.
+
+The cascode row has no ratio row. Each cascode carries the current that its channel's
+mirror output sets, and its channel amplifier holds its source at VDREF, so a difference
+between the four devices moves no channel current to first order. The cascode cells are
+held by DRC, by LVS against the netlist of their plan, which gives every device its drain,
+gate and source and the size of every finger, by the layout check's end dummies, and by
+extraction.
