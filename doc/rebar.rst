@@ -272,9 +272,10 @@ again against this check.
 
 A fourth fault, tie_row_gap.patch, leaves out the middle leaf of the upper tie row of every
 PMOS row, and the comparison of the tie rows with the plan catches it in pair_p_s,
-pair_p_m and pair_p_l. At commit c03d2a2, ``tclsh tests/all.tcl`` passed its 421 tests,
-``make check-layout`` passed the 27 cells, and ``signoff run signoff/rebar.toml`` ended in
-SIGNOFF PASS with the four faults caught.
+pair_p_m and pair_p_l. At commit 860b66c, ``make test`` from an empty build folder ran
+``tclsh tests/all.tcl``, which passed its 421 tests, ``make check-layout``, which passed
+the 27 cells, and ``signoff run signoff/rebar.toml``, which ended in SIGNOFF PASS with the
+four faults caught.
 
 Cells
 -----
