@@ -110,8 +110,9 @@ proc rebar::family::ring::RowExtent {plan} {
     }
     set pitch [dict get [rebar::leaf::drawn [dict get $plan finger]] pitch]
     set tracks [rebar::RowTracks $plan]
-    return [list 0 [dict get $tracks row_bottom] \
-        [expr {[llength [lindex $rows 0]] * $pitch}] [dict get $tracks row_top]]
+    set margin [dict get $tracks margin]
+    return [list [expr {-$margin}] [dict get $tracks row_bottom] \
+        [expr {[llength [lindex $rows 0]] * $pitch + $margin}] [dict get $tracks row_top]]
 }
 
 proc rebar::family::ring::tile {name plan} {
@@ -210,4 +211,12 @@ proc rebar::family::ring::rings {plan} {
     }
     return [list [dict create kind [dict get $plan tie]+ net [dict get $plan net] \
         well [dict get $plan well] devices $devices]]
+}
+
+# the tie rows of a row drawn inside the ring
+proc rebar::family::ring::tie_rows {plan} {
+    if {[dict get $plan content] ne "family"} {
+        return {}
+    }
+    rebar::TieRows [dict get $plan inside]
 }
