@@ -161,9 +161,113 @@ test resistor-unknown {an unknown resistor leaf fails} -body {
     rebar::leaf::resistor rppd_w2_l15
 } -returnCodes error -result {no resistor leaf "rppd_w2_l15"; the library has rppd_w1_l7p5, rppd_w0p5_l126}
 
-test resistor-undrawn {a resistor sized for a netlist but not drawn can't be tiled} -body {
-    rebar::family::rppd_array::tile sink4_rset [rebar::plan rppd_array {connect parallel leaf rppd_w0p5_l126 units {set 8}}]
-} -returnCodes error -result {resistor "rppd_w0p5_l126" has no leaf drawn yet}
+test resistor-undrawn {a resistor sized for a netlist but not drawn can't be tiled} -setup {
+    set saved $rebar::leaf::resistors
+    dict set rebar::leaf::resistors rppd_w2_l20 {model rppd w 2 l 20}
+} -body {
+    rebar::family::rppd_array::tile r [rebar::plan rppd_array {connect parallel leaf rppd_w2_l20 units {set 8}}]
+} -cleanup {
+    set rebar::leaf::resistors $saved
+} -returnCodes error -result {resistor "rppd_w2_l20" has no leaf drawn yet}
+
+# the folded 126 um unit
+set long [rebar::leaf::resistor rppd_w0p5_l126]
+
+# nearest distance between two rects, 0 where they touch
+proc gap {a b} {
+    lassign $a ax0 ay0 ax1 ay1
+    lassign $b bx0 by0 bx1 by1
+    set dx [expr {max(0, $bx0 - $ax1, $ax0 - $bx1)}]
+    set dy [expr {max(0, $by0 - $ay1, $ay0 - $by1)}]
+    expr {hypot($dx, $dy)}
+}
+
+foreach leaf [list rppd_w0p5_l126 [dict get $long dummy]] {
+    test $leaf-bbox "$leaf box matches the pitch and ends the tiler uses" -body {
+        dict get [read_leaf $leaf] FIXED_BBOX
+    } -result [list 0 [dict get $long bottom] [dict get $long pitch] [dict get $long top]]
+
+    test $leaf-contacts "$leaf contacts lie exactly 0.2 um from the nearest body (Rppd.c)" -body {
+        set paint [read_leaf $leaf]
+        lsort -unique [lmap contact [dict get $paint polycont] {
+            tcl::mathfunc::min {*}[lmap body [dict get $paint ppolyres] {gap $contact $body}]
+        }]
+    } -result 20.0
+
+    test $leaf-extblock "$leaf EXTBlock hint encloses the poly by 0.18 um and fills the pitch" -body {
+        set paint [read_leaf $leaf]
+        lassign [extent [concat [dict get $paint poly] [dict get $paint ppolyres]]] left low right high
+        lassign [dict get $paint MASKHINTS_EXTBLOCK] a b c d
+        list [expr {min($left - $a, $low - $b, $c - $right, $d - $high) >= 18}] \
+            [list $a $c] [expr {$b >= [dict get $long bottom] && $d <= [dict get $long top]}]
+    } -result [list 1 [list 0 [dict get $long pitch]] 1]
+
+    test $leaf-bottom "$leaf column reaches the bottom edge" -body {
+        spans [dict get [read_leaf $leaf] metal1] {*}[dict get $long column] [dict get $long bottom] \
+            [expr {[dict get $long bottom] + 30}]
+    } -result 1
+}
+
+test long-length {the folded body is 126 um long as Magic counts it, area over width} -body {
+    set area 0
+    foreach rect [dict get [read_leaf rppd_w0p5_l126] ppolyres] {
+        lassign $rect x0 y0 x1 y1
+        incr area [expr {($x1 - $x0) * ($y1 - $y0)}]
+    }
+    expr {$area / 50 / 100.0}
+} -result 126.0
+
+test long-arms {the arms are 0.5 um wide where the tiler's numbers put them} -body {
+    set rects [dict get [read_leaf rppd_w0p5_l126] ppolyres]
+    lmap arm [dict get $long arms] {
+        lassign $arm x0 y0 x1 y1
+        list [expr {$x1 - $x0}] [covers $rects {*}$arm]
+    }
+} -result {{50 1} {50 1} {50 1}}
+
+# Magic grows pSD 0.18 um and SalBlock 0.2 um past the body. Inside a unit
+# the pSD must close (0.36 um at most), between units both must keep
+# their spacing (pSD.b 0.31 um, Sal.b 0.42 um).
+test long-spacing {arms 0.36 um apart inside a unit, units 0.82 um or more} -body {
+    set arms [lsort -integer -index 0 [dict get $long arms]]
+    set inside [lmap a [lrange $arms 0 end-1] b [lrange $arms 1 end] {expr {[lindex $b 0] - [lindex $a 2]}}]
+    set between [expr {[dict get $long pitch] - [lindex $arms end 2] + [lindex $arms 0 0]}]
+    list $inside [expr {$between - 36 >= 31 && $between - 40 >= 42}]
+} -result {{36 36} 1}
+
+test long-top {a unit's column reaches the top edge} -body {
+    spans [dict get [read_leaf rppd_w0p5_l126] metal1] {*}[dict get $long column] \
+        [expr {[dict get $long top] - 30}] [dict get $long top]
+} -result 1
+
+# Magic works out a bent resistor whose ends share a node as garbage (a
+# negative width), so the dummy is two straight arms, one rect each.
+test long-dummy-straight {the dummy's arms are straight, where the unit's outer arms are} -body {
+    set rects [dict get [read_leaf [dict get $long dummy]] ppolyres]
+    set arms [lsort -integer -index 0 [dict get $long arms]]
+    list [llength $rects] [lsort -unique [lmap rect $rects {expr {[lindex $rect 2] - [lindex $rect 0]}}]] \
+        [lsort -integer [lmap rect $rects {lindex $rect 0}]] [list [lindex $arms 0 0] [lindex $arms end 0]]
+} -result {2 50 {42 214} {42 214}}
+
+test long-dummy-tied {every head of the dummy is on its column, which stays below the top edge} -body {
+    set paint [read_leaf [dict get $long dummy]]
+    set metal [concat [dict get $paint metal1] [dict get $paint polycont]]
+    lassign [dict get $long column] left right
+    list [llength [dict get $paint polycont]] \
+        [lsort -unique [lmap contact [dict get $paint polycont] {
+            lassign $contact x0 y0 x1 y1
+            covers $metal [expr {min($x0, $left)}] $y0 [expr {max($x1, $right)}] $y1
+        }]] \
+        [spans $metal $left $right [dict get $long bottom] [expr {[dict get $long top] - 200}]] \
+        [spans $metal $left $right [expr {[dict get $long top] - 10}] [dict get $long top]]
+} -result {4 1 1 0}
+
+test long-tie-size {the tie's metal and contacts span one pitch} -body {
+    set tie [dict get $long tie]
+    set paint [read_leaf $tie]
+    list [dict get [rebar::leaf::tie $tie] width] [covers [concat [dict get $paint metal1] [dict get $paint psubdiffcont]] \
+        0 0 [dict get [rebar::leaf::tie $tie] width] [dict get [rebar::leaf::tie $tie] height]]
+} -result [list [dict get $long pitch] 1]
 
 # plans
 test plan-ports {two ports a section, in order, then VSS} -body {

@@ -9,10 +9,15 @@ namespace eval rebar::leaf {
             body {45 0 145 750} column {80 110}
             dummy rppd_w1_l7p5_dummy tie ptap_row_lv
         }
-        rppd_w0p5_l126 {model rppd w 0.5 l 126}
+        rppd_w0p5_l126 {
+            model rppd w 0.5 l 126 pitch 306 bottom -212 top 4260
+            arms {{42 -92 92 4048} {128 0 178 4048} {214 0 264 4140}}
+            column {138 168} dummy rppd_w0p5_l126_dummy tie ptap_row_w3p06
+        }
     }
     variable ties
     dict set ties ptap_row_lv {width 190 height 60}
+    dict set ties ptap_row_w3p06 {width 306 height 60}
 }
 
 proc rebar::leaf::resistor {name} {
