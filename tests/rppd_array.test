@@ -371,4 +371,56 @@ foreach {name count} {rppd_array_s 4 rppd_array_m 8 rppd_array_l 16} {
     } -result [list {REF_A REF_B OUT_A OUT_B VSS} [expr {$count + 3}] 2 {{rppd w=1u l=7.5u m=1}}]
 }
 
+set long_table [rebar::netlist::read_table [file join $root cells rppd_long.cells]]
+set sink_table [rebar::netlist::read_table [file join $root sink4 sink4.cells]]
+
+test long-table-names {the 126 um table holds three series sizes and the parallel form} -body {
+    dict keys $long_table
+} -result {rppd_long_s rppd_long_m rppd_long_l rppd_long_p}
+
+test long-table-divider {the largest series size is exactly the sink's divider} -body {
+    string equal [dict get $long_table rppd_long_l] [dict get $sink_table sink4_rdiv]
+} -result 1
+
+test long-table-forms {the parallel and three-unit forms are the sink's RSET and bias forms} -body {
+    lassign [dict get $long_table rppd_long_p] - parallel
+    lassign [dict get $sink_table sink4_rset] - rset
+    lassign [dict get $long_table rppd_long_s] - series
+    lassign [dict get $sink_table sink4_rbias] - bias
+    list [dict get $parallel connect] [dict get $parallel units set] [dict get $rset units set] \
+        [dict get $series connect] [dict get $series units bias] [dict get $bias units bias]
+} -result {parallel 8 8 series 3 3}
+
+foreach {name ports count} {
+    rppd_long_s {REF_A REF_B BIAS_A BIAS_B VSS} 4
+    rppd_long_m {TOP_A TOP_B LOW_A LOW_B VSS} 12
+    rppd_long_l {TOP_A TOP_B LOW_A LOW_B VSS} 24
+    rppd_long_p {REF_A REF_B SET_A SET_B VSS} 9
+} {
+    test $name-netlist "$name holds its units, two dummies and one size" -body {
+        lassign [dict get $long_table $name] family parameters
+        set lines [split [rebar::netlist::cell $name [rebar::plan $family $parameters]] \n]
+        set devices [lsearch -all -inline -glob $lines X*]
+        list [lrange [lindex $lines 0] 2 end] [llength $devices] \
+            [llength [lsearch -all -glob $devices {* VSS VSS VSS *}]] \
+            [lsort -unique [lmap line $devices {lrange $line 4 end}]]
+    } -result [list $ports [expr {$count + 2}] 2 {{rppd w=0.5u l=126u m=1}}]
+}
+
+# the sink's own resistor entries, built from its table and checked
+test sink-resistors-tile {the sink's RSET, divider and bias resistor tile and pass the layout check} -setup {
+    set folder [file join $root build tests sink_resistors]
+    file delete -force $folder
+    file mkdir $folder
+    set magicrc [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+    set cells {sink4_rset sink4_rdiv sink4_rbias}
+} -body {
+    exec env REBAR_TABLE=[file join $root sink4 sink4.cells] REBAR_OUT=$folder REBAR_CELLS=$cells \
+        magic -dnull -noconsole -rcfile $magicrc [file join $root lib rebar build.tcl] >& [file join $folder build.log]
+    lmap cell $cells {
+        lindex [rebar::check::cell [file join $folder $cell.mag] [list [file join $root mag leaf]] \
+            [list [file join $root sink4 sink4.cells]]] 0
+    }
+} -result {pass pass pass}
+
 cleanupTests
