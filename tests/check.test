@@ -89,6 +89,36 @@ test rows-by-model {devices of two models make two rows} {
     llength [rebar::check::Rows [list [device 0 0 1 a] [device 100 0 1 b] [device 200 0 1 a] [device 300 0 1 b]]]
 } 2
 
+proc capacitor {x y} {
+    set device [device $x $y]
+    dict set device class csubckt
+    return $device
+}
+
+test rows-capacitors-both-ways {a capacitor grid is judged along its rows and its columns} {
+    lsort [row_summary [list [capacitor 0 0] [capacitor 0 100] [capacitor 500 0] [capacitor 500 100]]]
+} {{x 0 {0 500}} {x 100 {0 500}} {y 0 {0 100}} {y 500 {0 100}}}
+
+test rows-capacitor-line {capacitors in one line have no columns} {
+    row_summary [list [capacitor 0 0] [capacitor 100 0] [capacitor 200 0]]
+} {{x 0 {0 100 200}}}
+
+test cap-ring {a capacitor with dummies all round passes} {
+    judged check_cap_ring
+} {pass {check_cap_ring: pass (6 rows, 0 rings, 9 devices)}}
+
+test cap-no-top {a column of capacitors without its top dummy fails} -body {
+    judged check_cap_no_top
+} -match glob -result {fail {check_cap_no_top: row of 3 cap_cmim at x = 4.50 um has no dummy at its top end (device at y = 11.50 um)*}}
+
+test cap-no-bottom {a column of capacitors without its bottom dummy fails} -body {
+    judged check_cap_no_bottom
+} -match glob -result {fail {check_cap_no_bottom: row of 3 cap_cmim at x = 4.50 um has no dummy at its bottom end (device at y = 1.50 um)*}}
+
+test cap-no-right {a row of capacitors without its right dummy fails} -body {
+    judged check_cap_no_right
+} -match glob -result {fail {check_cap_no_right: row of 3 cap_cmim at y = 6.50 um has no dummy at its right end (device at x = 8.50 um)*}}
+
 # rings
 
 test ring-closed {a closed, contacted, labelled ring passes} {

@@ -687,7 +687,8 @@ proc rebar::check::Um {nm} {
 # Devices of one model form a row where they line up along x (or along y,
 # if that is where the nearest neighbours are) at the pitch of their
 # nearest neighbours. A gap of more than two pitches ends a row, and a
-# device with no neighbour in line is no row.
+# device with no neighbour in line is no row. Capacitors are laid out with
+# dummies all round, so their columns are rows as well.
 proc rebar::check::Rows {devices} {
     set groups {}
     foreach device $devices {
@@ -714,25 +715,31 @@ proc rebar::check::Rows {devices} {
         if {$pitch(x) == Inf && $pitch(y) == Inf} {
             continue
         }
-        lassign [expr {$pitch(x) <= $pitch(y) ? {x y} : {y x}}] axis across
-
-        set lines {}
-        foreach device $members {
-            dict lappend lines [dict get $device $across] $device
+        set axes [expr {$pitch(x) <= $pitch(y) ? "x" : "y"}]
+        if {[lindex $kind 0] eq "csubckt"} {
+            set axes [lmap axis {x y} {expr {$pitch($axis) == Inf ? [continue] : $axis}}]
         }
-        dict for {line row} $lines {
-            set row [lmap pair [lsort -real -index 0 [lmap device $row {list [dict get $device $axis] $device}]] {
-                lindex $pair 1
-            }]
-            set piece [list [lindex $row 0]]
-            foreach device [lrange $row 1 end] {
-                if {[dict get $device $axis] - [dict get [lindex $piece end] $axis] > 2 * $pitch($axis)} {
-                    lappend rows [list $axis $line $piece]
-                    set piece {}
-                }
-                lappend piece $device
+
+        foreach axis $axes {
+            set across [expr {$axis eq "x" ? "y" : "x"}]
+            set lines {}
+            foreach device $members {
+                dict lappend lines [dict get $device $across] $device
             }
-            lappend rows [list $axis $line $piece]
+            dict for {line row} $lines {
+                set row [lmap pair [lsort -real -index 0 [lmap device $row {list [dict get $device $axis] $device}]] {
+                    lindex $pair 1
+                }]
+                set piece [list [lindex $row 0]]
+                foreach device [lrange $row 1 end] {
+                    if {[dict get $device $axis] - [dict get [lindex $piece end] $axis] > 2 * $pitch($axis)} {
+                        lappend rows [list $axis $line $piece]
+                        set piece {}
+                    }
+                    lappend piece $device
+                }
+                lappend rows [list $axis $line $piece]
+            }
         }
     }
     return [lmap row $rows {expr {[llength [lindex $row 2]] > 1 ? $row : [continue]}}]
