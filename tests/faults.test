@@ -61,7 +61,7 @@ proc planted {patch table cell} {
     return [list $clean $faulty]
 }
 
-foreach patch {end_dummy.patch ring_segment.patch ring_two_sides.patch} {
+foreach patch {end_dummy.patch ring_segment.patch ring_two_sides.patch cmim_frame.patch rppd_end_dummy.patch} {
     test header-$patch "$patch says first that it is a deliberate test bug" {
         set channel [open [file join $root tests faults $patch]]
         set first [gets $channel]
@@ -90,5 +90,19 @@ test fault-ring-two-sides {a ring without two adjacent sides and their corner fa
 } -result [list \
     [list 0 "ring_s: pass (0 rows, 1 ring, 1 device)\nlayout check: 1 cell, 0 failed"] \
     [list 1 "ring_s: planned p+ ring around 1 sg13_hv_nmos is not closed around its devices\nring_s: fail (0 rows, 0 rings, 1 device)\nlayout check: 1 cell, 1 failed"]]
+
+test fault-cmim-frame {a unit in the top row of a cmim array fails the layout check} -body {
+    lassign [planted cmim_frame.patch cells/cmim_array.cells cmim_array_s] clean faulty
+    list $clean $faulty
+} -match glob -result [list \
+    {0 {cmim_array_s: pass (8 rows, 0 rings, 16 devices)*layout check: 1 cell, 0 failed}} \
+    {1 {cmim_array_s: row of 4 cap_cmim at x = 34.50 um has no dummy at its top end*layout check: 1 cell, 1 failed}}]
+
+test fault-rppd-end-dummy {a unit at the end of a folded rppd row fails the layout check} -body {
+    lassign [planted rppd_end_dummy.patch cells/rppd_long.cells rppd_long_s] clean faulty
+    list $clean $faulty
+} -match glob -result [list \
+    {0 {rppd_long_s: pass (1 row, 0 rings, 8 devices)*layout check: 1 cell, 0 failed}} \
+    {1 {rppd_long_s: row of 6 rppd at y = -0.92 um has no dummy at its right end*layout check: 1 cell, 1 failed}}]
 
 cleanupTests
