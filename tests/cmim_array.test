@@ -136,13 +136,17 @@ test grid-centre {a lone unit takes the centre of an odd grid} -body {
 } -result {{b b a b b}}
 
 test grid-centroids {every group of even count has its centroid at the centre} -body {
-    set centroids [centroids [$grid {c 1 b0 1 b1 2 b2 4 b3 8 b4 16} 4]]
-    lmap name {b1 b2 b3 b4} {dict get $centroids $name}
+    set means [centroids [$grid {c 1 b0 1 b1 2 b2 4 b3 8 b4 16} 4]]
+    lmap name {b1 b2 b3 b4} {dict get $means $name}
+} -cleanup {
+    unset means
 } -result {{1.5 3.5} {1.5 3.5} {1.5 3.5} {1.5 3.5}}
 
 test grid-odd-pair {two lone units take mirrored places next to the centre} -body {
-    set centroids [centroids [$grid {c 1 b0 1 b1 2 b2 4 b3 8 b4 16} 4]]
-    list [dict get $centroids c] [dict get $centroids b0]
+    set means [centroids [$grid {c 1 b0 1 b1 2 b2 4 b3 8 b4 16} 4]]
+    list [dict get $means c] [dict get $means b0]
+} -cleanup {
+    unset means
 } -result {{1.0 3.0} {2.0 4.0}}
 
 test grid-counts {each group keeps its count} -body {

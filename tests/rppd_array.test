@@ -168,6 +168,7 @@ test resistor-undrawn {a resistor sized for a netlist but not drawn can't be til
     rebar::family::rppd_array::tile r [rebar::plan rppd_array {connect parallel leaf rppd_w2_l20 units {set 8}}]
 } -cleanup {
     set rebar::leaf::resistors $saved
+    unset saved
 } -returnCodes error -result {resistor "rppd_w2_l20" has no leaf drawn yet}
 
 # the folded 126 um unit
@@ -421,6 +422,8 @@ test sink-resistors-tile {the sink's RSET, divider and bias resistor tile and pa
         lindex [rebar::check::cell [file join $folder $cell.mag] [list [file join $root mag leaf]] \
             [list [file join $root sink4 sink4.cells]]] 0
     }
+} -cleanup {
+    unset folder magicrc cells
 } -result {pass pass pass}
 
 cleanupTests
