@@ -34,12 +34,43 @@ ring_n_corner
 rppd_w1_l7p5         rppd unit, 1 um x 7.5 um body (about 2 kohm at tt) with its heads
                      and contacts, on a 1.9 um pitch
 rppd_w1_l7p5_dummy   the same unit with both heads joined
+rppd_w0p5_l126       rppd unit, 0.5 um wide and 126 um long (64.2 kohm at tt), folded
+                     into three arms 40.5 um long and 0.36 um apart, with its heads
+                     at opposite ends and both contacts brought to one Metal1 column,
+                     on a 3.06 um pitch and 44.7 um high
+rppd_w0p5_l126_dummy two straight arms where the unit's outer arms lie, all four heads
+                     joined
+ptap_row_w3p06       substrate tie strip of one pitch of rppd_w0p5_l126
+cmim_w14_l14         cap_cmim unit, MIM 14 um x 14 um under Vmim over its whole area,
+                     its Metal5 bottom plate 0.6 um past the MIM with a tab below
+                     that holds a Via4 row and a Metal4 landing 0.89 um from the MIM,
+                     on a 16.6 um x 17.8 um pitch
+cmim_w14_l14_dummy   the same unit with its top plate taken down to its own bottom
+                     plate through TopVia1, 1.14 um below the MIM
 ptap_row_lv          substrate tie strip of one rppd pitch
 ==================== =================================================================
 
 Magic writes no EXTBlock layer for a drawn rppd, and the kit's LVS then finds no
 resistor. The rppd leaves therefore carry the layer as a MASKHINTS_EXTBLOCK property,
-which Magic writes into the GDS. Every tiled cell carries its own substrate ties, because
+which Magic writes into the GDS.
+
+Magic takes the length of a bent resistor as its area over its width, so each corner of
+rppd_w0p5_l126 counts as a whole square. The arms are drawn so that this length is
+exactly 126 um, which is the l of the LVS netlist and of the extracted netlist. A corner
+carries current as about 0.56 of a square, so the four corners leave the drawn unit about
+0.7 % below the simulated value, equally in every unit. The arms of one unit are 0.36 um
+apart, so that the pSD that Magic grows 0.18 um round each arm closes between them.
+Neighbouring units are 0.84 um apart, which keeps pSD (0.31 um) and SalBlock (0.42 um)
+spacing between their separate shapes. The outer arms run 0.42 um past the bends at each
+end before their heads, because SalBlock must keep 0.2 um from a head that is not its own.
+
+Magic works out a bent resistor whose two ends share a node with a negative width, and
+LVS then refuses it, so the dummy is not folded. Its two straight arms give the end
+units the neighbour at 0.84 um that every other unit has.
+
+In a cap_cmim unit the MIM lies between the Metal5 bottom plate and TopMetal1, which is
+the top plate. A dummy's top plate is joined to its bottom plate beside the MIM, so that
+LVS drops it. Every tiled cell carries its own substrate ties, because
 rule LU.b wants a pSD-PWell tie within 20 um of any N+ active.
 
 Procedures
@@ -83,6 +114,9 @@ all terminals on VSS, as the shorted devices that LVS drops.
    * - Family
      - Parameters
      - Ports
+   * - cmim_array
+     - leaf, rows, units (groups and their unit counts, for example ``{a 1 b 4}``)
+     - TOP, a bottom plate for each group (its name in capitals), VSS
    * - mirror
      - arrange interdigitated, finger, units (for example ``{ref 1 out 16}``)
      - DREF DOUT G VSS (a drain for each unit name, D and the name)
@@ -129,6 +163,34 @@ Guard rings are edge leaves placed along each side of the inner box with a corne
 each corner, and the tie net is labelled on a Metal1 pad over the lower left corner. A
 ring cell encloses a device, since a ring alone holds nothing for LVS to compare.
 
+Capacitor arrays
+~~~~~~~~~~~~~~~~
+
+A cmim_array holds its units on a grid of the given rows, framed by a ring of dummy
+units, with the top plates of all units joined and a bottom plate for each group. The
+top plate is common because it is the node that must carry the least parasitic
+capacitance, the comparator input of a SAR DAC or the first stage output that a Miller
+capacitor feeds. The Metal5 bottom plates carry the capacitance to the substrate.
+
+Units are dealt out in pairs on places that mirror each other through the centre of the
+grid, in the interdigitated order of the halved counts, so every group of even count has
+its centroid at the centre. A group of odd count puts its odd unit at the centre when the
+grid has one. Otherwise the odd units of two such groups take a mirrored pair of the
+places nearest the centre, as the two single units of a binary-weighted array do.
+
+Top plates are joined by TopMetal1 bridges, 2 um wide, across the gap to each
+neighbouring unit. Where the neighbour is a dummy, a stub of the same width ends 0.3 um
+past the bottom plate instead, so the edge of every unit's bottom plate lies under the
+top plate on all four sides. An earlier layout without the stubs, simulated during
+design with ``signoff sim`` of the same bench at ff, left the two corner units of the
+2-unit group of cmim_array_l 0.24 % low against the single unit at the centre.
+
+Each bottom plate leaves its Metal4 landing on a Metal4 jog to a Metal3 track of its
+group. Every row has one track for each group and one for VSS, under its MIMs, and the
+tracks end on Metal4 straps right of the array, one for each net, which carry the port
+labels at the middle row. TOP is labelled on the unit nearest the centre. The jogs and
+tracks run under the bottom plates, which screen them from the top plate.
+
 Layout check
 ------------
 
@@ -146,8 +208,10 @@ folder, and judges the flat paint and the extracted devices. A cell fails when:
   or its contacts reach no labelled metal (the ring is not tied);
 - the first or last device of a row is not a dummy. A row is a line of devices of one
   model at the spacing of their nearest neighbours, broken by a gap of more than two
-  pitches. A dummy transistor has its gate, source and drain on one node, and a dummy
-  resistor both ends on one node.
+  pitches. A dummy transistor has its gate, source and drain on one node, a dummy
+  resistor both ends and a dummy capacitor both plates. Capacitor arrays are laid out
+  with dummies all round, so their columns are rows as well, and a column must end in a
+  dummy at the bottom and at the top.
 
 Every ring that the plan holds is also compared with the layout, as LVS compares the
 layout with the netlist. A ring cell's plan holds one ring, with its tie kind, its net,
@@ -189,15 +253,21 @@ the following:
   one node.
 - The NWell under an n+ ring is not checked to be the well of the enclosed PMOS devices.
 
-The check has three planted faults in tests/faults, which signoff applies to a copy of the
-project: end_dummy.patch leaves out the right-end dummy of the first row of every finger
-row, ring_segment.patch leaves out one edge leaf of every ring, and ring_two_sides.patch
-leaves the bottom side, the right side and the corner between them out of ring_s. Only
-the comparison with the plan catches the last one, since what is left meets the finger on
-two sides. At commit b4de126, ``tclsh tests/all.tcl`` passed its 298 tests, ``make
+The check's first three planted faults in tests/faults, which signoff applies to a copy of
+the project, are end_dummy.patch, which leaves out the right-end dummy of the first row
+of every finger row, ring_segment.patch, which leaves out one edge leaf of every ring,
+and ring_two_sides.patch, which leaves the bottom side, the right side and the corner
+between them out of ring_s. Only the comparison with the plan catches the last one, since
+what is left meets the finger on two sides. At commit b4de126, ``tclsh tests/all.tcl`` passed its 298 tests, ``make
 check-layout`` passed the fifteen cells, and ``signoff run signoff/rebar.toml`` ended in
 SIGNOFF PASS with the three faults caught. The review's forty random faults were not drawn
 again against this check.
+
+Two more faults cover the resistor and capacitor arrays. rppd_end_dummy.patch places a
+unit leaf in place of the dummy at the right end of every rppd array, and
+cmim_frame.patch places a unit leaf in place of the dummy in the middle of the top row of
+every cmim array. Each unit is left with one terminal on VSS and the other on nothing, so
+it is no dummy.
 
 Cells
 -----
@@ -241,3 +311,52 @@ mirror_cc bench also prints the signed error as signed_pct, which runs from -0.3
 -0.036 % at ss (``signoff sim signoff/rebar.toml mirror_cc --corner ss`` on the same
 layout). An earlier layout with straps of Metal3 alone, 0.25 um wide for each unit they collect,
 simulated the same way during design, left the outputs 0.25 % to 0.55 % low at ss.
+
+Resistor and capacitor arrays
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The arrays of rppd_w0p5_l126 and cap_cmim units are signed off with the others. Every
+figure below comes from ``signoff run signoff/rebar.toml`` at commit b581805 (SIGNOFF
+PASS, all five planted faults caught). The rppd_array bench drives each rppd_long cell
+with the voltage a unit sees in the sink: 0.25 V a unit for the bias form, 0.05 V a unit
+for the divider forms and 1 V across RSET's form. Its error for a parallel section is
+``|8 R(set)/R(ref) - 1|``. The cmim_array bench drives the top plate with 1 V at 1 MHz and
+holds every bottom plate at 0 V through its own source, whose current gives the group's
+capacitance to the top plate alone. Its error is ``|(C/n of a group)/(C/n of the cell's first group) - 1|``, held to 0.5 % at tt, ss and ff by the project's row cmim_ratio.
+
+============== ================================ ============ ======== ============================ ============================ ============================
+Cell           Contents                         Size         Area     error_pct tt                 error_pct ss                 error_pct ff
+                                                (um)         (um2)    (%)                          (%)                          (%)
+============== ================================ ============ ======== ============================ ============================ ============================
+rppd_long_s    1 + 3 units in series, the bias  18.4 x 54.2  998.7    0.0005                       0.0005                       0.0006
+               resistor's form
+rppd_long_m    10 + 2 units in series           42.9 x 55.2  2368.9   0.0055                       0.0051                       0.0060
+rppd_long_l    20 + 4 units in series, the      79.6 x 56.2  4476.2   0.0075                       0.0069                       0.0082
+               sink's divider
+rppd_long_p    1 unit and 8 in parallel,        33.7 x 52.2  1760.9   0.0137                       0.0126                       0.0150
+               RSET's form
+cmim_array_s   2 + 2 units in 2 rows            68.9 x 71.2  4905.7   0.0023                       0.0021                       0.0025
+cmim_array_m   1 + 4 units in 1 row             118.7 x 53.4 6338.6   0.027                        0.024                        0.029
+cmim_array_l   1, 1, 2, 4, 8 and 16 units in    170.9 x      18252.1  0.044, 0.141, 0.110, 0.119,  0.040, 0.128, 0.101, 0.108,  0.048, 0.156, 0.123, 0.132,
+               4 rows (C, B0 to B4)             106.8                 0.135                        0.123                        0.149
+============== ================================ ============ ======== ============================ ============================ ============================
+
+The rppd_w0p5_l126 unit reads 64.16 kohm at tt, 69.89 kohm at ss and 58.93 kohm at ff
+(long_unit_kohm), and a cap_cmim unit with its share of wiring 298.4 fF, 327.7 fF and
+269.1 fF (unit_ff, the first group of cmim_array_s). The figures for cmim_array_l are
+B0 to B4 against the single unit C at the centre. Besides its MIMs, each group couples to
+the top plate through its plate edges and wiring, 2.68 fF for C and 2.25 to 2.55 fF a
+unit for the other groups in the extracted netlist
+(``signoff extract signoff/rebar.toml cmim_array_l``). C therefore reads highest, and the
+difference is the largest share of the unit at ff, where the MIM is smallest. The frame
+of dummies costs most in the small cells: cmim_array_s holds 4 units in 16 places.
+
+rppd_long_l is the sink's RDIV, 24 units or 1.54 Mohm at tt, in 4476 um2. The issue
+behind these cells hoped for a few hundred square micrometres, which rppd cannot give. At
+the unit's 254 ohm a square (64.16 kohm over 252 squares), 1.54 Mohm takes 6050 squares,
+and at the kit's narrowest rppd, 0.5 um (Rppd.a), the bodies alone cover 1510 um2. The
+arms of a unit stand 0.36 um apart and the units 0.84 um apart, so the bodies fill half
+of the row, and the heads, the two dummies, the Metal2 tracks and the tie strip with its
+bus bring the cell to 4476 um2. A divider of a few hundred square micrometres would need
+a poly resistor of a higher sheet resistance, such as rhigh, while the sink's netlist
+names rppd.
