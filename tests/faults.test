@@ -61,7 +61,7 @@ proc planted {patch table cell} {
     return [list $clean $faulty]
 }
 
-foreach patch {end_dummy.patch ring_segment.patch ring_two_sides.patch tie_row_gap.patch} {
+foreach patch {end_dummy.patch ring_segment.patch ring_two_sides.patch tie_row_gap.patch cmim_frame.patch rppd_end_dummy.patch} {
     test header-$patch "$patch says first that it is a deliberate test bug" {
         set channel [open [file join $root tests faults $patch]]
         set first [gets $channel]
@@ -97,5 +97,19 @@ test fault-tie-row-gap {an upper n+ tie row cut in two fails the layout check} -
 } -result [list \
     [list 0 "pair_p_s: pass (1 row, 0 rings, 2 tie rows, 6 devices)\nlayout check: 1 cell, 0 failed"] \
     [list 1 "pair_p_s: n+ tie row above the row of 6 sg13_hv_pmos at y = 0.00 um is not continuous: it runs under x = 0.70 to 10.20 um of the row's 0.70 to 19.70 um\npair_p_s: fail (1 row, 0 rings, 2 tie rows, 6 devices)\nlayout check: 1 cell, 1 failed"]]
+
+test fault-cmim-frame {a unit in the top row of a cmim array fails the layout check} -body {
+    lassign [planted cmim_frame.patch cells/cmim_array.cells cmim_array_s] clean faulty
+    list $clean $faulty
+} -match glob -result [list \
+    {0 {cmim_array_s: pass (8 rows, 0 rings, 16 devices)*layout check: 1 cell, 0 failed}} \
+    {1 {cmim_array_s: row of 4 cap_cmim at x = 34.50 um has no dummy at its top end*layout check: 1 cell, 1 failed}}]
+
+test fault-rppd-end-dummy {a unit at the end of a folded rppd row fails the layout check} -body {
+    lassign [planted rppd_end_dummy.patch cells/rppd_long.cells rppd_long_s] clean faulty
+    list $clean $faulty
+} -match glob -result [list \
+    {0 {rppd_long_s: pass (1 row, 0 rings, 8 devices)*layout check: 1 cell, 0 failed}} \
+    {1 {rppd_long_s: row of 6 rppd at y = -0.92 um has no dummy at its right end*layout check: 1 cell, 1 failed}}]
 
 cleanupTests
