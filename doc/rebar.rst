@@ -406,8 +406,7 @@ at 3.3 V, gates at 1.7 V and every drain at 3.1 V, so the gate is 1.6 V and the 
 0.2 V below the source. Every figure below comes from ``signoff run signoff/rebar.toml``
 at commit c03d2a2 (SIGNOFF PASS). The ss corner is -40 C and ff is 125 C.
 
-=============== ================================ ========= ============================= ============================= ======================
-
+=============== ================================ ========= ============================= ============================= =============================
 Cell            Contents                         Area      error_pct tt                  error_pct ss                  error_pct ff
                                                  (um2)     (%)                           (%)                           (%)
 =============== ================================ ========= ============================= ============================= =============================
@@ -439,7 +438,7 @@ between the four devices moves no channel current to first order. The cascode ce
 held by DRC, by LVS against the netlist of their plan, which gives every device its drain,
 gate and source and the size of every finger, by the layout check's end dummies, and by
 extraction.
-=======
+
 Resistor and capacitor arrays
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
