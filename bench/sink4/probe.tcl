@@ -1,15 +1,20 @@
 namespace eval probe {}
 
-# spice reading
-
-# logical lines of a netlist: continuations joined, comments and blank lines dropped
-proc probe::read_lines {path} {
+proc probe::slurp {path what} {
     if {![file readable $path]} {
-        error "no netlist at $path"
+        error "no $what at $path"
     }
     set channel [open $path]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+# spice reading
+
+# logical lines of a netlist: continuations joined, comments and blank lines dropped
+proc probe::read_lines {path} {
+    set text [slurp $path netlist]
     set lines {}
     foreach line [split $text \n] {
         set line [string trim [regsub {[;$].*$} $line {}]]
@@ -290,12 +295,7 @@ proc probe::worst {margins} {
 
 # rows of numbers written by ngspice's wrdata: frequency, dB, frequency, phase
 proc probe::read_loop {path} {
-    if {![file readable $path]} {
-        error "no loop gain data at $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [slurp $path "loop gain data"]
     set points {}
     foreach line [split [string trim $text] \n] {
         set words [regexp -all -inline {\S+} $line]
