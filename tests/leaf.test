@@ -111,6 +111,6 @@ dict for {name finger} $rebar::leaf::fingers {
 
 test tie-unknown {an unknown tie fails} -body {
     rebar::leaf::tie ntap_row
-} -returnCodes error -result {no tie leaf "ntap_row"}
+} -returnCodes error -match glob -result {no tie leaf "ntap_row"; the library has *}
 
 cleanupTests

@@ -13,11 +13,7 @@ namespace eval rebar::leaf {
 }
 
 proc rebar::leaf::capacitor {name} {
-    variable capacitors
-    if {![dict exists $capacitors $name]} {
-        error "no capacitor leaf \"$name\"; the library has [join [dict keys $capacitors] {, }]"
-    }
-    return [dict get $capacitors $name]
+    Entry capacitors $name
 }
 
 namespace eval rebar::family::cmim_array {

@@ -21,11 +21,7 @@ namespace eval rebar::leaf {
 }
 
 proc rebar::leaf::resistor {name} {
-    variable resistors
-    if {![dict exists $resistors $name]} {
-        error "no resistor leaf \"$name\"; the library has [join [dict keys $resistors] {, }]"
-    }
-    return [dict get $resistors $name]
+    Entry resistors $name
 }
 
 namespace eval rebar::family::rppd_array {

@@ -50,12 +50,19 @@ namespace eval rebar::leaf {
     }
 }
 
-proc rebar::leaf::finger {name} {
-    variable fingers
-    if {![dict exists $fingers $name]} {
-        error "no finger leaf \"$name\"; the library has [join [dict keys $fingers] {, }]"
+# the entry name of the leaf table kind (fingers, ties, resistors, capacitors)
+proc rebar::leaf::Entry {kind name} {
+    variable $kind
+    set table [set $kind]
+    if {![dict exists $table $name]} {
+        set singular [string range $kind 0 end-1]
+        error "no $singular leaf \"$name\"; the library has [join [dict keys $table] {, }]"
     }
-    return [dict get $fingers $name]
+    return [dict get $table $name]
+}
+
+proc rebar::leaf::finger {name} {
+    Entry fingers $name
 }
 
 # a finger can be sized for a netlist before its leaf is drawn
@@ -68,11 +75,7 @@ proc rebar::leaf::drawn {name} {
 }
 
 proc rebar::leaf::tie {name} {
-    variable ties
-    if {![dict exists $ties $name]} {
-        error "no tie leaf \"$name\""
-    }
-    return [dict get $ties $name]
+    Entry ties $name
 }
 
 # the leaves are drawn for one kit only
