@@ -1,45 +1,36 @@
-* the sink's own circuits; the library cells it places are written by
-* lib/rebar/netlists.tcl from sink4/sink4.cells and joined to this file by make
+* the sink's own subcircuits; every device sits in a library cell of
+* sink4/sink4.cells, written by lib/rebar/netlists.tcl and joined to this
+* file by make
 
 * two-stage amplifier: PMOS input pair, NMOS mirror load, Miller capacitor
+* from the first stage's output b (top plate) to the output
 .subckt sink4_amp inp inm out pbias vdd vss
-xtail tail pbias vdd vdd sg13_hv_pmos w=8u l=4u ng=1 m=1
 xinput a b inm inp tail vdd sink4_input
 xload a b a a vss sink4_load
-xsecond out b vss vss sg13_hv_nmos w=20u l=4u ng=1 m=1
-xsource out pbias vdd vdd sg13_hv_pmos w=20u l=4u ng=1 m=1
-xmiller b out cap_cmim w=14u l=14u m=8
+xp tail pbias vdd out pbias vdd vdd sink4_amp_p
+xn out b vss vss sink4_amp_n
+xmiller b out vss sink4_miller
 .ends
 
 * the reference amplifier drives the 23 pF gate line, so its second stage
-* runs four times the current and its Miller capacitor has a nulling resistor
+* runs more than three times the current and its Miller capacitor has a
+* nulling resistor
 .subckt sink4_amp_ref inp inm out pbias vdd vss
-xtail tail pbias vdd vdd sg13_hv_pmos w=8u l=4u ng=1 m=1
 xinput a b inm inp tail vdd sink4_input
 xload a b a a vss sink4_load
-xsecond out b vss vss sg13_hv_nmos w=20u l=4u ng=1 m=4
-xsource out pbias vdd vdd sg13_hv_pmos w=20u l=4u ng=1 m=4
-xnull b zero vss rppd w=0.5u l=126u m=1
-xmiller zero out cap_cmim w=14u l=14u m=12
+xp tail pbias vdd out pbias vdd vdd sink4_ar_p
+xn out b vss vss sink4_ar_n
+xnull b zero vss sink4_rnull
+xmiller zero out vss sink4_miller_ref
 .ends
 
-* VGS/R current reference, about 4 uA a branch, with start-up and enable
-.subckt sink4_bias pbias en enb vdd vss
-xm1 core sense vss vss sg13_hv_nmos w=10u l=4u ng=1 m=1
-xm2 pbias core sense vss sg13_hv_nmos w=10u l=4u ng=1 m=1
+* VGS/R current reference, about 4 uA a branch, with start-up and enable;
+* the weak pull-up lifts kick, which pulls pbias down until the core conducts
+.subckt sink4_bias pbias core kick enb vdd vss
+xn core sense vss pbias core sense vss sink4_bias_n
 xr sense vss vss sink4_rbias
-xm3 core pbias vdd vdd sg13_hv_pmos w=8u l=4u ng=1 m=1
-xm4 pbias pbias vdd vdd sg13_hv_pmos w=8u l=4u ng=1 m=1
-
-* start-up: a weak pull-up on kick pulls pbias down until the core conducts
-xs1 kick enb vdd vdd sg13_hv_pmos w=0.5u l=100u ng=1 m=1
-xs2 kick core vss vss sg13_hv_nmos w=2u l=1u ng=1 m=1
-xs3 pbias kick vss vss sg13_hv_nmos w=1u l=1u ng=1 m=1
-
-* disabled: mirror off, core and start-up held down
-xoff_pbias pbias en vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 m=1
-xoff_core core enb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-xoff_kick kick enb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+xp core pbias vdd pbias pbias vdd vdd sink4_bias_p
+xweak kick enb vdd vdd sink4_weak
 .ends
 
 .subckt sink4 VDD VSS VREF EN OUT1 OUT2 OUT3 OUT4
@@ -58,19 +49,13 @@ xa3 XR D3 G3 pbias VDD VSS sink4_amp
 xa4 XR D4 G4 pbias VDD VSS sink4_amp
 
 * cascodes, six 10 um fingers each
-xc1 OUT1 G1 D1 VSS sg13_hv_nmos w=10u l=0.45u ng=1 m=6
-xc2 OUT2 G2 D2 VSS sg13_hv_nmos w=10u l=0.45u ng=1 m=6
-xc3 OUT3 G3 D3 VSS sg13_hv_nmos w=10u l=0.45u ng=1 m=6
-xc4 OUT4 G4 D4 VSS sg13_hv_nmos w=10u l=0.45u ng=1 m=6
+xcascodes OUT1 G1 D1 OUT2 G2 D2 OUT3 G3 D3 OUT4 G4 D4 VSS sink4_cascodes
 
-xbias pbias EN ENB VDD VSS sink4_bias
+xbias pbias core kick ENB VDD VSS sink4_bias
 
-* enable: EN low pulls the gate line and every cascode gate to VSS
-xinv_p ENB EN VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 m=1
-xinv_n ENB EN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-xoff_vg VG ENB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 m=1
-xoff_g1 G1 ENB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-xoff_g2 G2 ENB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-xoff_g3 G3 ENB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-xoff_g4 G4 ENB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+* start-up kick, enable inverter, and with EN low the bias core, the start-up,
+* the gate line and every cascode gate held at VSS and pbias at VDD
+xswitch_n pbias kick VSS kick core VSS core ENB VSS kick ENB VSS ENB EN VSS
++ VG ENB VSS G1 ENB VSS G2 ENB VSS G3 ENB VSS G4 ENB VSS VSS sink4_switch_n
+xswitch_p ENB EN VDD pbias EN VDD VDD sink4_switch_p
 .ends

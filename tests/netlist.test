@@ -134,7 +134,7 @@ test sink4-table {the sink's cells are planned from its own table} -body {
         lappend counts $name [llength [devices [rebar::netlist::cell $name [rebar::plan $family $parameters]]]]
     }
     set counts
-} -result {sink4_array 75 sink4_input 6 sink4_load 6 sink4_rset 10 sink4_rdiv 26 sink4_rbias 5}
+} -result {sink4_array 75 sink4_cascodes 26 sink4_input 6 sink4_load 6 sink4_amp_p 6 sink4_amp_n 3 sink4_ar_p 13 sink4_ar_n 6 sink4_miller 24 sink4_miller_ref 30 sink4_rnull 3 sink4_rset 10 sink4_rdiv 26 sink4_rbias 5 sink4_bias_n 4 sink4_bias_p 4 sink4_switch_n 12 sink4_switch_p 4 sink4_weak 3}
 
 test undrawn-finger {a finger sized for a netlist but not drawn can't be tiled} -setup {
     set saved $rebar::leaf::fingers

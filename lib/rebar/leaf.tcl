@@ -38,6 +38,7 @@ namespace eval rebar::leaf {
             source {33 63} drain {154 184} gate {93 123}
             dummy hvn_w10_l0p45_dummy tie ptap_row_2p17
         }
+        hvp_w0p5_l100 {model sg13_hv_pmos w 0.5 l 100}
     }
     variable ties {
         ptap_row {width 340 height 60}
