@@ -109,6 +109,50 @@ dict for {name finger} $rebar::leaf::fingers {
     }
 }
 
+# the weak pull-up's finger: one straight gate 100 um long, which the
+# generic tests above cannot tell from a folded one
+set weak [rebar::leaf::drawn hvp_w0p5_l100]
+foreach leaf {hvp_w0p5_l100 hvp_w0p5_l100_dummy} {
+    test $leaf-one-gate "$leaf has one straight gate, contacted on both sides to 0.07 um of its edges" -body {
+        set paint [read_leaf $leaf]
+        lassign [lindex [dict get $paint hvpmos] 0] x0 y0 x1 y1
+        list [llength [dict get $paint hvpmos]] $x0 $x1 \
+            [spans [dict get $paint hvpdiffc] {*}[dict get $weak source] [expr {$y0 + 7}] [expr {$y1 - 7}]] \
+            [spans [dict get $paint hvpdiffc] {*}[dict get $weak drain] [expr {$y0 + 7}] [expr {$y1 - 7}]]
+    } -result {1 70 10070 1 1}
+
+    test $leaf-well "$leaf NWell encloses its diffusion by 0.62 um" -body {
+        set paint [read_leaf $leaf]
+        set rects [concat [dict get $paint hvpdiff] [dict get $paint hvpdiffc] [dict get $paint hvpmos]]
+        set x0 [tcl::mathfunc::min {*}[lmap r $rects {lindex $r 0}]]
+        set y0 [tcl::mathfunc::min {*}[lmap r $rects {lindex $r 1}]]
+        set x1 [tcl::mathfunc::max {*}[lmap r $rects {lindex $r 2}]]
+        set y1 [tcl::mathfunc::max {*}[lmap r $rects {lindex $r 3}]]
+        lassign [lindex [dict get $paint nwell] 0] w0 v0 w1 v1
+        list [llength [dict get $paint nwell]] [expr {$x0 - $w0}] [expr {$y0 - $v0}] [expr {$w1 - $x1}] [expr {$v1 - $y1}]
+    } -result {1 62 62 62 62}
+
+    test $leaf-poly-contact "$leaf poly contact lies under the gate stub, inside the gate" -body {
+        set paint [read_leaf $leaf]
+        lassign [lindex [dict get $paint polycont] 0] x0 y0 x1 y1
+        lassign [dict get $weak gate] left right
+        list [llength [dict get $paint polycont]] [expr {$x0 < $left && $right < $x1}] \
+            [expr {$x0 >= 70 && $x1 <= 10070}] [spans [dict get $paint metal1] $left $right [dict get $weak bottom] $y0]
+    } -result {1 1 1 1}
+}
+
+test hvp_w0p5_l100-netlist {the weak pull-up is written 0.5 um wide and 100 um long} -body {
+    set text [rebar::netlist::cell weak [rebar::plan cascode {finger hvp_w0p5_l100 units {pull 1}}]]
+    lsort -unique [lmap line [split $text \n] {
+        if {![string match X* $line]} continue
+        lrange $line 5 end
+    }]
+} -result {{sg13_hv_pmos w=0.5u l=100u ng=1 m=1}}
+
+test ntap_row_101p4-contacts {the weak finger's tie row is contacted to 0.1 um of both ends} -body {
+    dict get [read_leaf ntap_row_101p4] hvnsubdiffcont
+} -result {{10 15 10130 45}}
+
 test tie-unknown {an unknown tie fails} -body {
     rebar::leaf::tie ntap_row
 } -returnCodes error -result {no tie leaf "ntap_row"}

@@ -155,7 +155,7 @@ test sink-fingers-drawn {every finger of the sink's table has its leaf} -body {
         }
     }
     set fingers
-} -result {hvn_w20_l4 1 hvp_w20_l5 1 hvn_w7_l28 1}
+} -result {hvn_w20_l4 1 hvn_w10_l0p45 1 hvp_w20_l5 1 hvn_w7_l28 1 hvp_w10_l2 1 hvp_w0p5_l100 1}
 
 # the largest cell of each family for the sink is the sink's own entry
 set devices_table [rebar::netlist::read_table [file join $root cells sink_devices.cells]]

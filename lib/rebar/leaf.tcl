@@ -38,7 +38,11 @@ namespace eval rebar::leaf {
             source {33 63} drain {154 184} gate {93 123}
             dummy hvn_w10_l0p45_dummy tie ptap_row_2p17
         }
-        hvp_w0p5_l100 {model sg13_hv_pmos w 0.5 l 100}
+        hvp_w0p5_l100 {
+            model sg13_hv_pmos w 0.5 l 100 pitch 10140 bottom -90 top 110
+            source {33 63} drain {10077 10107} gate {5055 5085}
+            dummy hvp_w0p5_l100_dummy tie ntap_row_101p4
+        }
     }
     variable ties {
         ptap_row {width 340 height 60}
@@ -48,6 +52,7 @@ namespace eval rebar::leaf {
         ptap_row_2p17 {width 217 height 60}
         ntap_row_3p4 {width 340 height 60 well nwell}
         ntap_row_6p4 {width 640 height 60 well nwell}
+        ntap_row_101p4 {width 10140 height 60 well nwell}
     }
 }
 
