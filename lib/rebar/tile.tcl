@@ -8,6 +8,8 @@ namespace eval rebar {
     variable strap_gap 60
     variable bar_pitch 100
     variable well_margin 62
+    variable tie_reach 2000
+    variable tie_strap 40
 }
 
 proc rebar::Box {x0 y0 x1 y1} {
@@ -125,6 +127,7 @@ proc rebar::RowTracks {plan} {
         set y [expr {$y - $gate_track - $track_gap}]
     }
     dict set tracks $bus [list [expr {$y - $bus_height}] $y]
+    set bus_top $y
     set row_bottom [expr {$y - $bus_height}]
     set y [expr {[dict get $finger top] + $track_gap}]
     foreach net $drain_nets {
@@ -133,9 +136,14 @@ proc rebar::RowTracks {plan} {
         set y [expr {$y + $height + $track_gap}]
     }
 
-    # a row in a well has a second tie row above its drain tracks, and the
-    # well reaches past both tie rows
+    # A row in a well has a second tie row above its drain tracks, and the
+    # well reaches past both tie rows. A row on the substrate gets one too
+    # when so many tracks lie below that its fingers end up farther than
+    # rule LU.b allows from the lower tie row.
+    variable tie_reach
+    variable tie_strap
     set tie [leaf::tie [dict get $finger tie]]
+    set diffusion [expr {round(100 * [dict get $finger w])}]
     set top_tie {}
     set margin 0
     if {[dict exists $tie well]} {
@@ -143,6 +151,14 @@ proc rebar::RowTracks {plan} {
         set top_tie [list $y [expr {$y + [dict get $tie height]}]]
         set y [expr {$y + [dict get $tie height] + $well_margin + $track_gap}]
         set margin $well_margin
+    } elseif {-$bus_top > $tie_reach} {
+        if {$y - $diffusion > $tie_reach} {
+            error "the fingers of [dict get $plan finger] lie [expr {-$bus_top / 100.0}] um above the lower tie row\
+                and [expr {($y - $diffusion) / 100.0}] um below an upper one, more than rule LU.b allows"
+        }
+        set top_tie [list $y [expr {$y + [dict get $tie height]}]]
+        set y [expr {$y + [dict get $tie height] + $track_gap}]
+        set margin $tie_strap
     }
     return [dict create tracks $tracks drain_nets $drain_nets source_nets $source_nets \
         gate_nets $gate_nets bus $bus top_tie $top_tie margin $margin \
@@ -212,7 +228,8 @@ proc rebar::DrawRow {plan finger row index y0 layout width} {
     # so that no part of a long finger is far from a tie (rule LU.a wants
     # 20 um at most). Metal1 at both ends joins the upper row to the bus,
     # and one well covers both rows and the fingers.
-    if {[dict exists $tie_size well]} {
+    if {[dict get $layout top_tie] ne ""} {
+        variable tie_strap
         lassign [dict get $layout top_tie] low high
         set low [expr {$y0 + $low}]
         set high [expr {$y0 + $high}]
@@ -221,10 +238,13 @@ proc rebar::DrawRow {plan finger row index y0 layout width} {
             Place $tie V${index}_$column [expr {$column * $pitch}] $low
             incr column
         }
-        Paint metal1 -40 $bus_bottom 0 $high
-        Paint metal1 $width $bus_bottom [expr {$width + 40}] $high
+        Paint metal1 -$tie_strap $bus_bottom 0 $high
+        Paint metal1 $width $bus_bottom [expr {$width + $tie_strap}] $high
+    }
+    if {[dict exists $tie_size well]} {
+        lassign [dict get $layout top_tie] low high
         Paint [dict get $tie_size well] -$well_margin [expr {$bus_top - $tie_height - $well_margin}] \
-            [expr {$width + $well_margin}] [expr {$high + $well_margin}]
+            [expr {$width + $well_margin}] [expr {$y0 + $high + $well_margin}]
     }
 
     # tie bus and tracks
