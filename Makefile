@@ -10,13 +10,14 @@ TABLES := $(wildcard cells/*.cells)
 REBAR_CELLS := $(shell awk '!/^[ \t]*(\#|$$)/ {print $$1}' $(TABLES))
 
 SINK4_TABLE := sink4/sink4.cells
+SINK4_CELLS := $(shell awk '!/^[ \t]*(\#|$$)/ {print $$1}' $(SINK4_TABLE))
 
 .PHONY: all layouts netlists sink4 test unit check-layout signoff clean
 all: layouts netlists sink4
 
 include study/study.mk
 
-layouts: build/mag/.built
+layouts: build/mag/.built build/mag/.sink4
 build/mag/.built: $(TABLES) $(LEAVES) $(LIBRARY)
 	@mkdir -p build/mag
 	REBAR_TABLE="$(TABLES)" REBAR_OUT=build/mag $(MAGIC) lib/rebar/build.tcl > build/mag/build.log 2>&1 \
@@ -24,9 +25,21 @@ build/mag/.built: $(TABLES) $(LEAVES) $(LIBRARY)
 	@for cell in $(REBAR_CELLS); do test -s build/mag/$$cell.mag || { echo "no layout for $$cell"; cat build/mag/build.log; exit 1; }; done
 	@touch $@
 
-netlists: build/spice/.built
+# the sink's cells, tiled from its own table beside the library's
+build/mag/.sink4: $(SINK4_TABLE) $(LEAVES) $(LIBRARY)
+	@mkdir -p build/mag
+	REBAR_TABLE="$(SINK4_TABLE)" REBAR_OUT=build/mag $(MAGIC) lib/rebar/build.tcl > build/mag/build_sink4.log 2>&1 \
+	    || { cat build/mag/build_sink4.log; exit 1; }
+	@for cell in $(SINK4_CELLS); do test -s build/mag/$$cell.mag || { echo "no layout for $$cell"; cat build/mag/build_sink4.log; exit 1; }; done
+	@touch $@
+
+netlists: build/spice/.built build/spice/.sink4
 build/spice/.built: $(TABLES) $(LIBRARY)
 	$(TCLSH) lib/rebar/netlists.tcl build/spice $(TABLES)
+	@touch $@
+
+build/spice/.sink4: $(SINK4_TABLE) $(LIBRARY)
+	$(TCLSH) lib/rebar/netlists.tcl build/spice $(SINK4_TABLE)
 	@touch $@
 
 sink4: build/spice/sink4.spice
@@ -36,7 +49,8 @@ build/spice/sink4.spice: $(SINK4_TABLE) sink4/sink4.spice $(LIBRARY)
 	  cat build/spice/sink4/*.spice sink4/sink4.spice; } > $@
 
 check-layout: layouts
-	$(TCLSH) lib/rebar/check.tcl -path mag/leaf $(TABLES:%=-table %) $(REBAR_CELLS:%=build/mag/%.mag)
+	$(TCLSH) lib/rebar/check.tcl -path mag/leaf $(TABLES:%=-table %) -table $(SINK4_TABLE) \
+	    $(REBAR_CELLS:%=build/mag/%.mag) $(SINK4_CELLS:%=build/mag/%.mag)
 
 unit:
 	$(TCLSH) tests/all.tcl
