@@ -303,6 +303,35 @@ test tie-rows-well-joined {two tie rows joined only through their well, each lab
     judged check_prow_well_joined
 } {pass {check_prow_well_joined: pass (1 row, 0 rings, 2 tie rows, 6 devices)}}
 
+test tie-rows-p-clean {an NMOS row with a p+ tie row below and above, on VSS, passes} {
+    judged check_nrow_clean
+} {pass {check_nrow_clean: pass (1 row, 0 rings, 2 tie rows, 12 devices)}}
+
+test tie-rows-p-gap {a p+ tie row cut in two is not continuous} {
+    judged check_nrow_gap
+} {fail {check_nrow_gap: p+ tie row above the row of 12 sg13_hv_nmos at y = 0.00 um is not continuous: it runs under x = 0.40 to 11.00 um of the row's 0.40 to 22.90 um
+check_nrow_gap: fail (1 row, 0 rings, 2 tie rows, 12 devices)}}
+
+test tie-rows-p-no-above {an NMOS row planned with an upper p+ tie row fails without it} {
+    judged check_nrow_no_above
+} {fail {check_nrow_no_above: p+ tie row above the row of 12 sg13_hv_nmos at y = 0.00 um is missing
+check_nrow_no_above: fail (1 row, 0 rings, 2 tie rows, 12 devices)}}
+
+test tie-rows-p-beside-well {a p+ tie row that only abuts an NWell passes} {
+    judged check_nrow_beside_well
+} {pass {check_nrow_beside_well: pass (1 row, 0 rings, 2 tie rows, 12 devices)}}
+
+test tie-rows-p-in-well {a p+ tie row 10 nm into an NWell fails} {
+    judged check_nrow_in_well
+} {fail {check_nrow_in_well: p+ tie row above the row of 12 sg13_hv_nmos at y = 0.00 um lies in nwell between (0.00, 3.59) and (23.30, 3.60) um, and its plan names no well
+check_nrow_in_well: fail (1 row, 0 rings, 2 tie rows, 12 devices)}}
+
+test tie-rows-p-wrong-net {p+ tie rows labelled with another net fail} {
+    judged check_nrow_wrong_net
+} {fail {check_nrow_wrong_net: p+ tie row below the row of 12 sg13_hv_nmos at y = 0.00 um is tied to VDD, not VSS
+check_nrow_wrong_net: p+ tie row above the row of 12 sg13_hv_nmos at y = 0.00 um is tied to VDD, not VSS
+check_nrow_wrong_net: fail (1 row, 0 rings, 2 tie rows, 12 devices)}}
+
 test covered-whole {rects that meet cover the whole stretch} {
     rebar::check::Covered {{0 0 100 10} {100 0 200 10}} 0 200
 } {0 200}
@@ -388,6 +417,29 @@ test plan-tie-rows-pmos {a PMOS pair plans an n+ tie row pair on NW in nwell} {
 test plan-tie-rows-nmos {an NMOS mirror plans no tie row for the check} {
     rebar::check::planned_tie_rows mirror_cc_w20_s [list [file join $root cells sink_devices.cells]]
 } {}
+
+test plan-tie-rows-switch {the sink's switch row plans a p+ tie row pair on VSS in no well} {
+    rebar::check::planned_tie_rows sink4_switch_n [list [file join $root sink4 sink4.cells]]
+} {{kind p+ net VSS well {} model sg13_hv_nmos count 12}}
+
+test plan-tie-rows-cascode {the cascode row of four devices plans no tie row} {
+    rebar::check::planned_tie_rows sink4_cascodes [list [file join $root sink4 sink4.cells]]
+} {}
+
+foreach {name tie_row} {
+    p-in-well {kind p+ net VSS well nwell model sg13_hv_nmos count 12}
+    n-no-well {kind n+ net NW well {} model sg13_hv_pmos count 6}
+} {
+    test plan-tie-row-$name "a tie row whose well does not suit its kind fails" -setup {
+        rename rebar::family::pair::tie_rows saved_tie_rows
+        proc rebar::family::pair::tie_rows {plan} [list list $tie_row]
+    } -body {
+        rebar::check::planned_tie_rows pair_p_l [list [file join $root cells sink_devices.cells]]
+    } -cleanup {
+        rename rebar::family::pair::tie_rows {}
+        rename saved_tie_rows rebar::family::pair::tie_rows
+    } -returnCodes error -result "its plan holds a tie row the check cannot judge: \"$tie_row\""
+}
 
 test plan-strange-tie-row {a tie row the check cannot judge fails} -setup {
     rename rebar::family::pair::tie_rows saved_tie_rows

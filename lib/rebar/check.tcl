@@ -879,10 +879,12 @@ proc rebar::check::judge {layout extraction {planned {}} {tie_rows {}}} {
 # piece of tie diffusion on that side that reaches under the row. It must
 # run the whole length of the row's gates in one piece, lie in its well,
 # in the same piece of well as the row's devices, and reach its own net's
-# label and no other within the contact reach of a ring.
+# label and no other within the contact reach of a ring. A p+ row names no
+# well and must keep clear of NWell.
 proc rebar::check::TieRows {planned rows layout nodes} {
     variable ties
     variable tie_contacts
+    variable n_well
     variable reach
     variable step
     set paint [dict get $layout paint]
@@ -959,8 +961,16 @@ proc rebar::check::TieRows {planned rows layout nodes} {
                 lappend findings "$title is tied to $reached, not $expected"
             }
 
-            # own well, shared with the devices
+            # own well, shared with the devices, or clear of NWell
             set well [dict get $tie_row well]
+            if {$well eq ""} {
+                set inside [Overlaps [lindex $piece 2] [Get $paint $n_well {}]]
+                if {[llength $inside]} {
+                    lappend findings [format "%s lies in %s between (%s, %s) and (%s, %s) um, and its plan names no well" \
+                        $title $n_well {*}[lmap value [Box $inside] {Um $value}]]
+                }
+                continue
+            }
             set outside [Uncovered [lindex $piece 2] [Get $paint $well {}]]
             if {[llength $outside]} {
                 lappend findings [format "%s leaves %s between (%s, %s) and (%s, %s) um" \
@@ -1283,8 +1293,9 @@ proc rebar::check::planned_rings {name tables} {
     return $rings
 }
 
-# The tie rows of a cell's plan that the check holds to the layout: those
-# of rows in a well, from the family's own tie_rows procedure.
+# The tie rows of a cell's plan that the check holds to the layout, from
+# the family's own tie_rows procedure. An n+ row names its well, and a p+
+# row names none.
 proc rebar::check::planned_tie_rows {name tables} {
     variable ties
     lassign [dict get [rebar::netlist::read_table $tables] $name] family parameters
@@ -1297,8 +1308,10 @@ proc rebar::check::planned_tie_rows {name tables} {
     }
     foreach tie_row $tie_rows {
         if {[catch {
-            expr {[dict exists $ties [dict get $tie_row kind]] && [dict get $tie_row net] ne ""
-                && [dict get $tie_row well] ne "" && [dict get $tie_row model] ne ""
+            set kind [dict get $tie_row kind]
+            set well [dict get $tie_row well]
+            expr {[dict exists $ties $kind] && [dict get $tie_row net] ne ""
+                && ($kind eq "p+" ? $well eq "" : $well ne "") && [dict get $tie_row model] ne ""
                 && [string is integer -strict [dict get $tie_row count]] && [dict get $tie_row count] > 0}
         } valid] || !$valid} {
             error "its plan holds a tie row the check cannot judge: \"$tie_row\""

@@ -155,18 +155,25 @@ proc rebar::family::cascode::plan {parameters} {
         devices [rebar::FingerDevices $row $drains $gates $finger $sources]]
 }
 
-# The tie rows that the layout check holds a row plan to: a row whose tie
-# leaf lies in a well has one below and one above it, on the bulk net.
+# The tie rows that the layout check holds a row plan to, one below and one
+# above each row on the bulk net: every row whose tie leaf lies in a well,
+# and a row on the substrate that the tiler gives an upper tie row as well.
 proc rebar::TieRows {plan} {
     set finger [leaf::drawn [dict get $plan finger]]
     set tie [leaf::tie [dict get $finger tie]]
-    if {![dict exists $tie well]} {
+    if {[dict exists $tie well]} {
+        set kind n+
+        set well [dict get $tie well]
+    } elseif {[dict get [RowTracks $plan] top_tie] ne ""} {
+        set kind p+
+        set well {}
+    } else {
         return {}
     }
     set tie_rows {}
     foreach row [dict get $plan rows] {
-        lappend tie_rows [dict create kind n+ net [lindex [RowSupplies $finger] 1] \
-            well [dict get $tie well] model [dict get $finger model] count [llength $row]]
+        lappend tie_rows [dict create kind $kind net [lindex [RowSupplies $finger] 1] \
+            well $well model [dict get $finger model] count [llength $row]]
     }
     return $tie_rows
 }
