@@ -75,6 +75,8 @@ hvn_w10_l0p45  sg13_hv_nmos  10 x     2.17       25.0          hvn_w10_l0p45  pt
                              0.45                              _dummy
 hvp_w10_l2     sg13_hv_pmos  10 x 2   3.40       39.1          hvp_w10_l2     ntap_row_3p4
                                                                _dummy
+hvp_w0p5_l100  sg13_hv_pmos  0.5 x    101.40     202.8         hvp_w0p5_l100  ntap_row_101p4
+                             100                               _dummy
 ============== ============= ======== ========== ============= ============== ==============
 
 The box is the leaf's FIXED_BBOX, one pitch wide and from 0.9 um below the gate to
@@ -82,6 +84,16 @@ The box is the leaf's FIXED_BBOX, one pitch wide and from 0.9 um below the gate 
 finger to the tiler, and tests/leaf.test holds them, W and L, the dummy's open drain and
 the tie strip's width to the .mag files. hvn_w3p5_l14 serves only the two smaller sizes of
 the long NMOS pair (see Cells for the sink).
+
+hvp_w0p5_l100 is the weak pull-up of the sink's bias start-up. Its gate is drawn straight
+and unfolded, 100 um along the row and 0.5 um across, so the leaf is 101.4 um wide and 2
+um tall. A rectangular gate is extracted as exactly W = 0.5 um and L = 100 um (``signoff
+extract signoff/rebar.toml sink4_weak``), and the row's two n+ tie rows run along the
+whole gate, so every part of the diffusion lies within 3.4 um of a well tie. The price is
+area, since the row holds two dummies of the same length. The poly contact is 1.6 um long
+and lies under the middle of the gate, where the gate stub meets it. Its tests in
+tests/leaf.test also hold the single gate rectangle, the contacts along both diffusions,
+the NWell and the poly contact to the .mag files.
 
 Magic writes no EXTBlock layer for a drawn rppd, and the kit's LVS then finds no
 resistor. The rppd leaves therefore carry the layer as a MASKHINTS_EXTBLOCK property,
@@ -199,6 +211,16 @@ than that from the lower row. Metal1 at both ends of the row joins the upper tie
 the bus, and one NWell covers both tie rows and the fingers, 0.62 um past the tie rows
 and the row's ends.
 
+An NMOS row gets a second p+ tie row above its drain tracks, joined to the bus in the same
+way, only when its tracks below put its fingers more than 20 um above the lower tie row
+(rule LU.b). Of all the tables, only sink4_switch_n needs it. Its ten devices have a
+source and a gate track each, which leave the fingers 21.4 um above the lower row, and the
+upper row lies 11.1 um above them. The kit's LU.b check passes an N+ active area when any
+part of it lies within 20 um of a tie, and that holds for every finger, but the lower edge
+of each finger stays about 21 um from both tie rows. The tiler refuses a row whose upper
+tie row would lie more than 20 um above its fingers too. tests/rows.test holds these
+distances, and the layout check holds both tie rows of such a row to its plan.
+
 A single row is labelled mid-row on its tracks. Rows of a common-centroid array are
 stacked in one orientation and joined by vertical straps of Metal3 and Metal4 over the
 middle of the array. The straps share 80 % of the array width in proportion to the units
@@ -279,10 +301,11 @@ in its own well         an n+ ring leaves NWell anywhere along its length, or a 
 ======================= ===================================================================
 
 The plan of a PMOS row also holds its two n+ tie rows, on the row's well net NW and in
-NWell, and the check holds them to the layout in the same way. Each row of the plan takes
-the next row of devices of its model and size in the layout, from the bottom up, and its
-tie rows are the nearest pieces of n+ tie diffusion below and above it that reach under
-its gates.
+NWell, and the check holds them to the layout in the same way. So does the plan of an
+NMOS row that the tiler gives an upper tie row (see Wiring), with two p+ tie rows on VSS
+in no well. Each row of the plan takes the next row of devices of its model and size in
+the layout, from the bottom up, and its tie rows are the nearest pieces of tie diffusion
+of the planned kind below and above it that reach under its gates.
 
 ======================= ===================================================================
 Rule                    The cell fails when
@@ -292,10 +315,11 @@ continuous              a side has no such piece, or the piece does not run in o
                         from the left edge of the row's first gate to the right edge of
                         its last
 tied to its own net     a point of the tie row lies more than 0.5 um from a contact, or its
-                        contacts reach a label other than NW, or no label
-one node for its net    Magic extracts NW on more than one node
-in its own well         the tie row leaves NWell anywhere, or lies in another piece of
-                        NWell than the row's devices
+                        contacts reach a label other than the bulk net (NW or VSS), or no
+                        label
+one node for its net    Magic extracts the bulk net on more than one node
+in its own well         an n+ tie row leaves NWell anywhere, or lies in another piece of
+                        NWell than the row's devices, or a p+ tie row overlaps NWell
 ======================= ===================================================================
 
 Two tie rows that each reach a label NW and are joined only through their well pass,
@@ -321,8 +345,8 @@ the following:
   is joined in a parent cell is not seen as joined. Only the planned ring's net is held to
   one node.
 - The NWell under an n+ ring is not checked to be the well of the enclosed PMOS devices.
-- The p+ tie strips of NMOS rows are held to no plan, so a gap in one is not seen unless
-  it leaves a device met by tie diffusion on three sides.
+- The p+ tie strips of NMOS rows with no upper tie row are held to no plan, so a gap in
+  one is not seen unless it leaves a device met by tie diffusion on three sides.
 
 The check's first three planted faults in tests/faults, which signoff applies to a copy of
 the project, are end_dummy.patch, which leaves out the right-end dummy of the first row
@@ -334,12 +358,14 @@ check-layout`` passed the fifteen cells, and ``signoff run signoff/rebar.toml`` 
 SIGNOFF PASS with the three faults caught. The review's forty random faults were not drawn
 again against this check.
 
-A fourth fault, tie_row_gap.patch, leaves out the middle leaf of the upper tie row of every
-PMOS row, and the comparison of the tie rows with the plan catches it in pair_p_s,
-pair_p_m and pair_p_l. At commit 860b66c, ``make test`` from an empty build folder ran
-``tclsh tests/all.tcl``, which passed its 421 tests, ``make check-layout``, which passed
-the 27 cells, and ``signoff run signoff/rebar.toml``, which ended in SIGNOFF PASS with the
-four faults caught.
+A fourth fault, tie_row_gap.patch, leaves out the middle leaf of the upper tie row of
+every PMOS row, and the comparison of the tie rows with the plan catches it in pair_p_s,
+pair_p_m and pair_p_l. Since the sink's cells were added, it also cuts the upper tie rows
+of their PMOS rows and the p+ row above sink4_switch_n, and the check catches every one.
+At commit 860b66c, ``make test`` from an empty build folder ran ``tclsh tests/all.tcl``,
+which passed its 421 tests, ``make check-layout``, which passed the 27 cells, and
+``signoff run signoff/rebar.toml``, which ended in SIGNOFF PASS with the four faults
+caught.
 
 Two more faults cover the resistor and capacitor arrays. rppd_end_dummy.patch places a
 unit leaf in place of the dummy at the right end of every rppd array, and
@@ -487,3 +513,55 @@ of the row, and the heads, the two dummies, the Metal2 tracks and the tie strip 
 bus bring the cell to 4476 um2. A divider of a few hundred square micrometres would need
 a poly resistor of a higher sheet resistance, such as rhigh, while the sink's netlist
 names rppd.
+
+The sink's cells
+~~~~~~~~~~~~~~~~
+
+``make`` also tiles every cell of the sink's own table, sink4/sink4.cells, into build/mag
+and writes its LVS netlist into build/spice, beside the library's cells. ``make
+check-layout`` checks them, and signoff/rebar.toml lists them for DRC, LVS and extraction.
+They have no ratio bench, because the library's cells of the same families and fingers
+are measured already. Five of them hold exactly the entry of a library cell under another
+name, given in brackets, and have its area. Every area below comes from ``signoff run
+signoff/rebar.toml`` at commit e8e24e1 (SIGNOFF PASS, all six planted faults caught).
+At the same commit, after ``make`` from an empty build folder, ``tclsh tests/all.tcl``
+passed its 552 tests and ``make check-layout`` passed the 53 cells.
+
+================ ========== ============================================== =========
+Cell             Family     Contents                                       Area
+                                                                           (um2)
+================ ========== ============================================== =========
+sink4_array      mirror_cc  hvn_w20_l4, 4 outputs of 16 and a reference,   13617.2
+                            5 rows (mirror_cc_w20_l)
+sink4_cascodes   cascode    hvn_w10_l0p45, 4 devices of 6 (cascode_l)      1993.6
+sink4_input      pair       hvp_w20_l5, 2 + 2 units (pair_p_l)             1277.2
+sink4_load       pair       hvn_w7_l28, 2 + 2 units (pair_long_l)          2831.0
+sink4_amp_p      cascode    hvp_w20_l5, tail 1 and source 3                1316.8
+sink4_amp_n      cascode    hvn_w20_l4, second 1                           468.7
+sink4_ar_p       cascode    hvp_w20_l5, tail 1 and source 10               3100.6
+sink4_ar_n       cascode    hvn_w20_l4, second 4                           955.3
+sink4_miller     cmim_array cmim_w14_l14, 8 units in 2 rows                7226.8
+sink4_miller_ref cmim_array cmim_w14_l14, 12 units in 3 rows               9033.5
+sink4_rnull      rppd_array rppd_w0p5_l126, 1 unit                         464.0
+sink4_rset       rppd_array rppd_w0p5_l126, 8 units in parallel            1539.7
+sink4_rdiv       rppd_array rppd_w0p5_l126, 20 + 4 units in series         4476.2
+                            (rppd_long_l)
+sink4_rbias      rppd_array rppd_w0p5_l126, 3 units in series              802.1
+sink4_bias_n     cascode    hvn_w20_l4, m1 1 and m2 1                      686.3
+sink4_bias_p     cascode    hvp_w20_l5, m3 1 and m4 1                      878.2
+sink4_switch_n   cascode    hvn_w10_l0p45, 10 devices of 1, with a p+ tie  1244.6
+                            row above its drain tracks
+sink4_switch_p   cascode    hvp_w10_l2, inv 1 and pbias 1                  337.2
+sink4_weak       cascode    hvp_w0p5_l100, pull 1                          3121.6
+================ ========== ============================================== =========
+
+The cells of the table add up to 55371 um2. Each of the four channel amplifiers places
+sink4_input, sink4_load, sink4_amp_p, sink4_amp_n and sink4_miller (13120.6 um2), and the
+reference amplifier places sink4_input, sink4_load, sink4_ar_p, sink4_ar_n, sink4_rnull
+and sink4_miller_ref (17661.7 um2). As sink4/sink4.spice places them, the sink's cells
+take 98841 um2 before wiring and guard rings.
+
+sink4_weak holds a single device but is larger than the cascode row of 26 fingers,
+because its finger and both dummies are 101.4 um long. Its row is 304.2 um long, so the
+floorplan must give it a long edge. sink4_switch_n is the only row that needs a second
+tie row under rule LU.b (see Wiring).

@@ -10,7 +10,7 @@ The sink's netlist is the hand-written `sink4/sink4.spice` joined with the libra
 
 | Command | What it does |
 |---|---|
-| `make` | builds every layout (`build/mag/`) and LVS netlist (`build/spice/`) from source, and the sink's netlist `build/spice/sink4.spice` |
+| `make` | builds every layout (`build/mag/`) and LVS netlist (`build/spice/`) of the library's tables and of the sink's table `sink4/sink4.cells` from source, and the sink's netlist `build/spice/sink4.spice` |
 | `make test` | runs the project's tests and the sign-off, `signoff run signoff/rebar.toml` and then `signoff run signoff/sink4.toml` |
 | `make study` | reruns the sizing study of the sink (`doc/sink4_sizing.rst`) |
 
