@@ -1,0 +1,283 @@
+# Wiring between tiled cells, drawn from their port labels. Coordinates are
+# lambda (0.01 um), as in the library. A port is reached at its label: a via
+# takes it to a Metal3 stub that runs along the label's own track to a
+# vertical Metal4 trunk of its net. Only read_cell, place, paint and the
+# procedures that call them need Magic.
+namespace eval wire {
+    variable trunk_width 100
+    variable via_size 30
+    # Metal3 past the vias at both ends of a stub
+    variable stub_reach 20
+    variable pin_height 100
+
+    # spacing kept between nets on each layer; the wide-metal rule (0.24 um
+    # next to metal over 0.39 um wide) is taken for every width
+    variable spacing {metal3 24 metal4 24 metal5 24 metal6 164 metal7 200}
+
+    # via from a label's layer to the stub's Metal3
+    variable stub_vias {metal2 via2 metal4 via3}
+}
+
+proc wire::reset {} {
+    variable cells {}
+    variable places {}
+    variable claims {}
+    variable trunks {}
+}
+wire::reset
+
+proc wire::Lambda {values} {
+    lmap value $values {expr {round($value * 100)}}
+}
+
+proc wire::Get {dictionary key default} {
+    expr {[dict exists $dictionary $key] ? [dict get $dictionary $key] : $default}
+}
+
+# bounding box and port labels of a tiled cell, in its own lambda
+proc wire::read_cell {cell ports} {
+    variable cells
+    # Magic makes an empty cell of a name it cannot find
+    set found 0
+    foreach folder [path search] {
+        if {[file exists [file join $folder $cell.mag]]} {
+            set found 1
+            break
+        }
+    }
+    if {!$found} {
+        error "no layout of $cell on the search path"
+    }
+    load $cell -silent
+    select top cell
+    set box [Lambda [box values]]
+    set labels {}
+    foreach port $ports {
+        # findlabel leaves the box where it was when the label is missing
+        select top cell
+        findlabel $port
+        select clear
+        select area labels
+        set found [setlabel text]
+        set index [lsearch -exact $found $port]
+        if {$index < 0} {
+            select clear
+            error "$cell has no label $port"
+        }
+        dict set labels $port [list [lindex [setlabel layer] $index] {*}[Lambda [box values]]]
+        select clear
+    }
+    dict set cells $cell [dict create box $box labels $labels]
+}
+
+proc wire::place {cell use x y} {
+    variable cells
+    variable places
+    if {![dict exists $cells $cell]} {
+        error "$cell is placed before it is read"
+    }
+    rebar::Place $cell $use $x $y
+    dict set places $use [list $cell $x $y]
+}
+
+# a placed cell's box, or one of its labels, in the top cell
+proc wire::bounds {use} {
+    variable cells
+    variable places
+    lassign [dict get $places $use] cell x y
+    lassign [dict get $cells $cell box] x0 y0 x1 y1
+    list [expr {$x + $x0}] [expr {$y + $y0}] [expr {$x + $x1}] [expr {$y + $y1}]
+}
+
+proc wire::port {use port} {
+    variable cells
+    variable places
+    lassign [dict get $places $use] cell x y
+    if {![dict exists $cells $cell labels $port]} {
+        error "$port of $use was not read"
+    }
+    lassign [dict get $cells $cell labels $port] layer x0 y0 x1 y1
+    list $layer [expr {$x + $x0}] [expr {$y + $y0}] [expr {$x + $x1}] [expr {$y + $y1}]
+}
+
+# the net of earlier wiring that a new shape comes too near, if any
+proc wire::clash {net layer x0 y0 x1 y1} {
+    variable spacing
+    variable claims
+    if {![dict exists $spacing $layer]} {
+        return {}
+    }
+    set space [dict get $spacing $layer]
+    foreach claim [Get $claims $layer {}] {
+        lassign $claim other a0 b0 a1 b1
+        if {$other ne $net && $x0 < $a1 + $space && $a0 < $x1 + $space
+                && $y0 < $b1 + $space && $b0 < $y1 + $space} {
+            return $other
+        }
+    }
+    return {}
+}
+
+# Own wiring is held apart by net as it is drawn, so that a crossing fails
+# here and not first in LVS.
+proc wire::claim {net layer x0 y0 x1 y1} {
+    variable claims
+    set other [clash $net $layer $x0 $y0 $x1 $y1]
+    if {$other ne ""} {
+        error [format "%s of %s at (%.2f %.2f %.2f %.2f) comes too near %s" $layer $net \
+            {*}[lmap value [list $x0 $y0 $x1 $y1] {expr {$value / 100.0}}] $other]
+    }
+    dict lappend claims $layer [list $net $x0 $y0 $x1 $y1]
+}
+
+proc wire::paint {net layer x0 y0 x1 y1} {
+    claim $net $layer $x0 $y0 $x1 $y1
+    rebar::Paint $layer $x0 $y0 $x1 $y1
+}
+
+proc wire::trunk {name net x} {
+    variable trunks
+    if {[dict exists $trunks $name]} {
+        error "trunk $name is given twice"
+    }
+    dict set trunks $name [dict create net $net x $x low {} high {}]
+}
+
+proc wire::Trunk {name} {
+    variable trunks
+    if {![dict exists $trunks $name]} {
+        error "no trunk $name"
+    }
+    dict get $trunks $name
+}
+
+proc wire::reach {name y0 y1} {
+    variable trunks
+    Trunk $name
+    set low [dict get $trunks $name low]
+    set high [dict get $trunks $name high]
+    dict set trunks $name low [expr {$low eq "" ? $y0 : min($low, $y0)}]
+    dict set trunks $name high [expr {$high eq "" ? $y1 : max($high, $y1)}]
+}
+
+proc wire::Rect {label} {
+    set garbled "a label is a layer and four numbers, not \"$label\""
+    if {[catch {llength $label} length] || $length != 5} {
+        error $garbled
+    }
+    foreach value [lrange $label 1 end] {
+        if {![string is integer -strict $value]} {
+            error $garbled
+        }
+    }
+    return $label
+}
+
+# via at the label, Metal3 along the label's track to x, via down onto the
+# trunk at x
+proc wire::stub_shapes {label x} {
+    variable stub_vias
+    variable via_size
+    variable stub_reach
+    lassign [Rect $label] layer x0 y0 x1 y1
+    if {![dict exists $stub_vias $layer]} {
+        error "a label on $layer is reached by no stub"
+    }
+    set centre [expr {($x0 + $x1) / 2}]
+    set half [expr {$via_size / 2}]
+    list [list [dict get $stub_vias $layer] [expr {$centre - $half}] $y0 [expr {$centre + $half}] $y1] \
+        [list metal3 [expr {min($centre, $x) - $half - $stub_reach}] $y0 \
+            [expr {max($centre, $x) + $half + $stub_reach}] $y1] \
+        [list via3 [expr {$x - $half}] $y0 [expr {$x + $half}] $y1]
+}
+
+proc wire::stub {use port name} {
+    set trunk [Trunk $name]
+    set label [port $use $port]
+    foreach shape [stub_shapes $label [dict get $trunk x]] {
+        paint [dict get $trunk net] {*}$shape
+    }
+    reach $name [lindex $label 2] [lindex $label 4]
+}
+
+# a horizontal Metal3 run between two trunks of one net, as tall as a trunk is wide
+proc wire::run {first second y} {
+    variable trunk_width
+    variable via_size
+    variable stub_reach
+    set net [dict get [Trunk $first] net]
+    if {[dict get [Trunk $second] net] ne $net} {
+        error "trunks $first and $second carry different nets"
+    }
+    set x0 [dict get [Trunk $first] x]
+    set x1 [dict get [Trunk $second] x]
+    set y1 [expr {$y + $trunk_width}]
+    set half [expr {$via_size / 2}]
+    paint $net metal3 [expr {min($x0, $x1) - $half - $stub_reach}] $y [expr {max($x0, $x1) + $half + $stub_reach}] $y1
+    foreach name [list $first $second] x [list $x0 $x1] {
+        paint $net via3 [expr {$x - $half}] $y [expr {$x + $half}] $y1
+        reach $name $y $y1
+    }
+}
+
+# port label on the trunk's Metal4 from y up
+proc wire::pin {name y} {
+    variable trunk_width
+    variable pin_height
+    set net [dict get [Trunk $name] net]
+    set x [dict get [Trunk $name] x]
+    reach $name $y [expr {$y + $pin_height}]
+    rebar::Label $net metal4 [expr {$x - $trunk_width / 2}] $y [expr {$x + $trunk_width / 2}] [expr {$y + $pin_height}]
+}
+
+proc wire::trunk_shapes {} {
+    variable trunks
+    variable trunk_width
+    set shapes {}
+    dict for {name trunk} $trunks {
+        dict with trunk {}
+        if {$low eq ""} {
+            error "trunk $name of $net reaches nothing"
+        }
+        lappend shapes [list $net metal4 [expr {$x - $trunk_width / 2}] $low [expr {$x + $trunk_width / 2}] $high]
+    }
+    return $shapes
+}
+
+proc wire::trunks {} {
+    foreach shape [trunk_shapes] {
+        paint {*}$shape
+    }
+}
+
+# A cmim array's top plate lies among dummy top plates on VSS, so it leaves
+# on TopMetal2 from a TopVia2 over its labelled unit and comes down a via
+# stack beside the array, at y, onto the trunk. The label must lie right
+# over the trunk.
+proc wire::top_plate_shapes {label x y} {
+    lassign [Rect $label] layer x0 y0 x1 y1
+    if {$layer ne "metal6"} {
+        error "a top plate is labelled on metal6, not on $layer"
+    }
+    set centre [expr {($x0 + $x1) / 2}]
+    set middle [expr {($y0 + $y1) / 2}]
+    if {$centre != $x} {
+        error "the top plate's label lies at x = [expr {$centre / 100.0}] um, off its trunk at [expr {$x / 100.0}] um"
+    }
+    set shapes [list [list via6 [expr {$x - 95}] [expr {$middle - 95}] [expr {$x + 95}] [expr {$middle + 95}]] \
+        [list metal7 [expr {$x - 120}] [expr {min($y, $middle) - 120}] [expr {$x + 120}] [expr {max($y, $middle) + 120}]]]
+    # the stack's squares: TopVia2 1.9 um, TopMetal1 2.4 um, TopVia1 0.8 um,
+    # Metal5 1.2 um and Via4 0.5 um, onto the trunk's 1 um of Metal4
+    foreach {layer half} {via6 95 metal6 120 via5 40 metal5 60 via4 25} {
+        lappend shapes [list $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]
+    }
+    return $shapes
+}
+
+proc wire::top_plate {use port name y} {
+    set trunk [Trunk $name]
+    foreach shape [top_plate_shapes [port $use $port] [dict get $trunk x] $y] {
+        paint [dict get $trunk net] {*}$shape
+    }
+    reach $name [expr {$y - 60}] [expr {$y + 60}]
+}

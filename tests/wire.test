@@ -1,0 +1,185 @@
+package require tcltest
+namespace import tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require rebar
+source [file join $root sink4 wire.tcl]
+
+set magicrc [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+
+# spacing between nets
+test clash-at-spacing {metal3 of two nets exactly 0.24 um apart passes} -setup {
+    wire::reset
+} -body {
+    wire::claim a metal3 0 0 100 50
+    list [wire::clash b metal3 124 0 200 50] [wire::clash b metal3 0 74 100 120]
+} -result {{} {}}
+
+test clash-inside-spacing {metal3 of two nets 0.23 um apart clashes, in x and in y} -setup {
+    wire::reset
+} -body {
+    wire::claim a metal3 0 0 100 50
+    list [wire::clash b metal3 123 0 200 50] [wire::clash b metal3 0 73 100 120]
+} -result {a a}
+
+test clash-either-order {the nearer shape clashes whichever net is drawn first} -setup {
+    wire::reset
+} -body {
+    wire::claim b metal3 123 0 200 50
+    set first [wire::clash a metal3 0 0 100 50]
+    wire::reset
+    wire::claim b metal3 124 0 200 50
+    list $first [wire::clash a metal3 0 0 100 50]
+} -cleanup {
+    unset first
+} -result {b {}}
+
+test clash-same-net {shapes of one net may overlap} -setup {
+    wire::reset
+} -body {
+    wire::claim a metal4 0 0 100 50
+    wire::clash a metal4 50 0 200 50
+} -result {}
+
+test clash-other-layer {a net on another layer does not clash} -setup {
+    wire::reset
+} -body {
+    wire::claim a metal3 0 0 100 50
+    wire::clash b metal4 0 0 100 50
+} -result {}
+
+test clash-top-metal {TopMetal1 keeps 1.64 um} -setup {
+    wire::reset
+} -body {
+    wire::claim a metal6 0 0 240 240
+    list [wire::clash b metal6 404 0 644 240] [wire::clash b metal6 403 0 643 240]
+} -result {{} a}
+
+test claim-refused {a claim too near another net fails and says where} -setup {
+    wire::reset
+} -body {
+    wire::claim a metal3 0 0 100 50
+    wire::claim b metal3 110 0 200 50
+} -returnCodes error -result {metal3 of b at (1.10 0.00 2.00 0.50) comes too near a}
+
+# stubs from a label to a trunk
+test stub-left {a stub from a Metal2 label runs left along the label's track} -body {
+    wire::stub_shapes {metal2 1905 -240 1935 -190} 1000
+} -result {{via2 1905 -240 1935 -190} {metal3 965 -240 1955 -190} {via3 985 -240 1015 -190}}
+
+test stub-right {a stub from a Metal4 label runs right} -body {
+    wire::stub_shapes {metal4 10060 3870 10090 3900} 10300
+} -result {{via3 10060 3870 10090 3900} {metal3 10040 3870 10335 3900} {via3 10285 3870 10315 3900}}
+
+test stub-layer {a label on Metal1 is reached by no stub} -body {
+    wire::stub_shapes {metal1 0 0 30 50} 500
+} -returnCodes error -result {a label on metal1 is reached by no stub}
+
+test stub-garbled {a label without its box fails} -body {
+    wire::stub_shapes {metal2 0 0} 500
+} -returnCodes error -result {a label is a layer and four numbers, not "metal2 0 0"}
+
+test stub-not-a-number {a label with a box that is no number fails} -body {
+    wire::stub_shapes {metal2 a 0 30 50} 500
+} -returnCodes error -result {a label is a layer and four numbers, not "metal2 a 0 30 50"}
+
+test place-unread {a cell is read before it is placed} -setup {
+    wire::reset
+} -body {
+    wire::place sink4_lost xlost 0 0
+} -returnCodes error -result {sink4_lost is placed before it is read}
+
+# trunks
+test trunk-span {a trunk spans every reach, in either order} -setup {
+    wire::reset
+} -body {
+    wire::trunk up a 100
+    wire::trunk down a 300
+    wire::reach up 100 200
+    wire::reach up 50 150
+    wire::reach down 50 150
+    wire::reach down 100 200
+    wire::trunk_shapes
+} -result {{a metal4 50 50 150 200} {a metal4 250 50 350 200}}
+
+test trunk-unreached {a trunk that reaches nothing fails} -setup {
+    wire::reset
+} -body {
+    wire::trunk lost b 100
+    wire::trunk_shapes
+} -returnCodes error -result {trunk lost of b reaches nothing}
+
+test trunk-twice {a trunk name is given once} -setup {
+    wire::reset
+} -body {
+    wire::trunk a a 100
+    wire::trunk a a 300
+} -returnCodes error -result {trunk a is given twice}
+
+test trunk-unknown {a stub to a trunk that was never laid fails} -setup {
+    wire::reset
+} -body {
+    wire::reach nowhere 0 100
+} -returnCodes error -result {no trunk nowhere}
+
+test run-nets {a run joins two trunks of one net only} -setup {
+    wire::reset
+} -body {
+    wire::trunk left a 100
+    wire::trunk right b 900
+    wire::run left right 500
+} -returnCodes error -result {trunks left and right carry different nets}
+
+# a cmim array's top plate
+test top-plate-stack {the top plate leaves on TopMetal2 and comes down to Metal4} -body {
+    lsearch -all -inline -index 0 [wire::top_plate_shapes {metal6 4100 2640 4200 2740} 4150 -1000] metal7
+} -result {{metal7 4030 -1120 4270 2810}}
+
+test top-plate-off-trunk {a top plate label beside its trunk fails} -body {
+    wire::top_plate_shapes {metal6 4100 2640 4200 2740} 4160 -1000
+} -returnCodes error -result {the top plate's label lies at x = 41.5 um, off its trunk at 41.6 um}
+
+test top-plate-layer {a top plate labelled on Metal4 fails} -body {
+    wire::top_plate_shapes {metal4 4100 2640 4200 2740} 4150 -1000
+} -returnCodes error -result {a top plate is labelled on metal6, not on metal4}
+
+# labels read by Magic from a tiled cell of the sink
+proc magic_script {folder body} {
+    set script [file join $folder read.tcl]
+    set channel [open $script w]
+    puts $channel [list lappend auto_path [file join $::root lib]]
+    puts $channel "package require rebar"
+    puts $channel [list source [file join $::root sink4 wire.tcl]]
+    puts $channel "drc off"
+    puts $channel [list addpath $folder]
+    puts $channel $body
+    puts $channel "quit -noprompt"
+    close $channel
+    set output [exec magic -dnull -noconsole -rcfile $::magicrc $script 2>@1]
+    lmap line [split $output \n] {expr {[string match RESULT* $line] ? [lrange $line 1 end] : [continue]}}
+}
+
+test read-labels {a tiled cell's port labels are read with their layer and box} -setup {
+    set folder [file join $root build tests wire]
+    file delete -force $folder
+    file mkdir $folder
+    exec env REBAR_TABLE=[file join $root sink4 sink4.cells] REBAR_OUT=$folder REBAR_CELLS=sink4_load \
+        magic -dnull -noconsole -rcfile $magicrc [file join $root lib rebar build.tcl] >& [file join $folder build.log]
+} -body {
+    magic_script $folder {
+        foreach {cell ports} {sink4_load {DA VSS} sink4_load {DA DX} sink4_lost {DA}} {
+            wire::reset
+            if {[catch {wire::read_cell $cell $ports} problem]} {
+                puts "RESULT error $problem"
+            } else {
+                puts "RESULT [dict get $wire::cells $cell labels]"
+            }
+        }
+    }
+} -cleanup {
+    unset folder
+} -result {{DA {metal2 8805 810 8835 860} VSS {metal2 8805 -640 8835 -590}} {error sink4_load has no label DX} {error no layout of sink4_lost on the search path}}
+
+unset magicrc
+rename magic_script {}
+cleanupTests
