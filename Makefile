@@ -15,6 +15,7 @@ SINK4_TABLE := sink4/sink4.cells
 all: layouts netlists sink4
 
 include study/study.mk
+include sink4/amp.mk
 
 layouts: build/mag/.built
 build/mag/.built: $(TABLES) $(LEAVES) $(LIBRARY)

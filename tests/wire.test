@@ -180,6 +180,50 @@ test read-labels {a tiled cell's port labels are read with their layer and box} 
     unset folder
 } -result {{DA {metal2 8805 810 8835 860} VSS {metal2 8805 -640 8835 -590}} {error sink4_load has no label DX} {error no layout of sink4_lost on the search path}}
 
+# the amplifier script itself
+test amp-unset {the amplifier script fails without its folders} -body {
+    catch {exec env -u AMP_CELLS -u AMP_OUT magic -dnull -noconsole -rcfile $magicrc \
+        [file join $root sink4 amp.tcl]} output
+    lsearch -inline -glob [split $output \n] {sink4_amp layout failed*}
+} -cleanup {
+    unset output
+} -result {sink4_amp layout failed: AMP_CELLS is not set}
+
+test amp-missing-cell {the amplifier script fails when a tiled cell is missing} -setup {
+    set folder [file join $root build tests wire_amp]
+    file delete -force $folder
+    file mkdir $folder
+    exec env REBAR_TABLE=[file join $root sink4 sink4.cells] REBAR_OUT=$folder \
+        REBAR_CELLS=[list sink4_input sink4_load sink4_amp_p sink4_amp_n] \
+        magic -dnull -noconsole -rcfile $magicrc [file join $root lib rebar build.tcl] >& [file join $folder build.log]
+} -body {
+    catch {exec env AMP_CELLS=$folder AMP_OUT=$folder magic -dnull -noconsole -rcfile $magicrc \
+        [file join $root sink4 amp.tcl]} output
+    list [lsearch -inline -glob [split $output \n] {sink4_amp layout failed*}] \
+        [file exists [file join $folder sink4_amp.mag]]
+} -cleanup {
+    unset folder output
+} -result {{sink4_amp layout failed: no layout of sink4_miller on the search path} 0}
+
+test amp-builds {the amplifier script places the five cells and wires them} -setup {
+    set folder [file join $root build tests wire_amp_whole]
+    file delete -force $folder
+    file mkdir $folder
+    exec env REBAR_TABLE=[file join $root sink4 sink4.cells] REBAR_OUT=$folder \
+        REBAR_CELLS=[list sink4_input sink4_load sink4_amp_p sink4_amp_n sink4_miller] \
+        magic -dnull -noconsole -rcfile $magicrc [file join $root lib rebar build.tcl] >& [file join $folder build.log]
+} -body {
+    exec env AMP_CELLS=$folder AMP_OUT=$folder magic -dnull -noconsole -rcfile $magicrc \
+        [file join $root sink4 amp.tcl] >& [file join $folder amp.log]
+    set channel [open [file join $folder sink4_amp.mag]]
+    set text [read $channel]
+    close $channel
+    list [lsort [regexp -all -inline -line {^use \S+} $text]] \
+        [lsort [lmap {- name} [regexp -all -inline -line {^rlabel metal4 .* (\S+)$} $text] {set name}]]
+} -cleanup {
+    unset folder text channel
+} -result {{{use sink4_amp_n} {use sink4_amp_p} {use sink4_input} {use sink4_load} {use sink4_miller}} {inm inp out pbias vdd vss}}
+
 unset magicrc
 rename magic_script {}
 cleanupTests

@@ -1,0 +1,132 @@
+# AMP_CELLS=build/amp/mag AMP_OUT=build/amp/mag \
+#     magic -dnull -noconsole -rcfile <kit magicrc> sink4/amp.tcl
+# Magic hands its own switches to the script in argv, so the folders come in
+# through the environment. AMP_CELLS holds the tiled cells of sink4_amp,
+# built from sink4/sink4.cells.
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+lappend auto_path [file join $root lib]
+package require rebar
+source [file join $here wire.tcl]
+
+foreach variable {AMP_CELLS AMP_OUT} {
+    if {![info exists env($variable)] || $env($variable) eq ""} {
+        puts stderr "sink4_amp layout failed: $variable is not set"
+        exit 1
+    }
+}
+drc off
+crashbackups stop
+addpath [file join $root mag leaf]
+addpath $env(AMP_CELLS)
+
+if {[catch {
+    rebar::leaf::require_kit [tech name]
+
+    # tiled cells and the ports that the wiring reaches
+    wire::read_cell sink4_input {DA DB GA GB S NW}
+    wire::read_cell sink4_load {DA DB GA GB VSS}
+    wire::read_cell sink4_amp_p {DTAIL GTAIL STAIL DSOURCE GSOURCE SSOURCE NW}
+    wire::read_cell sink4_amp_n {DSECOND GSECOND SSECOND VSS}
+    wire::read_cell sink4_miller {TOP C VSS}
+
+    # start from an empty cell, not from the last run's layout
+    file delete [file join $env(AMP_OUT) sink4_amp.mag]
+    load sink4_amp -silent
+    set pitch 200
+    set gap 200
+
+    # load pair along the bottom, input pair centred over it
+    wire::place sink4_load xload 0 0
+    lassign [wire::bounds xload] load_left load_bottom load_right load_top
+    set axis [expr {($load_left + $load_right) / 2}]
+    set lowest 0
+    foreach cell {sink4_input sink4_amp_p sink4_amp_n} {
+        set lowest [expr {min($lowest, [lindex [dict get $wire::cells $cell box] 1])}]
+    }
+    set row [expr {$load_top + $gap - $lowest}]
+    lassign [dict get $wire::cells sink4_input box] x0 - x1
+    wire::place sink4_input xinput [expr {$axis - ($x0 + $x1) / 2}] $row
+    lassign [wire::bounds xinput] input_left - input_right
+
+    # a and the tail left of the input pair, b right of it, and each
+    # input at the same distance on its own side
+    wire::trunk a a [expr {$input_left - $pitch}]
+    wire::trunk inm inm [expr {$input_left - 2 * $pitch}]
+    wire::trunk tail tail [expr {$input_left - 3 * $pitch}]
+    set b_x [expr {$input_right + $pitch}]
+    wire::trunk b b $b_x
+    wire::trunk inp inp [expr {$input_right + 2 * $pitch}]
+
+    # current sources left, second-stage NMOS right
+    lassign [dict get $wire::cells sink4_amp_p box] - - x1
+    wire::place sink4_amp_p xp [expr {$input_left - 4 * $pitch - $x1}] $row
+    lassign [wire::bounds xp] p_left
+    wire::trunk out_left out [expr {$p_left - $pitch}]
+    wire::trunk pbias pbias [expr {$p_left - 2 * $pitch}]
+    wire::trunk vdd vdd [expr {$p_left - 3 * $pitch}]
+    lassign [dict get $wire::cells sink4_amp_n box] x0
+    wire::place sink4_amp_n xn [expr {$input_right + 3 * $pitch - $x0}] $row
+
+    # Miller capacitor above, its top plate right over the b trunk, with
+    # the out run and the top plate's via stack in the channel below it
+    set row_top 0
+    foreach use {xinput xp xn} {
+        set row_top [expr {max($row_top, [lindex [wire::bounds $use] 3])}]
+    }
+    set channel [expr {$row_top + 100}]
+    set stack [expr {$channel + 450}]
+    lassign [dict get $wire::cells sink4_miller labels TOP] - x0 - x1
+    lassign [dict get $wire::cells sink4_miller box] - y0
+    wire::place sink4_miller xmiller [expr {$b_x - ($x0 + $x1) / 2}] \
+        [expr {$stack + 350 - $y0}]
+    lassign [wire::bounds xmiller] - - miller_right
+    wire::trunk out_right out [expr {$miller_right + $pitch}]
+    wire::trunk vss vss [expr {$miller_right + 2 * $pitch}]
+
+    # first stage
+    wire::stub xinput DA a
+    wire::stub xload DA a
+    wire::stub xload GA a
+    wire::stub xload GB a
+    wire::stub xinput DB b
+    wire::stub xload DB b
+    wire::stub xinput GA inm
+    wire::stub xinput GB inp
+    wire::stub xinput S tail
+    wire::stub xp DTAIL tail
+
+    # second stage and the Miller capacitor
+    wire::stub xn GSECOND b
+    wire::top_plate xmiller TOP b $stack
+    wire::stub xp DSOURCE out_left
+    wire::stub xn DSECOND out_right
+    wire::stub xmiller C out_right
+    wire::run out_left out_right $channel
+
+    # bias and supplies
+    wire::stub xp GTAIL pbias
+    wire::stub xp GSOURCE pbias
+    wire::stub xinput NW vdd
+    wire::stub xp NW vdd
+    wire::stub xp STAIL vdd
+    wire::stub xp SSOURCE vdd
+    wire::stub xload VSS vss
+    wire::stub xn VSS vss
+    wire::stub xn SSECOND vss
+    wire::stub xmiller VSS vss
+
+    # ports along the lower edge
+    set edge [expr {$load_bottom - $gap}]
+    foreach name {inp inm out_right pbias vdd vss} {
+        wire::pin $name $edge
+    }
+    wire::trunks
+
+    save [file join $env(AMP_OUT) sink4_amp]
+    puts "built sink4_amp"
+} problem]} {
+    puts stderr "sink4_amp layout failed: $problem"
+    exit 1
+}
+quit -noprompt
