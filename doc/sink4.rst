@@ -298,3 +298,83 @@ operating point (see Bias and enable), which signoff notes for the enable bench.
 
 Not yet simulated at schematic level: the corner crossings (sf, fs, and transistors and
 resistors at opposite corners) and EN falling.
+
+Layout
+------
+
+Channel amplifier
+~~~~~~~~~~~~~~~~~
+
+sink4_amp is laid out by ``sink4/amp.tcl`` from its five library cells, which ``make``
+tiles from their entries in sink4/sink4.cells into build/amp/mag. No device is drawn in
+the top cell. The load pair runs along the bottom, and the input pair is centred over it.
+The current-source row (sink4_amp_p) is placed left of the input pair, the second-stage
+NMOS (sink4_amp_n) right of it, and the Miller array above both, with its top plate right
+over the trunk of b. Places are the lower left corners of the cells' boxes, in the block's
+own coordinates.
+
+============ ============ ============= ================
+Cell         Instance     Place (um)    Size (um)
+============ ============ ============= ================
+sink4_load   xload        0, -6.40      176.40 x 16.00
+sink4_input  xinput       68.38, 12.35  39.64 x 32.22
+sink4_amp_p  xp           20.74, 11.60  39.64 x 33.22
+sink4_amp_n  xn           114.02, 13.85 16.20 x 28.00
+sink4_miller xmiller      68.52, 53.82  101.50 x 70.10
+============ ============ ============= ================
+
+Every wire starts at a port label of a tiled cell. The script reads each cell's labels
+with Magic's ``findlabel`` before it places the cell, so it uses no coordinate of the
+library's tracks. A finger row labels its Metal2 tracks mid-row, and a cmim array labels
+its Metal4 straps and its top plate. At each label a via takes the port to a Metal3 stub
+that runs along the label's own track to a vertical Metal4 trunk of the net, 1 um wide,
+beside the cell. The trunks of a and b lie 21.82 um either side of the input pair's axis,
+so the drains of both sides have stubs of the same length on the input pair and on the
+load. The inputs' trunks lie 23.82 um either side. The top plate of the Miller array is
+surrounded by dummy top plates on VSS, so it leaves on TopMetal2 from a TopVia2 over its
+centre unit and comes down a via stack to the b trunk below the array. out crosses the
+block on a Metal3 run between the rows and the array. The procedures are in
+``sink4/wire.tcl``. They keep the wiring of different nets 0.24 um apart on Metal3 to
+Metal5, 1.64 um on TopMetal1 and 2 um on TopMetal2 as it is drawn, so that a crossing fails
+the build, and tests/wire.test holds them.
+
+The ports are labelled on Metal4 pads 1 um square at the lower ends of their trunks, along
+the lower edge of the block, from y = -8.40 um to -7.40 um.
+
+===== ============
+Port  Centre x (um)
+===== ============
+vdd   14.74
+pbias 16.74
+inm   64.38
+inp   112.02
+out   172.02
+vss   174.02
+===== ============
+
+The amplifier has no guard ring. The library's ring family encloses one finger or one row
+of a mirror or pair, which it tiles inside the ring cell itself, so it cannot enclose a
+block composed of placed cells. Every tiled cell carries its own substrate ties, and every
+PMOS row its own well ties, as rules LU.a and LU.b want.
+
+``signoff/sink4_amp.toml`` checks the block alone against the sink4_amp subcircuit of
+build/spice/sink4.spice and its five library cells, which ``make`` copies into
+build/amp/sink4_amp.spice. It has no rows of its own, so it is run with
+``--only drc,lvs,pex``. At commit ff26c9d, from an empty build folder, ``make`` and then
+``signoff run signoff/sink4_amp.toml --only drc,lvs,pex`` gave these results.
+
+=========== ===========================================================================
+Check       Result
+=========== ===========================================================================
+DRC         no violation on the kit's KLayout deck (density and antenna rules not run)
+LVS         45 devices and 6 ports match
+extraction  553.6 fF and 366 resistors of wiring ("rc")
+area        23607 um2 (sink4_amp.area_um2), a box of 176.94 um x 133.42 um
+=========== ===========================================================================
+
+The area is signoff's, from the box of the written GDS. The load pair alone sets the
+width, and the block leaves about 68 um x 70 um free left of the Miller array.
+``make check-layout`` does not read sink4_amp, because the layout check finds a cell's
+plan in the size tables and the block is in none. ``tclsh lib/rebar/check.tcl -path
+mag/leaf -table sink4/sink4.cells`` on the five tiled cells of the same build passed them
+all.
