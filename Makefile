@@ -16,6 +16,7 @@ SINK4_CELLS := $(shell awk '!/^[ \t]*(\#|$$)/ {print $$1}' $(SINK4_TABLE))
 all: layouts netlists sink4
 
 include study/study.mk
+include sink4/amp.mk
 
 layouts: build/mag/.built build/mag/.sink4
 build/mag/.built: $(TABLES) $(LEAVES) $(LIBRARY)
