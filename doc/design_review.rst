@@ -28,7 +28,7 @@ Findings DR1 to DR10
        must reach VDD - 0.3 V.
      - ``tclsh study/cascode.tcl`` (doc/sink4_sizing.rst): 50 um is the narrowest that
        carries 2.4 mA there, and 60 um carries 2.90 mA. The compliance bench of
-       ``signoff run signoff/sink4.toml`` (commit 103ad2d) gives 0.309 % at ss, 125 C,
+       ``signoff run signoff/sink4.toml`` (commit 436f739) gives 0.309 % at ss, 125 C,
        2.7 V on the schematic, and 0.478 % at worst (ff, -40 C, 3.6 V, set by the
        cascode's impact ionisation at 3.3 V, doc/sink4.rst). The extracted item waits for
        the layout: row ``sink4:spec:compliance``.
@@ -45,9 +45,9 @@ Findings DR1 to DR10
        20x4``), so the compensation must be sized for that. AR has a 40 uA second stage,
        12 cap_cmim units (about 3.6 pF) and a 64 kohm rppd nulling resistor, sized with
        the loop bench at ff, -40 C (doc/sink4.rst, compensation attempts). In
-       ``signoff run signoff/sink4.toml`` (commit 103ad2d) the reference loop's margin is
-       81.0 degrees (ff, -40 C, 3.3 V) at worst over tt, ss and ff at every temperature and supply, and the
-       enable bench settles within 2.46 us (ff, 125 C). The ff corner with wcs
+       ``signoff run signoff/sink4.toml`` (commit 436f739) the reference loop's margin is
+       80.3 degrees (ff, -40 C, 2.7 V) at worst over tt, ss and ff at every temperature
+       and supply, and the enable bench settles within 1.32 us (ff, 125 C). The ff corner with wcs
        resistors is a crossing, not run (``unbuilt:sink4:corner_crossings``). The extracted
        item waits for the layout: row ``sink4:spec:phase_margin_reference``.
    * - DR3
@@ -73,7 +73,7 @@ Findings DR1 to DR10
      - ``tclsh study/amplifier.tcl -samples 400``: 0.802 mV with the baseline 20 um x
        10 um load, 0.553 mV with a 14 um x 28 um load, whose headroom at sf, 125 C is
        0.335 V. The 40-sample mc bench of ``signoff run signoff/sink4.toml`` (commit
-       103ad2d) gives three-sigma pairwise mismatch of 0.82 to 1.19 % on the schematic,
+       436f739) gives three-sigma pairwise mismatch of 1.05 to 1.25 % on the schematic,
        inside the 1.7 % budget. The extracted items wait for the layout: rows
        ``sink4:spec:mismatch_12`` to ``sink4:spec:mismatch_41``.
    * - DR5
@@ -134,9 +134,9 @@ Findings DR1 to DR10
      - ``tclsh study/gate_voltage.tcl`` gives the gate line at 2 mA from 1.354 V (ff,
        -40 C) to 2.080 V (ss, 125 C). The compliance, supply, drift and mc benches share
        ``bench/sink4/trim.inc`` and print the VREF they trimmed to. In
-       ``signoff run signoff/sink4.toml`` (commit 103ad2d) VREF runs from 1.072 V (ff,
-       -40 C) to 1.350 V (ss, 125 C), every one of the 88 trims converged in one or two
-       steps, and tests/sink4_bench.test holds the trim at tt, 27 C within 0.5 % of the
+       ``signoff run signoff/sink4.toml`` (commit 436f739) VREF runs from 1.072 V (ff,
+       -40 C) in the compliance runs to 1.350 V (ss, 125 C), every one of the 91 trims of
+       the DC and enable benches converged in one or two steps, and tests/sink4_bench.test holds the trim at tt, 27 C within 0.5 % of the
        hand value of doc/sink4.rst (1.2023 V).
 
 Cases from the second review
@@ -163,7 +163,7 @@ These cases came from a reading of the plan and the specification, without simul
      - The sink is netlisted with the 20 um x 4 um finger. The mc bench prints the
        channel-to-reference ratio error, and the project's row reference_ratio holds it
        to plus and minus 1 % as mean plus and minus 3 sigma. ``signoff run
-       signoff/sink4.toml`` (commit 103ad2d, 40 samples at tt) gives -0.49 % to +0.43 % on
+       signoff/sink4.toml`` (commit 436f739, 40 samples at tt) gives -0.49 % to +0.49 % on
        the schematic. The extracted item waits for the layout: row
        ``sink4:spec:reference_ratio``.
    * - 2
@@ -179,7 +179,7 @@ These cases came from a reading of the plan and the specification, without simul
      - The enable bench takes each channel's final value from the trimmed operating
        point, steps EN with VDD up, and ramps VDD from 0 V over 10 us and 1 ms with EN
        tied to it. The project's row power_up holds the largest final error to 1 %. In
-       ``signoff run signoff/sink4.toml`` (commit 103ad2d) it is 0.047 % (ss) at worst on the
+       ``signoff run signoff/sink4.toml`` (commit 436f739) it is 0.019 % (ss) at worst on the
        schematic, and tests/sink4_bench.test shows that a stand-in channel that never
        arrives reads 99.996 %. The extracted item waits for the layout: row
        ``sink4:spec:power_up``.

@@ -33,31 +33,45 @@ Netlist
 
 The schematic netlist ``build/spice/sink4.spice`` is made by ``make``. It joins the
 library cells listed in ``sink4/sink4.cells``, written by the library's netlister from their
-size-table entries, with the hand-written subcircuits of ``sink4/sink4.spice``. The
-library cells are the ones that the layout will tile, so the layout's LVS will compare
-against the same subcircuits. Every element is a kit device (sg13_hv_nmos, sg13_hv_pmos,
-rppd, cap_cmim).
+size-table entries, with the subcircuits of ``sink4/sink4.spice``, which place only those
+cells. Every device of the sink sits in a library cell that the layout tiles, so the
+layout's LVS compares against the same subcircuits, and every element is a kit device
+(sg13_hv_nmos, sg13_hv_pmos, rppd, cap_cmim). Every row cell ends in a dummy at both ends,
+shorted to its bulk.
 
-============== ============================ =================================================
-Block          Cell or device               Contents
-============== ============================ =================================================
-output array   sink4_array (mirror_cc)      4 x 16 channel fingers and 1 reference finger,
-                                            sg13_hv_nmos 20 um x 4 um, in 5 common-centroid
-                                            rows with a dummy at each row end
-cascodes       hand-written                 one a channel, sg13_hv_nmos, six fingers of
-                                            10 um x 0.45 um, bulk at VSS
-amplifiers     sink4_amp, sink4_amp_ref     two-stage, see below, four channel amplifiers
-                                            and the reference amplifier AR
-input pair     sink4_input (pair)           sg13_hv_pmos, ABBA, two fingers of
-                                            20 um x 5 um a side (40 um x 5 um)
-load           sink4_load (pair)            sg13_hv_nmos, ABBA, two fingers of
-                                            7 um x 28 um a side (14 um x 28 um)
-RSET           sink4_rset (rppd_array)      8 units in parallel
-divider        sink4_rdiv (rppd_array)      24 units in series, tapped 4 units above VSS
-bias           sink4_bias, sink4_rbias      VGS/R reference with 3 units in series, start-up
-                                            and enable switches
-enable         hand-written                 inverter, pull-downs on VG and every cascode gate
-============== ============================ =================================================
+================= ================ =============================================================
+Cell              Family           Contents
+================= ================ =============================================================
+sink4_array       mirror_cc        4 x 16 channel fingers and 1 reference finger, sg13_hv_nmos
+                                   20 um x 4 um, in 5 common-centroid rows
+sink4_cascodes    cascode          the four cascodes, six sg13_hv_nmos fingers of 10 um x
+                                   0.45 um each, interdigitated
+sink4_input       pair             amplifier input pair, sg13_hv_pmos, ABBA, two fingers of
+                                   20 um x 5 um a side (40 um x 5 um)
+sink4_load        pair             amplifier mirror load, sg13_hv_nmos, ABBA, two fingers of
+                                   7 um x 28 um a side (14 um x 28 um)
+sink4_amp_p       cascode          channel amplifier's tail (1) and second-stage source (3),
+                                   sg13_hv_pmos 20 um x 5 um fingers
+sink4_amp_n       cascode          channel amplifier's second stage, one sg13_hv_nmos 20 um x
+                                   4 um finger
+sink4_ar_p        cascode          reference amplifier's tail (1) and source (10)
+sink4_ar_n        cascode          reference amplifier's second stage, 4 fingers
+sink4_miller      cmim_array       channel Miller capacitor, 8 cap_cmim units of 14 um x 14 um
+sink4_miller_ref  cmim_array       reference Miller capacitor, 12 units
+sink4_rnull       rppd_array       reference amplifier's nulling resistor, 1 unit
+sink4_rset        rppd_array       RSET, 8 units in parallel
+sink4_rdiv        rppd_array       divider, 24 units in series, tapped 4 units above VSS
+sink4_rbias       rppd_array       bias resistor, 3 units in series
+sink4_bias_n      cascode          bias core, two sg13_hv_nmos 20 um x 4 um fingers
+sink4_bias_p      cascode          bias mirror, two sg13_hv_pmos 20 um x 5 um fingers (the
+                                   diode on pbias and the core's load)
+sink4_weak        cascode          start-up pull-up, sg13_hv_pmos 0.5 um x 100 um
+sink4_switch_n    cascode          start-up kick and pull-down, enable inverter, and the EN-low
+                                   pull-downs of the bias core, kick, VG and G1 to G4,
+                                   sg13_hv_nmos 10 um x 0.45 um
+sink4_switch_p    cascode          enable inverter and the EN-low pull-up of pbias,
+                                   sg13_hv_pmos 10 um x 2 um
+================= ================ =============================================================
 
 Every resistor is the same rppd unit, 0.5 um x 126 um, 64.1 kohm at tt, 27 C. Sharing
 one unit lets the design ratio be worked out from unit counts alone.
@@ -83,17 +97,18 @@ and head resistance of res_typ). Then RSET = 8.016 kohm, RDIV = 1.539 Mohm and
 
     VREF = (2 mA / N) / ((1 - k) / RSET + 1 / RDIV) = 1.2023 V
 
-The compliance bench trims to 1.20274 V at tt, 27 C, 3.3 V, 0.04 % above. The difference is
-the -0.027 % ratio error of the array and the amplifiers' offset. tests/sink4_bench.test
+The compliance bench trims to 1.20263 V at tt, 27 C, 3.3 V (commit 436f739), 0.03 % above.
+The difference is the -0.02 % ratio error of the array and the amplifiers' offset. tests/sink4_bench.test
 runs the same point and holds it within 0.5 %.
 
 Amplifiers
 ----------
 
-Both amplifiers have a PMOS input pair (sink4_input, well at VDD) fed by an 8 um x 4 um
-tail from the bias mirror (about 4 uA), an NMOS mirror load (sink4_load) and an NMOS
-common-source second stage with a PMOS current-source load. The non-inverting input is
-the gate of the pair's B side.
+Both amplifiers have a PMOS input pair (sink4_input, well at VDD) fed by a tail finger
+from the bias mirror (about 4 uA, one finger against the one-finger diode on pbias), an
+NMOS mirror load (sink4_load) and an NMOS common-source second stage with a PMOS
+current-source load of the same finger. The non-inverting input is the gate of the pair's
+B side.
 
 ========================= ===================== ======================================
 Quantity                  Channel (sink4_amp)   Reference (sink4_amp_ref)
@@ -101,7 +116,8 @@ Quantity                  Channel (sink4_amp)   Reference (sink4_amp_ref)
 non-inverting input       XR                    XR
 inverting input           its drain D1 to D4    VDREF
 output                    cascode gate G1 to G4 VG
-second stage              20 um x 4 um, ~10 uA  4 x 20 um x 4 um, ~40 uA
+second stage              1 finger, 3 source    4 fingers, 10 source fingers,
+                          fingers, ~12 uA       ~40 uA
 Miller capacitor          8 cap_cmim units of   12 units (about 3.6 pF)
                           14 um x 14 um
                           (about 2.4 pF)
@@ -109,7 +125,7 @@ nulling resistor          none                  one rppd unit (64 kohm)
 ========================= ===================== ======================================
 
 The reference amplifier drives the 22 to 24 pF gate line, which is the second pole of its
-loop, so its second stage runs four times the channel amplifier's current.
+loop, so its second stage runs more than three times the channel amplifier's current.
 
 Compensation
 ------------
@@ -142,11 +158,12 @@ committed, and its margins over the whole grid are in the results below.
 Bias and enable
 ---------------
 
-The bias generator sets the current of one sg13_hv_nmos (10 um x 4 um) from its own
+The bias generator sets the current of one sg13_hv_nmos (20 um x 4 um) from its own
 gate-source voltage across three rppd units in series (192 kohm), about 4 uA a branch, and
-its PMOS mirror (pbias) feeds the tails and second stages of all five amplifiers. A weak
-PMOS pull-up (0.5 um x 100 um) and two small NMOS devices form the start-up, which pulls
-pbias down until the core conducts.
+its PMOS mirror (pbias, 20 um x 5 um fingers) feeds the tails and second stages of all five
+amplifiers. A weak PMOS pull-up (0.5 um x 100 um) and two 10 um x 0.45 um NMOS devices
+form the start-up: the pull-up lifts kick, which pulls pbias down until the core conducts
+and the core pulls kick low again.
 
 When EN is high, ENB is low, the start-up pull-up is on and every pull-down is off. When EN
 is low:
@@ -246,29 +263,30 @@ Schematic-level results
 Every row is simulated at tt (3.3 V, 27 C), ss (2.7 V, -40 C, resistors and capacitors
 worst) and ff (3.6 V, 125 C, best), and at every temperature and supply that the row
 names. The Monte Carlo rows run 40 mismatch samples at tt. The figures come from
-``signoff run signoff/sink4.toml`` at commit 103ad2d (7 minutes on 8 cores, 36 CPU
-minutes), which ends in SIGNOFF OPEN: every schematic item passes, and the extracted items
-wait for the layout. The loop rows run at every corner, temperature and supply, and the
-channel loop also at vout 0.35, 1.0 and 3.3 V with cload 10 pF and 1 nF (162 runs).
+``signoff run signoff/sink4.toml`` at commit 436f739, the netlist of library cells above,
+which ends in SIGNOFF OPEN: every schematic item passes, and the extracted items wait for
+the layout. The loop rows run at every corner, temperature and supply, and the channel
+loop also at vout 0.35, 1.0 and 3.3 V with cload 10 pF and 1 nF (162 runs). Later commits
+changed layouts and tests but not the netlist.
 
 ===================== ==================== =========== ========================= ==========
 Row                   Limit                Worst       Where                     Status
 ===================== ==================== =========== ========================= ==========
-mismatch_12           3 sigma within 2.5 % -0.984 %    tt, 40 samples            met
-mismatch_23           3 sigma within 2.5 % 0.845 %     tt, 40 samples            met
-mismatch_34           3 sigma within 2.5 % -1.190 %    tt, 40 samples            met
-mismatch_41           3 sigma within 2.5 % 1.060 %     tt, 40 samples            met
-ratio_error           within 1 %           -0.046 %    ff, 125 C, 2.7 V          met
-compliance            at most 1 %          0.478 %     ff, -40 C, 3.6 V          met
-ratio_drift           at most 1 %          0.012 %     ff, 2.7 V                 met
-quiescent             at most 300 uA       244.6 uA    ff, -40 C                 met
-reference_ratio       3 sigma within 1 %   -0.493 %    tt, 40 samples            met
-line_regulation       at most 0.5 %        0.0052 %    ff, 125 C                 met
-phase_margin_channel  at least 50 deg      60.07 deg   ff, -40 C, 2.7 V, 3.3 V,  met
+mismatch_12           3 sigma within 2.5 % -1.120 %    tt, 40 samples            met
+mismatch_23           3 sigma within 2.5 % 1.250 %     tt, 40 samples            met
+mismatch_34           3 sigma within 2.5 % -1.080 %    tt, 40 samples            met
+mismatch_41           3 sigma within 2.5 % 1.053 %     tt, 40 samples            met
+ratio_error           within 1 %           -0.030 %    ff, 125 C, 2.7 V          met
+compliance            at most 1 %          0.478 %     ff, -40 C, 3.3 V          met
+ratio_drift           at most 1 %          0.007 %     ff, 2.7 V                 met
+quiescent             at most 300 uA       242.6 uA    ff, -40 C                 met
+reference_ratio       3 sigma within 1 %   0.493 %     tt, 40 samples            met
+line_regulation       at most 0.5 %        0.0035 %    ff, 125 C                 met
+phase_margin_channel  at least 50 deg      60.89 deg   ff, -40 C, 2.7 V, 3.3 V,  met
                                                        10 pF
-phase_margin_refer.   at least 50 deg      80.99 deg   ff, -40 C, 3.3 V          met
-power_up              at most 1 %          0.047 %     ss                        met
-settling (stretch)    at most 5 us         2.46 us     ff                        met
+phase_margin_refer.   at least 50 deg      80.26 deg   ff, -40 C, 2.7 V          met
+power_up              at most 1 %          0.019 %     ss                        met
+settling (stretch)    at most 5 us         1.32 us     ff                        met
 area (stretch)        at most 60000 um2    not run     no layout yet             open
 ===================== ==================== =========== ========================= ==========
 
@@ -276,25 +294,34 @@ The compliance error is set by impact ionisation in the cascode. From 0.35 V to 
 every channel stays within 0.005 % of 2 mA. Above that the cascode's substrate current,
 which enters through the output pin, adds to the channel current, most at -40 C. At ff,
 -40 C, 3.6 V a channel carries 2.0056 mA at 3.0 V and 2.0152 mA at 3.3 V, so the 3.3 V
-point sets the figure, and the 0.35 V point reads 0.28 %. The ratio error is -0.02 to
--0.05 % at every point, largest when hot. The trimmed VREF runs from 1.072 V (ff, -40 C)
-to 1.350 V (ss, 125 C), and every trim of the 88 runs converged in one or two steps.
+point sets the figure, and the 0.35 V point reads 0.28 % (the compliance deck of the
+run at commit 1225569, whose cascodes are the same, run again at that point with its
+sweep printed). The ratio error is -0.01 to -0.03 % at every
+point, largest when hot. In the compliance runs the trimmed VREF runs from 1.072 V (ff,
+-40 C) to 1.350 V (ss, 125 C), and every trim of the DC and enable benches converged in
+one or two steps.
 
-The three-sigma mismatch of 0.8 to 1.2 % is below the 1.7 % budget of finding DR4,
+The three-sigma mismatch of 1.0 to 1.3 % is below the 1.7 % budget of finding DR4,
 because the amplifier's offset is 0.55 mV with the 14 um x 28 um load. The reference ratio
 of plus and minus 0.49 % at three sigma agrees with the study's 0.56 % for the
 20 um x 4 um finger (doc/sink4_sizing.rst).
 
-The quiescent current of 214.6 to 244.6 uA is 20 to 30 uA above the study's estimate,
-because the reference amplifier's second stage runs 40 uA instead of 10 uA.
+The quiescent current of 209.3 to 242.6 uA is 15 to 30 uA above the study's estimate,
+because the reference amplifier's second stage runs 40 uA and the channel amplifiers'
+12 uA, against 10 uA in the study.
 
-Every channel loop keeps 60.1 degrees or more over the whole grid, at least the design
-goal, and the reference loop 81 degrees. Both are least at ff, -40 C, where the amplifiers'
-bandwidth and the reference loop factor are highest. The sink settles 1.31 us (tt) to
-2.46 us (ff, 125 C) after EN rises, and after both VDD ramps every channel ends within
-0.00001 % of its trimmed current, so neither the bias nor the loops have a dead state at
-these corners. The EN-low state that each EN step starts from is ngspice's transient
-operating point (see Bias and enable), which signoff notes for the enable bench.
+Every channel loop keeps 60.9 degrees or more over the whole grid, at least the design
+goal, and the reference loop 80.3 degrees. Both are least at ff, -40 C, where the
+amplifiers' bandwidth and the reference loop factor are highest. The sink settles 1.00 us
+(ss) to 1.32 us (ff, 125 C) after EN rises, and after both VDD ramps every channel ends
+within 0.00001 % of its trimmed current, so neither the bias nor the loops have a dead
+state at these corners. The EN-low state that each EN step starts from is ngspice's
+transient operating point (see Bias and enable), which signoff notes for the enable bench.
+
+The compensation attempts above were made with the earlier netlist, whose channel
+amplifiers ran 10 uA in their second stage and whose bias, start-up and switches were
+hand-written devices of other sizes. The margins of the library-cell netlist are those of
+this table.
 
 Not yet simulated at schematic level: the corner crossings (sf, fs, and transistors and
 resistors at opposite corners) and EN falling.
