@@ -29,7 +29,7 @@ Findings DR1 to DR10
      - ``tclsh study/cascode.tcl`` (doc/sink4_sizing.rst): 50 um is the narrowest that
        carries 2.4 mA there, and 60 um carries 2.90 mA. The compliance bench of
        ``signoff run signoff/sink4.toml`` (commit 436f739) gives 0.309 % at ss, 125 C,
-       2.7 V on the schematic, and 0.478 % at worst (ff, -40 C, 3.6 V, set by the
+       2.7 V on the schematic, and 0.478 % at worst (ff, -40 C, set by the
        cascode's impact ionisation at 3.3 V, doc/sink4.rst). The extracted item waits for
        the layout: row ``sink4:spec:compliance``.
    * - DR2
