@@ -2,7 +2,7 @@
 
 rebar-cells is a Magic Tcl library that tiles hand-drawn leaf cells into matched device structures on the IHP SG13G2 3.3 V devices (sg13_hv_nmos and its kin). Its proving design is sink4, a four-channel 2 mA triode-mirror current sink for LED and sensor-excitation channels.
 
-The leaves are drawn in Magic and kept under `mag/leaf/`. The Tcl package in `lib/rebar/` works out each tiled cell from its entry in `cells/rebar.cells`, tiles the leaves into a layout and writes the cell's LVS netlist from the same entry, never from the layout. The library manual is `doc/rebar.rst`.
+The leaves are drawn in Magic and kept under `mag/leaf/`. The Tcl package in `lib/rebar/` works out each tiled cell from its entry in a size table (`cells/*.cells`), tiles the leaves into a layout and writes the cell's LVS netlist from the same entry, never from the layout. The library manual is `doc/rebar.rst`.
 
 The sink's netlist is the hand-written `sink4/sink4.spice` joined with the library cells listed in `sink4/sink4.cells`, and its testbenches are under `bench/sink4/`. Its design manual is `doc/sink4.rst`.
 
@@ -10,7 +10,7 @@ The sink's netlist is the hand-written `sink4/sink4.spice` joined with the libra
 
 | Command | What it does |
 |---|---|
-| `make` | builds every layout (`build/mag/`) and LVS netlist (`build/spice/`) of the library's tables and of the sink's table `sink4/sink4.cells` from source, and the sink's netlist `build/spice/sink4.spice` |
+| `make` | builds every layout (`build/mag/`) and LVS netlist (`build/spice/`) of the library's tables and of the sink's table `sink4/sink4.cells` from source, the sink's netlist `build/spice/sink4.spice`, and the channel amplifier block laid out by `sink4/amp.tcl` (`build/amp/`) |
 | `make test` | runs the project's tests and the sign-off, `signoff run signoff/rebar.toml` and then `signoff run signoff/sink4.toml` |
 | `make study` | reruns the sizing study of the sink (`doc/sink4_sizing.rst`) |
 
