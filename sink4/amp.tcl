@@ -154,12 +154,17 @@ proc amplifier {name source_cell second_cell miller_cell {null_cell ""}} {
     puts "built $name"
 }
 
-if {[catch {
-    rebar::leaf::require_kit [tech name]
-    amplifier sink4_amp sink4_amp_p sink4_amp_n sink4_miller
-    amplifier sink4_amp_ref sink4_ar_p sink4_ar_n sink4_miller_ref sink4_rnull
-} problem]} {
-    puts stderr "amplifier layout failed: $problem"
+if {[catch {rebar::leaf::require_kit [tech name]} problem]} {
+    puts stderr "sink4_amp layout failed: $problem"
     exit 1
+}
+foreach {name cells} {
+    sink4_amp {sink4_amp_p sink4_amp_n sink4_miller}
+    sink4_amp_ref {sink4_ar_p sink4_ar_n sink4_miller_ref sink4_rnull}
+} {
+    if {[catch {amplifier $name {*}$cells} problem]} {
+        puts stderr "$name layout failed: $problem"
+        exit 1
+    }
 }
 quit -noprompt

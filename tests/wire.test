@@ -205,24 +205,72 @@ test amp-missing-cell {the amplifier script fails when a tiled cell is missing} 
     unset folder output
 } -result {{sink4_amp layout failed: no layout of sink4_miller on the search path} 0}
 
-test amp-builds {the amplifier script places the five cells and wires them} -setup {
+test amp-ref-missing-cell {the reference amplifier fails alone when its resistor is missing} -setup {
+    set folder [file join $root build tests wire_amp_ref]
+    file delete -force $folder
+    file mkdir $folder
+    exec env REBAR_TABLE=[file join $root sink4 sink4.cells] REBAR_OUT=$folder \
+        REBAR_CELLS=[list sink4_input sink4_load sink4_amp_p sink4_amp_n sink4_miller \
+            sink4_ar_p sink4_ar_n sink4_miller_ref] \
+        magic -dnull -noconsole -rcfile $magicrc [file join $root lib rebar build.tcl] >& [file join $folder build.log]
+} -body {
+    catch {exec env AMP_CELLS=$folder AMP_OUT=$folder magic -dnull -noconsole -rcfile $magicrc \
+        [file join $root sink4 amp.tcl]} output
+    list [lsearch -inline -glob [split $output \n] {sink4_amp_ref layout failed*}] \
+        [file exists [file join $folder sink4_amp.mag]] [file exists [file join $folder sink4_amp_ref.mag]]
+} -cleanup {
+    unset folder output
+} -result {{sink4_amp_ref layout failed: no layout of sink4_rnull on the search path} 1 0}
+
+test amp-builds {the amplifier script places the cells of both amplifiers and wires them} -setup {
     set folder [file join $root build tests wire_amp_whole]
     file delete -force $folder
     file mkdir $folder
     exec env REBAR_TABLE=[file join $root sink4 sink4.cells] REBAR_OUT=$folder \
-        REBAR_CELLS=[list sink4_input sink4_load sink4_amp_p sink4_amp_n sink4_miller] \
+        REBAR_CELLS=[list sink4_input sink4_load sink4_amp_p sink4_amp_n sink4_miller \
+            sink4_ar_p sink4_ar_n sink4_miller_ref sink4_rnull] \
         magic -dnull -noconsole -rcfile $magicrc [file join $root lib rebar build.tcl] >& [file join $folder build.log]
 } -body {
     exec env AMP_CELLS=$folder AMP_OUT=$folder magic -dnull -noconsole -rcfile $magicrc \
         [file join $root sink4 amp.tcl] >& [file join $folder amp.log]
-    set channel [open [file join $folder sink4_amp.mag]]
+    lmap cell {sink4_amp sink4_amp_ref} {
+        set channel [open [file join $folder $cell.mag]]
+        set text [read $channel]
+        close $channel
+        list [lsort [regexp -all -inline -line {^use \S+} $text]] \
+            [lsort [lmap {- name} [regexp -all -inline -line {^rlabel metal4 .* (\S+)$} $text] {set name}]]
+    }
+} -cleanup {
+    unset folder text channel
+} -result {{{{use sink4_amp_n} {use sink4_amp_p} {use sink4_input} {use sink4_load} {use sink4_miller}} {inm inp out pbias vdd vss}} {{{use sink4_ar_n} {use sink4_ar_p} {use sink4_input} {use sink4_load} {use sink4_miller_ref} {use sink4_rnull}} {inm inp out pbias vdd vss}}}
+
+# the bias block's script
+test bias-unset {the bias script fails without its folders} -body {
+    catch {exec env -u BIAS_CELLS -u BIAS_OUT magic -dnull -noconsole -rcfile $magicrc \
+        [file join $root sink4 bias.tcl]} output
+    lsearch -inline -glob [split $output \n] {sink4_bias layout failed*}
+} -cleanup {
+    unset output
+} -result {sink4_bias layout failed: BIAS_CELLS is not set}
+
+test bias-builds {the bias script places its four cells and labels its six ports} -setup {
+    set folder [file join $root build tests wire_bias]
+    file delete -force $folder
+    file mkdir $folder
+    exec env REBAR_TABLE=[file join $root sink4 sink4.cells] REBAR_OUT=$folder \
+        REBAR_CELLS=[list sink4_bias_n sink4_bias_p sink4_rbias sink4_weak] \
+        magic -dnull -noconsole -rcfile $magicrc [file join $root lib rebar build.tcl] >& [file join $folder build.log]
+} -body {
+    exec env BIAS_CELLS=$folder BIAS_OUT=$folder magic -dnull -noconsole -rcfile $magicrc \
+        [file join $root sink4 bias.tcl] >& [file join $folder bias.log]
+    set channel [open [file join $folder sink4_bias.mag]]
     set text [read $channel]
     close $channel
     list [lsort [regexp -all -inline -line {^use \S+} $text]] \
         [lsort [lmap {- name} [regexp -all -inline -line {^rlabel metal4 .* (\S+)$} $text] {set name}]]
 } -cleanup {
     unset folder text channel
-} -result {{{use sink4_amp_n} {use sink4_amp_p} {use sink4_input} {use sink4_load} {use sink4_miller}} {inm inp out pbias vdd vss}}
+} -result {{{use sink4_bias_n} {use sink4_bias_p} {use sink4_rbias} {use sink4_weak}} {core enb kick pbias vdd vss}}
 
 unset magicrc
 rename magic_script {}
