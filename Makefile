@@ -18,6 +18,7 @@ all: layouts netlists sink4
 include study/study.mk
 include sink4/amp.mk
 include sink4/bias.mk
+include sink4/layout.mk
 
 layouts: build/mag/.built build/mag/.sink4
 build/mag/.built: $(TABLES) $(LEAVES) $(LIBRARY)

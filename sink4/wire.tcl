@@ -16,6 +16,7 @@ namespace eval wire {
 
     # via from a label's layer to the stub's Metal3
     variable stub_vias {metal2 via2 metal4 via3}
+    variable takeoff_layers {metal4 via2 via3}
 }
 
 proc wire::reset {} {
@@ -23,6 +24,7 @@ proc wire::reset {} {
     variable places {}
     variable claims {}
     variable trunks {}
+    variable tracks {}
 }
 wire::reset
 
@@ -135,12 +137,21 @@ proc wire::paint {net layer x0 y0 x1 y1} {
     rebar::Paint $layer $x0 $y0 $x1 $y1
 }
 
-proc wire::trunk {name net x} {
+proc wire::trunk {name net x {width ""}} {
     variable trunks
+    variable trunk_width
     if {[dict exists $trunks $name]} {
         error "trunk $name is given twice"
     }
-    dict set trunks $name [dict create net $net x $x low {} high {}]
+    if {$width eq ""} {
+        set width $trunk_width
+    }
+    if {![string is integer -strict $width] || $width <= 0} {
+        error "trunk $name has no width \"$width\""
+    }
+    set left [expr {$x - $width / 2}]
+    dict set trunks $name [dict create net $net x $x left $left right [expr {$left + $width}] \
+        low {} high {}]
 }
 
 proc wire::Trunk {name} {
@@ -221,27 +232,106 @@ proc wire::run {first second y} {
 }
 
 # port label on the trunk's Metal4 from y up
-proc wire::pin {name y} {
-    variable trunk_width
+proc wire::pin {name y {text ""}} {
     variable pin_height
-    set net [dict get [Trunk $name] net]
-    set x [dict get [Trunk $name] x]
+    set trunk [Trunk $name]
+    if {$text eq ""} {
+        set text [dict get $trunk net]
+    }
     reach $name $y [expr {$y + $pin_height}]
-    rebar::Label $net metal4 [expr {$x - $trunk_width / 2}] $y [expr {$x + $trunk_width / 2}] [expr {$y + $pin_height}]
+    rebar::Label $text metal4 [dict get $trunk left] $y [dict get $trunk right] [expr {$y + $pin_height}]
 }
 
 proc wire::trunk_shapes {} {
     variable trunks
-    variable trunk_width
     set shapes {}
     dict for {name trunk} $trunks {
         dict with trunk {}
         if {$low eq ""} {
             error "trunk $name of $net reaches nothing"
         }
-        lappend shapes [list $net metal4 [expr {$x - $trunk_width / 2}] $low [expr {$x + $trunk_width / 2}] $high]
+        lappend shapes [list $net metal4 $left $low $right $high]
     }
     return $shapes
+}
+
+# A port on Metal4, or on a strap that carries Metal4 along its length (an
+# array labels its straps over the via2 at the middle row), leaves on a
+# trunk of its own width, or narrower, that starts at the label and runs
+# up or down to the tracks it taps.
+proc wire::takeoff {use port name net direction {width ""}} {
+    variable takeoff_layers
+    lassign [Rect [port $use $port]] layer x0 y0 x1 y1
+    if {$layer ni $takeoff_layers} {
+        error "$port of $use is on $layer, which has no Metal4 to leave on"
+    }
+    if {$width eq ""} {
+        set width [expr {$x1 - $x0}]
+    }
+    if {$width > $x1 - $x0} {
+        error "a takeoff [expr {$width / 100.0}] um wide is wider than $port of $use"
+    }
+    trunk $name $net [expr {($x0 + $x1) / 2}] $width
+    switch -- $direction {
+        up {reach $name $y0 $y0}
+        down {reach $name $y1 $y1}
+        both {reach $name $y0 $y1}
+        default {error "a takeoff runs up, down or both, not \"$direction\""}
+    }
+}
+
+# Horizontal Metal3 tracks join the trunks that tap them. A track spans its
+# taps when the tracks are drawn, and each tap is a via over the crossing.
+proc wire::track {name net y height} {
+    variable tracks
+    if {[dict exists $tracks $name]} {
+        error "track $name is given twice"
+    }
+    dict set tracks $name [dict create net $net low $y high [expr {$y + $height}] left {} right {}]
+}
+
+proc wire::tap {trunk_name track_name} {
+    variable tracks
+    variable stub_reach
+    set trunk [Trunk $trunk_name]
+    if {![dict exists $tracks $track_name]} {
+        error "no track $track_name"
+    }
+    set track [dict get $tracks $track_name]
+    if {[dict get $trunk net] ne [dict get $track net]} {
+        error "trunk $trunk_name of [dict get $trunk net] taps track $track_name of [dict get $track net]"
+    }
+    set left [expr {[dict get $trunk left] - $stub_reach}]
+    set right [expr {[dict get $trunk right] + $stub_reach}]
+    set low [dict get $track low]
+    set high [dict get $track high]
+    if {[dict get $track left] ne ""} {
+        set left [expr {min($left, [dict get $track left])}]
+        set right [expr {max($right, [dict get $track right])}]
+    }
+    dict set tracks $track_name left $left
+    dict set tracks $track_name right $right
+    reach $trunk_name $low $high
+    paint [dict get $trunk net] via3 [dict get $trunk left] $low [dict get $trunk right] $high
+}
+
+proc wire::track_shapes {} {
+    variable tracks
+    set shapes {}
+    dict for {name track} $tracks {
+        dict with track {}
+        if {$left eq ""} {
+            error "track $name of $net is tapped by no trunk"
+        }
+        lappend shapes [list $net metal3 $left $low $right $high]
+    }
+    return $shapes
+}
+
+proc wire::tracks {} {
+    foreach shape [track_shapes] {
+        paint {*}$shape
+    }
 }
 
 proc wire::trunks {} {
