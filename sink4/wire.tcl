@@ -281,13 +281,14 @@ proc wire::takeoff {use port name net direction {width ""}} {
 }
 
 # Horizontal Metal3 tracks join the trunks that tap them. A track spans its
-# taps when the tracks are drawn, and each tap is a via over the crossing.
+# taps when the tracks are drawn, with a via over each crossing.
 proc wire::track {name net y height} {
     variable tracks
     if {[dict exists $tracks $name]} {
         error "track $name is given twice"
     }
-    dict set tracks $name [dict create net $net low $y high [expr {$y + $height}] left {} right {}]
+    dict set tracks $name [dict create net $net low $y high [expr {$y + $height}] left {} right {} \
+        vias {}]
 }
 
 proc wire::tap {trunk_name track_name} {
@@ -312,7 +313,8 @@ proc wire::tap {trunk_name track_name} {
     dict set tracks $track_name left $left
     dict set tracks $track_name right $right
     reach $trunk_name $low $high
-    paint [dict get $trunk net] via3 [dict get $trunk left] $low [dict get $trunk right] $high
+    dict set tracks $track_name vias [linsert [dict get $track vias] end \
+        [list [dict get $trunk left] $low [dict get $trunk right] $high]]
 }
 
 proc wire::track_shapes {} {
@@ -324,6 +326,9 @@ proc wire::track_shapes {} {
             error "track $name of $net is tapped by no trunk"
         }
         lappend shapes [list $net metal3 $left $low $right $high]
+        foreach via $vias {
+            lappend shapes [list $net via3 {*}$via]
+        }
     }
     return $shapes
 }

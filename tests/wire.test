@@ -143,6 +143,104 @@ test top-plate-layer {a top plate labelled on Metal4 fails} -body {
     wire::top_plate_shapes {metal4 4100 2640 4200 2740} 4150 -1000
 } -returnCodes error -result {a top plate is labelled on metal6, not on metal4}
 
+# takeoffs, tracks and taps
+proc fake_cell {labels} {
+    wire::reset
+    dict set wire::cells fake [dict create box {0 0 1000 1000} labels $labels]
+    dict set wire::places xfake {fake 1000 0}
+}
+
+test trunk-width {a wide trunk is centred on its x} -setup {
+    wire::reset
+} -body {
+    wire::trunk wide a 1000 720
+    wire::reach wide 0 500
+    wire::trunk_shapes
+} -result {{a metal4 640 0 1360 500}}
+
+test trunk-no-width {a trunk of no width fails} -setup {
+    wire::reset
+} -body {
+    wire::trunk flat a 1000 0
+} -returnCodes error -result {trunk flat has no width "0"}
+
+test takeoff-up-down {a takeoff runs from its label up, or down to the label's top} -setup {
+    fake_cell {DA {via2 200 400 920 450}}
+} -body {
+    wire::takeoff xfake DA sense D1_sense up 100
+    wire::reach sense 2000 2000
+    wire::takeoff xfake DA force D1 down
+    wire::reach force -1000 -1000
+    wire::trunk_shapes
+} -result {{D1_sense metal4 1510 400 1610 2000} {D1 metal4 1200 -1000 1920 450}}
+
+test takeoff-both {a takeoff both ways covers its label} -setup {
+    fake_cell {G {via2 500 300 600 350}}
+} -body {
+    wire::takeoff xfake G gate VG both
+    wire::trunk_shapes
+} -result {{VG metal4 1500 300 1600 350}}
+
+test takeoff-layer {a port on Metal2 has no takeoff} -setup {
+    fake_cell {DA {metal2 200 400 230 450}}
+} -body {
+    wire::takeoff xfake DA sense D1 up
+} -returnCodes error -result {DA of xfake is on metal2, which has no Metal4 to leave on}
+
+test takeoff-too-wide {a takeoff wider than its label fails, one just as wide passes} -setup {
+    fake_cell {DA {metal4 200 400 300 450}}
+} -body {
+    wire::takeoff xfake DA fits D1 up 100
+    wire::takeoff xfake DA over D1 up 101
+} -returnCodes error -result {a takeoff 1.01 um wide is wider than DA of xfake}
+
+test takeoff-direction {a takeoff sideways fails} -setup {
+    fake_cell {DA {metal4 200 400 300 450}}
+} -body {
+    wire::takeoff xfake DA side D1 left
+} -returnCodes error -result {a takeoff runs up, down or both, not "left"}
+
+test track-span {a track spans its taps, in either order} -setup {
+    wire::reset
+} -body {
+    set spans {}
+    foreach order {{west east} {east west}} {
+        wire::reset
+        wire::trunk west a 1000
+        wire::trunk east a 5000 300
+        wire::track bus a 2000 200
+        foreach name $order {
+            wire::tap $name bus
+        }
+        lappend spans [wire::track_shapes] [wire::trunk_shapes]
+    }
+    set spans
+} -cleanup {
+    unset spans
+} -result {{{a metal3 930 2000 5170 2200} {a via3 950 2000 1050 2200} {a via3 4850 2000 5150 2200}} {{a metal4 950 2000 1050 2200} {a metal4 4850 2000 5150 2200}} {{a metal3 930 2000 5170 2200} {a via3 4850 2000 5150 2200} {a via3 950 2000 1050 2200}} {{a metal4 950 2000 1050 2200} {a metal4 4850 2000 5150 2200}}}
+
+test tap-nets {a trunk taps a track of its own net only} -setup {
+    wire::reset
+    wire::trunk sense a 1000
+    wire::track bus b 2000 100
+} -body {
+    wire::tap sense bus
+} -returnCodes error -result {trunk sense of a taps track bus of b}
+
+test track-untapped {a track that no trunk taps fails} -setup {
+    wire::reset
+    wire::track lost a 2000 100
+} -body {
+    wire::track_shapes
+} -returnCodes error -result {track lost of a is tapped by no trunk}
+
+test track-twice {a track name is given once} -setup {
+    wire::reset
+    wire::track bus a 2000 100
+} -body {
+    wire::track bus a 3000 100
+} -returnCodes error -result {track bus is given twice}
+
 # labels read by Magic from a tiled cell of the sink
 proc magic_script {folder body} {
     set script [file join $folder read.tcl]
@@ -272,6 +370,42 @@ test bias-builds {the bias script places its four cells and labels its six ports
     unset folder text channel
 } -result {{{use sink4_bias_n} {use sink4_bias_p} {use sink4_rbias} {use sink4_weak}} {core enb kick pbias vdd vss}}
 
+# the whole sink's script
+test layout-unset {the sink's layout script fails without its folders} -body {
+    catch {exec env -u SINK4_PATH -u SINK4_OUT magic -dnull -noconsole -rcfile $magicrc \
+        [file join $root sink4 layout.tcl]} output
+    lsearch -inline -glob [split $output \n] {sink4 layout failed*}
+} -cleanup {
+    unset output
+} -result {sink4 layout failed: SINK4_PATH is not set}
+
+test layout-builds {the sink's top cell places its blocks, labels its eight ports and draws wiring only} -setup {
+    set folder [file join $root build tests wire_layout]
+    file delete -force $folder
+    file mkdir $folder
+    set table [file join $root sink4 sink4.cells]
+    exec env REBAR_TABLE=$table REBAR_OUT=$folder \
+        magic -dnull -noconsole -rcfile $magicrc [file join $root lib rebar build.tcl] >& [file join $folder build.log]
+    exec env AMP_CELLS=$folder AMP_OUT=$folder magic -dnull -noconsole -rcfile $magicrc \
+        [file join $root sink4 amp.tcl] >& [file join $folder amp.log]
+    exec env BIAS_CELLS=$folder BIAS_OUT=$folder magic -dnull -noconsole -rcfile $magicrc \
+        [file join $root sink4 bias.tcl] >& [file join $folder bias.log]
+} -body {
+    exec env SINK4_PATH=$folder SINK4_OUT=$folder magic -dnull -noconsole -rcfile $magicrc \
+        [file join $root sink4 layout.tcl] >& [file join $folder layout.log]
+    set channel [open [file join $folder sink4.mag]]
+    set text [read $channel]
+    close $channel
+    list [lsort -unique [lmap {- cell} [regexp -all -inline -line {^use (\S+)} $text] {set cell}]] \
+        [lsort [lmap {- name} [regexp -all -inline -line {^rlabel metal4 .* (\S+)$} $text] {set name}]] \
+        [lsort [lmap {- layer} [regexp -all -inline -line {^<< (\S+) >>$} $text] {
+            expr {$layer in {checkpaint labels end} ? [continue] : $layer}
+        }]]
+} -cleanup {
+    unset folder table text channel
+} -result {{sink4_amp sink4_amp_ref sink4_array sink4_bias sink4_cascodes sink4_rdiv sink4_rset sink4_switch_n sink4_switch_p} {EN OUT1 OUT2 OUT3 OUT4 VDD VREF VSS} {metal3 metal4 via2 via3}}
+
 unset magicrc
 rename magic_script {}
+rename fake_cell {}
 cleanupTests
