@@ -22,26 +22,29 @@ foreach folder $env(SINK4_PATH) {
     addpath $folder
 }
 
-# tracks of a channel, stacked from y up or down, each 1 um from the next
+# Tracks of a channel, stacked from y up or down, each 1 um from the next,
+# given as name, net and height. Returns the far edge.
 proc channel {prefix y direction tracks} {
     set space 100
-    foreach {net height} $tracks {
+    foreach {name net height} $tracks {
         if {$direction eq "up"} {
-            wire::track $prefix$net $net $y $height
+            wire::track $prefix$name $net $y $height
             set y [expr {$y + $height + $space}]
         } else {
             set y [expr {$y - $height}]
-            wire::track $prefix$net $net $y $height
+            wire::track $prefix$name $net $y $height
             set y [expr {$y - $space}]
         }
     }
     expr {$direction eq "up" ? $y - $space : $y + $space}
 }
 
-# A tiled cell of the lower row with a trunk for each of its nets on its
-# right, placed with its right edge at right and its top at top. Returns the
-# cell's left edge.
-proc lower_cell {cell use right top connections} {
+# A tiled cell of the lower row, its left edge at left or further right,
+# with a trunk for each of its nets on its right, placed with its top at top.
+# The cell and its trunks keep out of the zone, and the trunks keep clear of
+# the x spans in busy, where wiring comes down into the same channel.
+# Returns the right edge of its trunks.
+proc lower_cell {cell use left top connections zone busy} {
     set pitch 200
     set gap 200
     set nets {}
@@ -51,16 +54,42 @@ proc lower_cell {cell use right top connections} {
         }
     }
     lassign [dict get $wire::cells $cell box] x0 - x1 y1
-    set x [expr {$right - [llength $nets] * $pitch}]
-    wire::place $cell $use [expr {$x - $gap - $x1}] [expr {$top - $y1}]
+    lassign $zone zone_left zone_right
+    while 1 {
+        set first [expr {$left + ($x1 - $x0) + $gap + $pitch / 2}]
+        set right [expr {$first + ([llength $nets] - 1) * $pitch + $pitch / 2}]
+        if {$left < $zone_right && $zone_left < $right} {
+            set left $zone_right
+            continue
+        }
+        set moved 0
+        for {set x $first} {$x < $right} {incr x $pitch} {
+            foreach span $busy {
+                lassign $span low high
+                if {$x - 50 < $high && $low < $x + 50} {
+                    set left [expr {$left + $high - ($x - 50)}]
+                    set moved 1
+                    break
+                }
+            }
+            if {$moved} {
+                break
+            }
+        }
+        if {!$moved} {
+            break
+        }
+    }
+    wire::place $cell $use [expr {$left - $x0}] [expr {$top - $y1}]
+    set x $first
     foreach net $nets {
+        wire::trunk $use.$net $net $x
         incr x $pitch
-        wire::trunk $use.$net $net [expr {$x - $pitch / 2}]
     }
     foreach {port net} $connections {
         wire::stub $use $port $use.$net
     }
-    lindex [wire::bounds $use] 0
+    return $right
 }
 
 if {[catch {
@@ -84,11 +113,12 @@ if {[catch {
     set gap 200
     set block_gap 500
     set riser_pitch 300
+    set edges {}
 
     # output array at the origin, the risers between the channels right of it
     wire::place sink4_array xarray 0 0
     lassign [wire::bounds xarray] array_left array_bottom array_right array_top
-    set risers {VDD pbias core kick ENB VDREF G1 G2 G3 G4}
+    set risers {VDD pbias VDREF G1 G2 XR D3_sense D4_sense}
     set x [expr {$array_right + $gap + $riser_pitch / 2}]
     foreach net $risers {
         wire::trunk riser.$net $net $x
@@ -102,15 +132,18 @@ if {[catch {
 
     # Each channel's drain has a sense line of its own (D1_sense) from the
     # middle of its strap to its amplifier, kept apart from the cascode's
-    # source (D1) by the spacing check as for another net.
+    # source (D1) by the spacing check as for another net. XR has a sense
+    # track of its own in the lower channel, beside RSET's.
     set upper_top [channel up. [expr {$array_top + $gap}] up {
-        VSS 400 VDD 200 pbias 100 core 100 kick 100 ENB 100 VG 100 VDREF 100
-        XR 100 G1 100 G2 100 G3 100 G4 100
-        D1_sense 100 D2_sense 100 D3_sense 100 D4_sense 100
+        VSS VSS 400 VDD VDD 200 pbias pbias 100 VG VG 100 VDREF VDREF 100 XR XR 100
+        G1 G1 100 G2 G2 100 D1_sense D1_sense 100 D2_sense D2_sense 100
+        D3_sense D3_sense 100 D4_sense D4_sense 100
     }]
     set lower_bottom [channel low. [expr {$array_bottom - $gap}] down {
-        VSS 400 D1 200 D2 200 D3 200 D4 200 XR 100 VG 100 VDD 200 pbias 100 core 100
-        kick 100 ENB 100 EN 100 VREF 100 VDREF 100 G1 100 G2 100 G3 100 G4 100
+        VSS VSS 400 D1 D1 200 D2 D2 200 D3 D3 200 D4 D4 200 XR XR 100 XR_sense XR 100
+        D3_sense D3_sense 100 D4_sense D4_sense 100 VG VG 100 VDD VDD 200 pbias pbias 100
+        core core 100 kick kick 100 ENB ENB 100 EN EN 100 VREF VREF 100 VDREF VDREF 100
+        G1 G1 100 G2 G2 100 G3 G3 100 G4 G4 100
     }]
 
     # array: sense lines up from the labels at the middle row, the
@@ -139,61 +172,71 @@ if {[catch {
     wire::tap source low.VSS
     foreach net $risers {
         wire::tap riser.$net up.$net
-        wire::tap riser.$net low.$net
+        wire::tap riser.$net low.[expr {$net eq "XR" ? "XR_sense" : $net}]
     }
 
-    # amplifiers and bias above the upper channel, clear of the zone
-    set blocks_left {
-        xa2 sink4_amp {inp XR inm D2_sense out G2 pbias pbias vdd VDD vss VSS}
-        xa1 sink4_amp {inp XR inm D1_sense out G1 pbias pbias vdd VDD vss VSS}
-        xbias sink4_bias {pbias pbias core core kick kick enb ENB vdd VDD vss VSS}
-    }
-    set blocks_right {
-        xar sink4_amp_ref {inp XR inm VDREF out VG pbias pbias vdd VDD vss VSS}
-        xa3 sink4_amp {inp XR inm D3_sense out G3 pbias pbias vdd VDD vss VSS}
-        xa4 sink4_amp {inp XR inm D4_sense out G4 pbias pbias vdd VDD vss VSS}
-    }
-    set left [expr {$zone_left - $block_gap}]
-    set right [expr {$zone_right + $block_gap}]
-    foreach {use cell connections} [concat $blocks_left $blocks_right] {
-        lassign [dict get $wire::cells $cell box] x0 y0 x1
-        set y [expr {$upper_top + $gap - $y0}]
-        if {$use in {xa2 xa1 xbias}} {
-            wire::place $cell $use [expr {$left - $x1}] $y
-            set left [expr {$left - ($x1 - $x0) - $block_gap}]
-        } else {
-            wire::place $cell $use [expr {$right - $x0}] $y
-            set right [expr {$right + ($x1 - $x0) + $block_gap}]
+    # Channel amplifiers 1 and 2 and the reference amplifier sit over the
+    # upper channel, amplifiers 3 and 4 and the bias beside the array over
+    # the lower one. Every block's ports are on its lower edge.
+    set channel_pins {inp XR inm D%1$s_sense out G%1$s pbias pbias vdd VDD vss VSS}
+    set busy {}
+    foreach {use cell side bottom connections} [list \
+        xa1 sink4_amp left $upper_top [format $channel_pins 1] \
+        xa2 sink4_amp left $upper_top [format $channel_pins 2] \
+        xar sink4_amp_ref right $upper_top {inp XR inm VDREF out VG pbias pbias vdd VDD vss VSS} \
+        xa3 sink4_amp left $array_bottom [format $channel_pins 3] \
+        xa4 sink4_amp left $array_bottom [format $channel_pins 4] \
+        xbias sink4_bias right $array_bottom {pbias pbias core core kick kick enb ENB vdd VDD vss VSS}] {
+        if {![dict exists $edges $side $bottom]} {
+            dict set edges $side $bottom [expr {$side eq "left" ? $zone_left : $zone_right}]
         }
+        set edge [dict get $edges $side $bottom]
+        lassign [dict get $wire::cells $cell box] x0 y0 x1
+        set y [expr {$bottom + $gap - $y0}]
+        if {$side eq "left"} {
+            set x [expr {$edge - $block_gap - $x1}]
+            dict set edges $side $bottom [expr {$x + $x0}]
+        } else {
+            set x [expr {$edge + $block_gap - $x0}]
+            dict set edges $side $bottom [expr {$x + $x1}]
+        }
+        wire::place $cell $use $x $y
+        set channel [expr {$bottom == $upper_top ? "up" : "low"}]
         foreach {port net} $connections {
             wire::takeoff $use $port $use.$port $net down
-            wire::tap $use.$port up.$net
+            if {$net eq "XR" && $channel eq "low"} {
+                wire::tap $use.$port low.XR_sense
+            } else {
+                wire::tap $use.$port $channel.$net
+            }
+            if {$channel eq "low"} {
+                lassign [wire::port $use $port] - x0 - x1
+                lappend busy [list [expr {$x0 - 100}] [expr {$x1 + 100}]]
+            }
         }
     }
 
-    # lower row: resistors and switches left of the zone, cascodes right
+    # lower row: cascodes, switches and resistors from the left, clear of
+    # the zone and of the blocks' ports
     set top [expr {$lower_bottom - $gap}]
+    set left [expr {min([dict get $edges left $upper_top], [dict get $edges left $array_bottom])}]
     set edge $top
-    set right $zone_left
     foreach {cell use connections} {
-        sink4_switch_p xswitch_p {DINV ENB GINV EN SINV VDD DPBIAS pbias GPBIAS EN SPBIAS VDD NW VDD}
+        sink4_cascodes xcascodes {DA OUT1 DB OUT2 DC OUT3 DD OUT4 VSS VSS
+            SA D1 SB D2 SC D3 SD D4 GA G1 GB G2 GC G3 GD G4}
         sink4_switch_n xswitch_n {DKICK pbias GKICK kick SKICK VSS DPULL kick GPULL core SPULL VSS
             DCORE core GCORE ENB SCORE VSS DHOLD kick GHOLD ENB SHOLD VSS DINV ENB GINV EN SINV VSS
             DVG VG GVG ENB SVG VSS DG1 G1 GG1 ENB SG1 VSS DG2 G2 GG2 ENB SG2 VSS
             DG3 G3 GG3 ENB SG3 VSS DG4 G4 GG4 ENB SG4 VSS VSS VSS}
+        sink4_switch_p xswitch_p {DINV ENB GINV EN SINV VDD DPBIAS pbias GPBIAS EN SPBIAS VDD NW VDD}
         sink4_rset xrset {SET_A VREF SET_B XR VSS VSS}
         sink4_rdiv xrdiv {TOP_A VREF TOP_B VDREF LOW_A VDREF LOW_B VSS VSS VSS}
     } {
-        set right [expr {[lower_cell $cell $use $right $top $connections] - $gap}]
+        set left [expr {[lower_cell $cell $use $left $top $connections \
+            [list $zone_left $zone_right] $busy] + $gap}]
         set edge [expr {min($edge, [lindex [wire::bounds $use] 1])}]
     }
-    lassign [dict get $wire::cells sink4_cascodes box] x0 - x1
-    set cascode_right [expr {$zone_right + $gap + ($x1 - $x0) + $gap + 13 * 200}]
-    lower_cell sink4_cascodes xcascodes $cascode_right $top {
-        DA OUT1 DB OUT2 DC OUT3 DD OUT4 VSS VSS
-        SA D1 SB D2 SC D3 SD D4 GA G1 GB G2 GC G3 GD G4
-    }
-    set edge [expr {min($edge, [lindex [wire::bounds xcascodes] 1]) - $gap}]
+    set edge [expr {$edge - $gap}]
     foreach trunk [dict keys $wire::trunks] {
         lassign [split $trunk .] use net
         if {$use in {xswitch_p xswitch_n xrset xrdiv xcascodes} && ![string match OUT* $net]} {
