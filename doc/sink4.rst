@@ -378,3 +378,167 @@ width, and the block leaves about 68 um x 70 um free left of the Miller array.
 plan in the size tables and the block is in none. ``tclsh lib/rebar/check.tcl -path
 mag/leaf -table sink4/sink4.cells`` on the five tiled cells of the same build passed them
 all.
+
+Reference amplifier
+~~~~~~~~~~~~~~~~~~~
+
+sink4_amp_ref is built by the same procedure of ``sink4/amp.tcl`` in the same run, from
+sink4_input and sink4_load with sink4_ar_p, sink4_ar_n, sink4_rnull and sink4_miller_ref in
+place of the channel amplifier's rows and capacitor. The floorplan is the channel
+amplifier's. The nulling resistor is placed right of the second-stage NMOS, at a height
+where its lower end (b) runs left to the b trunk between the second stage's source and
+drain tracks. Its upper end joins a trunk of its own (zero) right of it, and the Miller
+array is centred on that trunk, so its top plate comes down onto zero instead of b.
+
+================ ============ =============== ================
+Cell             Instance     Place (um)      Size (um)
+================ ============ =============== ================
+sink4_load       xload        0, -6.40        176.40 x 16.00
+sink4_input      xinput       68.38, 14.10    39.64 x 32.22
+sink4_ar_p       xp           -24.06, 11.60   84.44 x 36.72
+sink4_ar_n       xn           114.02, 15.10   32.40 x 29.00
+sink4_rnull      xnull        148.42, 23.50   9.18 x 50.22
+sink4_miller_ref xmiller      118.10, 82.72   101.50 x 87.90
+================ ============ =============== ================
+
+The ports lie along the lower edge as in the channel amplifier, on Metal4 pads from
+y = -8.40 um to -7.40 um, at x = -30.06 um (vdd), -28.06 um (pbias), 64.38 um (inm),
+112.02 um (inp), 221.60 um (out) and 223.60 um (vss).
+
+Bias block
+~~~~~~~~~~
+
+sink4_bias is laid out by ``sink4/bias.tcl`` from sink4_bias_p, sink4_bias_n, sink4_rbias
+and sink4_weak, which ``make`` tiles into build/bias/mag. The weak pull-up, whose 100 um
+fingers make it 305 um long, runs along the bottom. The core row is centred over it: the
+PMOS mirror, the trunks of pbias and core, the NMOS pair, the sense trunk, the resistor and
+the vss trunk, from left to right. The two transistor rows label their ports at the same
+heights, so pbias is given the trunk nearer the PMOS row. Their stubs then cross only
+where they carry the same net or lie 0.5 um apart. The trunks of vdd, kick and enb lie left
+of the PMOS row.
+
+============ ============ =============== ================
+Cell         Instance     Place (um)      Size (um)
+============ ============ =============== ================
+sink4_weak   xweak        -0.62, -6.40    305.44 x 10.22
+sink4_bias_p xp           116.23, 5.82    26.84 x 32.72
+sink4_bias_n xn           149.07, 5.82    21.60 x 31.00
+sink4_rbias  xr           174.67, 6.60    15.30 x 52.22
+============ ============ =============== ================
+
+The ports are labelled on Metal4 pads from y = -8.40 um to -7.40 um, at x = 110.23 um
+(enb), 112.23 um (kick), 114.23 um (vdd), 145.07 um (pbias), 147.07 um (core) and
+191.97 um (vss).
+
+Whole sink
+~~~~~~~~~~
+
+The sink's top cell sink4 is laid out by ``sink4/layout.tcl`` from the tiled cells in
+build/mag and the blocks in build/amp/mag and build/bias/mag, and ``make`` writes it to
+build/layout/mag/sink4.mag. It holds Metal3, Metal4 and their vias only, so every device
+comes from a library cell.
+
+The output array sits at the origin with two wiring channels of horizontal Metal3 tracks,
+one above it and one below it. Every net that crosses the sink has a track in a channel,
+and every connection is a vertical Metal4 trunk that taps its net's track through a via.
+Channel amplifiers 1 and 2 and the reference amplifier sit over the upper channel.
+Channel amplifiers 3 and 4 sit left of the array and the bias block right of it, over the
+lower channel. The blocks' ports all lie on their lower edges, so each port drops straight
+onto its track. The cascodes, the two switch rows, RSET and the divider form a row under
+the lower channel, and each of them has a trunk per net on its right that rises into the
+channel. A strip from 2 um left of the array to 2 um right of the last riser is kept free of
+other trunks, and the lower row keeps its trunks clear of the ports that come down into the
+lower channel from above, so a trunk from above and one from below never share an x.
+
+=============== ============ ================= ================= ============
+Cell            Instance     Place (um)        Size (um)         Area (um2)
+=============== ============ ================= ================= ============
+sink4_array     xarray       0, -5.40          81.00 x 167.00    13617
+sink4_amp       xa1          -183.40, 192.60   176.40 x 132.32   23607
+sink4_amp       xa2          -364.80, 192.60   176.40 x 132.32   23607
+sink4_amp       xa3          -183.40, -3.40    176.40 x 132.32   23607
+sink4_amp       xa4          -364.80, -3.40    176.40 x 132.32   23607
+sink4_amp_ref   xar          114.00, 192.60    254.66 x 179.02   45869
+sink4_bias      xbias        114.00, -3.40     305.44 x 67.22    20532
+sink4_cascodes  xcascodes    -357.84, -95.40   56.42 x 35.00     1993.6
+sink4_switch_n  xswitch_n    -271.42, -106.50  26.84 x 46.10     1244.6
+sink4_switch_p  xswitch_p    -206.62, -83.12   14.84 x 22.72     337.16
+sink4_rset      xrset        -179.78, -110.62  30.60 x 50.22     1539.7
+sink4_rdiv      xrdiv        -139.18, -116.62  79.56 x 56.22     4476.2
+=============== ============ ================= ================= ============
+
+Places and sizes are the boxes of the placed cells in Magic, in the sink's coordinates.
+The areas are signoff's figures (CELL.area_um2) from ``signoff run signoff/rebar.toml`` for
+the tiled cells and from the block configurations below for the blocks. The placed cells
+take 184,000 um2 of the sink's 385,000 um2. The five amplifiers alone take 140,300 um2, so
+the sink cannot reach the area goal of 0.06 mm2 with these blocks.
+
+Wiring follows finding DR3 as follows.
+
+* Each channel's drain strap leaves the array twice. A sense line 1 um wide (D1_sense)
+  rises from the strap's label at the middle row to the upper channel and goes to its
+  amplifier's inm input without meeting any other connection of the net. The cascode's
+  source current enters at the strap's lower end through a trunk of the strap's full width
+  (7.2 um). The wiring procedures treat D1 and D1_sense as two nets, so the build fails if
+  they come within 0.24 um of each other outside the strap. Channels 3 and 4 take their
+  sense lines back down to the lower channel on risers of their own.
+* The reference strap is only as tall as its label, so RSET's current comes up to it from
+  below and the amplifiers' sense line leaves it upward. In the lower channel XR has two
+  tracks, one from RSET and one for the inp inputs of amplifiers 3 and 4.
+* The source strap (VSS) runs on Metal4 at its full 29.5 um width through both channels
+  and straight down to the VSS port at the lower edge, so every finger's source returns
+  through the same strap. The gate strap (VG) runs through both channels likewise.
+* The tracks carry 1 um of Metal3. VSS is 4 um wide in both channels, VDD and the four
+  drain tracks of the lower channel 2 um.
+
+The ports are labelled on Metal4 at the lower ends of their trunks, along the lower edge
+of the sink from y = -118.62 um to -117.62 um.
+
+===== ================ ====================================
+Port  Centre x (um)    Trunk
+===== ================ ====================================
+OUT1  -298.42          cascode drain A
+OUT2  -296.42          cascode drain B
+OUT3  -294.42          cascode drain C
+OUT4  -292.42          cascode drain D
+EN    -186.78          enable switch row, PMOS
+VDD   -184.78          enable switch row, PMOS
+VREF  -146.18          RSET
+VSS   56.35            array source strap, 29.5 um wide
+===== ================ ====================================
+
+The sink has no guard ring. The library's ring family encloses a finger or one row that it
+tiles inside the ring cell itself, and the layout check judges a ring by the devices it
+encloses, so neither can take a ring around a placed block. Every tiled cell carries its
+own substrate ties, and every PMOS row its own well ties.
+
+Three block configurations check the layouts with ``--only drc,lvs,pex``:
+``signoff/sink4_amp_ref.toml`` and ``signoff/sink4_bias.toml`` against the subcircuits that
+``make`` copies from build/spice/sink4.spice into build/amp/sink4_amp_ref.spice and
+build/bias/sink4_bias.spice, and ``signoff/sink4_layout.toml`` against the whole of
+build/spice/sink4.spice. ``signoff/sink4.toml`` does not name the layout yet, so no row of
+the sink is judged on the extracted netlist and the items ``unbuilt:sink4:layout`` and
+``unbuilt:sink4:extracted_resim`` stay in signoff/pending. At commit a183fa7, from
+an empty build folder, ``make`` and then each of these runs gave the results below.
+
+============== ============== ================ =========================================
+Block          DRC            LVS              Extraction ("rc")
+============== ============== ================ =========================================
+sink4_amp_ref  no violation   64 devices,      836.9 fF and 536 resistors of wiring
+                              6 ports match
+sink4_bias     no violation   16 devices,      325.4 fF and 208 resistors of wiring
+                              6 ports match
+sink4          no violation   413 devices,     6804 fF and 5637 resistors of wiring
+                              8 ports match
+============== ============== ================ =========================================
+
+DRC is the kit's KLayout deck without the density and antenna rules. The sink's area is
+385,461 um2 (sink4.area_um2), a box of 784.24 um x 490.24 um.
+
+Known gaps of the layout:
+
+* The cascodes' drain and source ports are the library's 0.5 um Metal2 tracks, and the
+  stubs that reach them are as tall as their labels, so each 2 mA output runs through
+  0.5 um of Metal3 and Metal2. Electromigration is not checked by any run.
+* The lower row ends left of the array, so about 480 um x 60 um under the array and the
+  bias block is empty, and so is a strip 50 um wide right of the reference amplifier.
