@@ -85,4 +85,47 @@ test rows-weak {the weak pull-up row is one finger between two dummies, 304.2 um
     list [dict get $plan rows] [expr {[llength [lindex [dict get $plan rows] 0]] * [dict get [rebar::leaf::drawn hvp_w0p5_l100] pitch] / 100.0}]
 } -result {{{dummy pull dummy}} 304.2}
 
+# tracks of a cascode row that carries a given current
+proc carry_heights {current} {
+    set plan [rebar::plan cascode [list finger hvn_w10_l0p45 units {a 6 b 6} current $current]]
+    set tracks [dict get [rebar::RowTracks $plan] tracks]
+    lmap net {DA DB SA SB GA} {
+        lassign [dict get $tracks $net] low high
+        expr {$high - $low}
+    }
+}
+
+test rows-current-none {without a current, six units a net keep 1.5 um tracks} -body {
+    set tracks [dict get [rebar::RowTracks [rebar::plan cascode {finger hvn_w10_l0p45 units {a 6 b 6}}]] tracks]
+    lmap net {DA SA} {expr {[lindex [dict get $tracks $net] 1] - [lindex [dict get $tracks $net] 0]}}
+} -result {150 150}
+
+test rows-current-sized {2 mA gives drain and source tracks 3 um tall and leaves the gates alone} -body {
+    carry_heights 2
+} -result {300 300 300 300 50}
+
+test rows-current-past {just past 2 mA the tracks grow by one 10 nm step} -body {
+    carry_heights 2.001
+} -result {310 310 310 310 50}
+
+test rows-current-small {a current below what the units ask for keeps the units' height} -body {
+    carry_heights 0.99
+} -result {150 150 150 150 50}
+
+test rows-current-zero {a current of zero fails} -body {
+    carry_heights 0
+} -returnCodes error -result {a cascode's current is a number of mA above zero, not "0"}
+
+test rows-current-garbled {a current that is no number fails} -body {
+    carry_heights 2mA
+} -returnCodes error -result {a cascode's current is a number of mA above zero, not "2mA"}
+
+test rows-current-key {a cascode takes no other key} -body {
+    rebar::plan cascode {finger hvn_w10_l0p45 units {a 6} amps 2}
+} -returnCodes error -result {a cascode takes finger, units, not "amps"}
+
+test rows-current-other {a pair takes no current} -body {
+    rebar::plan pair {finger hvn_w10_l0p45 count 2 current 2}
+} -returnCodes error -result {a pair takes count, finger, not "current"}
+
 cleanupTests

@@ -134,10 +134,16 @@ proc rebar::family::mirror_cc::plan {parameters} {
 }
 
 # A row of separate devices, each with its own drain, gate and source and
-# all on one bulk, interdigitated so that every device sees the same wiring
+# all on one bulk, interdigitated so that every device sees the same wiring.
+# An entry may give the current of each device in mA, which sizes its drain
+# and source tracks.
 namespace eval rebar::family::cascode {}
 proc rebar::family::cascode::plan {parameters} {
-    rebar::Keys cascode $parameters {finger units}
+    set keys {finger units}
+    if {[dict exists $parameters current]} {
+        lappend keys current
+    }
+    rebar::Keys cascode $parameters $keys
     set finger [rebar::leaf::finger [dict get $parameters finger]]
     set units [dict get $parameters units]
     set row [rebar::pattern::interdigitated $units]
@@ -150,9 +156,17 @@ proc rebar::family::cascode::plan {parameters} {
         lappend ports D$tag G$tag S$tag
     }
     lappend ports [lindex [rebar::RowSupplies $finger] 1]
-    return [dict create finger [dict get $parameters finger] rows [list $row] \
+    set plan [dict create finger [dict get $parameters finger] rows [list $row] \
         drains $drains gates $gates sources $sources ports $ports \
         devices [rebar::FingerDevices $row $drains $gates $finger $sources]]
+    if {[dict exists $parameters current]} {
+        set current [dict get $parameters current]
+        if {![string is double -strict $current] || $current <= 0} {
+            error "a cascode's current is a number of mA above zero, not \"$current\""
+        }
+        dict set plan current $current
+    }
+    return $plan
 }
 
 # The tie rows that the layout check holds a row plan to, one below and one

@@ -10,6 +10,7 @@ namespace eval rebar {
     variable well_margin 62
     variable tie_reach 2000
     variable tie_strap 40
+    variable track_per_ma 150
 }
 
 proc rebar::Box {x0 y0 x1 y1} {
@@ -51,6 +52,17 @@ proc rebar::Bars {layer x0 y0 x1 y1 along} {
 # drain track height grows with the current it carries
 proc rebar::TrackHeight {units} {
     return [expr {max(50, 25 * $units)}]
+}
+
+# A plan that gives its devices' current (mA) gets drain and source tracks
+# of 1.5 um a mA, which loses about 1 mV along a 56 um row at 2 mA.
+proc rebar::CarryHeight {plan units} {
+    variable track_per_ma
+    set height [TrackHeight $units]
+    if {[dict exists $plan current]} {
+        set height [expr {max($height, 10 * int(ceil([dict get $plan current] * $track_per_ma / 10.0)))}]
+    }
+    return $height
 }
 
 proc rebar::tile {name plan} {
@@ -118,7 +130,7 @@ proc rebar::RowTracks {plan} {
 
     set y [expr {[dict get $finger bottom] - $track_gap}]
     foreach net $source_nets {
-        set height [TrackHeight [dict get $per_row $net]]
+        set height [CarryHeight $plan [dict get $per_row $net]]
         dict set tracks $net [list [expr {$y - $height}] $y]
         set y [expr {$y - $height - $track_gap}]
     }
@@ -131,7 +143,7 @@ proc rebar::RowTracks {plan} {
     set row_bottom [expr {$y - $bus_height}]
     set y [expr {[dict get $finger top] + $track_gap}]
     foreach net $drain_nets {
-        set height [TrackHeight [dict get $per_row $net]]
+        set height [CarryHeight $plan [dict get $per_row $net]]
         dict set tracks $net [list $y [expr {$y + $height}]]
         set y [expr {$y + $height + $track_gap}]
     }
@@ -187,11 +199,15 @@ proc rebar::TileRows {name plan} {
     }
 
     if {[llength $rows] == 1} {
-        # port labels mid-row on the tracks
+        # port labels mid-row on the tracks, as tall as the track where the
+        # plan gives a current, so that a stub or via can take its full height
         set middle [expr {$width / 2}]
         dict for {net span} $tracks {
             lassign $span low high
-            Label $net metal2 [expr {$middle - 15}] $low [expr {$middle + 15}] [expr {min($high, $low + 50)}]
+            if {![dict exists $plan current]} {
+                set high [expr {min($high, $low + 50)}]
+            }
+            Label $net metal2 [expr {$middle - 15}] $low [expr {$middle + 15}] $high
         }
         return
     }
@@ -275,7 +291,11 @@ proc rebar::DrawRow {plan finger row index y0 layout width} {
             set low [expr {$y0 + $low}]
             set high [expr {$y0 + $high}]
             Paint metal1 [expr {$x + $source_left}] $low [expr {$x + $source_right}] $bottom
-            Paint via1 [expr {$x + $source_left}] [expr {$high - $via_height}] [expr {$x + $source_right}] $high
+            if {[dict exists $plan current]} {
+                Paint via1 [expr {$x + $source_left}] $low [expr {$x + $source_right}] $high
+            } else {
+                Paint via1 [expr {$x + $source_left}] [expr {$high - $via_height}] [expr {$x + $source_right}] $high
+            }
         }
         if {$unit eq "dummy"} {
             continue
@@ -289,7 +309,11 @@ proc rebar::DrawRow {plan finger row index y0 layout width} {
         set low [expr {$y0 + $low}]
         set high [expr {$y0 + $high}]
         Paint metal1 [expr {$x + $drain_left}] $top [expr {$x + $drain_right}] $high
-        Paint via1 [expr {$x + $drain_left}] $low [expr {$x + $drain_right}] [expr {$low + $via_height}]
+        if {[dict exists $plan current]} {
+            Paint via1 [expr {$x + $drain_left}] $low [expr {$x + $drain_right}] $high
+        } else {
+            Paint via1 [expr {$x + $drain_left}] $low [expr {$x + $drain_right}] [expr {$low + $via_height}]
+        }
     }
 }
 
