@@ -140,7 +140,7 @@ if {[catch {
         D3_sense D3_sense 100 D4_sense D4_sense 100
     }]
     set lower_bottom [channel low. [expr {$array_bottom - $gap}] down {
-        VSS VSS 400 D1 D1 200 D2 D2 200 D3 D3 200 D4 D4 200 XR XR 100 XR_sense XR 100
+        VSS VSS 400 XR XR 100 XR_sense XR 100
         D3_sense D3_sense 100 D4_sense D4_sense 100 VG VG 100 VDD VDD 200 pbias pbias 100
         core core 100 kick kick 100 ENB ENB 100 EN EN 100 VREF VREF 100 VDREF VDREF 100
         G1 G1 100 G2 G2 100 G3 G3 100 G4 G4 100
@@ -155,7 +155,6 @@ if {[catch {
         lassign [wire::port xarray $port] - x0 y0 x1
         wire::trunk force.D$channel D$channel [expr {($x0 + $x1) / 2}] [expr {$x1 - $x0}]
         wire::reach force.D$channel [expr {$y0 - 50}] [expr {$y0 - 50}]
-        wire::tap force.D$channel low.D$channel
     }
 
     # the reference strap is only as tall as its label, so its sense line
@@ -216,14 +215,38 @@ if {[catch {
         }
     }
 
-    # lower row: cascodes, switches and resistors from the left, clear of
-    # the zone and of the blocks' ports
+    # The cascodes sit under the array, so each channel's drain strap comes
+    # straight down onto its cascode's source track. The outputs leave their
+    # drain tracks on trunks 4 um wide left of the straps, and the gates rise
+    # right of the gate strap into the lower channel.
     set top [expr {$lower_bottom - $gap}]
+    set out_width 400
+    set out_pitch 500
+    set straps_left [lindex [wire::port xarray DD] 1]
+    set out_left [expr {$straps_left - $gap / 2 - 4 * $out_pitch + ($out_pitch - $out_width)}]
+    lassign [dict get $wire::cells sink4_cascodes box] x0 - - y1
+    set cascodes_left [expr {$out_left - $gap / 2}]
+    wire::place sink4_cascodes xcascodes [expr {$cascodes_left - $x0}] [expr {$top - $y1}]
+    foreach channel {1 2 3 4} tag {A B C D} {
+        wire::trunk xcascodes.OUT$channel OUT$channel \
+            [expr {$out_left + ($channel - 1) * $out_pitch + $out_width / 2}] $out_width
+        wire::drop xcascodes D$tag xcascodes.OUT$channel
+        wire::drop xcascodes S$tag force.D$channel
+    }
+    set x [expr {[lindex [wire::port xarray G] 3] + 150}]
+    foreach channel {1 2 3 4} tag {A B C D} {
+        wire::trunk xcascodes.G$channel G$channel $x
+        wire::stub xcascodes G$tag xcascodes.G$channel
+        incr x 200
+    }
+    wire::stub xcascodes VSS source
+    set zone_left [expr {min($zone_left, $cascodes_left - $gap)}]
+
+    # lower row: switches and resistors from the left, clear of the zone
+    # and of the blocks' ports
     set left [expr {min([dict get $edges left $upper_top], [dict get $edges left $array_bottom])}]
-    set edge $top
+    set edge [expr {min($top, [lindex [wire::bounds xcascodes] 1])}]
     foreach {cell use connections} {
-        sink4_cascodes xcascodes {DA OUT1 DB OUT2 DC OUT3 DD OUT4 VSS VSS
-            SA D1 SB D2 SC D3 SD D4 GA G1 GB G2 GC G3 GD G4}
         sink4_switch_n xswitch_n {DKICK pbias GKICK kick SKICK VSS DPULL kick GPULL core SPULL VSS
             DCORE core GCORE ENB SCORE VSS DHOLD kick GHOLD ENB SHOLD VSS DINV ENB GINV EN SINV VSS
             DVG VG GVG ENB SVG VSS DG1 G1 GG1 ENB SG1 VSS DG2 G2 GG2 ENB SG2 VSS

@@ -376,3 +376,35 @@ proc wire::top_plate {use port name y} {
     }
     reach $name [expr {$y - 60}] [expr {$y + 60}]
 }
+
+# A trunk that crosses a Metal2 track of its own net comes down onto it
+# through via bars, Metal3 and via bars over the whole crossing, so that a
+# large current leaves the track with little drop. The port's label must
+# cover the track's full height.
+proc wire::drop_shapes {label bounds left right} {
+    lassign [Rect $label] layer x0 y0 x1 y1
+    lassign $bounds cell_left - cell_right
+    if {$layer ne "metal2"} {
+        error "a trunk drops onto a metal2 track, not onto $layer"
+    }
+    if {$left < $cell_left || $right > $cell_right} {
+        error [format "a drop from %.2f to %.2f um lies off the track, which runs from %.2f to %.2f um" \
+            {*}[lmap value [list $left $right $cell_left $cell_right] {expr {$value / 100.0}}]]
+    }
+    list [list metal3 $left $y0 $right $y1]
+}
+
+proc wire::drop {use port name} {
+    set trunk [Trunk $name]
+    set label [port $use $port]
+    set left [dict get $trunk left]
+    set right [dict get $trunk right]
+    foreach shape [drop_shapes $label [bounds $use] $left $right] {
+        paint [dict get $trunk net] {*}$shape
+    }
+    lassign $label - - y0 - y1
+    foreach layer {via2 via3} {
+        rebar::Bars $layer [expr {$left + 20}] $y0 [expr {$right - 20}] $y1 x
+    }
+    reach $name $y0 $y1
+}

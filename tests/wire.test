@@ -83,6 +83,27 @@ test stub-not-a-number {a label with a box that is no number fails} -body {
     wire::stub_shapes {metal2 a 0 30 50} 500
 } -returnCodes error -result {a label is a layer and four numbers, not "metal2 a 0 30 50"}
 
+# drops from a trunk onto a track
+test drop-edges {a drop may reach both ends of the track} -body {
+    wire::drop_shapes {metal2 2806 -290 2836 10} {0 -1640 5642 1860} 0 5642
+} -result {{metal3 0 -290 5642 10}}
+
+test drop-left-off {a drop 10 nm left of the track fails} -body {
+    wire::drop_shapes {metal2 2806 -290 2836 10} {0 -1640 5642 1860} -1 400
+} -returnCodes error -result {a drop from -0.01 to 4.00 um lies off the track, which runs from 0.00 to 56.42 um}
+
+test drop-right-off {a drop 10 nm right of the track fails} -body {
+    wire::drop_shapes {metal2 2806 -290 2836 10} {0 -1640 5642 1860} 5243 5643
+} -returnCodes error -result {a drop from 52.43 to 56.43 um lies off the track, which runs from 0.00 to 56.42 um}
+
+test drop-layer {a drop onto a strap's via2 label fails} -body {
+    wire::drop_shapes {via2 3220 8910 3940 8960} {0 -540 8100 16160} 3220 3940
+} -returnCodes error -result {a trunk drops onto a metal2 track, not onto via2}
+
+test drop-garbled {a drop onto a label without its box fails} -body {
+    wire::drop_shapes {metal2 2806 -290} {0 -1640 5642 1860} 0 400
+} -returnCodes error -result {a label is a layer and four numbers, not "metal2 2806 -290"}
+
 test place-unread {a cell is read before it is placed} -setup {
     wire::reset
 } -body {
