@@ -179,7 +179,8 @@ all terminals on VSS, as the shorted devices that LVS drops.
      - connect (series or parallel), leaf, units
      - NAME_A NAME_B for each section, then VSS
    * - cascode
-     - finger, units (for example ``{a 6 b 6 c 6 d 6}``), interdigitated in one row
+     - finger, units (for example ``{a 6 b 6 c 6 d 6}``), interdigitated in one row, and
+       optionally current (mA in each device)
      - DA GA SA for each device, then VSS
 
 Size tables
@@ -204,10 +205,16 @@ hide the strap's resistance.
 A source that is not the bulk, the common source S of a PMOS row or the source of each
 device of a cascode row, has a Metal2 track of its own between the fingers and the gate
 tracks, met by every source column through the same via. Dummies keep their source
-column down to the bus. A PMOS row's bus carries its well net NW, and the row has a
-second n+ tie row above its drain tracks, because rule LU.a wants every part of a PMOS
-diffusion within 20 um of a well tie and a 20 um finger with its tracks below is farther
-than that from the lower row. Metal1 at both ends of the row joins the upper tie row to
+column down to the bus. A cascode entry that gives a current gets drain and source
+tracks of at least 1.5 um a mA, met by every column through a via as tall as the track,
+and labels as tall as the track, so that the wiring above can come down onto the whole
+track. At 2 mA a track is 3 um tall, and the drop along a 56 um row stays under 2 mV.
+The ratio of a cascode row does not depend on its wiring, so the larger vias are allowed
+there.
+
+A PMOS row's bus carries its well net NW, and the row has a second n+ tie row above its
+drain tracks, because rule LU.a wants every part of a PMOS diffusion within 20 um of a
+well tie and a 20 um finger with its tracks below is farther than that from the lower row. Metal1 at both ends of the row joins the upper tie row to
 the bus, and one NWell covers both tie rows and the fingers, 0.62 um past the tie rows
 and the row's ends.
 
@@ -423,7 +430,8 @@ cells/sink_devices.cells tiles the sink's own devices, four families at three si
 The largest size of each is exactly an entry of the sink's table (sink4/sink4.cells) or
 its hand-written cascodes: mirror_cc_w20_l is sink4_array, pair_p_l is sink4_input,
 pair_long_l is sink4_load, and cascode_l holds the four cascodes of six 10 um x 0.45 um
-fingers each. The sink's pairs have two units per device, the fewest an ABBA pair can
+fingers each. sink4_cascodes differs from cascode_l only by its current of 2 mA, which
+gives it taller drain and source tracks. The sink's pairs have two units per device, the fewest an ABBA pair can
 have, so the two smaller pairs of each kind take a smaller finger: hvp_w10_l2 for the
 PMOS pair and hvn_w3p5_l14, of the same W/L as the load, for the long NMOS pair.
 
@@ -525,7 +533,9 @@ are measured already. Five of them hold exactly the entry of a library cell unde
 name, given in brackets, and have its area. Every area below comes from ``signoff run
 signoff/rebar.toml`` at commit e8e24e1 (SIGNOFF PASS, all six planted faults caught).
 At the same commit, after ``make`` from an empty build folder, ``tclsh tests/all.tcl``
-passed its 552 tests and ``make check-layout`` passed the 53 cells.
+passed its 552 tests and ``make check-layout`` passed the 53 cells. sink4_cascodes got
+its 2 mA tracks later, and its area is from the same run at commit 2709d50, which also
+ended in SIGNOFF PASS with all six faults caught.
 
 ================ ========== ============================================== =========
 Cell             Family     Contents                                       Area
@@ -533,7 +543,7 @@ Cell             Family     Contents                                       Area
 ================ ========== ============================================== =========
 sink4_array      mirror_cc  hvn_w20_l4, 4 outputs of 16 and a reference,   13617.2
                             5 rows (mirror_cc_w20_l)
-sink4_cascodes   cascode    hvn_w10_l0p45, 4 devices of 6 (cascode_l)      1993.6
+sink4_cascodes   cascode    hvn_w10_l0p45, 4 devices of 6, 2 mA tracks     2677.1
 sink4_input      pair       hvp_w20_l5, 2 + 2 units (pair_p_l)             1277.2
 sink4_load       pair       hvn_w7_l28, 2 + 2 units (pair_long_l)          2831.0
 sink4_amp_p      cascode    hvp_w20_l5, tail 1 and source 3                1316.8

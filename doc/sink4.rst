@@ -45,7 +45,7 @@ Cell              Family           Contents
 sink4_array       mirror_cc        4 x 16 channel fingers and 1 reference finger, sg13_hv_nmos
                                    20 um x 4 um, in 5 common-centroid rows
 sink4_cascodes    cascode          the four cascodes, six sg13_hv_nmos fingers of 10 um x
-                                   0.45 um each, interdigitated
+                                   0.45 um each, interdigitated, tracks sized for 2 mA
 sink4_input       pair             amplifier input pair, sg13_hv_pmos, ABBA, two fingers of
                                    20 um x 5 um a side (40 um x 5 um)
 sink4_load        pair             amplifier mirror load, sg13_hv_nmos, ABBA, two fingers of
@@ -471,11 +471,13 @@ and every connection is a vertical Metal4 trunk that taps its net's track throug
 Channel amplifiers 1 and 2 and the reference amplifier sit over the upper channel.
 Channel amplifiers 3 and 4 sit left of the array and the bias block right of it, over the
 lower channel. The blocks' ports all lie on their lower edges, so each port drops straight
-onto its track. The cascodes, the two switch rows, RSET and the divider form a row under
-the lower channel, and each of them has a trunk per net on its right that rises into the
-channel. A strip from 2 um left of the array to 2 um right of the last riser is kept free of
-other trunks, and the lower row keeps its trunks clear of the ports that come down into the
-lower channel from above, so a trunk from above and one from below never share an x.
+onto its track. The cascode row sits under the lower channel, right under the array's
+drain straps. The two switch rows, RSET and the divider form a row under the lower
+channel left of it, and each of them has a trunk per net on its right that rises into the
+channel. A strip from 2 um left of the cascode row to 2 um right of the last riser is kept
+free of their trunks, and the lower row keeps its trunks clear of the ports that come
+down into the lower channel from above, so a trunk from above and one from below never
+share an x.
 
 =============== ============ ================= ================= ============
 Cell            Instance     Place (um)        Size (um)         Area (um2)
@@ -487,17 +489,17 @@ sink4_amp       xa3          -183.40, -3.40    176.40 x 132.32   23607
 sink4_amp       xa4          -364.80, -3.40    176.40 x 132.32   23607
 sink4_amp_ref   xar          114.00, 192.60    254.66 x 179.02   45869
 sink4_bias      xbias        114.00, -3.40     305.44 x 67.22    20532
-sink4_cascodes  xcascodes    -357.84, -95.40   56.42 x 35.00     1993.6
-sink4_switch_n  xswitch_n    -271.42, -106.50  26.84 x 46.10     1244.6
-sink4_switch_p  xswitch_p    -206.62, -83.12   14.84 x 22.72     337.16
-sink4_rset      xrset        -179.78, -110.62  30.60 x 50.22     1539.7
-sink4_rdiv      xrdiv        -139.18, -116.62  79.56 x 56.22     4476.2
+sink4_cascodes  xcascodes    -12.20, -95.40    56.42 x 47.00     2677.1
+sink4_switch_n  xswitch_n    -364.80, -94.50   26.84 x 46.10     1244.6
+sink4_switch_p  xswitch_p    -311.96, -71.12   14.84 x 22.72     337.16
+sink4_rset      xrset        -284.38, -98.62   30.60 x 50.22     1539.7
+sink4_rdiv      xrdiv        -243.78, -104.62  79.56 x 56.22     4476.2
 =============== ============ ================= ================= ============
 
 Places and sizes are the boxes of the placed cells in Magic, in the sink's coordinates.
 The areas are signoff's figures (CELL.area_um2) from ``signoff run signoff/rebar.toml`` for
 the tiled cells and from the block configurations below for the blocks. The placed cells
-take 184,000 um2 of the sink's 385,000 um2. The five amplifiers alone take 140,300 um2, so
+take 184,700 um2 of the sink's 376,000 um2. The five amplifiers alone take 140,300 um2, so
 the sink cannot reach the area goal of 0.06 mm2 with these blocks.
 
 Wiring follows finding DR3 as follows.
@@ -505,9 +507,15 @@ Wiring follows finding DR3 as follows.
 * Each channel's drain strap leaves the array twice. A sense line 1 um wide (D1_sense)
   rises from the strap's label at the middle row to the upper channel and goes to its
   amplifier's inm input without meeting any other connection of the net. The cascode's
-  source current enters at the strap's lower end through a trunk of the strap's full width
-  (7.2 um). The wiring procedures treat D1 and D1_sense as two nets, so the build fails if
-  they come within 0.24 um of each other outside the strap. Channels 3 and 4 take their
+  source current enters at the strap's lower end through a Metal4 trunk of the strap's
+  full width (7.2 um), which runs straight down across the lower channel onto the
+  cascode's 3 um source track and meets it through via bars over the whole crossing. The
+  wiring procedures treat D1 and D1_sense as two nets, so the build fails if they come
+  within 0.24 um of each other outside the strap.
+* Each output leaves its cascode's 3 um drain track through via bars on a Metal4 trunk
+  4 um wide, left of the drain straps, which runs down to the OUT port. The cascodes'
+  gates rise on 1 um trunks right of the gate strap to the tracks G1 to G4, and their
+  bulk bus joins the source strap's trunk. Channels 3 and 4 take their
   sense lines back down to the lower channel on risers of their own.
 * The reference strap is only as tall as its label, so RSET's current comes up to it from
   below and the amplifiers' sense line leaves it upward. In the lower channel XR has two
@@ -515,22 +523,21 @@ Wiring follows finding DR3 as follows.
 * The source strap (VSS) runs on Metal4 at its full 29.5 um width through both channels
   and straight down to the VSS port at the lower edge, so every finger's source returns
   through the same strap. The gate strap (VG) runs through both channels likewise.
-* The tracks carry 1 um of Metal3. VSS is 4 um wide in both channels, VDD and the four
-  drain tracks of the lower channel 2 um.
+* The tracks carry 1 um of Metal3. VSS is 4 um wide in both channels and VDD 2 um.
 
 The ports are labelled on Metal4 at the lower ends of their trunks, along the lower edge
-of the sink from y = -118.62 um to -117.62 um.
+of the sink from y = -106.62 um to -105.62 um.
 
 ===== ================ ====================================
 Port  Centre x (um)    Trunk
 ===== ================ ====================================
-OUT1  -298.42          cascode drain A
-OUT2  -296.42          cascode drain B
-OUT3  -294.42          cascode drain C
-OUT4  -292.42          cascode drain D
-EN    -186.78          enable switch row, PMOS
-VDD   -184.78          enable switch row, PMOS
-VREF  -146.18          RSET
+OUT1  -9.20            cascode drain A, 4 um wide
+OUT2  -4.20            cascode drain B, 4 um wide
+OUT3  0.80             cascode drain C, 4 um wide
+OUT4  5.80             cascode drain D, 4 um wide
+EN    -292.12          enable switch row, PMOS
+VDD   -290.12          enable switch row, PMOS
+VREF  -250.78          RSET
 VSS   56.35            array source strap, 29.5 um wide
 ===== ================ ====================================
 
@@ -546,7 +553,9 @@ build/bias/sink4_bias.spice, and ``signoff/sink4_layout.toml`` against the whole
 build/spice/sink4.spice. ``signoff/sink4.toml`` does not name the layout yet, so no row of
 the sink is judged on the extracted netlist and the items ``unbuilt:sink4:layout`` and
 ``unbuilt:sink4:extracted_resim`` stay in signoff/pending. At commit a183fa7, from
-an empty build folder, ``make`` and then each of these runs gave the results below.
+an empty build folder, ``make`` and then each of these runs gave the results below for the
+two blocks, whose layouts have not changed since. The sink's row is from ``make`` and
+``signoff run signoff/sink4_layout.toml --only drc,lvs,pex`` at commit 2709d50.
 
 ============== ============== ================ =========================================
 Block          DRC            LVS              Extraction ("rc")
@@ -555,17 +564,46 @@ sink4_amp_ref  no violation   64 devices,      836.9 fF and 536 resistors of wir
                               6 ports match
 sink4_bias     no violation   16 devices,      325.4 fF and 208 resistors of wiring
                               6 ports match
-sink4          no violation   413 devices,     6804 fF and 5637 resistors of wiring
+sink4          no violation   413 devices,     6887 fF and 6126 resistors of wiring
                               8 ports match
 ============== ============== ================ =========================================
 
 DRC is the kit's KLayout deck without the density and antenna rules. The sink's area is
-385,461 um2 (sink4.area_um2), a box of 784.24 um x 490.24 um.
+376,047 um2 (sink4.area_um2), and its box in Magic is 784.24 um x 478.24 um.
+
+Output path after extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each channel's 2 mA runs from its OUT port up the output trunk, through the cascode and
+up the drain strap's trunk into the array, and the wiring of that path takes its drop
+from the cascode's 0.15 V of headroom at 0.35 V. With the cascodes in the lower row, left
+of the array, the path crossed 320 um of 2 um Metal3 track, 0.5 um Metal3 stubs and vias of one cut
+(9 ohm each in Magic's extraction rules for the kit), and the extracted sink fell short by
+up to 15 % at 0.35 V. The cascodes now sit under the array, their tracks are
+sized for 2 mA, and every via on the path is a row of bars across the whole crossing.
+
+``signoff/sink4_extracted.toml`` is signoff/sink4.toml with the layout named and
+ngspice's KLU solver. CI does not run it. At commit 2709d50, after ``make``, these runs
+gave the figures below beside the schematic ones of the tables above.
+
+================= ============== ================ ============== ================
+Corner            error_pct      ratio_error_pct  error_pct      ratio_error_pct
+                  (limit 1 %)                     before         before
+================= ============== ================ ============== ================
+tt, 27 C, 3.3 V   0.382 %        0.308 %          15.0 %         0.311 %
+ss, 125 C, 2.7 V  0.293 %        0.286 %          26.1 %         0.289 %
+================= ============== ================ ============== ================
+
+The runs were ``signoff sim signoff/sink4_extracted.toml compliance --corner tt --at
+temp=27 --at vdd=3.3`` and the same with ``--corner ss --at temp=125 --at vdd=2.7``. The
+columns marked before come from the same two runs on an export of commit 5aaf07a, built
+by ``make``, with the same configuration. The error that remains is mostly the ratio
+error, which the array's own wiring sets and the output path does not. The schematic's
+ratio error is -0.02 % at tt. ff and the other benches were not run on the extracted
+netlist.
 
 Known gaps of the layout:
 
-* The cascodes' drain and source ports are the library's 0.5 um Metal2 tracks, and the
-  stubs that reach them are as tall as their labels, so each 2 mA output runs through
-  0.5 um of Metal3 and Metal2. Electromigration is not checked by any run.
-* The lower row ends left of the array, so about 480 um x 60 um under the array and the
-  bias block is empty, and so is a strip 50 um wide right of the reference amplifier.
+* Electromigration is not checked by any run.
+* The lower row ends left of the cascodes, so about 330 um x 60 um under the bias block is
+  empty, and so is a strip 50 um wide right of the reference amplifier.

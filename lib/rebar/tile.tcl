@@ -55,7 +55,7 @@ proc rebar::TrackHeight {units} {
 }
 
 # A plan that gives its devices' current (mA) gets drain and source tracks
-# of 1.5 um a mA, which loses about 1 mV along a 56 um row at 2 mA.
+# of 1.5 um a mA, which loses under 2 mV along a 56 um row at 2 mA.
 proc rebar::CarryHeight {plan units} {
     variable track_per_ma
     set height [TrackHeight $units]
