@@ -554,8 +554,9 @@ build/spice/sink4.spice. ``signoff/sink4.toml`` does not name the layout yet, so
 the sink is judged on the extracted netlist and the items ``unbuilt:sink4:layout`` and
 ``unbuilt:sink4:extracted_resim`` stay in signoff/pending. At commit a183fa7, from
 an empty build folder, ``make`` and then each of these runs gave the results below for the
-two blocks, whose layouts have not changed since. The sink's row is from ``make`` and
-``signoff run signoff/sink4_layout.toml --only drc,lvs,pex`` at commit 2709d50.
+two blocks, whose layouts have not changed since. The sink's row is from the same runs at
+commit 37eb06b, from an empty build folder. An earlier run at commit 2709d50, whose layout
+is the same, on a build made over an older one, reported 6126 resistors.
 
 ============== ============== ================ =========================================
 Block          DRC            LVS              Extraction ("rc")
@@ -564,7 +565,7 @@ sink4_amp_ref  no violation   64 devices,      836.9 fF and 536 resistors of wir
                               6 ports match
 sink4_bias     no violation   16 devices,      325.4 fF and 208 resistors of wiring
                               6 ports match
-sink4          no violation   413 devices,     6887 fF and 6126 resistors of wiring
+sink4          no violation   413 devices,     6887 fF and 6114 resistors of wiring
                               8 ports match
 ============== ============== ================ =========================================
 
@@ -583,8 +584,9 @@ up to 15 % at 0.35 V. The cascodes now sit under the array, their tracks are
 sized for 2 mA, and every via on the path is a row of bars across the whole crossing.
 
 ``signoff/sink4_extracted.toml`` is signoff/sink4.toml with the layout named and
-ngspice's KLU solver. CI does not run it. At commit 2709d50, after ``make``, these runs
-gave the figures below beside the schematic ones of the tables above.
+ngspice's KLU solver. CI does not run it. At commit 2709d50, after ``make``, two runs at
+the cascode's hardest points gave the figures below, and the same runs at commit 37eb06b
+from an empty build folder gave the same.
 
 ================= ============== ================ ============== ================
 Corner            error_pct      ratio_error_pct  error_pct      ratio_error_pct
@@ -599,8 +601,21 @@ temp=27 --at vdd=3.3`` and the same with ``--corner ss --at temp=125 --at vdd=2.
 columns marked before come from the same two runs on an export of commit 5aaf07a, built
 by ``make``, with the same configuration. The error that remains is mostly the ratio
 error, which the array's own wiring sets and the output path does not. The schematic's
-ratio error is -0.02 % at tt. ff and the other benches were not run on the extracted
-netlist.
+ratio error is -0.02 % at tt.
+
+Over the whole grid of each corner (-40 C, 27 C and 125 C at 2.7 V, 3.3 V and 3.6 V),
+``signoff sim signoff/sink4_extracted.toml compliance --corner tt``, then ``--corner ss``
+and ``--corner ff``, at commit 37eb06b gave these ranges.
+
+====== ============== ================
+Corner error_pct      ratio_error_pct
+====== ============== ================
+tt     0.32 to 0.42 % 0.28 to 0.32 %
+ss     0.29 to 0.39 % 0.25 to 0.29 %
+ff     0.35 to 0.46 % 0.33 to 0.36 %
+====== ============== ================
+
+The other benches of the sink were not run on the extracted netlist.
 
 Known gaps of the layout:
 
