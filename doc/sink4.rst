@@ -578,10 +578,11 @@ Output path after extraction
 Each channel's 2 mA runs from its OUT port up the output trunk, through the cascode and
 up the drain strap's trunk into the array, and the wiring of that path takes its drop
 from the cascode's 0.15 V of headroom at 0.35 V. With the cascodes in the lower row, left
-of the array, the path crossed 320 um of 2 um Metal3 track, 0.5 um Metal3 stubs and vias of one cut
-(9 ohm each in Magic's extraction rules for the kit), and the extracted sink fell short by
-up to 15 % at 0.35 V. The cascodes now sit under the array, their tracks are
-sized for 2 mA, and every via on the path is a row of bars across the whole crossing.
+of the array, the path crossed 320 um of 2 um Metal3 track, 0.5 um Metal3 stubs and vias
+of one cut (9 ohm each in Magic's extraction rules for the kit), and the extracted sink
+missed the compliance limit by far (the before columns below). The cascodes now sit under
+the array, their tracks are sized for 2 mA, and every via on the path is a row of bars
+across the whole crossing.
 
 ``signoff/sink4_extracted.toml`` is signoff/sink4.toml with the layout named and
 ngspice's KLU solver. CI does not run it. At commit 2709d50, after ``make``, two runs at
