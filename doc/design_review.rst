@@ -62,8 +62,13 @@ Findings DR1 to DR10
        whose widths follow their current. The extracted systematic ratio is held by the
        rows mirror_ic_ratio, mirror_cc_ratio and pair_ratio of
        ``signoff run signoff/rebar.toml`` (worst 0.17 %, 0.32 % and 0.06 % at ss, limit
-       0.5 %). For the sink: rows ``sink4:spec:ratio_error*`` and
-       ``unbuilt:sink4:ratio_cross_check``.
+       0.5 %). The sink's layout senses each drain by its own line and returns the
+       sources through one strap (doc/sink4.rst, Layout). Outside CI,
+       ``signoff sim signoff/sink4_extracted.toml compliance`` on the extracted sink
+       gives ratio_error 0.25 to 0.36 % over the three corners' grids (commit 37eb06b),
+       against -0.01 to -0.03 % on the schematic, so the wiring term is about +0.3 %.
+       Rows ``sink4:spec:ratio_error``, ``unbuilt:sink4:extracted_resim`` and
+       ``unbuilt:sink4:ratio_cross_check`` stay open.
    * - DR4
      - medium
      - The NMOS mirror load adds nearly as much offset as the PMOS pair, so the offset

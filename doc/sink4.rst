@@ -600,9 +600,10 @@ ss, 125 C, 2.7 V  0.293 %        0.286 %          26.1 %         0.289 %
 The runs were ``signoff sim signoff/sink4_extracted.toml compliance --corner tt --at
 temp=27 --at vdd=3.3`` and the same with ``--corner ss --at temp=125 --at vdd=2.7``. The
 columns marked before come from the same two runs on an export of commit 5aaf07a, built
-by ``make``, with the same configuration. The error that remains is mostly the ratio
-error, which the array's own wiring sets and the output path does not. The schematic's
-ratio error is -0.02 % at tt.
+by ``make``, with the same configuration. The compliance error that remains is the
+cascodes' impact ionisation at 3.3 V, as on the schematic (0.40 % at tt, 27 C, 3.3 V). The
+ratio error moves from -0.02 % on the schematic to +0.31 % at tt, so the wiring term of
+the array is about +0.33 %, the same in all four channels and within the 1 % row.
 
 Over the whole grid of each corner (-40 C, 27 C and 125 C at 2.7 V, 3.3 V and 3.6 V),
 ``signoff sim signoff/sink4_extracted.toml compliance --corner tt``, then ``--corner ss``
