@@ -9,16 +9,7 @@ lappend auto_path [file join $root lib]
 package require rebar
 source [file join $here wire.tcl]
 
-foreach variable {AMP_CELLS AMP_OUT} {
-    if {![info exists env($variable)] || $env($variable) eq ""} {
-        puts stderr "sink4_amp layout failed: $variable is not set"
-        exit 1
-    }
-}
-drc off
-crashbackups stop
-addpath [file join $root mag leaf]
-addpath $env(AMP_CELLS)
+wire::begin sink4_amp {AMP_CELLS AMP_OUT} AMP_CELLS
 
 # Both amplifiers share the first stage and the floorplan. The reference
 # amplifier's top plate hangs on the nulling resistor's far end (zero),

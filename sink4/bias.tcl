@@ -7,16 +7,7 @@ lappend auto_path [file join $root lib]
 package require rebar
 source [file join $here wire.tcl]
 
-foreach variable {BIAS_CELLS BIAS_OUT} {
-    if {![info exists env($variable)] || $env($variable) eq ""} {
-        puts stderr "sink4_bias layout failed: $variable is not set"
-        exit 1
-    }
-}
-drc off
-crashbackups stop
-addpath [file join $root mag leaf]
-addpath $env(BIAS_CELLS)
+wire::begin sink4_bias {BIAS_CELLS BIAS_OUT} BIAS_CELLS
 
 if {[catch {
     rebar::leaf::require_kit [tech name]

@@ -9,18 +9,7 @@ lappend auto_path [file join $root lib]
 package require rebar
 source [file join $here wire.tcl]
 
-foreach variable {SINK4_PATH SINK4_OUT} {
-    if {![info exists env($variable)] || $env($variable) eq ""} {
-        puts stderr "sink4 layout failed: $variable is not set"
-        exit 1
-    }
-}
-drc off
-crashbackups stop
-addpath [file join $root mag leaf]
-foreach folder $env(SINK4_PATH) {
-    addpath $folder
-}
+wire::begin sink4 {SINK4_PATH SINK4_OUT} SINK4_PATH
 
 # Tracks of a channel, stacked from y up or down, each 1 um from the next,
 # given as name, net and height. Returns the far edge.

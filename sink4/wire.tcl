@@ -4,6 +4,7 @@
 # vertical Metal4 trunk of its net. Only read_cell, place, paint and the
 # procedures that call them need Magic.
 namespace eval wire {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
     variable trunk_width 100
     variable via_size 30
     # Metal3 past the vias at both ends of a stub
@@ -17,6 +18,25 @@ namespace eval wire {
     # via from a label's layer to the stub's Metal3
     variable stub_vias {metal2 via2 metal4 via3}
     variable takeoff_layers {metal4 via2 via3}
+}
+
+# Magic hands its own switches to a script in argv, so each block script
+# takes its folders from the environment; a missing one stops the build.
+# The leaves and the folders in path_variable are put on Magic's search path.
+proc wire::begin {block variables path_variable} {
+    variable root
+    foreach variable $variables {
+        if {![info exists ::env($variable)] || $::env($variable) eq ""} {
+            puts stderr "$block layout failed: $variable is not set"
+            exit 1
+        }
+    }
+    drc off
+    crashbackups stop
+    addpath [file join $root mag leaf]
+    foreach folder $::env($path_variable) {
+        addpath $folder
+    }
 }
 
 proc wire::reset {} {
