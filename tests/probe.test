@@ -102,8 +102,9 @@ test probe-schematic {the fixture as drawn and as extracted give the same margin
 } -result 1
 
 test probe-pieces {pieces of a net belong to it, other names do not} -body {
-    list [probe::base OUT__12] [probe::base xa1_tail__3] [probe::base OUTPUT] [probe::base xa1_tail]
-} -result {out xa1_tail output xa1_tail}
+    list [probe::base OUT__12] [probe::base xa1_tail__3] [probe::base OUTPUT] [probe::base xa1_tail] \
+        [probe::base d2__a_n57740_44088t23] [probe::base xa1_tail__a_n64988_44250t3]
+} -result {out xa1_tail output xa1_tail d2 xa1_tail}
 
 test probe-fingers-rc {both sensing fingers are found on their pieces} -body {
     lassign [probe::subcircuits [probe::read_lines [case_path probe_amp_rc]]] cells

@@ -163,9 +163,10 @@ proc probe::Expand {cells cell map prefix} {
 
 # finding and breaking
 
-# the net an extracted piece belongs to: NET__3 is a piece of NET
+# the net an extracted piece belongs to: NET__3 and NET__a_n5_20t7 are
+# pieces of NET, whose own name never holds "__"
 proc probe::base {net} {
-    string tolower [regsub {__[^_]*$} $net {}]
+    string tolower [regsub {__.*$} $net {}]
 }
 
 proc probe::mos {device} {
