@@ -3,7 +3,6 @@
 # taken from the sink's
 AMP_CELLS := sink4_input sink4_load sink4_amp_p sink4_amp_n sink4_miller
 AMP_REF_CELLS := sink4_input sink4_load sink4_ar_p sink4_ar_n sink4_rnull sink4_miller_ref
-AMP_TILED := $(sort $(AMP_CELLS) $(AMP_REF_CELLS))
 
 # subcircuits $(2) of build/spice/sink4.spice into $(1)
 define sink4_subcircuits
@@ -21,17 +20,12 @@ endef
 all: sink4-amp
 sink4-amp: build/amp/mag/sink4_amp.mag build/amp/sink4_amp.spice build/amp/sink4_amp_ref.spice
 
-build/amp/mag/.built: $(SINK4_TABLE) $(LEAVES) $(LIBRARY) sink4/amp.mk
-	@mkdir -p build/amp/mag
-	REBAR_TABLE=$(SINK4_TABLE) REBAR_OUT=build/amp/mag REBAR_CELLS="$(AMP_TILED)" $(MAGIC) lib/rebar/build.tcl \
-	    > build/amp/build.log 2>&1 || { cat build/amp/build.log; exit 1; }
-	@for cell in $(AMP_TILED); do test -s build/amp/mag/$$cell.mag || { echo "no layout for $$cell"; cat build/amp/build.log; exit 1; }; done
-	@touch $@
-
 # one run writes both amplifiers
-build/amp/mag/sink4_amp.mag: sink4/amp.tcl sink4/wire.tcl build/amp/mag/.built
+# the blocks' cells are the sink's, tiled into build/mag by the Makefile
+build/amp/mag/sink4_amp.mag: sink4/amp.tcl sink4/wire.tcl build/mag/.sink4
+	@mkdir -p build/amp/mag
 	rm -f $@ build/amp/mag/sink4_amp_ref.mag
-	AMP_CELLS=build/amp/mag AMP_OUT=build/amp/mag $(MAGIC) sink4/amp.tcl > build/amp/amp.log 2>&1 \
+	AMP_CELLS=build/mag AMP_OUT=build/amp/mag $(MAGIC) sink4/amp.tcl > build/amp/amp.log 2>&1 \
 	    || { cat build/amp/amp.log; exit 1; }
 	@for cell in sink4_amp sink4_amp_ref; do test -s build/amp/mag/$$cell.mag || { echo "no layout for $$cell"; cat build/amp/amp.log; exit 1; }; done
 

@@ -1,4 +1,4 @@
-# AMP_CELLS=build/amp/mag AMP_OUT=build/amp/mag \
+# AMP_CELLS=build/mag AMP_OUT=build/amp/mag \
 #     magic -dnull -noconsole -rcfile <kit magicrc> sink4/amp.tcl
 # Magic hands its own switches to the script in argv, so the folders come in
 # through the environment. AMP_CELLS holds the tiled cells of sink4_amp and

@@ -1,4 +1,4 @@
-# BIAS_CELLS=build/bias/mag BIAS_OUT=build/bias/mag \
+# BIAS_CELLS=build/mag BIAS_OUT=build/bias/mag \
 #     magic -dnull -noconsole -rcfile <kit magicrc> sink4/bias.tcl
 # The folders come in through the environment, as for sink4/amp.tcl.
 set here [file dirname [file normalize [info script]]]
