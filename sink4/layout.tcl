@@ -107,7 +107,7 @@ if {[catch {
     # output array at the origin, the risers between the channels right of it
     wire::place sink4_array xarray 0 0
     lassign [wire::bounds xarray] array_left array_bottom array_right array_top
-    set risers {VDD pbias VDREF G1 G2 XR D3_sense D4_sense}
+    set risers {VDD pbias VDREF G1 G2 XR D3_sense D4_sense VSS}
     set x [expr {$array_right + $gap + $riser_pitch / 2}]
     foreach net $risers {
         wire::trunk riser.$net $net $x
@@ -155,9 +155,13 @@ if {[catch {
     wire::takeoff xarray G gate VG both
     wire::tap gate up.VG
     wire::tap gate low.VG
+    # The array's sources return on their own trunk to the VSS pin. The
+    # channels' VSS tracks, which the amplifiers, the bias, the divider and
+    # the switches use, meet it only there, on the VSS riser: were they
+    # tapped onto the source strap, the output currents' drop along it would
+    # move the divider's low end and so VDREF and XR with each channel's
+    # current, a path round every channel loop that does not pass its input.
     wire::takeoff xarray VSS source VSS both
-    wire::tap source up.VSS
-    wire::tap source low.VSS
     foreach net $risers {
         wire::tap riser.$net up.$net
         wire::tap riser.$net low.[expr {$net eq "XR" ? "XR_sense" : $net}]
@@ -261,6 +265,7 @@ if {[catch {
             xrset.VREF xswitch_p.EN xswitch_p.VDD source} {
         wire::pin $trunk $edge
     }
+    wire::run riser.VSS source $edge
 
     wire::tracks
     wire::trunks
