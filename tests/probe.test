@@ -114,7 +114,7 @@ test probe-fingers-rc {both sensing fingers are found on their pieces} -body {
 
 test probe-finger-lost {an extraction with one sensing finger fewer fails} -body {
     probe_fixture probe_amp_one_finger
-} -returnCodes error -result {found 1 input fingers for probe, and the schematic has 2}
+} -returnCodes error -result {found 1 fingers for probe, and the schematic has 2}
 
 test probe-no-crossing {a loop gain that never reaches 0 dB fails} -body {
     probe_fixture probe_amp_weak

@@ -13,26 +13,36 @@ proc setting {name} {
     return $::env(SIGNOFF_$name)
 }
 
-# each loop is broken at the amplifier input that senses it: {name gate source}
-set loops {
-    a1 D1 xa1_tail
-    a2 D2 xa2_tail
-    a3 D3 xa3_tail
-    a4 D4 xa4_tail
-    ar XR xar_tail
-}
 set load_ohm 100
 set frequencies {10 1e9}
 set per_decade 15
 
 set root [pwd]
 set folder [setting DIR]
-# the reference row's grid has no load, so its runs load every output at 1 V and 10 pF
-set vout 1.0
-set cload 10p
+
+# A channel row's run sets the load and probes the four channel loops; a
+# reference row's run sets none, loads every output at 1 V and 10 pF and
+# probes the reference loop alone. Loops are {name gate source}.
 if {[info exists ::env(SIGNOFF_VOUT)] || [info exists ::env(SIGNOFF_CLOAD)]} {
     set vout [setting VOUT]
     set cload [setting CLOAD]
+    set figure pm_channel_deg
+    # Each channel loop is broken at its cascode's gates. The array's source
+    # strap and the substrate carry a channel's current back to the
+    # divider's low end and so to XR, which closes the loop a second time
+    # through the amplifier's other input; a break after the amplifier sees
+    # both paths, one at its sensing input only the first.
+    set loops {
+        a1 G1 D1
+        a2 G2 D2
+        a3 G3 D3
+        a4 G4 D4
+    }
+} else {
+    set vout 1.0
+    set cload 10p
+    set figure pm_reference_deg
+    set loops {ar XR xar_tail}
 }
 set header [setting HEADER]
 set netlist [setting NETLIST]
@@ -52,7 +62,7 @@ set injections {}
 foreach {name gate source} $loops {
     set expected [probe::count $schematic [probe::fingers $schematic $gate $source]]
     if {$expected == 0} {
-        fail "the schematic has no input finger on $gate with its source on $source"
+        fail "the schematic has no finger on $gate with its source on $source"
     }
     if {[catch {probe::break_loop $devices [probe::fingers $devices $gate $source] probe_$name $expected} broken]} {
         fail $broken
@@ -136,11 +146,14 @@ foreach name [dict keys $injections] {
         lappend channel_margins $name $pm
     }
 }
-lassign [probe::worst $channel_margins] worst_name worst_pm
-puts [format "pm_channel_deg = %.2f" $worst_pm]
-puts [format "pm_reference_deg = %.2f" $reference]
-puts "worst channel loop: $worst_name"
+if {$figure eq "pm_channel_deg"} {
+    lassign [probe::worst $channel_margins] worst_name worst_pm
+    puts [format "pm_channel_deg = %.2f" $worst_pm]
+    puts "worst channel loop: $worst_name"
+} else {
+    puts [format "pm_reference_deg = %.2f" $reference]
+}
 puts "vout = $vout"
 puts "cload_f = [string map {p e-12 n e-9} $cload]"
 puts "runs = 1"
-puts "points = [expr {5 * ($per_decade * 8 + 1)}]"
+puts "points = [expr {[llength $loops] / 3 * ($per_decade * 8 + 1)}]"

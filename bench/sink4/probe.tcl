@@ -213,7 +213,7 @@ proc probe::count {devices indices} {
 proc probe::break_loop {devices indices probe expected} {
     set found [count $devices $indices]
     if {$found != $expected} {
-        error "found $found input fingers for $probe, and the schematic has $expected"
+        error "found $found fingers for $probe, and the schematic has $expected"
     }
     set sensed [lindex $devices [lindex $indices 0] 2 1]
     foreach index $indices {
