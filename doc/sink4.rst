@@ -206,8 +206,8 @@ drift       trimmed at 27 C, then DC sweep of            ratio_drift_pct (larges
             (34 points)                                  from 27 C)
 mc          the trimmed operating point, one mismatch    mismatch_12_pct to mismatch_41_pct,
             sample a run                                 ratio_error_pct
-loop        each loop broken at its amplifier input      pm_channel_deg (least of the four),
-            gate, one AC analysis a loop, 10 Hz to       pm_reference_deg, and each loop's
+loop        each loop broken by a voltage injection at   pm_channel_deg (least of the four)
+            a gate, one AC analysis a loop, 10 Hz to     or pm_reference_deg, and each loop's
             1 GHz at 15 points a decade (121 points)     margin, crossover and gain margin
 enable      transient: EN rises at 20 us with VDD up     settle_us, final_error_pct
             (60 us); then VDD ramps from 0 V over 10 us
@@ -224,17 +224,28 @@ in every run).
 The loop bench is a command, ``tclsh bench/sink4/loop.tcl`` (with
 ``bench/sink4/probe.tcl``), run once for each corner and grid point. It copies the netlist
 that signoff gives it, flattens it with the inner nets named INSTANCE_NET as signoff names
-extracted nets, and breaks each loop with a voltage injection between the sensed net and
-the gates of the input fingers that sense it. The fingers are found by gate net and source
-net: the channel loops at the fingers on Dk with their source on xak_tail, and the
-reference loop at the fingers on XR with their source on xar_tail, since XR also drives one
-input of every channel amplifier. A net name is matched up to "__", so every piece of an
-RC-extracted net counts, and the number of fingers found must equal the schematic's
-(build/spice/sink4.spice), or the run fails. The loop gain is T = -v(sensed)/v(gate side),
-and the margin is 180 degrees plus its phase where its magnitude crosses 0 dB. A loop
-whose gain never crosses 0 dB, crosses it more than once, or starts near 180 degrees
-(positive feedback) fails the run. Each output is loaded by a 100 ohm resistor to a
-source at vout + 0.2 V, so that the pin sits at vout at 2 mA, with cload at the pin. The
+extracted nets, and breaks each loop with a voltage injection between a net and the gates
+of the fingers it drives. The fingers are found by gate net and source net. A net name is
+matched up to "__", so every piece of an RC-extracted net counts, and the number of
+fingers found must equal the schematic's (build/spice/sink4.spice), or the run fails. The
+loop gain is T = -v(net)/v(gate side), and the margin is 180 degrees plus its phase where
+its magnitude crosses 0 dB. A loop whose gain never crosses 0 dB, crosses it more than
+once, or starts near 180 degrees (positive feedback) fails the run.
+
+A run of the channel row probes the four channel loops, each broken at its cascode's six
+fingers (gate on Gk, source on Dk). A run of the reference row probes the reference loop
+alone, broken at the input fingers on XR with their source on xar_tail. The channel loops
+are not broken at their sensing input, because on the extracted sink a channel's current
+also reaches XR. Its return through the array's source strap and the substrate raises the
+divider's low end, and with it VDREF and XR, by about 2 mV for each volt at the channel's
+drain, so the loop closes a second time through the amplifier's other input. That
+path's gain, the amplifier's 99 dB times 0.002, exceeds one below about 1 kHz, and a
+probe at the sensing input alone then reads 53 dB at -180 degrees, although the loop with
+both paths is negative feedback with nearly the schematic's gain. A break after the
+amplifier sees both paths. At the same point on the schematic (ff, -40 C, 2.7 V, 3.3 V,
+10 pF) the break at the cascode reads 61.56 degrees and 813 kHz, and the break at the
+input 60.07 degrees and 858 kHz. Each output is loaded by a 100 ohm resistor to a source
+at vout + 0.2 V, so that the pin sits at vout at 2 mA, with cload at the pin. The
 reference row's grid names no load, so its runs load every output at 1 V and 10 pF.
 
 tests/probe.test holds the probe to a two-stage fixture with a two-finger PMOS pair
