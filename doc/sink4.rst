@@ -244,6 +244,14 @@ reads it within 2 degrees and the crossover within 5 %. The overshoot of the clo
 loop's step response, read as a second-order loop, gives the same margin within 3 degrees.
 A fixture with one sensing finger fewer, and one whose gain never reaches 0 dB, fail.
 
+The same file probes sink4_amp as ``signoff run signoff/sink4_amp.toml --only pex``
+extracts it with "rc" (run by the test when the netlist is missing or older than the
+layout), as a follower at 1.2 V with 1 pF of load, broken at the two fingers on inm with
+their source on tail. At tt the probe reads 44.5 degrees at 1.11 MHz, a hand calculation
+from the operating point 46.5 degrees at 1.09 MHz and the step's overshoot 44.2 degrees,
+which must agree within 5 degrees and 15 % in crossover. The hand value needs the mirror
+pole of the 28 um load fingers (about 0.8 MHz) and their drain-to-gate transcapacitance.
+
 The enable bench takes each channel's final value from the trimmed operating point, never
 from the end of the transient. settle_us is the time from EN rising until every channel
 stays within 1 % of that value. final_error_pct is the largest error of any channel at the

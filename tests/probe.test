@@ -7,16 +7,20 @@ proc case_path {name} {
     file join $::root tests cases $name.spice
 }
 
-proc ngspice_in {run text} {
+# kit decks need the kit's .spiceinit beside them for its OSDI models
+proc ngspice_in {run text {kit 0}} {
     set folder [file join $::root build tests probe $run]
     file delete -force $folder
     file mkdir $folder
     set channel [open [file join $folder deck.sp] w]
     puts $channel $text
     close $channel
+    if {$kit} {
+        file copy [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
+    }
     set here [pwd]
     cd $folder
-    set status [catch {exec ngspice -b deck.sp 2>@1} log]
+    set status [catch {exec env PDK=ihp-sg13g2 ngspice -b deck.sp 2>@1} log]
     cd $here
     if {$status} {
         error "ngspice failed: $log"
@@ -78,9 +82,23 @@ proc step_margin {} {
             error "no $name in the step run"
         }
     }
-    set overshoot [expr {($peak - $final) / ($final - $start)}]
+    lindex [second_order [expr {($peak - $final) / ($final - $start)}]] 0
+}
+
+# phase margin and crossover of the second-order loop whose closed-loop
+# step overshoots by overshoot and peaks peak_time after the step
+proc second_order {overshoot {peak_time ""}} {
+    if {!($overshoot > 0 && $overshoot < 1)} {
+        error "a step overshoot of $overshoot is no second-order response"
+    }
     set zeta [expr {-log($overshoot) / sqrt(acos(-1) ** 2 + log($overshoot) ** 2)}]
-    expr {180 / acos(-1) * atan(2 * $zeta / sqrt(sqrt(1 + 4 * $zeta ** 4) - 2 * $zeta ** 2))}
+    set shape [expr {sqrt(sqrt(1 + 4 * $zeta ** 4) - 2 * $zeta ** 2)}]
+    set pm [expr {180 / acos(-1) * atan(2 * $zeta / $shape)}]
+    if {$peak_time eq ""} {
+        return [list $pm]
+    }
+    set natural [expr {acos(-1) / ($peak_time * sqrt(1 - $zeta ** 2))}]
+    list $pm [expr {$natural * $shape / (2 * acos(-1))}]
 }
 
 test probe-hand {the probe on the RC fixture is within 2 degrees of the hand value} -body {
@@ -187,5 +205,330 @@ test read-missing {a missing netlist fails} -body {
 test subcircuit-open {a subcircuit with no .ends fails} -body {
     probe::subcircuits {{.subckt a x y} {r1 x y 1k}}
 } -returnCodes error -result {subcircuit a has no .ends}
+
+# extracted amplifier
+
+# sink4_amp as signoff extracts it with "rc"; extraction output is never
+# committed, so signoff runs here when the netlist is missing or older
+# than the layout
+proc extracted_amp {} {
+    set layout [file join $::root build amp mag sink4_amp.mag]
+    set netlist [file join $::root build signoff sink4_amp netlists sink4_amp.spice]
+    if {![file exists $layout]} {
+        error "no layout at $layout, which make builds"
+    }
+    if {![file exists $netlist] || [file mtime $netlist] < [file mtime $layout]} {
+        set here [pwd]
+        cd $::root
+        set status [catch {exec env PDK=ihp-sg13g2 signoff run signoff/sink4_amp.toml --only pex 2>@1} log]
+        cd $here
+        if {$status} {
+            error "signoff pex of sink4_amp failed: [join [lrange [split $log \n] end-3 end] { / }]"
+        }
+    }
+    if {![file exists $netlist]} {
+        error "no extracted netlist at $netlist after signoff pex"
+    }
+    return $netlist
+}
+
+proc extracted_devices {netlist} {
+    lassign [probe::subcircuits [probe::read_lines $netlist]] cells
+    probe::flatten $cells sink4_amp
+}
+
+# unity-gain follower at 1.2 V, where every device of the amplifier is
+# saturated, with pbias from a diode-connected tail finger fed 4 uA as the
+# sink's bias mirror feeds it
+proc amp_bench {input} {
+    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    join [list ".lib $models/cornerMOShv.lib mos_tt" ".lib $models/cornerCAP.lib cap_typ" \
+        ".lib $models/cornerRES.lib res_typ" ".temp 27" \
+        "vdd vdd 0 3.3" "vin inp 0 $input" "xamp inp out out pbias vdd 0 sink4_amp" \
+        "xdiode pbias pbias vdd vdd sg13_hv_pmos w=20u l=5u" "ibias pbias 0 4u" \
+        "cload out 0 1p"] \n
+}
+
+# {pm fc gm} of the loop broken at the inverting input's fingers; the
+# follower ties inm to out outside the extracted cell, so the gates sit on
+# pieces of the cell's own port inm and are found by that name
+proc probe_extracted {netlist} {
+    lassign [probe::subcircuits [probe::read_lines [file join $::root build spice sink4.spice]]] reference
+    set schematic [probe::flatten $reference sink4_amp]
+    set expected [probe::count $schematic [probe::fingers $schematic inm tail]]
+    if {$expected == 0} {
+        error "the schematic has no input finger on inm with its source on tail"
+    }
+    lassign [probe::subcircuits [probe::read_lines $netlist]] cells
+    set devices [probe::flatten $cells sink4_amp]
+    lassign [probe::break_loop $devices [probe::fingers $devices inm tail] probe $expected] devices sensed
+    lappend devices [list Vprobe "" [list probe $sensed] {dc 0 ac 1}]
+    set ports {inp inp inm out out out pbias pbias vdd vdd vss 0}
+    set sensed [string tolower $sensed]
+    set node [expr {[dict exists $ports $sensed] ? [dict get $ports $sensed] : "xamp.$sensed"}]
+    set text "probe of the extracted sink4_amp\n[amp_bench 1.2]\n"
+    append text [probe::write_cell sink4_amp [dict get $cells sink4_amp ports] $devices]
+    append text ".control\nset num_threads=1\nac dec 15 10 1g\n"
+    append text "let gain = -v($node) / v(xamp.probe)\n"
+    append text "let gain_db = db(gain)\nlet gain_phase = 180 / pi * cph(gain)\n"
+    append text "wrdata loop.txt gain_db gain_phase\n.endc\n.end\n"
+    lassign [ngspice_in extracted.loop $text 1] folder
+    probe::margins [probe::read_loop [file join $folder loop.txt]]
+}
+
+# one AC run serves every case that reads the unedited extraction
+proc extracted_loop {} {
+    if {![info exists ::extracted_loop]} {
+        set ::extracted_loop [probe_extracted [extracted_amp]]
+    }
+    return $::extracted_loop
+}
+
+# the amplifier's devices by role, found by the base names of their nets
+proc amp_roles {devices} {
+    set roles {input_a {} input_b {} diode {} mirror {} second {} source {} miller {}}
+    foreach device $devices {
+        lassign $device name model nets
+        lassign [lmap net $nets {probe::base $net}] drain gate source
+        switch -- [string tolower $model]/$drain/$gate/$source {
+            sg13_hv_pmos/a/inm/tail {dict lappend roles input_a $name}
+            sg13_hv_pmos/b/inp/tail {dict lappend roles input_b $name}
+            sg13_hv_nmos/a/a/vss {dict lappend roles diode $name}
+            sg13_hv_nmos/b/a/vss {dict lappend roles mirror $name}
+            sg13_hv_nmos/out/b/vss {dict lappend roles second $name}
+            sg13_hv_pmos/out/pbias/vdd {dict lappend roles source $name}
+            cap_cmim/b/out/ - cap_cmim/out/b/ {dict lappend roles miller $name}
+        }
+    }
+    dict for {role names} $roles {
+        if {![llength $names]} {
+            error "the extraction has no $role device"
+        }
+    }
+    return $roles
+}
+
+# extracted wiring capacitance from the nets in from to the nets in to, or
+# to every other net when to is empty
+proc wiring {devices from {to ""}} {
+    set total 0.0
+    foreach device $devices {
+        lassign $device name model nets parameters
+        if {![string match -nocase c* $name] || $model ne ""} continue
+        lassign [lmap net $nets {probe::base $net}] one other
+        foreach {near far} [list $one $other $other $one] {
+            if {$near in $from && $far ni $from && ($to eq "" || $far in $to)} {
+                set value [lindex $parameters 0]
+                if {![string is double -strict $value]} {
+                    error "capacitor $name has the value \"$value\""
+                }
+                set total [expr {$total + $value}]
+            }
+        }
+    }
+    return $total
+}
+
+# operating point of the unedited extraction: {role {quantity sum}}
+proc amp_operating_point {netlist roles} {
+    set prints {}
+    set paths {}
+    dict for {role names} $roles {
+        foreach name $names {
+            if {$role eq "miller"} {
+                set path c.xamp.[string tolower $name].c1
+                set quantities {capacitance}
+            } else {
+                set model [expr {$role in {input_a input_b source} ? "sg13_hv_pmos" : "sg13_hv_nmos"}]
+                set path n.xamp.[string tolower $name].n$model
+                set quantities {gm gds cgg cdg cjd}
+            }
+            foreach quantity $quantities {
+                lappend prints "print @$path\[$quantity\]"
+                lappend paths [list $role $path $quantity]
+            }
+        }
+    }
+    set text "operating point of the extracted sink4_amp\n[amp_bench 1.2]\n.include $netlist\n"
+    append text ".control\nset num_threads=1\nop\n[join $prints \n]\n.endc\n.end\n"
+    lassign [ngspice_in extracted.op $text 1] folder log
+    set sums {}
+    foreach entry $paths {
+        lassign $entry role path quantity
+        set pattern "^@[string map {. \\. [ \\[ ] \\]} $path\[$quantity\]] = (\\S+)$"
+        if {![regexp -line -- $pattern $log -> value] || ![string is double -strict $value]} {
+            error "no $quantity of $path in the operating point"
+        }
+        if {![dict exists $sums $role $quantity]} {
+            dict set sums $role $quantity 0.0
+        }
+        dict set sums $role $quantity [expr {[dict get $sums $role $quantity] + $value}]
+    }
+    return $sums
+}
+
+# {pm fc} of the two-stage Miller amplifier by hand from its operating
+# point: dominant pole p1, output pole p2, the Miller path's right-half-plane
+# zero z, and the mirror pole p3 at node a, which carries half the signal.
+# The 28 um load fingers run close to their own transit frequency (gm/cgg
+# near 1.7 MHz), so the drain charge that follows the gate (cdg) puts
+# right-half-plane zeros in the mirror and the input pair. Without them the
+# hand value reads about 7 degrees high.
+proc hand_extracted {netlist} {
+    set devices [extracted_devices $netlist]
+    set op [amp_operating_point $netlist [amp_roles $devices]]
+    set gm1 [dict get $op input_a gm]
+    set gm2 [dict get $op second gm]
+    set g1 [expr {[dict get $op input_b gds] + [dict get $op mirror gds]}]
+    set g2 [expr {[dict get $op second gds] + [dict get $op source gds]}]
+
+    # node capacitances: gates, junctions and extracted wiring
+    set ca [expr {[dict get $op diode cgg] + [dict get $op mirror cgg] + [dict get $op diode cjd] \
+        + [dict get $op input_a cjd] + [wiring $devices a]}]
+    set c1 [expr {[dict get $op second cgg] + [dict get $op mirror cjd] + [dict get $op input_b cjd] \
+        + [wiring $devices b] - [wiring $devices b {out inm}]}]
+    set c2 [expr {1e-12 + [dict get $op second cjd] + [dict get $op source cjd] \
+        + [wiring $devices {out inm}] - [wiring $devices {out inm} b]}]
+    set cc [expr {[dict get $op miller capacitance] + [wiring $devices b {out inm}]}]
+
+    # poles and zeros in rad/s
+    set p1 [expr {$g1 * $g2 / ($gm2 * $cc)}]
+    set p2 [expr {$gm2 * $cc / ($c1 * $c2 + $cc * ($c1 + $c2))}]
+    set z [expr {$gm2 / ($cc + [dict get $op second cdg])}]
+    set z1 [expr {$gm1 / [dict get $op input_a cdg]}]
+    set p3 [expr {[dict get $op diode gm] / $ca}]
+    set zm [expr {[dict get $op mirror gm] / [dict get $op mirror cdg]}]
+    set dc [expr {$gm1 / $g1 * $gm2 / $g2}]
+
+    # (1 + M) / 2 with M = (1 - s/zm) / (1 + s/p3) is the mirror's share
+    set low 1.0
+    set high 1e11
+    for {set step 0} {$step < 200} {incr step} {
+        set w [expr {sqrt($low * $high)}]
+        set x [expr {$w / $zm}]
+        set y [expr {$w / $p3}]
+        set mirror [expr {hypot(2 + $y ** 2 - $x * $y, $x + $y) / (2 * (1 + $y ** 2))}]
+        set gain [expr {$dc * $mirror * sqrt((1 + ($w / $z) ** 2) * (1 + ($w / $z1) ** 2) \
+            / ((1 + ($w / $p1) ** 2) * (1 + ($w / $p2) ** 2)))}]
+        if {$gain > 1} {set low $w} else {set high $w}
+    }
+    set phase [expr {atan2(-($x + $y), 2 + $y ** 2 - $x * $y) - atan($w / $p1) - atan($w / $p2) \
+        - atan($w / $z) - atan($w / $z1)}]
+    list [expr {180 + 180 / acos(-1) * $phase}] [expr {$w / (2 * acos(-1))}]
+}
+
+# a 10 mV step of the closed follower; {pm fc} read from its overshoot and
+# peak time as a second-order loop
+proc extracted_step {netlist} {
+    set text "step of the extracted sink4_amp\n[amp_bench {pwl(0 1.2 1u 1.2 1.001u 1.21)}]\n"
+    append text ".include $netlist\n.control\nset num_threads=1\ntran 2n 6u 0 2n\n"
+    append text "meas tran peak max v(out) from=1u to=6u\n"
+    append text "meas tran start find v(out) at=0.9u\nmeas tran final find v(out) at=6u\n.endc\n.end\n"
+    lassign [ngspice_in extracted.step $text 1] folder log
+    foreach name {peak start final} {
+        if {![regexp "\\m$name\\s*=\\s*(\\S+)" $log -> $name] || ![string is double -strict [set $name]]} {
+            error "no $name in the step run"
+        }
+    }
+    if {![regexp {\mpeak\s*=\s*\S+\s+at=\s*(\S+)} $log -> peak_time]} {
+        error "no time of the peak in the step run"
+    }
+    second_order [expr {($peak - $final) / ($final - $start)}] [expr {$peak_time - 1.0005e-6}]
+}
+
+# A crossover off by a factor of 2 lies far outside 15 % and moves this
+# loop's margin by 18 degrees or more, and a loop sensed with the wrong sign
+# fails in probe::margins. The hand model leaves out the tail node, the
+# input gates' capacitance that the probe feeds from out and the wiring's
+# resistance, and at tt it reads 2 degrees above the probe, so 5 degrees
+# and 15 % leave it room without letting either error through.
+proc agrees {what pm fc other_pm other_fc} {
+    if {abs($pm - $other_pm) < 5 && max($fc, $other_fc) / min($fc, $other_fc) < 1.15} {
+        return ok
+    }
+    format "probe %.1f deg at %.3g Hz, %s %.1f deg at %.3g Hz" $pm $fc $what $other_pm $other_fc
+}
+
+test probe-extracted-fingers {both fingers of each input device are found on the extraction's pieces} -body {
+    set devices [extracted_devices [extracted_amp]]
+    set found {}
+    foreach {gate drain} {inm a inp b} {
+        set indices [probe::fingers $devices $gate tail]
+        set on_pieces 0
+        foreach index $indices {
+            lassign [lindex $devices $index 2] drain_net gate_net source_net
+            if {[probe::base $drain_net] ne $drain} {
+                error "finger [lindex $devices $index 0] on $gate drains into $drain_net"
+            }
+            if {[string match *__* $gate_net] || [string match *__* $source_net]} {
+                set on_pieces 1
+            }
+        }
+        lappend found [probe::count $devices $indices] $on_pieces
+    }
+    set found
+} -result {2 1 2 1}
+
+test probe-extracted-finger-lost {the extraction with one sensing finger's gate moved off inm fails} -body {
+    set netlist [extracted_amp]
+    set devices [extracted_devices $netlist]
+    set lost [lindex $devices [lindex [probe::fingers $devices inm tail] end] 0]
+    set channel [open $netlist]
+    set lines [split [read $channel] \n]
+    close $channel
+    set edited 0
+    set lines [lmap line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] eq $lost} {
+            incr edited
+            set line [join [lreplace $words 2 2 stray] " "]
+        }
+        set line
+    }]
+    if {$edited != 1} {
+        error "finger $lost is on $edited lines"
+    }
+    set copy [file join $::root build tests probe finger_lost.spice]
+    file mkdir [file dirname $copy]
+    set channel [open $copy w]
+    puts -nonewline $channel [join $lines \n]
+    close $channel
+    probe_extracted $copy
+} -returnCodes error -result {found 1 input fingers for probe, and the schematic has 2}
+
+test probe-extracted-hand {the probe on the extracted amplifier agrees with the hand value} -body {
+    lassign [extracted_loop] pm fc
+    agrees hand $pm $fc {*}[hand_extracted [extracted_amp]]
+} -result ok
+
+test probe-extracted-step {the probe on the extracted amplifier agrees with its step response} -body {
+    lassign [extracted_loop] pm fc
+    agrees step $pm $fc {*}[extracted_step [extracted_amp]]
+} -result ok
+
+test wiring-sums {wiring counts a net's pieces either way round, and not a cap within the net} -body {
+    set devices {{Cw1 "" {a__1 vss} {1e-15}} {Cw2 "" {vss a} {2e-15}} {Cw3 "" {b__2 a} {4e-15}} {Cw4 "" {a a__3} {8e-15}}}
+    lmap total [list [wiring $devices a] [wiring $devices a b] [wiring $devices {a b} vss]] {
+        format %.0f [expr {$total * 1e15}]
+    }
+} -result {7 4 3}
+
+test wiring-garbled {a wiring capacitor whose value is no number fails} -body {
+    wiring {{Cw1 "" {a vss} {1f}}} a
+} -returnCodes error -result {capacitor Cw1 has the value "1f"}
+
+test amp-roles-missing {an extraction without one of the amplifier's devices fails} -body {
+    amp_roles {{X1 sg13_hv_pmos {a inm__1 tail vdd} {}} {X2 sg13_hv_pmos {b inp tail__2 vdd} {}}}
+} -returnCodes error -result {the extraction has no diode device}
+
+test second-order-flat {a step with no overshoot is no second-order response} -body {
+    second_order 0.0
+} -returnCodes error -result {a step overshoot of 0.0 is no second-order response}
+
+test agrees-limits {margins 5 degrees apart, or crossovers 15 % apart, do not agree} -body {
+    list [agrees hand 45 1e6 49.9 1.149e6] [agrees hand 45 1.149e6 40.1 1e6] \
+        [agrees hand 45 1e6 50.1 1e6] [agrees hand 50.1 1e6 45 1e6] \
+        [agrees hand 45 1e6 45 1.151e6] [agrees hand 45 1.151e6 45 1e6] [agrees hand 45 2e6 45 1e6]
+} -result {ok ok {probe 45.0 deg at 1e+06 Hz, hand 50.1 deg at 1e+06 Hz} {probe 50.1 deg at 1e+06 Hz, hand 45.0 deg at 1e+06 Hz} {probe 45.0 deg at 1e+06 Hz, hand 45.0 deg at 1.15e+06 Hz} {probe 45.0 deg at 1.15e+06 Hz, hand 45.0 deg at 1e+06 Hz} {probe 45.0 deg at 2e+06 Hz, hand 45.0 deg at 1e+06 Hz}}
 
 cleanupTests
