@@ -494,7 +494,7 @@ test probe-extracted-finger-lost {the extraction with one sensing finger's gate 
     puts -nonewline $channel [join $lines \n]
     close $channel
     probe_extracted $copy
-} -returnCodes error -result {found 1 input fingers for probe, and the schematic has 2}
+} -returnCodes error -result {found 1 fingers for probe, and the schematic has 2}
 
 test probe-extracted-hand {the probe on the extracted amplifier agrees with the hand value} -body {
     lassign [extracted_loop] pm fc
