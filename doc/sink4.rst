@@ -11,8 +11,8 @@ every output carries 16 times IREF whatever its load voltage (Design and impleme
 a high precision and wide range adjustable LED drive controller, section 3.1).
 
 The unit finger, the amplifiers, the cascode and the bias were sized in
-doc/sink4_sizing.rst. This manual describes the circuit as netlisted and its
-schematic-level results.
+doc/sink4_sizing.rst. This manual describes the circuit as netlisted, its layout and its results on the
+schematic and on the extracted layout.
 
 Ports
 -----
@@ -276,40 +276,60 @@ reference_ratio (mc.ratio_error_pct, 3 sigma about the mean within plus and minu
 1 %, from the second review's case 2) and the stretch row line_regulation
 (supply.line_pct at most 0.5 %).
 
-Schematic-level results
------------------------
+Results
+-------
 
 Every row is simulated at tt (3.3 V, 27 C), ss (2.7 V, -40 C, resistors and capacitors
 worst) and ff (3.6 V, 125 C, best), and at every temperature and supply that the row
-names. The Monte Carlo rows run 40 mismatch samples at tt. The figures come from
-``signoff run signoff/sink4.toml`` at commit 436f739, the netlist of library cells above,
-which ends in SIGNOFF OPEN: every schematic item passes, and the extracted items wait for
-the layout. The loop rows run at every corner, temperature and supply, and the channel
-loop also at vout 0.35, 1.0 and 3.3 V with cload 10 pF and 1 nF (162 runs). Later commits
-changed layouts and tests but not the netlist.
+names. The Monte Carlo rows run 40 mismatch samples at tt. The loop rows run at every
+corner, temperature and supply, and the channel loop also at vout 0.35, 1.0 and 3.3 V with
+cload 10 pF and 1 nF (162 runs).
 
-===================== ==================== =========== ========================= ==========
-Row                   Limit                Worst       Where                     Status
-===================== ==================== =========== ========================= ==========
-mismatch_12           3 sigma within 2.5 % -1.120 %    tt, 40 samples            met
-mismatch_23           3 sigma within 2.5 % 1.250 %     tt, 40 samples            met
-mismatch_34           3 sigma within 2.5 % -1.080 %    tt, 40 samples            met
-mismatch_41           3 sigma within 2.5 % 1.053 %     tt, 40 samples            met
-ratio_error           within 1 %           -0.030 %    ff, 125 C, 2.7 V          met
-compliance            at most 1 %          0.478 %     ff, -40 C, 3.3 V          met
-ratio_drift           at most 1 %          0.007 %     ff, 2.7 V                 met
-quiescent             at most 300 uA       242.6 uA    ff, -40 C                 met
-reference_ratio       3 sigma within 1 %   0.493 %     tt, 40 samples            met
-line_regulation       at most 0.5 %        0.0035 %    ff, 125 C                 met
-phase_margin_channel  at least 50 deg      60.89 deg   ff, -40 C, 2.7 V, 3.3 V,  met
-                                                       10 pF
-phase_margin_refer.   at least 50 deg      80.26 deg   ff, -40 C, 2.7 V          met
-power_up              at most 1 %          0.019 %     ss                        met
-settling (stretch)    at most 5 us         1.32 us     ff                        met
-area (stretch)        at most 60000 um2    not run     no layout yet             open
-===================== ==================== =========== ========================= ==========
+The schematic column comes from ``signoff run signoff/sink4.toml`` at commit 436f739,
+before the configuration named the layout. Its loop bench broke the channel loops at their
+sensing inputs. The extracted column comes from the same command at commit 4642a22, which
+judges every row on the RC-extracted layout and ends with every row met. The layout of
+that run had no guard rings yet (see Layout).
 
-The compliance error is set by impact ionisation in the cascode. From 0.35 V to 2.2 V
+===================== ==================== =========== =========== ===========================
+Row                   Limit                Schematic   Extracted   Where (extracted)
+===================== ==================== =========== =========== ===========================
+mismatch_12           3 sigma within 2.5 % -1.120 %    0.906 %     tt, 40 samples
+mismatch_23           3 sigma within 2.5 % 1.250 %     0.854 %     tt, 40 samples
+mismatch_34           3 sigma within 2.5 % -1.080 %    1.015 %     tt, 40 samples
+mismatch_41           3 sigma within 2.5 % 1.053 %     -1.238 %    tt, 40 samples
+ratio_error           within 1 %           -0.030 %    0.364 %     ff, 125 C, 3.6 V
+compliance            at most 1 %          0.478 %     0.456 %     ff, -40 C, 3.3 V
+ratio_drift           at most 1 %          0.007 %     0.024 %     ss, 3.6 V
+quiescent             at most 300 uA       242.6 uA    240.8 uA    ff, -40 C
+reference_ratio       3 sigma within 1 %   0.493 %     0.932 %     tt, 40 samples
+line_regulation       at most 0.5 %        0.0035 %    0.0033 %    ff
+phase_margin_channel  at least 50 deg      60.89 deg   59.98 deg   ff, -40 C, 2.7 V, 3.3 V,
+                                                                   10 pF
+phase_margin_refer.   at least 50 deg      80.26 deg   78.53 deg   ff, -40 C, 2.7 V
+power_up              at most 1 %          0.019 %     0.028 %     tt
+settling (stretch)    at most 5 us         1.32 us     1.85 us     ss
+area (stretch)        at most 60000 um2    no layout   377485 um2  box of sink4
+===================== ==================== =========== =========== ===========================
+
+Every row is met on the extracted layout except the stretch row area. A mismatch figure
+is the larger of mean plus and mean minus three sigma, so its sign is that of the side
+that sets it.
+
+The wiring term of the ratio error is +0.25 to +0.36 % over the whole grid, against -0.01
+to -0.03 % on the schematic, and the same in all four channels. The devices are the same
+in both netlists, so the term is the extracted wiring's. It moves the mean of the
+reference_ratio figure to about +0.34 %, so that row's mean plus three sigma reads 0.93 %
+against its 1 %. The pairwise mismatch reads 0.85 to 1.24 % extracted and 1.05 to 1.25 %
+on the schematic. A sigma from 40 samples has a standard error of about 11 %, so the two
+agree. Where both loops are least (ff, -40 C, 2.7 V, 3.3 V, 10 pF), the break at the
+cascode reads 61.56 degrees on the schematic and 59.98 degrees extracted
+(``signoff sim signoff/sink4.toml loop`` at that point, before and after the layout was
+named). Settling is least fast at ss extracted (1.85 us) and at ff on the schematic
+(1.32 us).
+
+The rest of this section describes the schematic run. The compliance error is set by
+impact ionisation in the cascode, on the schematic and extracted alike. From 0.35 V to 2.2 V
 every channel stays within 0.005 % of 2 mA. Above that the cascode's substrate current,
 which enters through the output pin, adds to the channel current, most at -40 C. At ff,
 -40 C, 3.6 V a channel carries 2.0056 mA at 3.0 V and 2.0152 mA at 3.3 V, so the 3.3 V
