@@ -61,7 +61,7 @@ proc planted {patch table cell} {
     return [list $clean $faulty]
 }
 
-foreach patch {end_dummy.patch ring_segment.patch ring_two_sides.patch tie_row_gap.patch cmim_frame.patch rppd_end_dummy.patch} {
+foreach patch [lsort [glob -tails -directory [file join $root tests faults] *.patch]] {
     test header-$patch "$patch says first that it is a deliberate test bug" {
         set channel [open [file join $root tests faults $patch]]
         set first [gets $channel]
