@@ -30,8 +30,8 @@ Findings DR1 to DR10
        carries 2.4 mA there, and 60 um carries 2.90 mA. The compliance bench of
        ``signoff run signoff/sink4.toml`` (commit 436f739) gives 0.309 % at ss, 125 C,
        2.7 V on the schematic, and 0.478 % at worst (ff, -40 C, set by the
-       cascode's impact ionisation at 3.3 V, doc/sink4.rst). The extracted item waits for
-       the layout: row ``sink4:spec:compliance``.
+       cascode's impact ionisation at 3.3 V, doc/sink4.rst). On the extracted sink
+       (commit 4642a22) it is 0.456 % at worst (ff, -40 C, 3.3 V).
    * - DR2
      - high
      - A 1 pF Miller capacitor on the reference amplifier, driving the 6 pF gate line,
@@ -48,8 +48,9 @@ Findings DR1 to DR10
        ``signoff run signoff/sink4.toml`` (commit 436f739) the reference loop's margin is
        80.3 degrees (ff, -40 C, 2.7 V) at worst over tt, ss and ff at every temperature
        and supply, and the enable bench settles within 1.32 us (ff, 125 C). The ff corner with wcs
-       resistors is a crossing, not run (``unbuilt:sink4:corner_crossings``). The extracted
-       item waits for the layout: row ``sink4:spec:phase_margin_reference``.
+       resistors is a crossing, not run (``unbuilt:sink4:corner_crossings``). On the
+       extracted sink (commit 4642a22) the reference margin is 78.5 degrees and settling
+       1.85 us (ss) at worst.
    * - DR3
      - high
      - A unit's gds/I is about 4 per volt, so 2 mV of drop on a shared strap moves a
@@ -62,13 +63,14 @@ Findings DR1 to DR10
        whose widths follow their current. The extracted systematic ratio is held by the
        rows mirror_ic_ratio, mirror_cc_ratio and pair_ratio of
        ``signoff run signoff/rebar.toml`` (worst 0.17 %, 0.32 % and 0.06 % at ss, limit
-       0.5 %). The sink's layout senses each drain by its own line and returns the
-       sources through one strap (doc/sink4.rst, Layout). Outside CI,
-       ``signoff sim signoff/sink4_extracted.toml compliance`` on the extracted sink
-       gives ratio_error 0.25 to 0.36 % over the three corners' grids (commit 37eb06b),
-       against -0.01 to -0.03 % on the schematic, so the wiring term is about +0.3 %.
-       Rows ``sink4:spec:ratio_error``, ``unbuilt:sink4:extracted_resim`` and
-       ``unbuilt:sink4:ratio_cross_check`` stay open.
+       0.5 %). The sink's layout senses each drain by its own line, returns the array's
+       sources through one strap to the VSS pin, and keeps the amplifiers', bias's and
+       divider's VSS off that strap up to the pin (doc/sink4.rst, Layout).
+       ``signoff run signoff/sink4.toml`` at commit 4642a22 judges every row on the
+       extracted sink and meets them all: ratio_error 0.25 to 0.36 % over the grid,
+       against -0.01 to -0.03 % on the schematic, so the wiring term is +0.25 to +0.36 %,
+       the same in all four channels, and compliance 0.456 % at worst. The independent
+       DC sweep of the extracted netlist is not written (``unbuilt:sink4:ratio_cross_check``).
    * - DR4
      - medium
      - The NMOS mirror load adds nearly as much offset as the PMOS pair, so the offset
@@ -79,8 +81,7 @@ Findings DR1 to DR10
        10 um load, 0.553 mV with a 14 um x 28 um load, whose headroom at sf, 125 C is
        0.335 V. The 40-sample mc bench of ``signoff run signoff/sink4.toml`` (commit
        436f739) gives three-sigma pairwise mismatch of 1.05 to 1.25 % on the schematic,
-       inside the 1.7 % budget. The extracted items wait for the layout: rows
-       ``sink4:spec:mismatch_12`` to ``sink4:spec:mismatch_41``.
+       inside the 1.7 % budget, and the extracted sink (commit 4642a22) 0.85 to 1.24 %.
    * - DR5
      - high
      - An analog configuration with no binding row ends in SIGNOFF FAIL, and a ring cell
@@ -97,13 +98,20 @@ Findings DR1 to DR10
        finger and prints a wrong phase margin.
      - The probe matches the name before "__", requires the schematic's finger count and
        fails otherwise.
-     - ``bench/sink4/probe.tcl`` matches nets up to "__", counts the input fingers
-       against the schematic and fails on any other count. tests/probe.test runs it on a
-       two-finger fixture written with RC-style net pieces: 66 degrees by hand from its
-       poles, read within 2 degrees, and within 3 degrees of the margin from the
-       overshoot of a step; a fixture with one finger fewer fails. The fixture's
-       extracted form from a real layout, and the probe on the extracted sink, wait for
-       the layout (``unbuilt:sink4:layout``).
+     - ``bench/sink4/probe.tcl`` matches nets up to "__", counts the fingers it breaks
+       at against the schematic and fails on any other count. tests/probe.test runs it on
+       a two-finger fixture written with RC-style net pieces (66 degrees by hand from its
+       poles, read within 2 degrees, and within 3 degrees of a step's overshoot) and on
+       the channel amplifier sink4_amp laid out from the library and extracted with "rc"
+       by ``signoff run signoff/sink4_amp.toml --only pex``, as a follower with 1 pF: the
+       probe finds both fingers of each input device and reads 44.5 degrees, the hand
+       calculation from the operating point 46.5 degrees and the step 44.2 degrees, held
+       within 5 degrees and 15 % in crossover. A copy with one finger fewer fails. On the
+       extracted sink the probe finds every finger it breaks at in every run of
+       ``signoff run signoff/sink4.toml`` (commit 4642a22). There the channel loops are
+       broken at their cascodes' gates, not at the sensing input, because the array's
+       return raises XR with each channel's current and closes a second path through the
+       amplifier's other input (doc/sink4.rst, Testbenches).
    * - DR7
      - medium
      - CI time. The work totals about 45 to 50 CPU minutes, and a later machine may have
@@ -113,7 +121,9 @@ Findings DR1 to DR10
      - .ci/run prints the number of ngspice runs of every bench and the whole run's
        time. Each rebar bench is one operating point a corner. Every sink4 bench prints
        its points: DC sweeps of 19 to 34 points, AC analyses of 15 points a decade, one
-       injection a loop at an amplifier input gate, and transient steps held to a count.
+       injection a loop at a gate (the cascodes' for the channel loops, the sensing input
+       for the reference loop), each loop run probing only the loops of its own row, and
+       transient steps held to a count.
        The time is printed, not gated.
    * - DR8
      - medium
@@ -169,8 +179,8 @@ These cases came from a reading of the plan and the specification, without simul
        channel-to-reference ratio error, and the project's row reference_ratio holds it
        to plus and minus 1 % as mean plus and minus 3 sigma. ``signoff run
        signoff/sink4.toml`` (commit 436f739, 40 samples at tt) gives -0.49 % to +0.49 % on
-       the schematic. The extracted item waits for the layout: row
-       ``sink4:spec:reference_ratio``.
+       the schematic. On the extracted sink (commit 4642a22) the mean moves by the wiring
+       term to about +0.34 % and the figure reads -0.26 % to +0.93 %, inside the row.
    * - 2
      - The bias has a stable zero-current state. Every binding row starts from a DC
        operating point, and a sink whose bias stays dead after EN rises shows a settling
@@ -186,5 +196,4 @@ These cases came from a reading of the plan and the specification, without simul
        tied to it. The project's row power_up holds the largest final error to 1 %. In
        ``signoff run signoff/sink4.toml`` (commit 436f739) it is 0.019 % (ss) at worst on the
        schematic, and tests/sink4_bench.test shows that a stand-in channel that never
-       arrives reads 99.996 %. The extracted item waits for the layout: row
-       ``sink4:spec:power_up``.
+       arrives reads 99.996 %. On the extracted sink (commit 4642a22) it is 0.028 % (tt).

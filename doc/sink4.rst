@@ -559,9 +559,13 @@ Wiring follows finding DR3 as follows.
 * The reference strap is only as tall as its label, so RSET's current comes up to it from
   below and the amplifiers' sense line leaves it upward. In the lower channel XR has two
   tracks, one from RSET and one for the inp inputs of amplifiers 3 and 4.
-* The source strap (VSS) runs on Metal4 at its full 29.5 um width through both channels
-  and straight down to the VSS port at the lower edge, so every finger's source returns
-  through the same strap. The gate strap (VG) runs through both channels likewise.
+* The source strap (VSS) runs on Metal4 at its full 29.5 um width straight down to the
+  VSS port at the lower edge, so every finger's source returns through the same strap.
+  The VSS tracks of both channels, which the amplifiers, the bias, the divider and the
+  switch rows use, do not tap it. They meet on a 1 um riser right of the array, which
+  runs down to the lower edge and joins the strap's trunk at the port by a Metal3 run,
+  so the output currents' drop along the strap does not reach the divider's low end
+  through the metal. The gate strap (VG) runs through both channels.
 * The tracks carry 1 um of Metal3. VSS is 4 um wide in both channels and VDD 2 um.
 
 The ports are labelled on Metal4 at the lower ends of their trunks, along the lower edge
@@ -589,9 +593,8 @@ Three block configurations check the layouts with ``--only drc,lvs,pex``:
 ``signoff/sink4_amp_ref.toml`` and ``signoff/sink4_bias.toml`` against the subcircuits that
 ``make`` copies from build/spice/sink4.spice into build/amp/sink4_amp_ref.spice and
 build/bias/sink4_bias.spice, and ``signoff/sink4_layout.toml`` against the whole of
-build/spice/sink4.spice. ``signoff/sink4.toml`` does not name the layout yet, so no row of
-the sink is judged on the extracted netlist and the items ``unbuilt:sink4:layout`` and
-``unbuilt:sink4:extracted_resim`` stay in signoff/pending. At commit a183fa7, from
+build/spice/sink4.spice. ``signoff/sink4.toml`` names the same layout, so its runs check
+DRC, LVS and extraction of the whole sink before the benches. At commit a183fa7, from
 an empty build folder, ``make`` and then each of these runs gave the results below for the
 two blocks, whose layouts have not changed since. The sink's row is from the same runs at
 commit 37eb06b, from an empty build folder. An earlier run at commit 2709d50, whose layout
@@ -611,6 +614,25 @@ sink4          no violation   413 devices,     6887 fF and 6114 resistors of wir
 DRC is the kit's KLayout deck without the density and antenna rules. The sink's area is
 376,047 um2 (sink4.area_um2), and its box in Magic is 784.24 um x 478.24 um.
 
+Two planted faults in tests/faults are [[fault]] entries of ``signoff/sink4.toml``, each
+applied by signoff to a copy of the project and built by ``make``.
+
+================== ====== ==================================================================
+Fault              Fails  Change
+================== ====== ==================================================================
+fault_amp_short    LVS    a Metal3 bar with a via3 at each end joins xa1's inm takeoff
+                          (D1_sense) to its out takeoff (G1) below the block
+fault_well_spacing DRC    a 1 um NWell strip along the top of xa2's input-pair well ends
+                          0.61 um from xa1's current-source well (NW.b, 0.62 um, both
+                          wells on VDD)
+================== ====== ==================================================================
+
+The amplifiers' wells lie at least 20 um inside their boxes, so no placement of a block
+brings two wells within 0.62 um without overlapping its neighbour, and the well fault
+extends one well instead. ``signoff run signoff/sink4.toml --only faults,lock`` at commit
+c6fd00e caught both, with LVS reporting 39 nets against the schematic's 40 and DRC one
+NW.b pair.
+
 Output path after extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -623,8 +645,8 @@ missed the compliance limit by far (the before columns below). The cascodes now 
 the array, their tracks are sized for 2 mA, and every via on the path is a row of bars
 across the whole crossing.
 
-``signoff/sink4_extracted.toml`` is signoff/sink4.toml with the layout named and
-ngspice's KLU solver. CI does not run it. At commit 2709d50, after ``make``, two runs at
+These runs used ``signoff/sink4_extracted.toml``, then a copy of signoff/sink4.toml with
+the layout named and ngspice's KLU solver, since removed. At commit 2709d50, after ``make``, two runs at
 the cascode's hardest points gave the figures below, and the same runs at commit 37eb06b
 from an empty build folder gave the same.
 
@@ -655,8 +677,6 @@ tt     0.32 to 0.42 % 0.28 to 0.32 %
 ss     0.29 to 0.39 % 0.25 to 0.29 %
 ff     0.35 to 0.46 % 0.33 to 0.36 %
 ====== ============== ================
-
-The other benches of the sink were not run on the extracted netlist.
 
 Known gaps of the layout:
 
