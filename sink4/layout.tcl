@@ -104,9 +104,13 @@ if {[catch {
     set riser_pitch 300
     set edges {}
 
-    # output array at the origin, the risers between the channels right of it
+    # A guard ring lies this far from its block at most, with its tie tab.
+    set ring_room 300
+
+    # output array at the origin in its ring, the risers between the
+    # channels right of it
     wire::place sink4_array xarray 0 0
-    lassign [wire::bounds xarray] array_left array_bottom array_right array_top
+    lassign [wire::ring array VSS [list [wire::bounds xarray]]] array_left array_bottom array_right array_top
     set risers {VDD pbias VDREF G1 G2 XR D3_sense D4_sense VSS}
     set x [expr {$array_right + $gap + $riser_pitch / 2}]
     foreach net $risers {
@@ -162,6 +166,8 @@ if {[catch {
     # move the divider's low end and so VDREF and XR with each channel's
     # current, a path round every channel loop that does not pass its input.
     wire::takeoff xarray VSS source VSS both
+    wire::tie array source top
+    wire::tie array source bottom
     foreach net $risers {
         wire::tap riser.$net up.$net
         wire::tap riser.$net low.[expr {$net eq "XR" ? "XR_sense" : $net}]
@@ -169,30 +175,34 @@ if {[catch {
 
     # Channel amplifiers 1 and 2 and the reference amplifier sit over the
     # upper channel, amplifiers 3 and 4 and the bias beside the array over
-    # the lower one. Every block's ports are on its lower edge.
+    # the lower one. Every block's ports are on its lower edge. Each block
+    # has a ring of its own, tied to its channel's VSS track through the
+    # block's vss trunk.
+    set lower_top [expr {$array_bottom - $gap}]
     set channel_pins {inp XR inm D%1$s_sense out G%1$s pbias pbias vdd VDD vss VSS}
     set busy {}
     foreach {use cell side bottom connections} [list \
         xa1 sink4_amp left $upper_top [format $channel_pins 1] \
         xa2 sink4_amp left $upper_top [format $channel_pins 2] \
         xar sink4_amp_ref right $upper_top {inp XR inm VDREF out VG pbias pbias vdd VDD vss VSS} \
-        xa3 sink4_amp left $array_bottom [format $channel_pins 3] \
-        xa4 sink4_amp left $array_bottom [format $channel_pins 4] \
-        xbias sink4_bias right $array_bottom {pbias pbias core core kick kick enb ENB vdd VDD vss VSS}] {
+        xa3 sink4_amp left $lower_top [format $channel_pins 3] \
+        xa4 sink4_amp left $lower_top [format $channel_pins 4] \
+        xbias sink4_bias right $lower_top {pbias pbias core core kick kick enb ENB vdd VDD vss VSS}] {
         if {![dict exists $edges $side $bottom]} {
             dict set edges $side $bottom [expr {$side eq "left" ? $zone_left : $zone_right}]
         }
         set edge [dict get $edges $side $bottom]
         lassign [dict get $wire::cells $cell box] x0 y0 x1
-        set y [expr {$bottom + $gap - $y0}]
+        set y [expr {$bottom + $gap + $ring_room - $y0}]
         if {$side eq "left"} {
-            set x [expr {$edge - $block_gap - $x1}]
-            dict set edges $side $bottom [expr {$x + $x0}]
+            set x [expr {$edge - $block_gap - $ring_room - $x1}]
+            dict set edges $side $bottom [expr {$x + $x0 - $ring_room}]
         } else {
-            set x [expr {$edge + $block_gap - $x0}]
-            dict set edges $side $bottom [expr {$x + $x1}]
+            set x [expr {$edge + $block_gap + $ring_room - $x0}]
+            dict set edges $side $bottom [expr {$x + $x1 + $ring_room}]
         }
         wire::place $cell $use $x $y
+        wire::ring $use VSS [list [wire::bounds $use]]
         set channel [expr {$bottom == $upper_top ? "up" : "low"}]
         foreach {port net} $connections {
             wire::takeoff $use $port $use.$port $net down
@@ -206,6 +216,7 @@ if {[catch {
                 lappend busy [list [expr {$x0 - 100}] [expr {$x1 + 100}]]
             }
         }
+        wire::tie $use $use.vss bottom
     }
 
     # The cascodes sit under the array, so each channel's drain strap comes
@@ -237,22 +248,36 @@ if {[catch {
 
     # lower row: switches and resistors from the left, clear of the zone
     # and of the blocks' ports
-    set left [expr {min([dict get $edges left $upper_top], [dict get $edges left $array_bottom])}]
+    # The resistors share one ring round both cells and their trunks, so
+    # they sit lower by its room and clear of the zone by as much.
+    set left [expr {min([dict get $edges left $upper_top], [dict get $edges left $lower_top])}]
     set edge [expr {min($top, [lindex [wire::bounds xcascodes] 1])}]
-    foreach {cell use connections} {
-        sink4_switch_n xswitch_n {DKICK pbias GKICK kick SKICK VSS DPULL kick GPULL core SPULL VSS
+    set resistors {}
+    foreach {cell use ringed connections} {
+        sink4_switch_n xswitch_n 0 {DKICK pbias GKICK kick SKICK VSS DPULL kick GPULL core SPULL VSS
             DCORE core GCORE ENB SCORE VSS DHOLD kick GHOLD ENB SHOLD VSS DINV ENB GINV EN SINV VSS
             DVG VG GVG ENB SVG VSS DG1 G1 GG1 ENB SG1 VSS DG2 G2 GG2 ENB SG2 VSS
             DG3 G3 GG3 ENB SG3 VSS DG4 G4 GG4 ENB SG4 VSS VSS VSS}
-        sink4_switch_p xswitch_p {DINV ENB GINV EN SINV VDD DPBIAS pbias GPBIAS EN SPBIAS VDD NW VDD}
-        sink4_rset xrset {SET_A VREF SET_B XR VSS VSS}
-        sink4_rdiv xrdiv {TOP_A VREF TOP_B VDREF LOW_A VDREF LOW_B VSS VSS VSS}
+        sink4_switch_p xswitch_p 0 {DINV ENB GINV EN SINV VDD DPBIAS pbias GPBIAS EN SPBIAS VDD NW VDD}
+        sink4_rset xrset 1 {SET_A VREF SET_B XR VSS VSS}
+        sink4_rdiv xrdiv 1 {TOP_A VREF TOP_B VDREF LOW_A VDREF LOW_B VSS VSS VSS}
     } {
-        set left [expr {[lower_cell $cell $use $left $top $connections \
-            [list $zone_left $zone_right] $busy] + $gap}]
+        set room [expr {$ringed ? $ring_room : 0}]
+        if {$ringed && ![llength $resistors]} {
+            incr left $ring_room
+        }
+        set right [lower_cell $cell $use $left [expr {$top - $room}] $connections \
+            [list [expr {$zone_left - $room}] $zone_right] $busy]
+        if {$ringed} {
+            lassign [wire::bounds $use] - bottom - high
+            lappend resistors [wire::bounds $use] [list $right $bottom $right $high]
+        }
+        set left [expr {$right + $gap}]
         set edge [expr {min($edge, [lindex [wire::bounds $use] 1])}]
     }
-    set edge [expr {$edge - $gap}]
+    set edge [expr {min($edge, [lindex [wire::ring resistors VSS $resistors] 1]) - $gap}]
+    wire::tie resistors xrset.VSS top
+    wire::tie resistors xrdiv.VSS top
     foreach trunk [dict keys $wire::trunks] {
         lassign [split $trunk .] use net
         if {$use in {xswitch_p xswitch_n xrset xrdiv xcascodes} && ![string match OUT* $net]} {

@@ -45,6 +45,7 @@ proc wire::reset {} {
     variable claims {}
     variable trunks {}
     variable tracks {}
+    variable rings {}
 }
 wire::reset
 
@@ -425,6 +426,89 @@ proc wire::drop {use port name} {
     lassign $label - - y0 - y1
     foreach layer {via2 via3} {
         rebar::Bars $layer [expr {$left + 20}] $y0 [expr {$right - 20}] $y1 x
+    }
+    reach $name $y0 $y1
+}
+
+# A guard ring of p+ substrate ties round the boxes given, from the
+# library's ring leaves. Its net is reached only through wire::tie.
+proc wire::ring {name net boxes} {
+    variable rings
+    if {[dict exists $rings $name]} {
+        error "ring $name is given twice"
+    }
+    if {![llength $boxes]} {
+        error "ring $name goes round nothing"
+    }
+    lassign [lindex $boxes 0] left bottom right top
+    foreach box $boxes {
+        lassign $box x0 y0 x1 y1
+        set left [expr {min($left, $x0)}]
+        set bottom [expr {min($bottom, $y0)}]
+        set right [expr {max($right, $x1)}]
+        set top [expr {max($top, $y1)}]
+    }
+    set thickness $rebar::family::ring::thickness
+    lassign [rebar::ring $name p [list $left $bottom $right $top]] x0 y0 x1 y1
+    dict set rings $name [dict create net $net outer [list [expr {$x0 - $thickness}] \
+        [expr {$y0 - $thickness}] [expr {$x1 + $thickness}] [expr {$y1 + $thickness}]]]
+    return [dict get $rings $name outer]
+}
+
+proc wire::Ring {name} {
+    variable rings
+    if {![dict exists $rings $name]} {
+        error "no ring $name"
+    }
+    dict get $rings $name
+}
+
+# A Metal1 tab outside the ring's top or bottom side, under a crossing
+# trunk, with a stack of vias up to it. The vias keep off the ring leaves,
+# whose contacts fill the middle of the side. The tab laps 0.15 um onto the
+# side's plain Metal1 edge.
+proc wire::tie_shapes {outer side left right} {
+    lassign $outer outer_left outer_bottom outer_right outer_top
+    if {$left < $outer_left || $right > $outer_right} {
+        error [format "a tie from %.2f to %.2f um lies off the ring, which runs from %.2f to %.2f um" \
+            {*}[lmap value [list $left $right $outer_left $outer_right] {expr {$value / 100.0}}]]
+    }
+    switch -- $side {
+        bottom {
+            set y0 [expr {$outer_bottom - 60}]
+            set lap [list $outer_bottom [expr {$outer_bottom + 15}]]
+        }
+        top {
+            set y0 $outer_top
+            set lap [list [expr {$outer_top - 15}] $outer_top]
+        }
+        default {error "a ring is tied on its top or bottom side, not \"$side\""}
+    }
+    set y1 [expr {$y0 + 60}]
+    list [list metal1 $left [expr {min($y0, [lindex $lap 0])}] $right [expr {max($y1, [lindex $lap 1])}]] \
+        [list metal2 $left $y0 $right $y1] [list metal3 $left $y0 $right $y1]
+}
+
+proc wire::tie {ring name side} {
+    set trunk [Trunk $name]
+    set ring [Ring $ring]
+    if {[dict get $trunk net] ne [dict get $ring net]} {
+        error "trunk $name of [dict get $trunk net] ties a ring of [dict get $ring net]"
+    }
+    set left [dict get $trunk left]
+    set right [dict get $trunk right]
+    set shapes [tie_shapes [dict get $ring outer] $side $left $right]
+    foreach shape $shapes {
+        lassign $shape layer
+        if {$layer eq "metal3"} {
+            paint [dict get $trunk net] {*}$shape
+        } else {
+            rebar::Paint {*}$shape
+        }
+    }
+    lassign [lindex $shapes end] - - y0 - y1
+    foreach layer {via1 via2 via3} {
+        rebar::Bars $layer [expr {$left + 20}] [expr {$y0 + 15}] [expr {$right - 20}] [expr {$y1 - 15}] x
     }
     reach $name $y0 $y1
 }

@@ -220,3 +220,48 @@ proc rebar::family::ring::tie_rows {plan} {
     }
     rebar::TieRows [dict get $plan inside]
 }
+
+# A closed ring of the ring leaves drawn in the edit cell round a box
+# (lambda) of placed cells, at least the ring's clearance from it, its uses
+# named after name. Each side is one arrayed use of the edge leaf. The
+# inner box keeps its lower left corner and grows up and right to whole
+# edges; it is returned.
+proc rebar::ring {name tie box} {
+    namespace upvar ::rebar::family::ring ties ties edge edge thickness thickness clearance clearance
+    if {![dict exists $ties $tie]} {
+        error "a ring ties p or n, not \"$tie\""
+    }
+    if {[catch {lassign $box x0 y0 x1 y1; expr {$x1 > $x0 && $y1 > $y0 && [llength $box] == 4}} valid]
+            || !$valid} {
+        error "a ring goes round a box of four numbers in order, not \"$box\""
+    }
+    set kind [dict get $ties $tie]
+    set left [expr {$x0 - $clearance}]
+    set bottom [expr {$y0 - $clearance}]
+    set across [expr {int(ceil(($x1 + $clearance - $left) / double($edge)))}]
+    set up [expr {int(ceil(($y1 + $clearance - $bottom) / double($edge)))}]
+    set right [expr {$left + $across * $edge}]
+    set top [expr {$bottom + $up * $edge}]
+    set outer_left [expr {$left - $thickness}]
+    set outer_bottom [expr {$bottom - $thickness}]
+    if {[dict get $kind well] ne ""} {
+        rebar::Paint [dict get $kind well] $left $bottom $right $top
+    }
+
+    set corner [dict get $kind corner]
+    rebar::Place $corner ${name}_sw $outer_left $outer_bottom
+    rebar::Place $corner ${name}_se $right $outer_bottom
+    rebar::Place $corner ${name}_ne $right $top
+    rebar::Place $corner ${name}_nw $outer_left $top
+
+    set leaf [dict get $kind edge]
+    rebar::Place $leaf ${name}_bottom $left $outer_bottom
+    array $across 1
+    rebar::Place $leaf ${name}_top $left $top
+    array $across 1
+    family::ring::PlaceTurned $leaf ${name}_left $outer_left $bottom
+    array 1 $up
+    family::ring::PlaceTurned $leaf ${name}_right $right $bottom
+    array 1 $up
+    return [list $left $bottom $right $top]
+}
