@@ -51,9 +51,11 @@ build/spice/sink4.spice: $(SINK4_TABLE) sink4/sink4.spice $(LIBRARY)
 	{ echo "* sink4: library cells written from $(SINK4_TABLE), then sink4/sink4.spice, joined by make"; \
 	  cat build/spice/sink4/*.spice sink4/sink4.spice; } > $@
 
-check-layout: layouts
-	$(TCLSH) lib/rebar/check.tcl -path mag/leaf $(TABLES:%=-table %) -table $(SINK4_TABLE) \
-	    $(REBAR_CELLS:%=build/mag/%.mag) $(SINK4_CELLS:%=build/mag/%.mag)
+# the whole sink is held to its floorplan's rings as well
+check-layout: layouts build/layout/mag/sink4.mag
+	$(TCLSH) lib/rebar/check.tcl -path mag/leaf -path build/mag -path build/amp/mag -path build/bias/mag \
+	    $(TABLES:%=-table %) -table $(SINK4_TABLE) -table sink4/layout.cells \
+	    $(REBAR_CELLS:%=build/mag/%.mag) $(SINK4_CELLS:%=build/mag/%.mag) build/layout/mag/sink4.mag
 
 unit:
 	$(TCLSH) tests/all.tcl

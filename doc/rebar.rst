@@ -237,6 +237,10 @@ middle column, and every port is labelled on its strap at the middle row.
 Guard rings are edge leaves placed along each side of the inner box with a corner leaf at
 each corner, and the tie net is labelled on a Metal1 pad over the lower left corner. A
 ring cell encloses a device, since a ring alone holds nothing for LVS to compare.
+``rebar::ring`` draws the same ring in the edit cell around a box of placed cells, for a
+layout script such as the sink's. Its inner box lies at least 1 um from the box, grown up
+and to the right to whole edges, each side is one arrayed use of the edge leaf, and it has
+no label, so the script ties it to its net.
 
 Capacitor arrays
 ~~~~~~~~~~~~~~~~
@@ -272,7 +276,7 @@ Layout check
 Shorted dummies drop out of LVS, and a ring with a gap is still one net, so neither a lost
 dummy nor an open ring shows in LVS or in the extracted netlist. ``make check-layout``
 runs ``tclsh lib/rebar/check.tcl -path mag/leaf -table cells/rebar.cells ...`` on every
-built cell, with every size table given once. It reads the built layout and its leaves,
+built cell and on the whole sink, with every size table given once. It reads the built layout and its leaves,
 finds the cell's entry in the size tables by the layout's name and works out its plan as
 the tiler and the netlister do, has Magic flatten and extract a copy in a temporary
 folder, and judges the flat paint and the extracted devices. A cell fails when:
@@ -328,6 +332,25 @@ one node for its net    Magic extracts the bulk net on more than one node
 in its own well         an n+ tie row leaves NWell anywhere, or lies in another piece of
                         NWell than the row's devices, or a p+ tie row overlaps NWell
 ======================= ===================================================================
+
+A cell that a layout script composes from placed cells, such as sink4, has an entry of
+the floorplan family, which lists its rings by the instances each one encloses. The sink's
+entry is in sink4/layout.cells. Each ring of a floorplan is matched to the closed ring of
+its kind that encloses the boxes of the most of its instances and, of equals, the fewest
+other instances. An instance's box is read from its use in the cell's own layout. The
+ring must enclose the boxes of its instances and of no other instance, and a ring that
+crosses a box does not enclose it. Its net is judged among the labels of the cell's own
+layout only, because the flat copy carries the labels of every subcell under their
+hierarchical names. The rules of one node and of the well are those above. A floorplan
+ring with no closed ring around any of its instances is not closed when some piece of tie
+diffusion of its kind spans one of them, and missing otherwise. The search for devices met
+on three sides is left out in a floorplan cell, because the ties of other cells meet most
+devices there from afar, and its plan names every ring.
+
+The sink's rings are several hundred micrometres round, so the contact reach of a piece
+larger than 20 um is found in windows of 20 um, each grown by 2 um. A distance up to 2 um
+is then exact, and a window with a larger distance, or with no contact, is measured again
+over the whole piece. The check of the sink takes about 80 s.
 
 Two tie rows that each reach a label NW and are joined only through their well pass,
 because Magic extracts the well and both ties as one node.

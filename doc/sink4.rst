@@ -379,9 +379,8 @@ out   172.02
 vss   174.02
 ===== ============
 
-The amplifier has no guard ring. The library's ring family encloses one finger or one row
-of a mirror or pair, which it tiles inside the ring cell itself, so it cannot enclose a
-block composed of placed cells. Every tiled cell carries its own substrate ties, and every
+The block has no guard ring of its own. The sink's layout draws a ring around each
+amplifier (see Whole sink). Every tiled cell carries its own substrate ties, and every
 PMOS row its own well ties, as rules LU.a and LU.b want.
 
 ``signoff/sink4_amp.toml`` checks the block alone against the sink4_amp subcircuit of
@@ -474,7 +473,9 @@ lower channel. The blocks' ports all lie on their lower edges, so each port drop
 onto its track. The cascode row sits under the lower channel, right under the array's
 drain straps. The two switch rows, RSET and the divider form a row under the lower
 channel left of it, and each of them has a trunk per net on its right that rises into the
-channel. A strip from 2 um left of the cascode row to 2 um right of the last riser is kept
+channel. The array, each amplifier, the bias block and the two resistors with their
+trunks lie in guard rings, described below, and the blocks are placed 11 um apart to
+leave room for them. A strip from 2 um left of the cascode row to 2 um right of the last riser is kept
 free of their trunks, and the lower row keeps its trunks clear of the ports that come
 down into the lower channel from above, so a trunk from above and one from below never
 share an x.
@@ -483,23 +484,23 @@ share an x.
 Cell            Instance     Place (um)        Size (um)         Area (um2)
 =============== ============ ================= ================= ============
 sink4_array     xarray       0, -5.40          81.00 x 167.00    13617
-sink4_amp       xa1          -183.40, 192.60   176.40 x 132.32   23607
-sink4_amp       xa2          -364.80, 192.60   176.40 x 132.32   23607
-sink4_amp       xa3          -183.40, -3.40    176.40 x 132.32   23607
-sink4_amp       xa4          -364.80, -3.40    176.40 x 132.32   23607
-sink4_amp_ref   xar          114.00, 192.60    254.66 x 179.02   45869
-sink4_bias      xbias        114.00, -3.40     305.44 x 67.22    20532
-sink4_cascodes  xcascodes    -12.20, -95.40    56.42 x 47.00     2677.1
-sink4_switch_n  xswitch_n    -364.80, -94.50   26.84 x 46.10     1244.6
-sink4_switch_p  xswitch_p    -311.96, -71.12   14.84 x 22.72     337.16
-sink4_rset      xrset        -284.38, -98.62   30.60 x 50.22     1539.7
-sink4_rdiv      xrdiv        -243.78, -104.62  79.56 x 56.22     4476.2
+sink4_amp       xa1          -188.00, 197.20   176.40 x 132.32   23607
+sink4_amp       xa2          -375.40, 197.20   176.40 x 132.32   23607
+sink4_amp       xa3          -188.00, -4.00    176.40 x 132.32   23607
+sink4_amp       xa4          -375.40, -4.00    176.40 x 132.32   23607
+sink4_amp_ref   xar          121.60, 197.20    254.66 x 179.02   45869
+sink4_bias      xbias        121.60, -4.00     305.44 x 67.22    20532
+sink4_cascodes  xcascodes    -12.20, -97.00    56.42 x 47.00     2677.1
+sink4_switch_n  xswitch_n    -378.40, -96.10   26.84 x 46.10     1244.6
+sink4_switch_p  xswitch_p    -325.56, -72.72   14.84 x 22.72     337.16
+sink4_rset      xrset        -294.98, -103.22  30.60 x 50.22     1539.7
+sink4_rdiv      xrdiv        -251.82, -109.22  79.56 x 56.22     4476.2
 =============== ============ ================= ================= ============
 
 Places and sizes are the boxes of the placed cells in Magic, in the sink's coordinates.
 The areas are signoff's figures (CELL.area_um2) from ``signoff run signoff/rebar.toml`` for
 the tiled cells and from the block configurations below for the blocks. The placed cells
-take 184,700 um2 of the sink's 376,000 um2. The five amplifiers alone take 140,300 um2, so
+take 184,700 um2 of the sink's 397,400 um2. The five amplifiers alone take 140,300 um2, so
 the sink cannot reach the area goal of 0.06 mm2 with these blocks.
 
 Wiring follows finding DR3 as follows.
@@ -526,7 +527,7 @@ Wiring follows finding DR3 as follows.
 * The tracks carry 1 um of Metal3. VSS is 4 um wide in both channels and VDD 2 um.
 
 The ports are labelled on Metal4 at the lower ends of their trunks, along the lower edge
-of the sink from y = -106.62 um to -105.62 um.
+of the sink from y = -112.82 um to -111.82 um.
 
 ===== ================ ====================================
 Port  Centre x (um)    Trunk
@@ -535,16 +536,45 @@ OUT1  -9.20            cascode drain A, 4 um wide
 OUT2  -4.20            cascode drain B, 4 um wide
 OUT3  0.80             cascode drain C, 4 um wide
 OUT4  5.80             cascode drain D, 4 um wide
-EN    -292.12          enable switch row, PMOS
-VDD   -290.12          enable switch row, PMOS
-VREF  -250.78          RSET
+EN    -305.72          enable switch row, PMOS
+VDD   -303.72          enable switch row, PMOS
+VREF  -261.38          RSET
 VSS   56.35            array source strap, 29.5 um wide
 ===== ================ ====================================
 
-The sink has no guard ring. The library's ring family encloses a finger or one row that it
-tiles inside the ring cell itself, and the layout check judges a ring by the devices it
-encloses, so neither can take a ring around a placed block. Every tiled cell carries its
-own substrate ties, and every PMOS row its own well ties.
+Eight guard rings of p+ substrate ties surround the blocks. Each is drawn by
+``rebar::ring`` from the library's ring leaves, 0.6 um wide with contacts along its whole
+length, at least 1 um outside the box of what it encloses. It is tied to VSS by a Metal1
+tab outside its top or bottom side, under a VSS trunk that crosses the ring, with a via
+stack up to that trunk. The array's ring is tied to the array's own source trunk, above
+and below the array, and every other ring to the channels' VSS tracks through the trunk of
+its block's VSS port. The two kinds of VSS therefore still meet only at the VSS pin. All
+other wiring crosses the rings on Metal3 and Metal4, so every ring is closed. Boxes are
+the rings' outer edges in the sink's coordinates.
+
+=============== ================================== ===========================================
+Ring around     Box (um)                           Tied to
+=============== ================================== ===========================================
+xarray          -1.60, -7.00 to 82.60, 163.20      source trunk, above and below the array
+xa1             -189.60, 195.60 to -9.40, 331.80   up.VSS, through xa1's vss trunk
+xa2             -377.00, 195.60 to -196.80, 331.80 up.VSS, through xa2's vss trunk
+xar             120.00, 195.60 to 378.20, 378.80   up.VSS, through xar's vss trunk
+xa3             -189.60, -5.60 to -9.40, 130.60    low.VSS, through xa3's vss trunk
+xa4             -377.00, -5.60 to -196.80, 130.60  low.VSS, through xa4's vss trunk
+xbias           120.00, -5.60 to 429.20, 65.60     low.VSS, through xbias's vss trunk
+xrset, xrdiv    -296.58, -110.82 to -162.38,       low.VSS, through the VSS trunks of xrset
+                -50.62                             and xrdiv
+=============== ================================== ===========================================
+
+The bias block's ring also encloses its bias resistor. The switch rows and the cascode row
+have no ring. Every tiled cell carries its own substrate ties as well, and every PMOS row
+its own well ties.
+
+``make check-layout`` holds the sink to its plan in sink4/layout.cells, which names the
+instances that each ring encloses (see the layout check in doc/rebar.rst). On the layout
+above it found the eight rings closed around their instances and no others, tied to VSS
+alone on one node and clear of NWell, and every one of the 70 rows of the sink's 421
+devices ended in a dummy.
 
 Three block configurations check the layouts with ``--only drc,lvs,pex``:
 ``signoff/sink4_amp_ref.toml`` and ``signoff/sink4_bias.toml`` against the subcircuits that
@@ -569,8 +599,14 @@ sink4          no violation   413 devices,     6887 fF and 6114 resistors of wir
                               8 ports match
 ============== ============== ================ =========================================
 
-DRC is the kit's KLayout deck without the density and antenna rules. The sink's area is
-376,047 um2 (sink4.area_um2), and its box in Magic is 784.24 um x 478.24 um.
+DRC is the kit's KLayout deck without the density and antenna rules. Before the guard
+rings, the sink's area was 376,047 um2 (sink4.area_um2), and its box in Magic was
+784.24 um x 478.24 um.
+
+With the rings, ``make`` and then ``signoff run signoff/sink4_layout.toml --only drc,lvs``
+gave no DRC violation, LVS with 413 devices and 8 ports matching, and an area of
+397,383 um2 (sink4.area_um2). The sink's box in Magic is 807.60 um x 491.62 um. The
+extraction was not run on this layout.
 
 Output path after extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -624,3 +660,5 @@ Known gaps of the layout:
 * Electromigration is not checked by any run.
 * The lower row ends left of the cascodes, so about 330 um x 60 um under the bias block is
   empty, and so is a strip 50 um wide right of the reference amplifier.
+* The compliance figures above predate the guard rings. The rings moved the lower channel
+  1.6 um further from the array, which lengthens each drain strap's trunk by as much.

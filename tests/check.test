@@ -506,6 +506,150 @@ test reach-none {diffusion with no contact has no reach} {
     rebar::check::Reach {{0 0 1000 60}} {} 100
 } {}
 
+# rings planned round instances
+
+test around-closed {a closed ring round its planned instance, tied to VSS, passes} {
+    judged check_around_closed
+} {pass {check_around_closed: pass (0 rows, 1 ring, 1 device)}}
+
+test around-short {a ring 10 nm short of closing round its instance fails} {
+    judged check_around_short
+} {fail {check_around_short: planned p+ ring around xb is not closed around xb
+check_around_short: fail (0 rows, 0 rings, 1 device)}}
+
+test around-absent {a planned ring with none drawn round its instance fails} {
+    judged check_around_absent
+} {fail {check_around_absent: planned p+ ring around xb is missing
+check_around_absent: fail (0 rows, 0 rings, 1 device)}}
+
+test around-two-nets {a ring tied to VSS and to a second net fails} {
+    judged check_around_two_nets
+} {fail {check_around_two_nets: planned p+ ring around xb is tied to VDD and VSS, not VSS alone (ring from (-2.60, -3.60) to (3.90, 3.60) um)
+check_around_two_nets: fail (0 rows, 1 ring, 1 device)}}
+
+test around-outside {an instance of the plan left outside its ring fails} -body {
+    judged check_around_outside
+} -match glob -result {fail {check_around_outside: planned p+ ring around xb and xc leaves xc outside (ring from (-2.60, -3.60) to (3.90, 3.60) um)*}}
+
+test around-extra {a ring round an instance that its plan does not name fails} -body {
+    judged check_around_extra
+} -match glob -result {fail {check_around_extra: planned p+ ring around xb encloses xc as well (ring from (-2.60, -3.60) to (3.90, 3.60) um)*}}
+
+test around-in-well {a p+ ring 0.1 um into an NWell fails} {
+    judged check_around_in_well
+} {fail {check_around_in_well: planned p+ ring around xb lies in nwell between (3.80, -3.60) and (3.90, 3.60) um, and its plan names no well
+check_around_in_well: fail (0 rows, 1 ring, 1 device)}}
+
+test around-no-instance {a plan naming an instance the cell lacks fails} {
+    judged check_around_closed [file join $cases check_floorplan_other.cells]
+} {fail {check_around_closed: planned p+ ring around xz: the cell has no instance xz
+check_around_closed: fail (0 rows, 1 ring, 1 device)}}
+
+test around-garbled-plan {a floorplan ring of no known tie fails} {
+    judged check_around_closed [file join $cases check_floorplan_garbled.cells]
+} {fail {check_around_closed: cannot be checked: its plan cannot be read: a floorplan ring ties p or n, not "q"}}
+
+foreach {name parameters message} {
+    no-rings {} {a floorplan needs "rings"}
+    empty {rings {}} {a floorplan holds at least one ring}
+    not-a-dict {rings {{tie p net}}} {a floorplan ring is a dictionary of tie, net and around, not "tie p net"}
+    no-around {rings {{tie p net VSS}}} {a floorplan ring needs "around"}
+    empty-around {rings {{tie p net VSS around {}}}} {a floorplan ring goes round instance names, not ""}
+    odd-name {rings {{tie p net VSS around {xa x.b}}}} {a floorplan ring goes round instance names, not "xa x.b"}
+    twice {rings {{tie p net VSS around xa} {tie p net VSS around {xb xa}}}} {xa is enclosed by two floorplan rings}
+} {
+    test floorplan-$name "a garbled floorplan fails" -body {
+        rebar::plan floorplan $parameters
+    } -returnCodes error -result $message
+}
+
+test floorplan-sink4 {the sink's plan holds eight rings, each on VSS outside NWell} {
+    lmap ring [rebar::check::planned_rings sink4 [list [file join $root sink4 layout.cells]]] {
+        list [dict get $ring kind] [dict get $ring net] [dict get $ring well] [dict get $ring around]
+    }
+} {{p+ VSS {} xarray} {p+ VSS {} xa1} {p+ VSS {} xa2} {p+ VSS {} xa3} {p+ VSS {} xa4} {p+ VSS {} xar} {p+ VSS {} xbias} {p+ VSS {} {xrset xrdiv}}}
+
+# closed rings a, b and c, side by side, and instance boxes in them
+proc square {x0 y0 x1 y1} {
+    list [list $x0 $y0 $x1 [expr {$y0 + 10}]] [list $x0 [expr {$y1 - 10}] $x1 $y1] \
+        [list $x0 [expr {$y0 + 10}] [expr {$x0 + 10}] [expr {$y1 - 10}]] \
+        [list [expr {$x1 - 10}] [expr {$y0 + 10}] $x1 [expr {$y1 - 10}]]
+}
+set around_rings [dict create a [square 0 0 1000 1000] b [square 2000 0 4000 1000] c [square 5000 0 7000 1000]]
+
+# the ring that Surrounder picks, with the planned and other instances inside it
+proc surround {names boxes wanted} {
+    set closed [lmap name $names {list [dict get $::around_rings $name] {}}]
+    set grids [lmap piece $closed {rebar::check::Holes [lindex $piece 0]}]
+    lassign [rebar::check::Surrounder $closed $grids $boxes $wanted] index inside extra
+    list [lindex $names $index] $inside $extra
+}
+
+set around_boxes {xb {100 100 900 900} xc {2100 100 2900 900} xd {3100 100 3900 900}}
+
+test surrounder-more {the ring round more planned instances wins in either order} {
+    list [surround {a b} $around_boxes {xb xc xd}] [surround {b a} $around_boxes {xb xc xd}]
+} {{b {xc xd} {}} {b {xc xd} {}}}
+
+test surrounder-fewer-others {of rings round as many planned instances, the one round fewer others wins in either order} {
+    set boxes {xb {100 100 900 900} xc {2100 100 2900 900} xd {3100 100 3900 900} xe {5100 100 5900 900}}
+    list [surround {b c} $boxes {xc xe}] [surround {c b} $boxes {xc xe}]
+} {{c xe {}} {c xe {}}}
+
+test surrounder-none {rings round no planned instance give none} {
+    surround {a c} $around_boxes {xc}
+} {{} {} {}}
+
+test placed-transform {a use's box is moved and turned by its transform} {
+    rebar::check::Placed {0 0 100 60} {0 -1 500 1 0 200} {0 0 0 0 0 0}
+} {440 200 500 300}
+
+test placed-array {an arrayed use's box covers every element} {
+    list [rebar::check::Placed {0 0 100 60} {1 0 0 0 1 0} {0 4 100 0 0 60}] \
+        [rebar::check::Placed {0 0 100 60} {1 0 0 0 1 0} {0 3 -100 0 0 60}]
+} {{0 0 500 60} {-300 0 100 60}}
+
+test read-boxes {a layout's instances come back with their boxes in nm} {
+    dict get [rebar::check::read_mag [file join $cases check_around_extra.mag]] boxes
+} {xb {0 -1500 1300 1600} xc {1800 -1500 3100 1600}}
+
+# A strip 40 um long, contacted every um but for one wider gap, is taken
+# in windows of 20 um.
+proc strip {gap_at gap} {
+    set contacts {}
+    for {set x 0} {$x <= 40000} {incr x 1000} {
+        if {$x > $gap_at && $x < $gap_at + $gap} {
+            continue
+        }
+        lappend contacts [list $x 0 [expr {$x + 100}] 600]
+    }
+    list {{0 0 40100 600}} $contacts
+}
+
+test farthest-as-reach {the windowed reach of a long strip is the whole strip's} {
+    lassign [strip 12000 3000] rects contacts
+    list [rebar::check::Farthest $rects $contacts 100] [rebar::check::Reach $rects $contacts 100]
+} {{1450.0 13550.0 0.0} {1450.0 13550.0 0.0}}
+
+test farthest-wider-gap-first {of two gaps the wider, in the first window, is reported} {
+    lassign [strip 5000 3000] rects contacts
+    lassign [strip 30000 2000] - more
+    set contacts [lmap contact $contacts {expr {$contact in $more ? $contact : [continue]}}]
+    rebar::check::Farthest $rects $contacts 100
+} {1450.0 6550.0 0.0}
+
+test farthest-wider-gap-second {of two gaps the wider, in the second window, is reported} {
+    lassign [strip 5000 2000] rects contacts
+    lassign [strip 30000 3000] - more
+    set contacts [lmap contact $contacts {expr {$contact in $more ? $contact : [continue]}}]
+    rebar::check::Farthest $rects $contacts 100
+} {1450.0 31550.0 0.0}
+
+test farthest-past-halo {a gap past the halo is measured over the whole strip} {
+    lassign [strip 15000 8000] rects contacts
+    list [rebar::check::Farthest $rects $contacts 100] [rebar::check::Reach $rects $contacts 100]
+} {{3950.0 19050.0 0.0} {3950.0 19050.0 0.0}}
+
 # layouts that can't be judged
 
 test missing-layout {a layout that is not there fails} -body {

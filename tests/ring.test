@@ -285,4 +285,15 @@ test hvp_w10_l2-well {the PMOS finger's NWell encloses its diffusion by 0.62 um}
     list [expr {$x0 - $w0}] [expr {$y0 - $v0}] [expr {$w1 - $x1}] [expr {$v1 - $y1}]
 } -result {62 62 62 62}
 
+# rings round a box of placed cells
+test ring-around-tie {a ring round a box ties p or n} -body {
+    rebar::ring guard x {0 0 100 100}
+} -returnCodes error -result {a ring ties p or n, not "x"}
+
+foreach {name box} {short {0 0 100} swapped {0 0 100 -100} word {0 0 100 top}} {
+    test ring-around-box-$name "a ring round a box that is not four numbers in order fails" -body {
+        rebar::ring guard p $box
+    } -returnCodes error -result "a ring goes round a box of four numbers in order, not \"$box\""
+}
+
 cleanupTests

@@ -400,7 +400,7 @@ test layout-unset {the sink's layout script fails without its folders} -body {
     unset output
 } -result {sink4 layout failed: SINK4_PATH is not set}
 
-test layout-builds {the sink's top cell places its blocks, labels its eight ports and draws wiring only} -setup {
+test layout-builds {the sink's top cell places its blocks and ring leaves, labels its eight ports and draws wiring and ring ties only} -setup {
     set folder [file join $root build tests wire_layout]
     file delete -force $folder
     file mkdir $folder
@@ -424,7 +424,43 @@ test layout-builds {the sink's top cell places its blocks, labels its eight port
         }]]
 } -cleanup {
     unset folder table text channel
-} -result {{sink4_amp sink4_amp_ref sink4_array sink4_bias sink4_cascodes sink4_rdiv sink4_rset sink4_switch_n sink4_switch_p} {EN OUT1 OUT2 OUT3 OUT4 VDD VREF VSS} {metal3 metal4 via2 via3}}
+} -result {{ring_p_corner ring_p_edge sink4_amp sink4_amp_ref sink4_array sink4_bias sink4_cascodes sink4_rdiv sink4_rset sink4_switch_n sink4_switch_p} {EN OUT1 OUT2 OUT3 OUT4 VDD VREF VSS} {metal1 metal2 metal3 metal4 via1 via2 via3}}
+
+# ring ties
+
+test tie-bottom {a tie below a ring laps onto its side and stacks up to the trunk} {
+    wire::tie_shapes {-100 -100 1000 500} bottom 200 300
+} {{metal1 200 -160 300 -85} {metal2 200 -160 300 -100} {metal3 200 -160 300 -100}}
+
+test tie-top {a tie above a ring laps onto its side and stacks up to the trunk} {
+    wire::tie_shapes {-100 -100 1000 500} top 200 300
+} {{metal1 200 485 300 560} {metal2 200 500 300 560} {metal3 200 500 300 560}}
+
+test tie-ring-ends {a trunk flush with the ring's ends is tied, one 0.01 um past fails} -body {
+    list [llength [wire::tie_shapes {-100 -100 1000 500} bottom -100 1000]] \
+        [catch {wire::tie_shapes {-100 -100 1000 500} bottom -101 0} problem] $problem
+} -cleanup {
+    unset problem
+} -result {3 1 {a tie from -1.01 to 0.00 um lies off the ring, which runs from -1.00 to 10.00 um}}
+
+test tie-side {a ring is tied on its top or bottom only} -body {
+    wire::tie_shapes {-100 -100 1000 500} left 200 300
+} -returnCodes error -result {a ring is tied on its top or bottom side, not "left"}
+
+test tie-other-net {a trunk of another net does not tie a ring} -setup {
+    wire::reset
+    dict set wire::rings guard [dict create net VSS outer {-100 -100 1000 500}]
+    wire::trunk power VDD 250
+} -body {
+    wire::tie guard power bottom
+} -returnCodes error -result {trunk power of VDD ties a ring of VSS}
+
+test tie-no-ring {a tie to a ring not drawn fails} -setup {
+    wire::reset
+    wire::trunk ground VSS 250
+} -body {
+    wire::tie guard ground bottom
+} -returnCodes error -result {no ring guard}
 
 unset magicrc
 rename magic_script {}

@@ -7,6 +7,9 @@ namespace eval rebar::check {
     # one 1 um edge leaf drawn without contacts would reach 750.
     variable reach 500
     variable step 100
+    variable window 20000
+    variable halo 2000
+    variable wirings 0
     variable seconds 120
     variable n_well nwell
     variable gates {nmos pmos hvnmos hvpmos}
@@ -62,6 +65,7 @@ proc rebar::check::read_mag {path} {
     set paint {}
     set labels {}
     set uses {}
+    set boxes {}
     set number 1
     foreach line [lrange $lines 1 end] {
         incr number
@@ -93,10 +97,16 @@ proc rebar::check::read_mag {path} {
             lappend labels [list $name $layer {*}[lmap value [list $x0 $y0 $x1 $y1] {expr {$value * $scale}}]]
         } elseif {[regexp {^use (\S+) +(\S+)(?: (\S+))?$} $line -> cell use folder]} {
             lappend uses [list $cell $use $folder]
-        } elseif {[regexp {^transform(?: -?\d+){6}$} $line]
-                || [regexp {^box(?: -?\d+){4}$} $line]
-                || [regexp {^array(?: -?\d+){6}$} $line]
-                || [regexp {^port \d+ \w+$} $line]
+            set transform {1 0 0 0 1 0}
+            set repeat {0 0 0 0 0 0}
+        } elseif {[regexp {^transform((?: -?\d+){6})$} $line -> transform]} {
+        } elseif {[regexp {^array((?: -?\d+){6})$} $line -> repeat]} {
+        } elseif {[regexp {^box((?: -?\d+){4})$} $line -> box]} {
+            if {![llength $uses]} {
+                error "$path line $number: a box before any use"
+            }
+            dict set boxes [lindex $uses end 1] [lmap value [Placed $box $transform $repeat] {expr {$value * $scale}}]
+        } elseif {[regexp {^port \d+ \w+$} $line]
                 || [regexp {^string \S+ .*$} $line]} {
         } else {
             error "$path line $number cannot be read: \"$line\""
@@ -108,7 +118,28 @@ proc rebar::check::read_mag {path} {
     if {$tech ne $kit} {
         error "$path is drawn for \"$tech\", not $kit"
     }
-    return [dict create paint $paint labels $labels uses $uses]
+    return [dict create paint $paint labels $labels uses $uses boxes $boxes]
+}
+
+# A use's box in its parent: the child's box, stretched over every
+# element of an array, then transformed.
+proc rebar::check::Placed {box transform repeat} {
+    lassign $box x0 y0 x1 y1
+    lassign $repeat xlo xhi xsep ylo yhi ysep
+    set dx [expr {($xhi - $xlo) * $xsep}]
+    set dy [expr {($yhi - $ylo) * $ysep}]
+    set x0 [expr {$x0 + min(0, $dx)}]
+    set x1 [expr {$x1 + max(0, $dx)}]
+    set y0 [expr {$y0 + min(0, $dy)}]
+    set y1 [expr {$y1 + max(0, $dy)}]
+    lassign $transform a b c d e f
+    set xs {}
+    set ys {}
+    foreach {x y} [list $x0 $y0 $x1 $y0 $x0 $y1 $x1 $y1] {
+        lappend xs [expr {$a * $x + $b * $y + $c}]
+        lappend ys [expr {$d * $x + $e * $y + $f}]
+    }
+    list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]
 }
 
 # Every file of a layout's hierarchy, read strictly, as cell -> path. Magic
@@ -304,26 +335,27 @@ proc rebar::check::Touch {a b} {
     expr {($dx > 0 && $dy >= 0) || ($dx >= 0 && $dy > 0)}
 }
 
-# rects in groups that touch, as lists of indices
+# Rects in groups that touch, as lists of indices. Each rect is compared
+# with those that share a 5 um bin with it, since a flattened ring holds
+# sides hundreds of um long.
 proc rebar::check::Components {rects} {
-    set order [lsort -integer -index 0 -indices $rects]
     set parent [lsearch -all $rects *]
-    for {set k 0} {$k < [llength $order]} {incr k} {
-        set i [lindex $order $k]
-        set right [lindex $rects $i 2]
-        for {set m [expr {$k + 1}]} {$m < [llength $order]} {incr m} {
-            set j [lindex $order $m]
-            if {[lindex $rects $j 0] > $right} {
-                break
-            }
-            if {[Touch [lindex $rects $i] [lindex $rects $j]]} {
-                set a [Find $parent $i]
-                set b [Find $parent $j]
-                if {$a != $b} {
-                    lset parent $b $a
+    set bins {}
+    set i 0
+    foreach rect $rects {
+        foreach cell [Bins $rect 5000] {
+            foreach j [Get $bins $cell {}] {
+                if {[Touch $rect [lindex $rects $j]]} {
+                    set a [Find $parent $i]
+                    set b [Find $parent $j]
+                    if {$a != $b} {
+                        lset parent $b $a
+                    }
                 }
             }
+            dict lappend bins $cell $i
         }
+        incr i
     }
     set groups {}
     for {set i 0} {$i < [llength $rects]} {incr i} {
@@ -420,7 +452,7 @@ proc rebar::check::Sides {rects x y} {
 # Farthest point of the diffusion from a contact, on Manhattan paths inside
 # the diffusion, as {distance x y}. Distances are found at the nodes of the
 # grid of the drawn edges, split to at most step, and bounded between them.
-proc rebar::check::Reach {rects contacts step} {
+proc rebar::check::Reach {rects contacts step {within {}}} {
     foreach axis {0 1} {
         set edges {}
         foreach rect [concat $rects $contacts] {
@@ -561,9 +593,62 @@ proc rebar::check::Reach {rects contacts step} {
     }
 
     set worst {-1 0 0}
+    if {[llength $within]} {
+        lassign $within left bottom right top
+    }
     foreach key [array names bound] {
-        if {[lindex $bound($key) 0] > [lindex $worst 0]} {
+        lassign $bound($key) value x y
+        if {[llength $within] && ($x < $left || $x > $right || $y < $bottom || $y > $top)} {
+            continue
+        }
+        if {$value > [lindex $worst 0]} {
             set worst $bound($key)
+        }
+    }
+    return $worst
+}
+
+# Reach of a large piece, such as a ring round a block, taken window by
+# window. Each window is grown by a halo, so a distance up to the halo is
+# the piece's own; a window past it, or without a contact, is taken again
+# over the whole piece.
+proc rebar::check::Farthest {rects contacts step} {
+    variable window
+    variable halo
+    lassign [Box $rects] left bottom right top
+    if {$right - $left <= $window && $top - $bottom <= $window} {
+        return [Reach $rects $contacts $step]
+    }
+    foreach {name list} [list rects $rects contacts $contacts] {
+        set binned($name) {}
+        foreach rect $list {
+            lassign $rect x0 y0 x1 y1
+            for {set i [expr {int(floor(($x0 - $left - $halo) / double($window)))}]} \
+                    {$i <= int(floor(($x1 - $left + $halo) / double($window)))} {incr i} {
+                for {set j [expr {int(floor(($y0 - $bottom - $halo) / double($window)))}]} \
+                        {$j <= int(floor(($y1 - $bottom + $halo) / double($window)))} {incr j} {
+                    dict lappend binned($name) "$i $j" $rect
+                }
+            }
+        }
+    }
+    set worst {-1 0 0}
+    dict for {cell inside} $binned(rects) {
+        lassign $cell i j
+        set core [list [expr {$left + $i * $window}] [expr {$bottom + $j * $window}] \
+            [expr {$left + ($i + 1) * $window}] [expr {$bottom + ($j + 1) * $window}]]
+        lassign $core x0 y0 x1 y1
+        set grown [list [expr {$x0 - $halo}] [expr {$y0 - $halo}] [expr {$x1 + $halo}] [expr {$y1 + $halo}]]
+        if {![llength [Overlaps $inside [list $core]]]} {
+            continue
+        }
+        set near [Overlaps [Get $binned(contacts) $cell {}] [list $grown]]
+        set found [expr {[llength $near] ? [Reach [Overlaps $inside [list $grown]] $near $step $core] : {}}]
+        if {![llength $found] || [lindex $found 0] > $halo} {
+            return [Reach $rects $contacts $step]
+        }
+        if {[lindex $found 0] > [lindex $worst 0]} {
+            set worst $found
         }
     }
     return $worst
@@ -589,9 +674,9 @@ proc rebar::check::Steps {name i j} {
     return $steps
 }
 
-# names of the labels on metal that the start rects reach through contacts,
-# metal and vias; start and paint hold {type rect} items
-proc rebar::check::Reached {paint labels start} {
+# The paint indexed by plane and 5 um bin, for Reached. A layout's paint
+# is indexed once and the index is shared by all its rings and tie rows.
+proc rebar::check::Wiring {paint} {
     variable planes
     set bin 5000
 
@@ -620,17 +705,61 @@ proc rebar::check::Reached {paint labels start} {
         }
         incr count
     }
+    # one layout is judged at a time, so the last one's cache goes
+    variable wirings
+    array unset ::rebar::check::wiring$wirings
+    set cache ::rebar::check::wiring[incr wirings]
+    array set $cache {count 0}
+    return [dict create items $items key $key index $index on_planes $on_planes bin $bin cache $cache]
+}
 
-    set queue {}
+# Names of the labels on metal that the start rects reach through
+# contacts, metal and vias; start holds {type rect} items of the wiring's
+# paint. Each connected piece is walked once and kept in the wiring's own
+# cache, since every ring of a block reaches all of VSS.
+proc rebar::check::Reached {wiring labels start} {
+    upvar #0 [dict get $wiring cache] piece
+    set pieces {}
     foreach item $start {
-        if {[dict exists $key $item]} {
-            set id [dict get $key $item]
-            set reached($id) 1
-            lappend queue $id
+        if {![dict exists $wiring key $item]} {
+            continue
+        }
+        set id [dict get $wiring key $item]
+        if {![info exists piece($id)]} {
+            set number [incr piece(count)]
+            foreach other [Walk $wiring $id] {
+                set piece($other) $number
+            }
+        }
+        dict set pieces $piece($id) 1
+    }
+
+    dict with wiring {}
+    set names {}
+    foreach label $labels {
+        lassign $label name layer x0 y0 x1 y1
+        foreach plane [Get $on_planes $layer {}] {
+            foreach cell [Bins [list $x0 $y0 $x1 $y1] $bin] {
+                foreach other [Get $index [list $plane {*}$cell] {}] {
+                    lassign [lindex $items $other 1] a b c d
+                    if {[info exists piece($other)] && [dict exists $pieces $piece($other)]
+                            && $x0 <= $c && $a <= $x1 && $y0 <= $d && $b <= $y1} {
+                        lappend names $name
+                    }
+                }
+            }
         }
     }
-    while {[llength $queue]} {
-        set queue [lassign $queue id]
+    return [lsort -unique $names]
+}
+
+# the items that one item reaches through contacts, metal and vias
+proc rebar::check::Walk {wiring first} {
+    dict with wiring {}
+    set queue [list $first]
+    set reached($first) 1
+    for {set head 0} {$head < [llength $queue]} {incr head} {
+        set id [lindex $queue $head]
         lassign [lindex $items $id] type rect
         foreach plane [Get $on_planes $type {}] {
             foreach cell [Bins $rect $bin] {
@@ -643,22 +772,7 @@ proc rebar::check::Reached {paint labels start} {
             }
         }
     }
-
-    set names {}
-    foreach label $labels {
-        lassign $label name layer x0 y0 x1 y1
-        foreach plane [Get $on_planes $layer {}] {
-            foreach cell [Bins [list $x0 $y0 $x1 $y1] $bin] {
-                foreach other [Get $index [list $plane {*}$cell] {}] {
-                    lassign [lindex $items $other 1] a b c d
-                    if {[info exists reached($other)] && $x0 <= $c && $a <= $x1 && $y0 <= $d && $b <= $y1} {
-                        lappend names $name
-                    }
-                }
-            }
-        }
-    }
-    return [lsort -unique $names]
+    return $queue
 }
 
 proc rebar::check::Bins {rect size} {
@@ -748,9 +862,11 @@ proc rebar::check::Rows {devices} {
 
 # judging one flattened cell
 
-# findings, each a message, and counts of what was judged; planned holds the
-# rings of the cell's plan and tie_rows its tie rows
-proc rebar::check::judge {layout extraction {planned {}} {tie_rows {}}} {
+# Findings, each a message, and counts of what was judged; planned holds
+# the rings of the cell's plan and tie_rows its tie rows. A ring planned
+# round instances is held to their boxes and to the labels of top, the
+# cell's own unflattened layout.
+proc rebar::check::judge {layout extraction {planned {}} {tie_rows {}} {top {}}} {
     variable ties
     variable tie_contacts
     variable reach
@@ -765,6 +881,7 @@ proc rebar::check::judge {layout extraction {planned {}} {tie_rows {}}} {
     if {![llength $devices]} {
         return [dict create findings {"holds no device, so nothing can be judged"} rows 0 rings 0 tie_rows 0 devices 0]
     }
+    set wiring [Wiring $paint]
 
     # rings
     set rings 0
@@ -793,8 +910,12 @@ proc rebar::check::judge {layout extraction {planned {}} {tie_rows {}}} {
         # A device that no closed piece encloses, but that tie diffusion of
         # this kind meets on three or four sides, sits in a ring with a gap.
         # The pieces are taken together, since two gaps leave two of them.
+        # A cell whose rings are planned round its instances holds the
+        # ties of many cells, which meet most devices on three sides from
+        # afar, and its plan names every ring, so the search is left out.
         set open {}
-        foreach device $devices {
+        set by_instance [lsearch -all -inline -glob [lmap ring $planned {dict exists $ring around}] 1]
+        foreach device [expr {[llength $by_instance] ? {} : $devices}] {
             lassign [dict get $device centre] x y
             set enclosed 0
             foreach grid $grids {
@@ -830,7 +951,7 @@ proc rebar::check::judge {layout extraction {planned {}} {tie_rows {}}} {
             set box [Box $ring]
             set where [format "ring from (%s, %s) to (%s, %s) um" {*}[lmap value $box {Um $value}]]
             set contacts [lmap item $items {expr {[lindex $item 0] in $tie_contacts ? [lindex $item 1] : [continue]}}]
-            set farthest [Reach $ring $contacts $step]
+            set farthest [Farthest $ring $contacts $step]
             if {![llength $farthest]} {
                 lappend findings "$kind tie ring is not tied: its diffusion has no contact ($where)"
                 continue
@@ -841,22 +962,27 @@ proc rebar::check::judge {layout extraction {planned {}} {tie_rows {}}} {
                     $kind [Um $x] [Um $y] [Um $distance] [Um $reach]]
             }
             set start [lmap item $items {expr {[lindex $item 0] in $tie_contacts ? $item : [continue]}}]
-            set names [Reached $paint [dict get $layout labels] $start]
+            set names [Reached $wiring [dict get $layout labels] $start]
             if {![llength $names]} {
                 lappend findings "$kind tie ring is not tied: its contacts reach no labelled metal ($where)"
             }
         }
 
         foreach ring $planned {
-            if {[dict get $ring kind] eq $kind} {
-                lappend findings {*}[Planned $ring $pieces $closed $grids $devices $layout [dict get $extraction nodes]]
+            if {[dict get $ring kind] ne $kind} {
+                continue
+            }
+            if {[dict exists $ring around]} {
+                lappend findings {*}[Around $ring $pieces $closed $grids $layout $top $wiring [dict get $extraction nodes]]
+            } else {
+                lappend findings {*}[Planned $ring $pieces $closed $grids $devices $layout $wiring [dict get $extraction nodes]]
             }
         }
     }
 
     # end dummies
     set rows [Rows $devices]
-    lappend findings {*}[TieRows $tie_rows $rows $layout [dict get $extraction nodes]]
+    lappend findings {*}[TieRows $tie_rows $rows $layout $wiring [dict get $extraction nodes]]
     foreach row $rows {
         lassign $row axis line members
         set model [dict get [lindex $members 0] model]
@@ -881,7 +1007,7 @@ proc rebar::check::judge {layout extraction {planned {}} {tie_rows {}}} {
 # in the same piece of well as the row's devices, and reach its own net's
 # label and no other within the contact reach of a ring. A p+ row names no
 # well and must keep clear of NWell.
-proc rebar::check::TieRows {planned rows layout nodes} {
+proc rebar::check::TieRows {planned rows layout wiring nodes} {
     variable ties
     variable tie_contacts
     variable n_well
@@ -954,7 +1080,7 @@ proc rebar::check::TieRows {planned rows layout nodes} {
                 lappend findings [format "%s is not tied: its diffusion at (%s, %s) um lies %s um from a contact, more than %s um" \
                     $title [Um $x] [Um $y] [Um $distance] [Um $reach]]
             }
-            set names [Reached $paint [dict get $layout labels] $start]
+            set names [Reached $wiring [dict get $layout labels] $start]
             if {$names ne [list $net]} {
                 set reached [expr {[llength $names] ? [join $names " and "] : "no labelled net"}]
                 set expected [expr {$net in $names ? "$net alone" : $net}]
@@ -1100,7 +1226,7 @@ proc rebar::check::SameWell {well tie members} {
 # One ring of the plan against the closed rings of its kind. It must
 # enclose the plan's devices, reach the label of its own net and no other,
 # and lie in its own well (or clear of NWell, if the plan names no well).
-proc rebar::check::Planned {ring pieces closed grids devices layout nodes} {
+proc rebar::check::Planned {ring pieces closed grids devices layout wiring nodes} {
     variable tie_contacts
     variable n_well
     set kind [dict get $ring kind]
@@ -1126,7 +1252,7 @@ proc rebar::check::Planned {ring pieces closed grids devices layout nodes} {
 
     # own net
     set start [lmap item $items {expr {[lindex $item 0] in $tie_contacts ? $item : [continue]}}]
-    set names [Reached $paint [dict get $layout labels] $start]
+    set names [Reached $wiring [dict get $layout labels] $start]
     if {$names ne [list $net]} {
         if {![llength $names]} {
             set found "no labelled net"
@@ -1158,6 +1284,120 @@ proc rebar::check::Planned {ring pieces closed grids devices layout nodes} {
         }
     }
     return $findings
+}
+
+# One ring of the plan, named by the instances it encloses, against the
+# closed rings of its kind. It must enclose the boxes of those instances
+# and of no other, reach the label of its own net and no other among the
+# top cell's own labels, and lie in its own well or clear of NWell.
+proc rebar::check::Around {ring pieces closed grids layout top wiring nodes} {
+    variable tie_contacts
+    variable n_well
+    set kind [dict get $ring kind]
+    set net [dict get $ring net]
+    set wanted [dict get $ring around]
+    set name "planned $kind ring around [join $wanted { and }]"
+    set paint [dict get $layout paint]
+    set boxes [Get $top boxes {}]
+
+    set absent [lmap use $wanted {expr {[dict exists $boxes $use] ? [continue] : $use}}]
+    if {[llength $absent]} {
+        return [list "$name: the cell has no instance [join $absent { or }]"]
+    }
+    lassign [Surrounder $closed $grids $boxes $wanted] best inside extra
+    if {$best < 0} {
+        foreach piece $pieces {
+            set outline [Box [lindex $piece 0]]
+            foreach use $wanted {
+                if {[Contains $outline [dict get $boxes $use]]} {
+                    return [list "$name is not closed around $use"]
+                }
+            }
+        }
+        return [list "$name is missing"]
+    }
+    lassign [lindex $closed $best] rects items
+    set where [format "ring from (%s, %s) to (%s, %s) um" {*}[lmap value [Box $rects] {Um $value}]]
+    set findings {}
+    set outside [lmap use $wanted {expr {$use in $inside ? [continue] : $use}}]
+    if {[llength $outside]} {
+        lappend findings "$name leaves [join $outside { and }] outside ($where)"
+    }
+    if {[llength $extra]} {
+        lappend findings "$name encloses [join $extra { and }] as well ($where)"
+    }
+
+    # own net, among the top cell's labels
+    set start [lmap item $items {expr {[lindex $item 0] in $tie_contacts ? $item : [continue]}}]
+    set names [Reached $wiring [Get $top labels {}] $start]
+    if {$names ne [list $net]} {
+        set found [expr {[llength $names] ? [join $names " and "] : "no labelled net"}]
+        set expected [expr {$net in $names ? "$net alone" : $net}]
+        lappend findings "$name is tied to $found, not $expected ($where)"
+    }
+    set points [Get $nodes $net {}]
+    if {[llength $points] > 1} {
+        set places [join [lmap point $points {format "(%s, %s)" [Um [lindex $point 0]] [Um [lindex $point 1]]}] " and "]
+        lappend findings "$net of the $name is labelled on [llength $points] unconnected nodes (at $places um), which Magic's netlist joins by name"
+    }
+
+    # own well
+    set well [dict get $ring well]
+    if {$well ne ""} {
+        set bare [Uncovered $rects [Get $paint $well {}]]
+        if {[llength $bare]} {
+            lappend findings [format "%s leaves %s between (%s, %s) and (%s, %s) um" \
+                $name $well {*}[lmap value [Box $bare] {Um $value}]]
+        }
+    } else {
+        set shared [Overlaps $rects [Get $paint $n_well {}]]
+        if {[llength $shared]} {
+            lappend findings [format "%s lies in %s between (%s, %s) and (%s, %s) um, and its plan names no well" \
+                $name $n_well {*}[lmap value [Box $shared] {Um $value}]]
+        }
+    }
+    return $findings
+}
+
+# Of the closed rings ({rects items} each, with their grids), the one that
+# encloses the most of the wanted instances' boxes, and of equals the one
+# that encloses the fewest others; the first of equals wins. Returns
+# {index wanted_inside others_inside}, or {-1 {} {}} if none encloses any.
+proc rebar::check::Surrounder {closed grids boxes wanted} {
+    set best {-1 {} {}}
+    foreach piece $closed grid $grids index [lsearch -all $closed *] {
+        set rects [lindex $piece 0]
+        set outline [Box $rects]
+        set inside {}
+        set extra {}
+        dict for {use box} $boxes {
+            if {[Contains $outline $box] && ![llength [Overlaps $rects [list $box]]]} {
+                lassign $box x0 y0 x1 y1
+                if {[Inside $grid [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]]} {
+                    if {$use in $wanted} {
+                        lappend inside $use
+                    } else {
+                        lappend extra $use
+                    }
+                }
+            }
+        }
+        if {![llength $inside]} {
+            continue
+        }
+        if {[lindex $best 0] < 0 || [llength $inside] > [llength [lindex $best 1]]
+                || ([llength $inside] == [llength [lindex $best 1]] && [llength $extra] < [llength [lindex $best 2]])} {
+            set best [list $index $inside $extra]
+        }
+    }
+    return $best
+}
+
+# does the outer box hold the inner one
+proc rebar::check::Contains {outer inner} {
+    lassign $outer x0 y0 x1 y1
+    lassign $inner a b c d
+    expr {$x0 <= $a && $y0 <= $b && $c <= $x1 && $d <= $y1}
 }
 
 # Of the closed rings (as grids), the one that encloses the most of the
@@ -1284,8 +1524,10 @@ proc rebar::check::planned_rings {name tables} {
     }
     foreach ring $rings {
         if {[catch {
+            set inside [expr {[dict exists $ring around] ? [llength [dict get $ring around]]
+                : [dict size [dict get $ring devices]]}]
             expr {[dict exists $ties [dict get $ring kind]] && [dict get $ring net] ne ""
-                && [dict exists $ring well] && [dict size [dict get $ring devices]] > 0}
+                && [dict exists $ring well] && $inside > 0}
         } valid] || !$valid} {
             error "its plan holds a ring the check cannot judge: \"$ring\""
         }
@@ -1413,7 +1655,7 @@ proc rebar::check::cell {path paths tables} {
         set folders [lsort -unique [lmap file [dict values $files] {file dirname $file}]]
         lassign [flatten $path $folders $folder] flat extraction
         set layout [read_mag $flat]
-        set result [judge $layout [read_ext $extraction] $rings $tie_rows]
+        set result [judge $layout [read_ext $extraction] $rings $tie_rows $top]
     } problem]
     file delete -force $folder
     if {$failed} {

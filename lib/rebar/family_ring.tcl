@@ -231,10 +231,14 @@ proc rebar::ring {name tie box} {
     if {![dict exists $ties $tie]} {
         error "a ring ties p or n, not \"$tie\""
     }
-    if {[catch {lassign $box x0 y0 x1 y1; expr {$x1 > $x0 && $y1 > $y0 && [llength $box] == 4}} valid]
-            || !$valid} {
+    set numbers [expr {![catch {llength $box} count] && $count == 4}]
+    foreach value [expr {$numbers ? $box : {}}] {
+        set numbers [expr {$numbers && [string is integer -strict $value]}]
+    }
+    if {!$numbers || [lindex $box 2] <= [lindex $box 0] || [lindex $box 3] <= [lindex $box 1]} {
         error "a ring goes round a box of four numbers in order, not \"$box\""
     }
+    lassign $box x0 y0 x1 y1
     set kind [dict get $ties $tie]
     set left [expr {$x0 - $clearance}]
     set bottom [expr {$y0 - $clearance}]
