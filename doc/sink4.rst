@@ -572,9 +572,9 @@ Wiring follows finding DR3 as follows.
 The ports are labelled on Metal4 at the lower ends of their trunks, along the lower edge
 of the sink from y = -112.82 um to -111.82 um.
 
-===== ================ ====================================
+===== ================ ============================================
 Port  Centre x (um)    Trunk
-===== ================ ====================================
+===== ================ ============================================
 OUT1  -9.20            cascode drain A, 4 um wide
 OUT2  -4.20            cascode drain B, 4 um wide
 OUT3  0.80             cascode drain C, 4 um wide
@@ -582,8 +582,9 @@ OUT4  5.80             cascode drain D, 4 um wide
 EN    -305.72          enable switch row, PMOS
 VDD   -303.72          enable switch row, PMOS
 VREF  -261.38          RSET
-VSS   56.35            array source strap, 29.5 um wide
-===== ================ ====================================
+VSS   63.80            array source strap, 29.5 um wide; the label
+                       spans 56.50 um to 71.10 um of it
+===== ================ ============================================
 
 Eight guard rings of p+ substrate ties surround the blocks. Each is drawn by
 ``rebar::ring`` from the library's ring leaves, 0.6 um wide with contacts along its whole
