@@ -215,6 +215,15 @@ enable      transient: EN rises at 20 us with VDD up     settle_us, final_error_
             from 0 V, each followed by 100 us
 =========== ============================================ =======================================
 
+The mc and enable decks and the loop bench select ngspice's KLU solver, which runs the
+extracted sink about four times faster with the same figures. The compliance, supply and
+drift benches keep the default solver. With KLU, the compliance run at tt, -40 C, 3.6 V
+on the extracted sink with guard rings returned a first DC sweep point (0.4 V) with pbias
+at -28.9 V and every channel at zero current, which read as a compliance error of 100 %.
+The same deck with the default solver gives 0.42 % and the same ratio error to six
+digits (``signoff sim signoff/sink4.toml compliance --corner tt --at temp=-40 --at
+vdd=3.6``, commit 60dfa7a with the solver line removed).
+
 ratio_error_pct (``bench/sink4/ratio.inc``) is the mean of the four channel currents
 against N times the VREF pin current, less one, with N from the unit counts above. The
 compliance bench also holds its sweep at 1 V to the trim's operating point, and the drift

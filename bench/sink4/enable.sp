@@ -1,5 +1,9 @@
 sink4 enable: EN stepped high with VDD up, then VDD ramped from 0 V with EN tied to VDD
 
+* KLU runs the extracted sink four times faster. The DC sweep benches keep the
+* default solver, because KLU once gave a first sweep point far outside the rails.
+.option klu
+
 .param vref_trim=1.2 vdd_start={vdd} vdd_end=1n en_start=20u en_end=20.01u
 vdd vdd 0 dc {vdd} pwl(0 {vdd_start} {vdd_end} {vdd})
 vref vref 0 dc {vref_trim}

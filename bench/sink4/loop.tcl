@@ -73,8 +73,9 @@ foreach {name gate source} $loops {
 }
 
 set deck [open [file join $folder loop.sp] w]
-puts $deck "sink4 loop gain, each loop broken at its amplifier input
+puts $deck "sink4 loop gain, each loop broken by an injection at a gate
 .include $header
+.option klu
 [probe::write_cell sink4 $ports $devices]
 vdd vdd 0 {vdd}
 vref vref 0 1.2

@@ -1,5 +1,9 @@
 sink4 mc: one mismatch sample at the trimmed operating point, outputs at 1 V
 
+* KLU runs the extracted sink four times faster. The DC sweep benches keep the
+* default solver, because KLU once gave a first sweep point far outside the rails.
+.option klu
+
 vdd vdd 0 {vdd}
 vref vref 0 1.2
 ven en 0 {vdd}
