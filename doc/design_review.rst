@@ -31,7 +31,7 @@ Findings DR1 to DR10
        ``signoff run signoff/sink4.toml`` (commit 436f739) gives 0.309 % at ss, 125 C,
        2.7 V on the schematic, and 0.478 % at worst (ff, -40 C, set by the
        cascode's impact ionisation at 3.3 V, doc/sink4.rst). On the extracted sink
-       (commit 4642a22) it is 0.456 % at worst (ff, -40 C, 3.3 V).
+       (``bash .ci/run`` at commit 9429043) it is 0.455 % at worst (ff, -40 C, 2.7 V).
    * - DR2
      - high
      - A 1 pF Miller capacitor on the reference amplifier, driving the 6 pF gate line,
@@ -49,8 +49,8 @@ Findings DR1 to DR10
        80.3 degrees (ff, -40 C, 2.7 V) at worst over tt, ss and ff at every temperature
        and supply, and the enable bench settles within 1.32 us (ff, 125 C). The ff corner with wcs
        resistors is a crossing, not run (``unbuilt:sink4:corner_crossings``). On the
-       extracted sink (commit 4642a22) the reference margin is 78.5 degrees and settling
-       1.85 us (ss) at worst.
+       extracted sink (``bash .ci/run`` at commit 9429043) the reference margin is 78.5
+       degrees and settling 1.96 us (ss) at worst.
    * - DR3
      - high
      - A unit's gds/I is about 4 per volt, so 2 mV of drop on a shared strap moves a
@@ -66,10 +66,10 @@ Findings DR1 to DR10
        0.5 %). The sink's layout senses each drain by its own line, returns the array's
        sources through one strap to the VSS pin, and keeps the amplifiers', bias's and
        divider's VSS off that strap up to the pin (doc/sink4.rst, Layout).
-       ``signoff run signoff/sink4.toml`` at commit 4642a22 judges every row on the
-       extracted sink and meets them all: ratio_error 0.25 to 0.36 % over the grid,
+       ``signoff run signoff/sink4.toml`` in ``bash .ci/run`` at commit 9429043 judges every
+       row on the extracted sink and meets them all: ratio_error 0.25 to 0.36 % over the grid,
        against -0.01 to -0.03 % on the schematic, so the wiring term is +0.25 to +0.36 %,
-       the same in all four channels, and compliance 0.456 % at worst. The independent
+       the same in all four channels, and compliance 0.455 % at worst. The independent
        DC sweep of the extracted netlist is not written (``unbuilt:sink4:ratio_cross_check``).
    * - DR4
      - medium
@@ -81,7 +81,8 @@ Findings DR1 to DR10
        10 um load, 0.553 mV with a 14 um x 28 um load, whose headroom at sf, 125 C is
        0.335 V. The 40-sample mc bench of ``signoff run signoff/sink4.toml`` (commit
        436f739) gives three-sigma pairwise mismatch of 1.05 to 1.25 % on the schematic,
-       inside the 1.7 % budget, and the extracted sink (commit 4642a22) 0.85 to 1.24 %.
+       inside the 1.7 % budget, and the extracted sink (``bash .ci/run`` at commit 9429043)
+       0.97 to 1.40 %.
    * - DR5
      - high
      - An analog configuration with no binding row ends in SIGNOFF FAIL, and a ring cell
@@ -108,7 +109,7 @@ Findings DR1 to DR10
        calculation from the operating point 46.5 degrees and the step 44.2 degrees, held
        within 5 degrees and 15 % in crossover. A copy with one finger fewer fails. On the
        extracted sink the probe finds every finger it breaks at in every run of
-       ``signoff run signoff/sink4.toml`` (commit 4642a22). There the channel loops are
+       ``signoff run signoff/sink4.toml`` (``bash .ci/run`` at commit 9429043). There the channel loops are
        broken at their cascodes' gates, not at the sensing input, because the array's
        return raises XR with each channel's current and closes a second path through the
        amplifier's other input (doc/sink4.rst, Testbenches).
@@ -124,7 +125,10 @@ Findings DR1 to DR10
        injection a loop at a gate (the cascodes' for the channel loops, the sensing input
        for the reference loop), each loop run probing only the loops of its own row, and
        transient steps held to a count.
-       The time is printed, not gated.
+       The time is printed, not gated. With every sink row judged on the extracted layout,
+       ``bash .ci/run`` on a clean clone at commit 9429043 took 2399 s on 8 cores, of which
+       the sink's spec check took 1552 s (189 loop runs, 40 mc, 27 compliance, 12 supply,
+       9 drift, 3 enable).
    * - DR8
      - medium
      - A range bit that switches output and reference fingers together keeps the ratio
@@ -179,8 +183,9 @@ These cases came from a reading of the plan and the specification, without simul
        channel-to-reference ratio error, and the project's row reference_ratio holds it
        to plus and minus 1 % as mean plus and minus 3 sigma. ``signoff run
        signoff/sink4.toml`` (commit 436f739, 40 samples at tt) gives -0.49 % to +0.49 % on
-       the schematic. On the extracted sink (commit 4642a22) the mean moves by the wiring
-       term to about +0.34 % and the figure reads -0.26 % to +0.93 %, inside the row.
+       the schematic. On the extracted sink (``bash .ci/run`` at commit 9429043) the mean
+       moves by the wiring term to about +0.29 % and the figure reads -0.30 % to
+       +0.87 %, inside the row.
    * - 2
      - The bias has a stable zero-current state. Every binding row starts from a DC
        operating point, and a sink whose bias stays dead after EN rises shows a settling
@@ -196,4 +201,5 @@ These cases came from a reading of the plan and the specification, without simul
        tied to it. The project's row power_up holds the largest final error to 1 %. In
        ``signoff run signoff/sink4.toml`` (commit 436f739) it is 0.019 % (ss) at worst on the
        schematic, and tests/sink4_bench.test shows that a stand-in channel that never
-       arrives reads 99.996 %. On the extracted sink (commit 4642a22) it is 0.028 % (tt).
+       arrives reads 99.996 %. On the extracted sink (``bash .ci/run`` at commit 9429043) it
+       is 0.029 % (ss).

@@ -296,29 +296,29 @@ cload 10 pF and 1 nF (162 runs).
 
 The schematic column comes from ``signoff run signoff/sink4.toml`` at commit 436f739,
 before the configuration named the layout. Its loop bench broke the channel loops at their
-sensing inputs. The extracted column comes from the same command at commit 4642a22, which
-judges every row on the RC-extracted layout and ends with every row met. The layout of
-that run had no guard rings yet (see Layout).
+sensing inputs. The extracted column comes from the same command in ``bash .ci/run`` on a
+clean clone at commit 9429043, which judges every row on the RC-extracted layout with its
+guard rings and ends in SIGNOFF PASS, with the three planted faults caught.
 
 ===================== ==================== =========== =========== ===========================
 Row                   Limit                Schematic   Extracted   Where (extracted)
 ===================== ==================== =========== =========== ===========================
-mismatch_12           3 sigma within 2.5 % -1.120 %    0.906 %     tt, 40 samples
-mismatch_23           3 sigma within 2.5 % 1.250 %     0.854 %     tt, 40 samples
-mismatch_34           3 sigma within 2.5 % -1.080 %    1.015 %     tt, 40 samples
-mismatch_41           3 sigma within 2.5 % 1.053 %     -1.238 %    tt, 40 samples
-ratio_error           within 1 %           -0.030 %    0.364 %     ff, 125 C, 3.6 V
-compliance            at most 1 %          0.478 %     0.456 %     ff, -40 C, 3.3 V
+mismatch_12           3 sigma within 2.5 % -1.120 %    1.199 %     tt, 40 samples
+mismatch_23           3 sigma within 2.5 % 1.250 %     1.034 %     tt, 40 samples
+mismatch_34           3 sigma within 2.5 % -1.080 %    0.966 %     tt, 40 samples
+mismatch_41           3 sigma within 2.5 % 1.053 %     -1.400 %    tt, 40 samples
+ratio_error           within 1 %           -0.030 %    0.362 %     ff, 125 C, 3.6 V
+compliance            at most 1 %          0.478 %     0.455 %     ff, -40 C, 2.7 V
 ratio_drift           at most 1 %          0.007 %     0.024 %     ss, 3.6 V
 quiescent             at most 300 uA       242.6 uA    240.8 uA    ff, -40 C
-reference_ratio       3 sigma within 1 %   0.493 %     0.932 %     tt, 40 samples
-line_regulation       at most 0.5 %        0.0035 %    0.0033 %    ff
-phase_margin_channel  at least 50 deg      60.89 deg   59.98 deg   ff, -40 C, 2.7 V, 3.3 V,
+reference_ratio       3 sigma within 1 %   0.493 %     0.870 %     tt, 40 samples
+line_regulation       at most 0.5 %        0.0035 %    0.0034 %    ff
+phase_margin_channel  at least 50 deg      60.89 deg   59.96 deg   ff, -40 C, 2.7 V, 3.3 V,
                                                                    10 pF
-phase_margin_refer.   at least 50 deg      80.26 deg   78.53 deg   ff, -40 C, 2.7 V
-power_up              at most 1 %          0.019 %     0.028 %     tt
-settling (stretch)    at most 5 us         1.32 us     1.85 us     ss
-area (stretch)        at most 60000 um2    no layout   377485 um2  box of sink4
+phase_margin_refer.   at least 50 deg      80.26 deg   78.54 deg   ff, -40 C, 2.7 V
+power_up              at most 1 %          0.019 %     0.029 %     ss
+settling (stretch)    at most 5 us         1.32 us     1.96 us     ss
+area (stretch)        at most 60000 um2    no layout   397383 um2  box of sink4
 ===================== ==================== =========== =========== ===========================
 
 Every row is met on the extracted layout except the stretch row area. A mismatch figure
@@ -328,13 +328,14 @@ that sets it.
 The wiring term of the ratio error is +0.25 to +0.36 % over the whole grid, against -0.01
 to -0.03 % on the schematic, and the same in all four channels. The devices are the same
 in both netlists, so the term is the extracted wiring's. It moves the mean of the
-reference_ratio figure to about +0.34 %, so that row's mean plus three sigma reads 0.93 %
-against its 1 %. The pairwise mismatch reads 0.85 to 1.24 % extracted and 1.05 to 1.25 %
+reference_ratio figure to about +0.29 %, so that row's mean plus three sigma reads 0.87 %
+against its 1 %. The pairwise mismatch reads 0.97 to 1.40 % extracted and 1.05 to 1.25 %
 on the schematic. A sigma from 40 samples has a standard error of about 11 %, so the two
-agree. Where both loops are least (ff, -40 C, 2.7 V, 3.3 V, 10 pF), the break at the
-cascode reads 61.56 degrees on the schematic and 59.98 degrees extracted
+agree. The run at commit 4642a22, before the guard rings, gave 0.85 to 1.24 % and met
+every row as well. Where both loops are least (ff, -40 C, 2.7 V, 3.3 V, 10 pF), the break
+at the cascode reads 61.56 degrees on the schematic and 59.98 degrees extracted
 (``signoff sim signoff/sink4.toml loop`` at that point, before and after the layout was
-named). Settling is least fast at ss extracted (1.85 us) and at ff on the schematic
+named). Settling is least fast at ss extracted (1.96 us) and at ff on the schematic
 (1.32 us).
 
 The rest of this section describes the schematic run. The compliance error is set by
@@ -660,7 +661,7 @@ gave no DRC violation, LVS with 413 devices and 8 ports matching, and an area of
 397,383 um2 (sink4.area_um2). The sink's box in Magic is 807.60 um x 491.62 um. The
 extraction was not run on this layout.
 
-Two planted faults in tests/faults are [[fault]] entries of ``signoff/sink4.toml``, each
+Three planted faults in tests/faults are [[fault]] entries of ``signoff/sink4.toml``, each
 applied by signoff to a copy of the project and built by ``make``.
 
 ================== ====== ==================================================================
@@ -671,6 +672,9 @@ fault_amp_short    LVS    a Metal3 bar with a via3 at each end joins xa1's inm t
 fault_well_spacing DRC    a 1 um NWell strip along the top of xa2's input-pair well ends
                           0.61 um from xa1's current-source well (NW.b, 0.62 um, both
                           wells on VDD)
+fault_ring_open    layout the top side of the guard ring round xa1 is deleted after it is
+                   check  drawn (``make check-layout``: planned p+ ring around xa1 is not
+                          closed around xa1)
 ================== ====== ==================================================================
 
 The amplifiers' wells lie at least 20 um inside their boxes, so no placement of a block
