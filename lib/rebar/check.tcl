@@ -1223,14 +1223,51 @@ proc rebar::check::SameWell {well tie members} {
     return 0
 }
 
+# A found ring's tie to its planned net, reached from its contacts among
+# labels, and its well.
+proc rebar::check::Tied {ring name where items rects labels paint wiring nodes} {
+    variable tie_contacts
+    variable n_well
+    set net [dict get $ring net]
+    set findings {}
+
+    # own net
+    set start [lmap item $items {expr {[lindex $item 0] in $tie_contacts ? $item : [continue]}}]
+    set names [Reached $wiring $labels $start]
+    if {$names ne [list $net]} {
+        set found [expr {[llength $names] ? [join $names " and "] : "no labelled net"}]
+        set expected [expr {$net in $names ? "$net alone" : $net}]
+        lappend findings "$name is tied to $found, not $expected ($where)"
+    }
+    set points [Get $nodes $net {}]
+    if {[llength $points] > 1} {
+        set places [join [lmap point $points {format "(%s, %s)" [Um [lindex $point 0]] [Um [lindex $point 1]]}] " and "]
+        lappend findings "$net of the $name is labelled on [llength $points] unconnected nodes (at $places um), which Magic's netlist joins by name"
+    }
+
+    # own well
+    set well [dict get $ring well]
+    if {$well ne ""} {
+        set bare [Uncovered $rects [Get $paint $well {}]]
+        if {[llength $bare]} {
+            lappend findings [format "%s leaves %s between (%s, %s) and (%s, %s) um" \
+                $name $well {*}[lmap value [Box $bare] {Um $value}]]
+        }
+    } else {
+        set shared [Overlaps $rects [Get $paint $n_well {}]]
+        if {[llength $shared]} {
+            lappend findings [format "%s lies in %s between (%s, %s) and (%s, %s) um, and its plan names no well" \
+                $name $n_well {*}[lmap value [Box $shared] {Um $value}]]
+        }
+    }
+    return $findings
+}
+
 # One ring of the plan against the closed rings of its kind. It must
 # enclose the plan's devices, reach the label of its own net and no other,
 # and lie in its own well (or clear of NWell, if the plan names no well).
 proc rebar::check::Planned {ring pieces closed grids devices layout wiring nodes} {
-    variable tie_contacts
-    variable n_well
     set kind [dict get $ring kind]
-    set net [dict get $ring net]
     set wanted [dict get $ring devices]
     set name "planned $kind ring around [Counted $wanted]"
     set paint [dict get $layout paint]
@@ -1250,40 +1287,7 @@ proc rebar::check::Planned {ring pieces closed grids devices layout wiring nodes
         lappend findings "$name encloses only $enclosed of them ($where)"
     }
 
-    # own net
-    set start [lmap item $items {expr {[lindex $item 0] in $tie_contacts ? $item : [continue]}}]
-    set names [Reached $wiring [dict get $layout labels] $start]
-    if {$names ne [list $net]} {
-        if {![llength $names]} {
-            set found "no labelled net"
-        } else {
-            set found [join $names " and "]
-        }
-        set expected [expr {$net in $names ? "$net alone" : $net}]
-        lappend findings "$name is tied to $found, not $expected ($where)"
-    }
-    set points [Get $nodes $net {}]
-    if {[llength $points] > 1} {
-        set places [join [lmap point $points {format "(%s, %s)" [Um [lindex $point 0]] [Um [lindex $point 1]]}] " and "]
-        lappend findings "$net of the $name is labelled on [llength $points] unconnected nodes (at $places um), which Magic's netlist joins by name"
-    }
-
-    # own well
-    set well [dict get $ring well]
-    if {$well ne ""} {
-        set outside [Uncovered $rects [Get $paint $well {}]]
-        if {[llength $outside]} {
-            lappend findings [format "%s leaves %s between (%s, %s) and (%s, %s) um" \
-                $name $well {*}[lmap value [Box $outside] {Um $value}]]
-        }
-    } else {
-        set inside [Overlaps $rects [Get $paint $n_well {}]]
-        if {[llength $inside]} {
-            lappend findings [format "%s lies in %s between (%s, %s) and (%s, %s) um, and its plan names no well" \
-                $name $n_well {*}[lmap value [Box $inside] {Um $value}]]
-        }
-    }
-    return $findings
+    concat $findings [Tied $ring $name $where $items $rects [dict get $layout labels] $paint $wiring $nodes]
 }
 
 # One ring of the plan, named by the instances it encloses, against the
@@ -1291,10 +1295,7 @@ proc rebar::check::Planned {ring pieces closed grids devices layout wiring nodes
 # and of no other, reach the label of its own net and no other among the
 # top cell's own labels, and lie in its own well or clear of NWell.
 proc rebar::check::Around {ring pieces closed grids layout top wiring nodes} {
-    variable tie_contacts
-    variable n_well
     set kind [dict get $ring kind]
-    set net [dict get $ring net]
     set wanted [dict get $ring around]
     set name "planned $kind ring around [join $wanted { and }]"
     set paint [dict get $layout paint]
@@ -1327,36 +1328,7 @@ proc rebar::check::Around {ring pieces closed grids layout top wiring nodes} {
         lappend findings "$name encloses [join $extra { and }] as well ($where)"
     }
 
-    # own net, among the top cell's labels
-    set start [lmap item $items {expr {[lindex $item 0] in $tie_contacts ? $item : [continue]}}]
-    set names [Reached $wiring [Get $top labels {}] $start]
-    if {$names ne [list $net]} {
-        set found [expr {[llength $names] ? [join $names " and "] : "no labelled net"}]
-        set expected [expr {$net in $names ? "$net alone" : $net}]
-        lappend findings "$name is tied to $found, not $expected ($where)"
-    }
-    set points [Get $nodes $net {}]
-    if {[llength $points] > 1} {
-        set places [join [lmap point $points {format "(%s, %s)" [Um [lindex $point 0]] [Um [lindex $point 1]]}] " and "]
-        lappend findings "$net of the $name is labelled on [llength $points] unconnected nodes (at $places um), which Magic's netlist joins by name"
-    }
-
-    # own well
-    set well [dict get $ring well]
-    if {$well ne ""} {
-        set bare [Uncovered $rects [Get $paint $well {}]]
-        if {[llength $bare]} {
-            lappend findings [format "%s leaves %s between (%s, %s) and (%s, %s) um" \
-                $name $well {*}[lmap value [Box $bare] {Um $value}]]
-        }
-    } else {
-        set shared [Overlaps $rects [Get $paint $n_well {}]]
-        if {[llength $shared]} {
-            lappend findings [format "%s lies in %s between (%s, %s) and (%s, %s) um, and its plan names no well" \
-                $name $n_well {*}[lmap value [Box $shared] {Um $value}]]
-        }
-    }
-    return $findings
+    concat $findings [Tied $ring $name $where $items $rects [Get $top labels {}] $paint $wiring $nodes]
 }
 
 # Of the closed rings ({rects items} each, with their grids), the one that
