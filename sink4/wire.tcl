@@ -440,16 +440,8 @@ proc wire::ring {name net boxes} {
     if {![llength $boxes]} {
         error "ring $name goes round nothing"
     }
-    lassign [lindex $boxes 0] left bottom right top
-    foreach box $boxes {
-        lassign $box x0 y0 x1 y1
-        set left [expr {min($left, $x0)}]
-        set bottom [expr {min($bottom, $y0)}]
-        set right [expr {max($right, $x1)}]
-        set top [expr {max($top, $y1)}]
-    }
     set thickness $rebar::family::ring::thickness
-    lassign [rebar::ring $name p [list $left $bottom $right $top]] x0 y0 x1 y1
+    lassign [rebar::ring $name p [rebar::Bounds $boxes]] x0 y0 x1 y1
     dict set rings $name [dict create net $net outer [list [expr {$x0 - $thickness}] \
         [expr {$y0 - $thickness}] [expr {$x1 + $thickness}] [expr {$y1 + $thickness}]]]
     return [dict get $rings $name outer]

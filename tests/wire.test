@@ -7,6 +7,15 @@ source [file join $root sink4 wire.tcl]
 
 set magicrc [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
 
+# bounds of boxes
+test bounds-either-order {the box round two rects is the same in either order} -body {
+    list [rebar::Bounds {{0 50 100 200} {-30 80 60 250}}] [rebar::Bounds {{-30 80 60 250} {0 50 100 200}}]
+} -result {{-30 50 100 250} {-30 50 100 250}}
+
+test bounds-one {the box round one rect is that rect} -body {
+    rebar::Bounds {{5 6 7 8}}
+} -result {5 6 7 8}
+
 # spacing between nets
 test clash-at-spacing {metal3 of two nets exactly 0.24 um apart passes} -setup {
     wire::reset

@@ -615,7 +615,7 @@ proc rebar::check::Reach {rects contacts step {within {}}} {
 proc rebar::check::Farthest {rects contacts step} {
     variable window
     variable halo
-    lassign [Box $rects] left bottom right top
+    lassign [rebar::Bounds $rects] left bottom right top
     if {$right - $left <= $window && $top - $bottom <= $window} {
         return [Reach $rects $contacts $step]
     }
@@ -914,7 +914,7 @@ proc rebar::check::judge {layout extraction {planned {}} {tie_rows {}} {top {}}}
         # ties of many cells, which meet most devices on three sides from
         # afar, and its plan names every ring, so the search is left out.
         set open {}
-        set by_instance [lsearch -all -inline -glob [lmap ring $planned {dict exists $ring around}] 1]
+        set by_instance [lmap ring $planned {expr {[dict exists $ring around] ? $ring : [continue]}}]
         foreach device [expr {[llength $by_instance] ? {} : $devices}] {
             lassign [dict get $device centre] x y
             set enclosed 0
@@ -948,7 +948,7 @@ proc rebar::check::judge {layout extraction {planned {}} {tie_rows {}} {top {}}}
             lassign $piece ring items
             incr rings
 
-            set box [Box $ring]
+            set box [rebar::Bounds $ring]
             set where [format "ring from (%s, %s) to (%s, %s) um" {*}[lmap value $box {Um $value}]]
             set contacts [lmap item $items {expr {[lindex $item 0] in $tie_contacts ? [lindex $item 1] : [continue]}}]
             set farthest [Farthest $ring $contacts $step]
@@ -1093,14 +1093,14 @@ proc rebar::check::TieRows {planned rows layout wiring nodes} {
                 set inside [Overlaps [lindex $piece 2] [Get $paint $n_well {}]]
                 if {[llength $inside]} {
                     lappend findings [format "%s lies in %s between (%s, %s) and (%s, %s) um, and its plan names no well" \
-                        $title $n_well {*}[lmap value [Box $inside] {Um $value}]]
+                        $title $n_well {*}[lmap value [rebar::Bounds $inside] {Um $value}]]
                 }
                 continue
             }
             set outside [Uncovered [lindex $piece 2] [Get $paint $well {}]]
             if {[llength $outside]} {
                 lappend findings [format "%s leaves %s between (%s, %s) and (%s, %s) um" \
-                    $title $well {*}[lmap value [Box $outside] {Um $value}]]
+                    $title $well {*}[lmap value [rebar::Bounds $outside] {Um $value}]]
             } elseif {![SameWell [Get $paint $well {}] [lindex $piece 2] $found]} {
                 lappend findings "$title lies in another piece of $well than the row's devices"
             }
@@ -1133,7 +1133,7 @@ proc rebar::check::RowBox {members paint} {
         }
         lappend boxes $box
     }
-    return [Box $boxes]
+    return [rebar::Bounds $boxes]
 }
 
 # Of the pieces ({rects items} each), the one nearest to the row on the
@@ -1156,7 +1156,7 @@ proc rebar::check::Nearest {pieces side left bottom right top} {
         if {![llength $part]} {
             continue
         }
-        lassign [Box $part] x0 y0 x1 y1
+        lassign [rebar::Bounds $part] x0 y0 x1 y1
         set gap [expr {$side eq "below" ? $bottom - $y1 : $y0 - $top}]
         if {$gap < $distance} {
             set distance $gap
@@ -1251,13 +1251,13 @@ proc rebar::check::Tied {ring name where items rects labels paint wiring nodes} 
         set bare [Uncovered $rects [Get $paint $well {}]]
         if {[llength $bare]} {
             lappend findings [format "%s leaves %s between (%s, %s) and (%s, %s) um" \
-                $name $well {*}[lmap value [Box $bare] {Um $value}]]
+                $name $well {*}[lmap value [rebar::Bounds $bare] {Um $value}]]
         }
     } else {
         set shared [Overlaps $rects [Get $paint $n_well {}]]
         if {[llength $shared]} {
             lappend findings [format "%s lies in %s between (%s, %s) and (%s, %s) um, and its plan names no well" \
-                $name $n_well {*}[lmap value [Box $shared] {Um $value}]]
+                $name $n_well {*}[lmap value [rebar::Bounds $shared] {Um $value}]]
         }
     }
     return $findings
@@ -1280,7 +1280,7 @@ proc rebar::check::Planned {ring pieces closed grids devices layout wiring nodes
         return [list "$name is not closed around its devices"]
     }
     lassign [lindex $closed $best] rects items
-    set where [format "ring from (%s, %s) to (%s, %s) um" {*}[lmap value [Box $rects] {Um $value}]]
+    set where [format "ring from (%s, %s) to (%s, %s) um" {*}[lmap value [rebar::Bounds $rects] {Um $value}]]
     set findings {}
     set total [tcl::mathop::+ {*}[dict values $wanted]]
     if {$enclosed < $total} {
@@ -1308,7 +1308,7 @@ proc rebar::check::Around {ring pieces closed grids layout top wiring nodes} {
     lassign [Surrounder $closed $grids $boxes $wanted] best inside extra
     if {$best < 0} {
         foreach piece $pieces {
-            set outline [Box [lindex $piece 0]]
+            set outline [rebar::Bounds [lindex $piece 0]]
             foreach use $wanted {
                 if {[Contains $outline [dict get $boxes $use]]} {
                     return [list "$name is not closed around $use"]
@@ -1318,7 +1318,7 @@ proc rebar::check::Around {ring pieces closed grids layout top wiring nodes} {
         return [list "$name is missing"]
     }
     lassign [lindex $closed $best] rects items
-    set where [format "ring from (%s, %s) to (%s, %s) um" {*}[lmap value [Box $rects] {Um $value}]]
+    set where [format "ring from (%s, %s) to (%s, %s) um" {*}[lmap value [rebar::Bounds $rects] {Um $value}]]
     set findings {}
     set outside [lmap use $wanted {expr {$use in $inside ? [continue] : $use}}]
     if {[llength $outside]} {
@@ -1339,7 +1339,7 @@ proc rebar::check::Surrounder {closed grids boxes wanted} {
     set best {-1 {} {}}
     foreach piece $closed grid $grids index [lsearch -all $closed *] {
         set rects [lindex $piece 0]
-        set outline [Box $rects]
+        set outline [rebar::Bounds $rects]
         set inside {}
         set extra {}
         dict for {use box} $boxes {
@@ -1456,18 +1456,6 @@ proc rebar::check::Overlaps {rects others} {
         }
     }
     return $shared
-}
-
-proc rebar::check::Box {rects} {
-    lassign [lindex $rects 0] left bottom right top
-    foreach rect $rects {
-        lassign $rect x0 y0 x1 y1
-        set left [expr {min($left, $x0)}]
-        set bottom [expr {min($bottom, $y0)}]
-        set right [expr {max($right, $x1)}]
-        set top [expr {max($top, $y1)}]
-    }
-    return [list $left $bottom $right $top]
 }
 
 # plans

@@ -17,6 +17,19 @@ proc rebar::Box {x0 y0 x1 y1} {
     box values {*}[lmap value [list $x0 $y0 $x1 $y1] {format %.2fum [expr {$value / 100.0}]}]
 }
 
+# the box that holds every rect of a list
+proc rebar::Bounds {rects} {
+    lassign [lindex $rects 0] left bottom right top
+    foreach rect $rects {
+        lassign $rect x0 y0 x1 y1
+        set left [expr {min($left, $x0)}]
+        set bottom [expr {min($bottom, $y0)}]
+        set right [expr {max($right, $x1)}]
+        set top [expr {max($top, $y1)}]
+    }
+    return [list $left $bottom $right $top]
+}
+
 proc rebar::Paint {layer x0 y0 x1 y1} {
     Box $x0 $y0 $x1 $y1
     paint $layer
