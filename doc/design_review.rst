@@ -104,8 +104,8 @@ Findings DR1 to DR10
        a two-finger fixture written with RC-style net pieces (66 degrees by hand from its
        poles, read within 2 degrees, and within 3 degrees of a step's overshoot) and on
        the channel amplifier sink4_amp laid out from the library and extracted with "rc"
-       by ``signoff run signoff/sink4_amp.toml --only pex``, as a follower with 1 pF: the
-       probe finds both fingers of each input device and reads 44.5 degrees, the hand
+       by ``signoff run signoff/sink4_amp.toml --only pex``, as a follower with 1 pF
+       (``tclsh tests/probe.test`` at commit 25b4e58): the probe finds both fingers of each input device and reads 44.5 degrees, the hand
        calculation from the operating point 46.5 degrees and the step 44.2 degrees, held
        within 5 degrees and 15 % in crossover. A copy with one finger fewer fails. On the
        extracted sink the probe finds every finger it breaks at in every run of

@@ -250,10 +250,13 @@ divider's low end, and with it VDREF and XR, by about 2 mV for each volt at the 
 drain, so the loop closes a second time through the amplifier's other input. That
 path's gain, the amplifier's 99 dB times 0.002, exceeds one below about 1 kHz, and a
 probe at the sensing input alone then reads 53 dB at -180 degrees, although the loop with
-both paths is negative feedback with nearly the schematic's gain. A break after the
-amplifier sees both paths. At the same point on the schematic (ff, -40 C, 2.7 V, 3.3 V,
-10 pF) the break at the cascode reads 61.56 degrees and 813 kHz, and the break at the
-input 60.07 degrees and 858 kHz. Each output is loaded by a 100 ohm resistor to a source
+both paths is negative feedback with nearly the schematic's gain. These figures come from
+the deck of ``signoff sim signoff/sink4.toml loop --corner ff --at temp=-40 --at vdd=2.7
+--at vout=3.3 --at cload=10p`` on the extracted layout of commit 779c706, run again in
+ngspice with the node voltages printed. A break after the amplifier sees both paths. At
+the same point on the schematic the break at the cascode reads 61.56 degrees and 813 kHz
+(the same command at commit 4642a22, schematic only), and the break at the input 60.07
+degrees and 858 kHz (``signoff run signoff/sink4.toml`` at commit 436f739). Each output is loaded by a 100 ohm resistor to a source
 at vout + 0.2 V, so that the pin sits at vout at 2 mA, with cload at the pin. The
 reference row's grid names no load, so its runs load every output at 1 V and 10 pF.
 
@@ -267,7 +270,8 @@ A fixture with one sensing finger fewer, and one whose gain never reaches 0 dB, 
 The same file probes sink4_amp as ``signoff run signoff/sink4_amp.toml --only pex``
 extracts it with "rc" (run by the test when the netlist is missing or older than the
 layout), as a follower at 1.2 V with 1 pF of load, broken at the two fingers on inm with
-their source on tail. At tt the probe reads 44.5 degrees at 1.11 MHz, a hand calculation
+their source on tail. In ``tclsh tests/probe.test`` at commit 25b4e58, at tt, the probe
+reads 44.5 degrees at 1.11 MHz, a hand calculation
 from the operating point 46.5 degrees at 1.09 MHz and the step's overshoot 44.2 degrees,
 which must agree within 5 degrees and 15 % in crossover. The hand value needs the mirror
 pole of the 28 um load fingers (about 0.8 MHz) and their drain-to-gate transcapacitance.
@@ -625,8 +629,8 @@ have no ring. Every tiled cell carries its own substrate ties as well, and every
 its own well ties.
 
 ``make check-layout`` holds the sink to its plan in sink4/layout.cells, which names the
-instances that each ring encloses (see the layout check in doc/rebar.rst). On the layout
-above it found the eight rings closed around their instances and no others, tied to VSS
+instances that each ring encloses (see the layout check in doc/rebar.rst). At commit
+2dacbab, and in ``bash .ci/run`` at commits 9429043 and d66c134, it found the eight rings closed around their instances and no others, tied to VSS
 alone on one node and clear of NWell, and every one of the 70 rows of the sink's 421
 devices ended in a dummy.
 
@@ -659,7 +663,8 @@ rings, the sink's area was 376,047 um2 (sink4.area_um2), and its box in Magic wa
 With the rings, ``make`` and then ``signoff run signoff/sink4_layout.toml --only drc,lvs``
 gave no DRC violation, LVS with 413 devices and 8 ports matching, and an area of
 397,383 um2 (sink4.area_um2). The sink's box in Magic is 807.60 um x 491.62 um. The
-extraction was not run on this layout.
+extraction and every bench ran on this layout in ``bash .ci/run`` at commit 9429043 (see
+Results).
 
 Three planted faults in tests/faults are [[fault]] entries of ``signoff/sink4.toml``, each
 applied by signoff to a copy of the project and built by ``make``.
@@ -733,5 +738,7 @@ Known gaps of the layout:
 * Electromigration is not checked by any run.
 * The lower row ends left of the cascodes, so about 330 um x 60 um under the bias block is
   empty, and so is a strip 50 um wide right of the reference amplifier.
-* The compliance figures above predate the guard rings. The rings moved the lower channel
-  1.6 um further from the array, which lengthens each drain strap's trunk by as much.
+* The compliance figures of this section predate the guard rings. The rings moved the
+  lower channel 1.6 um further from the array, which lengthens each drain strap's trunk
+  by as much. With the rings, compliance reads 0.29 to 0.46 % and ratio_error 0.25 to
+  0.36 % over the three corners' grids (``bash .ci/run`` at commit 9429043).
