@@ -215,9 +215,13 @@ enable      transient: EN rises at 20 us with VDD up     settle_us, final_error_
             from 0 V, each followed by 100 us
 =========== ============================================ =======================================
 
-The mc and enable decks and the loop bench select ngspice's KLU solver, which runs the
-extracted sink about four times faster with the same figures. The compliance, supply and
-drift benches keep the default solver. With KLU, the compliance run at tt, -40 C, 3.6 V
+The mc, drift and enable decks and the loop bench select ngspice's KLU solver, which runs
+the extracted sink about four times faster with the same figures. The compliance and
+supply benches keep the default solver. With the default solver, the drift run at ss,
+3.6 V in ``bash .ci/run`` at commit a102dcb could not converge the trim's second operating
+point by Newton, and ngspice's transient fallback left a state whose current did not rise
+with VREF, so the run failed. The same deck with KLU trims in two steps and gives a
+ratio_drift of 0.0238 %, as the earlier runs did. With KLU, the compliance run at tt, -40 C, 3.6 V
 on the extracted sink with guard rings returned a first DC sweep point (0.4 V) with pbias
 at -28.9 V and every channel at zero current, which read as a compliance error of 100 %.
 The same deck with the default solver gives 0.42 % and the same ratio error to six
