@@ -121,10 +121,10 @@ Findings DR1 to DR10
        whole run's time printed at each landing.
      - .ci/run prints the number of ngspice runs of every bench and the whole run's
        time. Each rebar bench is one operating point a corner. Every sink4 bench prints
-       its points: DC sweeps of 19 to 34 points, AC analyses of 15 points a decade, one
-       injection a loop at a gate (the cascodes' for the channel loops, the sensing input
-       for the reference loop), each loop run probing only the loops of its own row, and
-       transient steps held to a count.
+       its points: two DC sweeps from the trim's point, 20 to 42 points together, AC
+       analyses of 15 points a decade, one injection a loop at a gate (the cascodes' for
+       the channel loops, the sensing input for the reference loop), each loop run
+       probing only the loops of its own row, and transient steps held to a count.
        The time is printed, not gated. With every sink row judged on the extracted layout,
        ``bash .ci/run`` on a clean clone at commit 9429043 took 2399 s on 8 cores, of which
        the sink's spec check took 1552 s (189 loop runs, 40 mc, 27 compliance, 12 supply,

@@ -195,15 +195,17 @@ VREF it found (vref_trim_v), the steps it took and the number of points it simul
 =========== ============================================ =======================================
 Bench       Analysis after the trim                      Figures
 =========== ============================================ =======================================
-compliance  operating point at 0.35 V, then DC sweep of  error_pct (largest
-            all four outputs together from 0.4 V to      \|I(Vout)/I(3.0 V) - 1\| of any
-            3.3 V in 0.1 V steps (31 points)             channel), ratio_error_pct at 1 V
-supply      DC sweep of VDD from 2.7 V to 3.6 V in       iq_ua (largest VDD and VREF pin
-            0.05 V steps (19 points), EN tied to VDD,    current), line_pct (largest change
-            outputs at 1 V                               of a channel against 3.3 V)
-drift       trimmed at 27 C, then DC sweep of            ratio_drift_pct (largest change of
-            temperature from -40 C to 125 C in 5 K steps the mean channel-to-reference ratio
-            (34 points)                                  from 27 C)
+compliance  DC sweeps of all four outputs together from  error_pct (largest
+            1.0 V down to 0.35 V in 0.05 V steps (14     \|I(Vout)/I(3.0 V) - 1\| of any
+            points) and from 1.0 V up to 3.3 V in 0.1 V  channel), ratio_error_pct at 1 V
+            steps (24 points)
+supply      DC sweeps of VDD from the trim's VDD down to iq_ua (largest VDD and VREF pin
+            2.7 V and up to 3.6 V in 0.05 V steps (20    current), line_pct (largest change
+            points), EN tied to VDD, outputs at 1 V      of a channel against 3.3 V)
+drift       trimmed at 27 C, then DC sweeps of           ratio_drift_pct (largest change of
+            temperature from 27 C down to -40 C in       the mean channel-to-reference ratio
+            3.35 K steps and up to 125 C in 4.9 K steps  from 27 C)
+            (42 points)
 mc          the trimmed operating point, one mismatch    mismatch_12_pct to mismatch_41_pct,
             sample a run                                 ratio_error_pct
 loop        each loop broken by a voltage injection at   pm_channel_deg (least of the four)
@@ -215,24 +217,35 @@ enable      transient: EN rises at 20 us with VDD up     settle_us, final_error_
             from 0 V, each followed by 100 us
 =========== ============================================ =======================================
 
-The mc, drift and enable decks and the loop bench select ngspice's KLU solver, which runs
-the extracted sink about four times faster with the same figures. The compliance and
-supply benches keep the default solver. With the default solver, the drift run at ss,
-3.6 V in ``bash .ci/run`` at commit a102dcb could not converge the trim's second operating
-point by Newton, and ngspice's transient fallback left a state whose current did not rise
-with VREF, so the run failed. The same deck with KLU trims in two steps and gives a
-ratio_drift of 0.0238 %, as the earlier runs did. With KLU, the compliance run at tt, -40 C, 3.6 V
-on the extracted sink with guard rings returned a first DC sweep point (0.4 V) with pbias
-at -28.9 V and every channel at zero current, which read as a compliance error of 100 %.
-The same deck with the default solver gives 0.42 % and the same ratio error to six
-digits (``signoff sim signoff/sink4.toml compliance --corner tt --at temp=-40 --at
-vdd=3.6``, commit 60dfa7a with the solver line removed).
+Every DC sweep starts at the trim's own point (1 V on the outputs, the run's VDD, 27 C)
+and steps away from it, so that each point starts from the one before it and only the
+first point of a sweep, which repeats the trim's last operating point, is found from
+nothing. ``bench/sink4/state.inc`` gives ngspice starting guesses (.nodeset) for the
+sink's state nets: pbias 0.8 V below VDD, core 1.5 V, VG 1.6 V, the cascode gates 1.35 V,
+the array's drains and XR 0.2 V, kick and ENB at VSS. ngspice holds them for the first
+iterations of each operating point and then releases them, so they choose the working
+state and do not set the figures. After every operating point and sweep,
+``bench/sink4/rails.inc`` holds each state net, VDREF included, within VSS - 50 mV to
+VDD + 50 mV at every point and stops the run with the net's name and value when one lies
+outside, or when a net is missing from the results because the analysis failed.
+
+These were added after two clean-clone CI runs failed on fresh operating points of the
+extracted sink. In the run at commit dcac29c, the compliance sweep's first point at
+ff, -40 C, 3.3 V (then a fresh operating point at 0.4 V) settled with VG at -7.4 V, pbias
+at -2.3 V and every channel off, which read as a compliance error of 100 %; the bench as
+it is now gives 0.4554 % on that run's extracted netlist, as the passing runs did
+(ngspice by hand on that run's deck and netlist). In the run at a102dcb, the drift
+bench's trim lost its second operating point at ss, 3.6 V to ngspice's transient
+fallback. The mc, drift and enable decks and the loop bench select ngspice's KLU solver,
+which runs the extracted sink about four times faster with the same figures. The
+compliance and supply benches keep the default solver, because KLU once returned a first
+sweep point with pbias at -28.9 V (commit 60dfa7a, tt, -40 C, 3.6 V) before the sweeps
+started at the trim's point.
 
 ratio_error_pct (``bench/sink4/ratio.inc``) is the mean of the four channel currents
 against N times the VREF pin current, less one, with N from the unit counts above. The
-compliance bench also holds its sweep at 1 V to the trim's operating point, and the drift
-bench its sweep at 125 C to an operating point at 125 C (sweep_check_pct, below 0.0001 %
-in every run).
+compliance bench also holds the first point of each sweep to the trim's operating point,
+and the drift bench its sweep at 125 C to an operating point at 125 C (sweep_check_pct).
 
 The loop bench is a command, ``tclsh bench/sink4/loop.tcl`` (with
 ``bench/sink4/probe.tcl``), run once for each corner and grid point. It copies the netlist

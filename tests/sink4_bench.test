@@ -5,6 +5,11 @@ if {![info exists ::env(PDK_ROOT)]} {set ::env(PDK_ROOT) /opt/pdk}
 
 source [file join $root tests standin.tcl]
 
+proc sink4_at_vdd {vdd case} {
+    set log [sink4_bench supply supply.$case.$vdd [list [sink4_case $case]] $vdd]
+    list [format %.4f [printed $log line_pct]] [format %.4f [printed $log points]]
+}
+
 proc figures {deck case names} {
     set log [sink4_bench $deck $deck.$case [list [sink4_case $case]]]
     lmap name $names {
@@ -48,11 +53,15 @@ test ratio-sense {a reference current 0.5 % low reads +0.5 %} -body {
 
 test compliance-worst {OUT3's 0.3 % a volt wins over OUT1's 0.1 %, at 0.35 V} -body {
     figures compliance sink4_droop {error_pct points sweep_check_pct}
-} -result {0.7950 33.0000 0.0000}
+} -result {0.7950 40.0000 0.0000}
 
 test compliance-worst-reversed {the same with OUT1 and OUT3 swapped} -body {
     figures compliance sink4_droop_reversed {error_pct}
 } -result {0.7950}
+
+test compliance-worst-upward {OUT2's 0.3 % at 3.3 V wins over OUT1's 0.265 % at 0.35 V} -body {
+    figures compliance sink4_rise {error_pct}
+} -result {0.3000}
 
 test compliance-flat {a flat channel reads zero} -body {
     figures compliance sink4_linear {error_pct}
@@ -66,6 +75,14 @@ test supply-worst-reversed {the same with OUT2 and OUT4 swapped} -body {
     figures supply sink4_droop_reversed {line_pct}
 } -result {0.2400}
 
+test supply-worst-upward {OUT3's 0.3 % at 3.6 V wins over OUT4's 0.24 % at 2.7 V} -body {
+    figures supply sink4_rise {line_pct}
+} -result {0.3000}
+
+test supply-quiescent-low {a VDD pin current that falls with VDD is largest at 2.7 V} -body {
+    figures supply sink4_rise {iq_ua}
+} -result {255.8440}
+
 test supply-quiescent {VDD and VREF pin currents together, largest at 3.6 V} -body {
     figures supply sink4_linear {iq_ua}
 } -result {234.8720}
@@ -73,6 +90,10 @@ test supply-quiescent {VDD and VREF pin currents together, largest at 3.6 V} -bo
 test drift-worst {0.01 % a kelvin on the reference reads 0.98 %, at 125 C} -body {
     figures drift sink4_warm_reference {ratio_drift_pct sweep_check_pct}
 } -result {0.9800 0.0000}
+
+test drift-worst-cold {a reference bending down on both sides reads 1.1189 %, at -40 C} -body {
+    figures drift sink4_cold_reference {ratio_drift_pct}
+} -result {1.1189}
 
 test drift-flat {no temperature term reads zero} -body {
     figures drift sink4_linear {ratio_drift_pct}
@@ -92,6 +113,35 @@ test trim-hand {the sink's trimmed VREF at tt is within 0.5 % of the hand value}
     set trimmed [printed $log vref_trim_v]
     list [format %.4f $hand] [expr {abs($trimmed / $hand - 1) < 0.005}]
 } -result {1.2023 1}
+
+# rail check
+test rails-high {pbias 60 mV above VDD stops the trim's first operating point} -body {
+    figures mc sink4_rail_high {ratio_error_pct}
+} -returnCodes error -match glob -result {ngspice failed:*rails: pbias reaches 0.06 V above VDD, more than 50 mV, in the trim*}
+
+test rails-low {VG 60 mV below VSS stops the trim's first operating point} -body {
+    figures mc sink4_rail_low {ratio_error_pct}
+} -returnCodes error -match glob -result {ngspice failed:*rails: vg reaches -0.06 V, below VSS by more than 50 mV, in the trim*}
+
+test rails-near {pbias 40 mV above VDD and VG 40 mV below VSS pass} -body {
+    figures compliance sink4_rail_near {error_pct}
+} -result {0.0000}
+
+test rails-sweep {pbias above VDD only beyond 2 V on OUT1 stops the upward sweep} -body {
+    figures compliance sink4_rail_sweep {error_pct}
+} -returnCodes error -match glob -result {ngspice failed:*rails: pbias reaches 0.06 V above VDD, more than 50 mV, in the upward sweep*}
+
+test rails-missing {a sink without the net core stops the run} -body {
+    figures compliance sink4_no_core {error_pct}
+} -returnCodes error -match glob -result {ngspice failed:*rails: no net core of the sink after the trim, which failed or lacks the net*}
+
+test supply-sweeps-2v7 {trimmed at 2.7 V, the upward sweep alone holds 3.3 V} -body {
+    sink4_at_vdd 2.7 sink4_droop
+} -result {0.2400 22.0000}
+
+test supply-sweeps-3v6 {trimmed at 3.6 V, the downward sweep alone holds 3.3 V} -body {
+    sink4_at_vdd 3.6 sink4_droop_reversed
+} -result {0.2400 22.0000}
 
 # enable: EN rises at 20 us over 10 ns; a 1 us lag is within 1 % after
 # ln(100) = 4.605 us, and the ramps leave 100 us for it to arrive

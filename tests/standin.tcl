@@ -27,10 +27,11 @@ proc passes {value limit} {
     expr {[string is double -strict $value] && $value <= $limit}
 }
 
-# A sink4 bench deck run as signoff runs it at tt, 27 C and 3.3 V: the
-# $ROOT includes inlined by path and the given lines put after the title
-# line. Fails when ngspice exits non-zero; returns its log.
-proc sink4_bench {deck run lines_after_title} {
+# A sink4 bench deck run as signoff runs it at tt, 27 C and 3.3 V (or the
+# given VDD): the deck's $ROOT includes inlined by path, ROOT set for theirs,
+# and the given lines put after the title line. Fails when ngspice exits
+# non-zero; returns its log.
+proc sink4_bench {deck run lines_after_title {vdd 3.3}} {
     set folder [file join $::root build tests sink4 $run]
     file delete -force $folder
     file mkdir $folder
@@ -39,14 +40,14 @@ proc sink4_bench {deck run lines_after_title} {
     set channel [open [file join $::root bench sink4 $deck.sp]]
     set lines [split [string map [list {$ROOT} $::root] [read $channel]] \n]
     close $channel
-    set head [concat [list ".param vdd=3.3" ".temp 27"] $lines_after_title]
+    set head [concat [list ".param vdd=$vdd" ".temp 27"] $lines_after_title]
     set text [join [linsert $lines 1 {*}$head] \n]
     set channel [open [file join $folder bench.sp] w]
     puts $channel $text
     close $channel
     set here [pwd]
     cd $folder
-    set status [catch {exec env PDK=ihp-sg13g2 ngspice -b bench.sp 2>@1} log]
+    set status [catch {exec env PDK=ihp-sg13g2 ROOT=$::root ngspice -b bench.sp 2>@1} log]
     cd $here
     if {$status} {
         error "ngspice failed: [join [lrange [split $log \n] end-5 end] { / }]"

@@ -10,45 +10,56 @@ vo3 o3 load 0
 vo4 o4 load 0
 xdut vdd 0 vref en o1 o2 o3 o4 sink4
 
+.include $ROOT/bench/sink4/state.inc
 .include $ROOT/bench/sink4/trim.inc
 .include $ROOT/bench/sink4/ratio.inc
 
 .control
-* 0.35 V alone, then 0.4 V to 3.3 V in 0.1 V steps, where 3.0 V is point 26
-alter vload dc = 0.35
-op
-set low = $curplot
-dc vload 0.4 3.3 0.1
-if length(i(vo1)) <> 30
-  echo "compliance: the sweep has the wrong number of points"
+* Both sweeps start at the trim's own point, 1.0 V, and step away from it,
+* because a fresh operating point far from it has landed outside the rails.
+dc vload 1.0 0.35 -0.05
+set rails_step = "downward sweep"
+.include $ROOT/bench/sink4/rails.inc
+set down = $curplot
+dc vload 1.0 3.3 0.1
+set rails_step = "upward sweep"
+.include $ROOT/bench/sink4/rails.inc
+let down_points = 0
+let down_points = length({$down}.vo1#branch)
+let up_points = length(i(vo1))
+if down_points <> 14 | up_points <> 24
+  echo "compliance: the sweeps have the wrong number of points"
   quit 1
 end
 
-* each channel against its own current at 3.0 V
-let dev1 = vecmax(abs(i(vo1) / i(vo1)[26] - 1))
-let dev2 = vecmax(abs(i(vo2) / i(vo2)[26] - 1))
-let dev3 = vecmax(abs(i(vo3) / i(vo3)[26] - 1))
-let dev4 = vecmax(abs(i(vo4) / i(vo4)[26] - 1))
-let low_dev1 = abs({$low}.vo1#branch / i(vo1)[26] - 1)
-let low_dev2 = abs({$low}.vo2#branch / i(vo2)[26] - 1)
-let low_dev3 = abs({$low}.vo3#branch / i(vo3)[26] - 1)
-let low_dev4 = abs({$low}.vo4#branch / i(vo4)[26] - 1)
-let worst = dev1
-foreach next dev2 dev3 dev4 low_dev1 low_dev2 low_dev3 low_dev4
-  if $next > worst
-    let worst = $next
+* each channel against its own current at 3.0 V, point 20 of the upward sweep
+let worst = 0
+foreach channel vo1 vo2 vo3 vo4
+  let at_3v = i($channel)[20]
+  let dev_up = vecmax(abs(i($channel) / at_3v - 1))
+  let dev_down = vecmax(abs({$down}.{$channel}#branch / at_3v - 1))
+  if dev_up > worst
+    let worst = dev_up
+  end
+  if dev_down > worst
+    let worst = dev_down
   end
 end
 let error = 100 * worst
 echo "error_pct = $&error"
 
-* the sweep at 1.0 V against the trim's own operating point
-let swept_mean = (i(vo1)[6] + i(vo2)[6] + i(vo3)[6] + i(vo4)[6]) / 4
+* each sweep's first point against the trim's own operating point
 let trimmed_mean = ({$trim_plot}.vo1#branch + {$trim_plot}.vo2#branch + {$trim_plot}.vo3#branch + {$trim_plot}.vo4#branch) / 4
-let sweep_check = 100 * abs(swept_mean / trimmed_mean - 1)
+let up_mean = (i(vo1)[0] + i(vo2)[0] + i(vo3)[0] + i(vo4)[0]) / 4
+let down_mean = ({$down}.vo1#branch[0] + {$down}.vo2#branch[0] + {$down}.vo3#branch[0] + {$down}.vo4#branch[0]) / 4
+let sweep_check = 100 * abs(up_mean / trimmed_mean - 1)
+let down_check = 100 * abs(down_mean / trimmed_mean - 1)
+if down_check > sweep_check
+  let sweep_check = down_check
+end
 echo "sweep_check_pct = $&sweep_check"
 
-let total = $trim_steps + 1 + 30
+let total = $trim_steps + 14 + 24
 echo "runs = 1"
 echo "points = $&total"
 .endc

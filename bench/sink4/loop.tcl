@@ -76,6 +76,7 @@ set deck [open [file join $folder loop.sp] w]
 puts $deck "sink4 loop gain, each loop broken by an injection at a gate
 .include $header
 .option klu
+.include [file join $root bench sink4 state.inc]
 [probe::write_cell sink4 $ports $devices]
 vdd vdd 0 {vdd}
 vref vref 0 1.2
@@ -108,7 +109,8 @@ puts $deck "echo \"trim_steps_done = \$trim_steps\"
 close $deck
 
 cd $folder
-set status [catch {exec ngspice -b loop.sp > loop.log 2>@1} message]
+# trim.inc names its own includes under $ROOT
+set status [catch {exec env ROOT=$root ngspice -b loop.sp > loop.log 2>@1} message]
 if {$status} {
     fail "ngspice failed ($message), see [file join $folder loop.log]"
 }

@@ -14,6 +14,7 @@ vo3 o3 0 1
 vo4 o4 0 1
 xdut vdd 0 vref en o1 o2 o3 o4 sink4
 
+.include $ROOT/bench/sink4/state.inc
 .include $ROOT/bench/sink4/trim.inc
 .include $ROOT/bench/sink4/ratio.inc
 

@@ -9,34 +9,64 @@ vo3 o3 0 1
 vo4 o4 0 1
 xdut vdd 0 vref en o1 o2 o3 o4 sink4
 
+.include $ROOT/bench/sink4/state.inc
 .include $ROOT/bench/sink4/trim.inc
 
 .control
-* EN follows VDD; 3.3 V is point 12
-dc vdd 2.7 3.6 0.05
-if length(i(vo1)) <> 19
-  echo "supply: the sweep has the wrong number of points"
+* EN follows VDD. Both sweeps start at the trim's own VDD and step away
+* from it, because a fresh operating point far from it can land outside the
+* rails; together they hold every 50 mV step from 2.7 V to 3.6 V.
+let start = {$trim_plot}.vdd
+set start = "$&start"
+dc vdd $start 2.7 -0.05
+set rails_step = "downward sweep"
+.include $ROOT/bench/sink4/rails.inc
+set down = $curplot
+dc vdd $start 3.6 0.05
+set rails_step = "upward sweep"
+.include $ROOT/bench/sink4/rails.inc
+set up = $curplot
+let steps = 0
+let steps = length({$down}.vdd) + length({$up}.vdd)
+if steps <> 20
+  echo "supply: the sweeps have the wrong number of points"
   quit 1
 end
 
-let control = -(i(vdd) + i(vref))
-let iq = 1e6 * vecmax(control)
-echo "iq_ua = $&iq"
-
-let line1 = vecmax(abs(i(vo1) / i(vo1)[12] - 1))
-let line2 = vecmax(abs(i(vo2) / i(vo2)[12] - 1))
-let line3 = vecmax(abs(i(vo3) / i(vo3)[12] - 1))
-let line4 = vecmax(abs(i(vo4) / i(vo4)[12] - 1))
-let worst = line1
-foreach next line2 line3 line4
-  if $next > worst
-    let worst = $next
+* each channel against its own current at 3.3 V, which either sweep may hold
+let iq = 0
+let worst = 0
+foreach channel vo1 vo2 vo3 vo4
+  let nominal_sum = 0
+  let nominal_count = 0
+  foreach sweep $down $up
+    let nominal = abs({$sweep}.vdd - 3.3) lt 1e-6
+    let nominal_sum = nominal_sum + mean(nominal * {$sweep}.{$channel}#branch) * length(nominal)
+    let nominal_count = nominal_count + mean(nominal) * length(nominal)
+  end
+  if nominal_count < 1
+    echo "supply: neither sweep holds VDD = 3.3 V"
+    quit 1
+  end
+  let at_nominal = nominal_sum / nominal_count
+  foreach sweep $down $up
+    let line = vecmax(abs({$sweep}.{$channel}#branch / at_nominal - 1))
+    if line > worst
+      let worst = line
+    end
   end
 end
+foreach sweep $down $up
+  let control = 1e6 * vecmax(-({$sweep}.vdd#branch + {$sweep}.vref#branch))
+  if control > iq
+    let iq = control
+  end
+end
+echo "iq_ua = $&iq"
 let line = 100 * worst
 echo "line_pct = $&line"
 
-let total = $trim_steps + 19
+let total = $trim_steps + 20
 echo "runs = 1"
 echo "points = $&total"
 .endc

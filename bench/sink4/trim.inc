@@ -13,6 +13,8 @@ repeat 8
   if $trim_done = 0
     alter vref dc = $trim_vref
     op
+    set rails_step = "trim"
+    .include $ROOT/bench/sink4/rails.inc
     let trim_count = $trim_steps + 1
     set trim_steps = "$&trim_count"
     let trim_mean = -(i(vo1) + i(vo2) + i(vo3) + i(vo4)) / 4
