@@ -128,7 +128,8 @@ Findings DR1 to DR10
        The time is printed, not gated. With every sink row judged on the extracted layout,
        ``bash .ci/run`` on a clean clone at commit 9429043 took 2399 s on 8 cores, of which
        the sink's spec check took 1552 s (189 loop runs, 40 mc, 27 compliance, 12 supply,
-       9 drift, 3 enable).
+       9 drift, 3 enable). At commit e852f1c, with the DC sweeps starting at the trim's
+       point, the whole run took 2471 s and the sink's spec check again 1552 s.
    * - DR8
      - medium
      - A range bit that switches output and reference fingers together keeps the ratio

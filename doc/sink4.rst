@@ -318,8 +318,11 @@ cload 10 pF and 1 nF (162 runs).
 The schematic column comes from ``signoff run signoff/sink4.toml`` at commit 436f739,
 before the configuration named the layout. Its loop bench broke the channel loops at their
 sensing inputs. The extracted column comes from the same command in ``bash .ci/run`` on a
-clean clone at commit 9429043, which judges every row on the RC-extracted layout with its
-guard rings and ends in SIGNOFF PASS, with the three planted faults caught.
+clean clone at commit e852f1c, which judges every row on the RC-extracted layout with its
+guard rings and ends in SIGNOFF PASS, with the three planted faults caught. The same run
+at commit 9429043, before the DC sweeps started at the trim's point, gave the same figures
+to three digits, except power_up (0.029 % at ss) and the compliance figure's place
+(ff, -40 C, 2.7 V).
 
 ===================== ==================== =========== =========== ===========================
 Row                   Limit                Schematic   Extracted   Where (extracted)
@@ -329,7 +332,7 @@ mismatch_23           3 sigma within 2.5 % 1.250 %     1.034 %     tt, 40 sample
 mismatch_34           3 sigma within 2.5 % -1.080 %    0.966 %     tt, 40 samples
 mismatch_41           3 sigma within 2.5 % 1.053 %     -1.400 %    tt, 40 samples
 ratio_error           within 1 %           -0.030 %    0.362 %     ff, 125 C, 3.6 V
-compliance            at most 1 %          0.478 %     0.455 %     ff, -40 C, 2.7 V
+compliance            at most 1 %          0.478 %     0.455 %     ff, -40 C, 3.3 V
 ratio_drift           at most 1 %          0.007 %     0.024 %     ss, 3.6 V
 quiescent             at most 300 uA       242.6 uA    240.8 uA    ff, -40 C
 reference_ratio       3 sigma within 1 %   0.493 %     0.870 %     tt, 40 samples
@@ -337,7 +340,7 @@ line_regulation       at most 0.5 %        0.0035 %    0.0034 %    ff
 phase_margin_channel  at least 50 deg      60.89 deg   59.96 deg   ff, -40 C, 2.7 V, 3.3 V,
                                                                    10 pF
 phase_margin_refer.   at least 50 deg      80.26 deg   78.54 deg   ff, -40 C, 2.7 V
-power_up              at most 1 %          0.019 %     0.029 %     ss
+power_up              at most 1 %          0.019 %     0.038 %     tt
 settling (stretch)    at most 5 us         1.32 us     1.96 us     ss
 area (stretch)        at most 60000 um2    no layout   397383 um2  box of sink4
 ===================== ==================== =========== =========== ===========================

@@ -26,6 +26,7 @@ set rails_step = "upward sweep"
 .include $ROOT/bench/sink4/rails.inc
 let down_points = 0
 let down_points = length({$down}.vo1#branch)
+let up_points = 0
 let up_points = length(i(vo1))
 if down_points <> 14 | up_points <> 24
   echo "compliance: the sweeps have the wrong number of points"
@@ -34,9 +35,13 @@ end
 
 * each channel against its own current at 3.0 V, point 20 of the upward sweep
 let worst = 0
+* a let that fails leaves 1e9 in place, which fails the row
 foreach channel vo1 vo2 vo3 vo4
+  let at_3v = 0
   let at_3v = i($channel)[20]
+  let dev_up = 1e9
   let dev_up = vecmax(abs(i($channel) / at_3v - 1))
+  let dev_down = 1e9
   let dev_down = vecmax(abs({$down}.{$channel}#branch / at_3v - 1))
   if dev_up > worst
     let worst = dev_up

@@ -34,6 +34,7 @@ set rails_step = "upward sweep"
 set swept = $curplot
 let cold_points = 0
 let cold_points = length({$cold}.vo1#branch)
+let warm_points = 0
 let warm_points = length(i(vo1))
 if cold_points <> 21 | warm_points <> 21
   echo "drift: the sweeps have the wrong number of points"
@@ -41,7 +42,9 @@ if cold_points <> 21 | warm_points <> 21
 end
 let ratio_27 = ({$trim_plot}.vo1#branch + {$trim_plot}.vo2#branch + {$trim_plot}.vo3#branch + {$trim_plot}.vo4#branch) / (4 * {$trim_plot}.vref#branch)
 let drift = 0
+* a let that fails leaves 1e9 in place, which fails the row
 foreach sweep $cold $swept
+  let ratio = 1e9
   let ratio = ({$sweep}.vo1#branch + {$sweep}.vo2#branch + {$sweep}.vo3#branch + {$sweep}.vo4#branch) / (4 * {$sweep}.vref#branch)
   let sweep_drift = 100 * vecmax(abs(ratio / ratio_27 - 1))
   if sweep_drift > drift

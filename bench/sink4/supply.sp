@@ -33,7 +33,8 @@ if steps <> 20
   quit 1
 end
 
-* each channel against its own current at 3.3 V, which either sweep may hold
+* each channel against its own current at 3.3 V, which either sweep may
+* hold; a let that fails leaves 1e9 in place, which fails the row
 let iq = 0
 let worst = 0
 foreach channel vo1 vo2 vo3 vo4
@@ -50,6 +51,7 @@ foreach channel vo1 vo2 vo3 vo4
   end
   let at_nominal = nominal_sum / nominal_count
   foreach sweep $down $up
+    let line = 1e9
     let line = vecmax(abs({$sweep}.{$channel}#branch / at_nominal - 1))
     if line > worst
       let worst = line
@@ -57,6 +59,7 @@ foreach channel vo1 vo2 vo3 vo4
   end
 end
 foreach sweep $down $up
+  let control = 1e9
   let control = 1e6 * vecmax(-({$sweep}.vdd#branch + {$sweep}.vref#branch))
   if control > iq
     let iq = control
