@@ -236,11 +236,16 @@ at -2.3 V and every channel off, which read as a compliance error of 100 %; the 
 it is now gives 0.4554 % on that run's extracted netlist, as the passing runs did
 (ngspice by hand on that run's deck and netlist). In the run at a102dcb, the drift
 bench's trim lost its second operating point at ss, 3.6 V to ngspice's transient
-fallback. The mc, drift and enable decks and the loop bench select ngspice's KLU solver,
-which runs the extracted sink about four times faster with the same figures. The
-compliance and supply benches keep the default solver, because KLU once returned a first
-sweep point with pbias at -28.9 V (commit 60dfa7a, tt, -40 C, 3.6 V) before the sweeps
-started at the trim's point.
+fallback. Every bench selects ngspice's KLU solver, which runs the extracted sink five to
+six times faster. KLU once returned a first compliance sweep point with pbias at -28.9 V
+(commit 60dfa7a, tt, -40 C, 3.6 V), so the compliance and supply benches kept the
+default solver until their sweeps started at the trim's point. Since then both solvers
+give the same compliance and supply figures to four digits on the extracted netlists of
+the CI runs at dcac29c (ff, -40 C, 3.3 V) and bd06bf3 (tt, -40 C, 3.6 V), with KLU taking
+23 to 29 s a run against 139 to 164 s. All 39 compliance and supply runs of the bd06bf3
+run, repeated with KLU on its decks and netlist, passed the rail check and gave that run's
+ranges: compliance 0.293 to 0.455 %, quiescent 208.3 to 240.8 uA, line_regulation 0.0015
+to 0.0034 %.
 
 ratio_error_pct (``bench/sink4/ratio.inc``) is the mean of the four channel currents
 against N times the VREF pin current, less one, with N from the unit counts above. The

@@ -1,5 +1,8 @@
 sink4 compliance: the four outputs swept together from 0.35 V to 3.3 V
 
+* KLU runs the extracted sink about five times faster with the same figures.
+.option klu
+
 vdd vdd 0 {vdd}
 vref vref 0 1.2
 ven en 0 {vdd}

@@ -1,5 +1,8 @@
 sink4 supply: VDD swept from 2.7 V to 3.6 V with every output at 1 V
 
+* KLU runs the extracted sink about five times faster with the same figures.
+.option klu
+
 vdd vdd 0 {vdd}
 vref vref 0 1.2
 ven en vdd 0
