@@ -236,8 +236,8 @@ at -2.3 V and every channel off, which read as a compliance error of 100 %; the 
 it is now gives 0.4554 % on that run's extracted netlist, as the passing runs did
 (ngspice by hand on that run's deck and netlist). In the run at a102dcb, the drift
 bench's trim lost its second operating point at ss, 3.6 V to ngspice's transient
-fallback. Every bench selects ngspice's KLU solver, which runs the extracted sink five to
-six times faster. KLU once returned a first compliance sweep point with pbias at -28.9 V
+fallback. Every bench selects ngspice's KLU solver, which runs the extracted sink four to
+six times faster than the default solver. KLU once returned a first compliance sweep point with pbias at -28.9 V
 (commit 60dfa7a, tt, -40 C, 3.6 V), so the compliance and supply benches kept the
 default solver until their sweeps started at the trim's point. Since then both solvers
 give the same compliance and supply figures to four digits on the extracted netlists of

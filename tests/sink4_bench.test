@@ -115,21 +115,21 @@ test trim-hand {the sink's trimmed VREF at tt is within 0.5 % of the hand value}
 } -result {1.2023 1}
 
 # rail check
-test rails-high {pbias 60 mV above VDD stops the trim's first operating point} -body {
+test rails-high {pbias 51 mV above VDD stops the trim's first operating point} -body {
     figures mc sink4_rail_high {ratio_error_pct}
-} -returnCodes error -match glob -result {ngspice failed:*rails: pbias reaches 0.06 V above VDD, more than 50 mV, in the trim*}
+} -returnCodes error -match glob -result {ngspice failed:*rails: pbias reaches 0.051 V above VDD, more than 50 mV, in the trim*}
 
-test rails-low {VG 60 mV below VSS stops the trim's first operating point} -body {
+test rails-low {VG 51 mV below VSS stops the trim's first operating point} -body {
     figures mc sink4_rail_low {ratio_error_pct}
-} -returnCodes error -match glob -result {ngspice failed:*rails: vg reaches -0.06 V, below VSS by more than 50 mV, in the trim*}
+} -returnCodes error -match glob -result {ngspice failed:*rails: vg reaches -0.051 V, below VSS by more than 50 mV, in the trim*}
 
-test rails-near {pbias 40 mV above VDD and VG 40 mV below VSS pass} -body {
+test rails-near {pbias 49 mV above VDD and VG 49 mV below VSS pass} -body {
     figures compliance sink4_rail_near {error_pct}
 } -result {0.0000}
 
 test rails-sweep {pbias above VDD only beyond 2 V on OUT1 stops the upward sweep} -body {
     figures compliance sink4_rail_sweep {error_pct}
-} -returnCodes error -match glob -result {ngspice failed:*rails: pbias reaches 0.06 V above VDD, more than 50 mV, in the upward sweep*}
+} -returnCodes error -match glob -result {ngspice failed:*rails: pbias reaches 0.051 V above VDD, more than 50 mV, in the upward sweep*}
 
 test rails-missing {a sink without the net core stops the run} -body {
     figures compliance sink4_no_core {error_pct}
@@ -138,6 +138,10 @@ test rails-missing {a sink without the net core stops the run} -body {
 test supply-sweeps-2v7 {trimmed at 2.7 V, the upward sweep alone holds 3.3 V} -body {
     sink4_at_vdd 2.7 sink4_droop
 } -result {0.2400 22.0000}
+
+test supply-sweeps-off-grid {a trim VDD off the 50 mV grid gives 19 points and stops the run} -body {
+    sink4_at_vdd 3.32 sink4_droop
+} -returnCodes error -match glob -result {ngspice failed:*supply: the sweeps have the wrong number of points*}
 
 test supply-sweeps-3v6 {trimmed at 3.6 V, the downward sweep alone holds 3.3 V} -body {
     sink4_at_vdd 3.6 sink4_droop_reversed

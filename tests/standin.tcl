@@ -28,9 +28,8 @@ proc passes {value limit} {
 }
 
 # A sink4 bench deck run as signoff runs it at tt, 27 C and 3.3 V (or the
-# given VDD): the deck's $ROOT includes inlined by path, ROOT set for theirs,
-# and the given lines put after the title line. Fails when ngspice exits
-# non-zero; returns its log.
+# given VDD): ROOT set for its $ROOT includes, and the given lines put after
+# the title line. Fails when ngspice exits non-zero; returns its log.
 proc sink4_bench {deck run lines_after_title {vdd 3.3}} {
     set folder [file join $::root build tests sink4 $run]
     file delete -force $folder
@@ -38,7 +37,7 @@ proc sink4_bench {deck run lines_after_title {vdd 3.3}} {
     set spiceinit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
     file copy $spiceinit [file join $folder .spiceinit]
     set channel [open [file join $::root bench sink4 $deck.sp]]
-    set lines [split [string map [list {$ROOT} $::root] [read $channel]] \n]
+    set lines [split [read $channel] \n]
     close $channel
     set head [concat [list ".param vdd=$vdd" ".temp 27"] $lines_after_title]
     set text [join [linsert $lines 1 {*}$head] \n]

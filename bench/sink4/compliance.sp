@@ -1,6 +1,8 @@
 sink4 compliance: the four outputs swept together from 0.35 V to 3.3 V
 
-* KLU runs the extracted sink about five times faster with the same figures.
+* KLU: 23 s to 29 s a run against 139 s to 164 s with the default solver, and
+* the same figures to four digits, on the extracted sink of the CI runs at
+* commits dcac29c and bd06bf3.
 .option klu
 
 vdd vdd 0 {vdd}

@@ -1,6 +1,6 @@
 sink4 drift: trimmed at 27 C, then the temperature swept from -40 C to 125 C
 
-* KLU runs the extracted sink about five times faster with the same figures.
+* KLU runs the extracted sink about four times faster.
 .option klu
 
 vdd vdd 0 {vdd}

@@ -1,6 +1,6 @@
 sink4 enable: EN stepped high with VDD up, then VDD ramped from 0 V with EN tied to VDD
 
-* KLU runs the extracted sink about five times faster with the same figures.
+* KLU runs the extracted sink about four times faster.
 .option klu
 
 .param vref_trim=1.2 vdd_start={vdd} vdd_end=1n en_start=20u en_end=20.01u

@@ -1,6 +1,6 @@
 sink4 mc: one mismatch sample at the trimmed operating point, outputs at 1 V
 
-* KLU runs the extracted sink about five times faster with the same figures.
+* KLU runs the extracted sink about four times faster.
 .option klu
 
 vdd vdd 0 {vdd}

@@ -1,6 +1,8 @@
 sink4 supply: VDD swept from 2.7 V to 3.6 V with every output at 1 V
 
-* KLU runs the extracted sink about five times faster with the same figures.
+* KLU: 23 s to 29 s a run against 139 s to 164 s with the default solver, and
+* the same figures to four digits, on the extracted sink of the CI runs at
+* commits dcac29c and bd06bf3.
 .option klu
 
 vdd vdd 0 {vdd}

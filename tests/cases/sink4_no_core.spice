@@ -6,7 +6,7 @@ bout3 OUT3 VSS i = 2e-3 * v(VREF)
 bout4 OUT4 VSS i = 2e-3 * v(VREF)
 rref VREF VSS 7950.311
 rdd VDD VSS 33k
-* the state nets that the benches guess and hold to the rails
+* the state nets that the benches guess and hold to the rails, less core
 rnet0 VDD pbias 1e12
 rnet3 kick enb 1e12
 rnet4 enb vg 1e12
