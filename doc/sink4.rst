@@ -236,13 +236,12 @@ at -2.3 V and every channel off, which read as a compliance error of 100 %; the 
 it is now gives 0.4554 % on that run's extracted netlist, as the passing runs did
 (ngspice by hand on that run's deck and netlist). In the run at a102dcb, the drift
 bench's trim lost its second operating point at ss, 3.6 V to ngspice's transient
-fallback. Every bench selects ngspice's KLU solver, which runs the extracted sink four to
-six times faster than the default solver. KLU once returned a first compliance sweep point with pbias at -28.9 V
-(commit 60dfa7a, tt, -40 C, 3.6 V), so the compliance and supply benches kept the
-default solver until their sweeps started at the trim's point. Since then both solvers
-give the same compliance and supply figures to four digits on the extracted netlists of
-the CI runs at dcac29c (ff, -40 C, 3.3 V) and bd06bf3 (tt, -40 C, 3.6 V), with KLU taking
-23 to 29 s a run against 139 to 164 s. All 39 compliance and supply runs of the bd06bf3
+fallback. Every bench selects ngspice's KLU solver. KLU once returned a first compliance
+sweep point with pbias at -28.9 V (commit 60dfa7a, tt, -40 C, 3.6 V), so the compliance
+and supply benches kept the default solver until their sweeps started at the trim's
+point. Since then both solvers give the same compliance and supply figures to four
+digits on the extracted netlists of the CI runs at dcac29c (ff, -40 C, 3.3 V) and bd06bf3
+(tt, -40 C, 3.6 V), with KLU taking 23 to 29 s a run against 139 to 164 s. All 39 compliance and supply runs of the bd06bf3
 run, repeated with KLU on its decks and netlist, passed the rail check and gave that run's
 ranges: compliance 0.293 to 0.455 %, quiescent 208.3 to 240.8 uA, line_regulation 0.0015
 to 0.0034 %.
