@@ -4,6 +4,10 @@ TCLSH := tclsh
 
 export PDK := ihp-sg13g2
 
+# Debian's own interpreter with Debian's python3-numpy, which PEP 668 allows
+# on a plain machine where pip into the system is refused
+export PYTHON ?= /usr/bin/python3
+
 LEAVES := $(wildcard mag/leaf/*.mag)
 LIBRARY := $(wildcard lib/rebar/*.tcl)
 TABLES := $(wildcard cells/*.cells)
@@ -64,12 +68,17 @@ signoff: all
 	signoff run signoff/rebar.toml
 	signoff run signoff/sink4.toml
 
-test: all
-	$(TCLSH) tests/all.tcl
-	$(MAKE) --no-print-directory check-layout
-	$(MAKE) --no-print-directory study-short
-	signoff run signoff/rebar.toml
-	signoff run signoff/sink4.toml
+# each stage's wall and CPU time go to build/stages for .ci/run's table
+STAGE := bash .ci/stage
+
+test:
+	@rm -rf build/stages
+	$(STAGE) build $(MAKE) --no-print-directory all
+	$(STAGE) unit $(TCLSH) tests/all.tcl
+	$(STAGE) layout_check $(MAKE) --no-print-directory check-layout
+	$(STAGE) study_short $(MAKE) --no-print-directory study-short
+	$(STAGE) signoff_rebar signoff run signoff/rebar.toml
+	$(STAGE) signoff_sink4 signoff run signoff/sink4.toml
 
 clean:
 	rm -rf build

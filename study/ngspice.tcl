@@ -116,10 +116,18 @@ proc study::samples {path comment columns rows} {
     write $path [join $lines \n]\n
 }
 
+# the interpreter with numpy: PYTHON as make exports it, else Debian's own
+proc study::python {} {
+    if {[info exists ::env(PYTHON)] && $::env(PYTHON) ne ""} {
+        return $::env(PYTHON)
+    }
+    return /usr/bin/python3
+}
+
 # numpy statistics, "name = value" lines back as a dict
 proc study::mcstats {args} {
     variable root
-    if {[catch {exec python3 [file join $root study mcstats.py] {*}$args 2>@1} output]} {
+    if {[catch {exec [python] [file join $root study mcstats.py] {*}$args 2>@1} output]} {
         fail "mcstats $args: $output"
     }
     set values {}

@@ -184,6 +184,31 @@ test read-loop-garbled {a short line of loop data fails} -body {
     probe::read_loop $path
 } -returnCodes error -match glob -result {*a line of loop gain data is "1.0e2 59.0"}
 
+# log scan and flat names
+test log-errors-found {an error and a lost operating point are reported} -body {
+    probe::log_errors {{No. of Data Rows : 1} {Error: Transient op failed, timestep too small} {op simulation(s) aborted}}
+} -result {{Error: Transient op failed, timestep too small} {op simulation(s) aborted}}
+
+test log-errors-repeated {errors before the trim's repeat with the default solver are answered by it} -body {
+    probe::log_errors {{Error: Transient op failed, timestep too small} {op simulation(s) aborted}
+        {trim: the first operating point failed with KLU; repeating it with the default solver}
+        {trim_solver = default}}
+} -result {}
+
+test log-errors-after-repeat {an error after the repeat is reported} -body {
+    probe::log_errors {{Error: first}
+        {trim: the first operating point failed with KLU; repeating it with the default solver}
+        {doAnalyses: AC:  Timestep too small}}
+} -result {{doAnalyses: AC:  Timestep too small}}
+
+test log-errors-warnings {singular-matrix warnings alone are no error} -body {
+    probe::log_errors {{Warning: singular matrix:  check node n.xdut.x370.nsg13_hv_pmos#SI} {Note: Starting dynamic gmin stepping}}
+} -result {}
+
+test flat-nodes {inner nets of the instance take the flat names, other names keep theirs} -body {
+    probe::flat_nodes ".nodeset v(xdut.xa1.tail)=1.55 v(xdut.pbias)=2\n+ v(xdut.xa1.xb.q)=1 v(xxdut.xa1.t)=2 v(XDUT.xar.zero)=0.7" xdut
+} -result ".nodeset v(xdut.xa1_tail)=1.55 v(xdut.pbias)=2\n+ v(xdut.xa1_xb_q)=1 v(xxdut.xa1.t)=2 v(XDUT.xar_zero)=0.7"
+
 test flatten-schematic {the sink's schematic flattens with instance-named inner nets} -body {
     lassign [probe::subcircuits [probe::read_lines [file join $root build spice sink4.spice]]] cells
     set devices [probe::flatten $cells sink4]

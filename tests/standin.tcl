@@ -49,7 +49,7 @@ proc sink4_bench {deck run lines_after_title {vdd 3.3}} {
     set status [catch {exec env PDK=ihp-sg13g2 ROOT=$::root ngspice -b bench.sp 2>@1} log]
     cd $here
     if {$status} {
-        error "ngspice failed: [join [lrange [split $log \n] end-5 end] { / }]"
+        error "ngspice failed: [join [lrange [split $log \n] end-11 end] { / }]"
     }
     return $log
 }

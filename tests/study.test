@@ -5,9 +5,11 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
 source [file join $root study square_law.tcl]
 
+source [file join $root study ngspice.tcl]
+
 proc mcstats {args} {
     global root
-    exec python3 [file join $root study mcstats.py] {*}$args 2>@1
+    exec [study::python] [file join $root study mcstats.py] {*}$args 2>@1
 }
 
 proc figure {output name} {

@@ -72,11 +72,17 @@ foreach {name gate source} $loops {
     dict set injections $name [string tolower $sensed]
 }
 
+# the starting guesses name inner nets as the schematic does, and the cell
+# written here is flat
+if {[catch {probe::slurp [file join $root bench sink4 state.inc] "starting guesses"} guesses]} {
+    fail $guesses
+}
+
 set deck [open [file join $folder loop.sp] w]
 puts $deck "sink4 loop gain, each loop broken by an injection at a gate
 .include $header
 .option klu
-.include [file join $root bench sink4 state.inc]
+[probe::flat_nodes $guesses xdut]
 [probe::write_cell sink4 $ports $devices]
 vdd vdd 0 {vdd}
 vref vref 0 1.2
@@ -117,13 +123,13 @@ if {$status} {
 set channel [open loop.log]
 set log [read $channel]
 close $channel
-foreach line [split $log \n] {
-    # singular-matrix warnings of the operating point's first iterations are
-    # not failures; an error, or loop data cut short, is
-    if {[regexp -nocase {^\s*error|simulation interrupted|timestep too small|no convergence} $line]} {
-        fail "ngspice: $line"
-    }
-    if {[regexp {^(vref_trim_v|trim_steps) = } $line]} {
+set lines [split $log \n]
+set errors [probe::log_errors $lines]
+if {[llength $errors]} {
+    fail "ngspice: [lindex $errors 0]"
+}
+foreach line $lines {
+    if {[regexp {^(vref_trim_v|trim_steps|trim_solver|trim_tries) = } $line]} {
         puts $line
     }
 }

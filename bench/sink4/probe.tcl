@@ -161,6 +161,34 @@ proc probe::Expand {cells cell map prefix} {
     return $devices
 }
 
+# a deck's inner node names as they read in a flat cell: xdut.xa1.tail
+# becomes xdut.xa1_tail
+proc probe::flat_nodes {text instance} {
+    set pattern "(?:^|\[^\\w.\])${instance}\\.((?:x\\w*\\.)+)"
+    set start 0
+    while {[regexp -nocase -indices -start $start $pattern $text -> chain]} {
+        lassign $chain first last
+        set text [string replace $text $first $last [string map {. _} [string range $text $first $last]]]
+        set start [expr {$last + 1}]
+    }
+    return $text
+}
+
+# lines of an ngspice log that void the run: errors, interruptions and lost
+# operating points. Singular-matrix warnings of the first iterations are not
+# among them, and neither is anything before the trim's repeat of its first
+# operating point with the default solver, which answers those messages.
+proc probe::log_errors {lines} {
+    set repeated [lsearch -glob $lines "trim: the first operating point failed with KLU;*"]
+    set found {}
+    foreach line [lrange $lines [expr {$repeated + 1}] end] {
+        if {[regexp -nocase {^\s*error|simulation interrupted|timestep too small|no convergence|simulation\(s\) aborted} $line]} {
+            lappend found $line
+        }
+    }
+    return $found
+}
+
 # finding and breaking
 
 # the net an extracted piece belongs to: NET__3 and NET__a_n5_20t7 are

@@ -5,16 +5,20 @@
 * last operating point. Quits with status 1 when it does not converge or
 * would take VREF outside 0.6 V to 2.4 V.
 .control
+set rails_fatal = 1
 set trim_vref = 1.2
 set trim_steps = 0
 set trim_done = 0
 set trim_failed = 0
+.include $ROOT/bench/sink4/first_op.inc
 repeat 8
   if $trim_done = 0
-    alter vref dc = $trim_vref
-    op
-    set rails_step = "trim"
-    .include $ROOT/bench/sink4/rails.inc
+    if $trim_steps > 0
+      alter vref dc = $trim_vref
+      op
+      set rails_step = "trim"
+      .include $ROOT/bench/sink4/rails.inc
+    end
     let trim_count = $trim_steps + 1
     set trim_steps = "$&trim_count"
     let trim_mean = -(i(vo1) + i(vo2) + i(vo3) + i(vo4)) / 4

@@ -1,0 +1,162 @@
+# tclsh study/first_op.tcl ?-netlist PATH? ?-seeds {1 2 3}? ?-report PATH?
+# The trim's first operating point (bench/sink4/first_op.inc) on the
+# extracted sink and on copies with its element lines shuffled, at the 27
+# corner, temperature and supply points of the specification.
+source [file join [file dirname [file normalize [info script]]] ngspice.tcl]
+source [file join $study::root bench sink4 probe.tcl]
+
+set options [dict create \
+    -netlist [file join $study::root build signoff sink4 netlists sink4.spice] \
+    -seeds {1 2 3} \
+    -report [file join $study::root study results first_op.txt]]
+foreach {key value} $argv {
+    if {![dict exists $options $key]} {
+        study::fail "unknown option $key"
+    }
+    dict set options $key $value
+}
+
+set corners {
+    tt tt  typ 3.3 27
+    ss ss  wcs 2.7 -40
+    ff ff  bcs 3.6 125
+}
+set temperatures {-40 27 125}
+set supplies {2.7 3.3 3.6}
+
+# element lines of the cell, shuffled under a fixed seed; comment, .subckt
+# and .ends lines keep their places
+proc shuffled {lines seed} {
+    expr {srand($seed)}
+    set inside {}
+    set first -1
+    set last -1
+    for {set index 0} {$index < [llength $lines]} {incr index} {
+        set line [lindex $lines $index]
+        if {[string match -nocase .subckt* $line]} {
+            set first $index
+        } elseif {[string match -nocase .ends* $line]} {
+            set last $index
+        }
+    }
+    if {$first < 0 || $last < $first} {
+        study::fail "the netlist has no .subckt ... .ends to shuffle"
+    }
+    set body [lrange $lines [expr {$first + 1}] [expr {$last - 1}]]
+    if {[llength [lsearch -all -regexp $body {^\+}]]} {
+        study::fail "the netlist has continuation lines, which a shuffle would break"
+    }
+    set keyed [lmap line $body {list [expr {rand()}] $line}]
+    set body [lmap pair [lsort -real -index 0 $keyed] {lindex $pair 1}]
+    return [concat [lrange $lines 0 $first] $body [lrange $lines $last end]]
+}
+
+proc header {process res vdd temperature} {
+    set models [file join $study::pdk_root ihp-sg13g2 libs.tech ngspice models]
+    set lines {}
+    foreach {file section} [list MOSlv mos_$process MOShv mos_$process RES res_$res CAP cap_$res HBT hbt_typ \
+                                DIO dio_[expr {$process eq "tt" ? "tt" : $process}]] {
+        lappend lines ".lib $models/corner$file.lib $section"
+    }
+    lappend lines ".include $models/sg13g2_bondpad.lib" ".temp $temperature" ".param vdd=$vdd"
+    join $lines \n
+}
+
+# one run: {solver gmin seconds vg message}
+proc first_op {folder netlist process res vdd temperature guesses} {
+    file mkdir $folder
+    file copy -force [file join $study::pdk_root ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
+    study::write [file join $folder first_op.sp] "sink4 first operating point at $process, $vdd V, $temperature C
+[header $process $res $vdd $temperature]
+.include $netlist
+.option klu
+vdd vdd 0 {vdd}
+vref vref 0 1.2
+ven en 0 {vdd}
+vo1 o1 0 1
+vo2 o2 0 1
+vo3 o3 0 1
+vo4 o4 0 1
+xdut vdd 0 vref en o1 o2 o3 o4 sink4
+$guesses
+.control
+set num_threads=1
+set trim_vref = 1.2
+.include \$ROOT/bench/sink4/first_op.inc
+let vg_volts = v(xdut.vg)
+echo \"vg = \$&vg_volts\"
+.endc
+.end
+"
+    set here [pwd]
+    cd $folder
+    set start [clock milliseconds]
+    set status [catch {exec env PDK=ihp-sg13g2 ROOT=$study::root ngspice -b first_op.sp > first_op.log 2>@1}]
+    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    cd $here
+    set log [probe::slurp [file join $folder first_op.log] "ngspice log"]
+    set solver failed
+    regexp -line {^trim_solver = (\S+)} $log -> solver
+    set vg -
+    regexp -line {^vg = (\S+)} $log -> vg
+    set gmin [expr {[regexp {gmin stepping} $log] ? "yes" : "no"}]
+    set message ""
+    if {$status || $solver eq "failed"} {
+        set solver failed
+        regexp -line {^(trim: .*|rails: .*)$} $log message
+    }
+    list $solver $gmin $seconds $vg $message
+}
+
+if {![file readable [dict get $options -netlist]]} {
+    study::fail "no extracted netlist at [dict get $options -netlist]; run signoff run signoff/sink4.toml --only pex first"
+}
+set folder [file join $study::build first_op]
+file delete -force $folder
+file mkdir $folder
+set source_lines [split [string trimright [probe::slurp [dict get $options -netlist] netlist] \n] \n]
+set netlists [list extracted [dict get $options -netlist]]
+foreach seed [dict get $options -seeds] {
+    set path [file join $folder shuffle_$seed.spice]
+    study::write $path [join [shuffled $source_lines $seed] \n]\n
+    lappend netlists shuffle_$seed $path
+}
+set guesses [probe::flat_nodes [probe::slurp [file join $study::root bench sink4 state.inc] "starting guesses"] xdut]
+
+set rows {}
+set counts [dict create klu 0 default 0 failed 0]
+set gmin_count 0
+foreach {name netlist} $netlists {
+    foreach {corner process res vdd_unused temperature_unused} $corners {
+        foreach temperature $temperatures {
+            foreach vdd $supplies {
+                set run [file join $folder $name ${corner}_${temperature}_$vdd]
+                lassign [first_op $run $netlist $process $res $vdd $temperature $guesses] solver gmin seconds vg message
+                dict incr counts $solver
+                if {$gmin eq "yes"} {
+                    incr gmin_count
+                }
+                lappend rows [list $name $corner $temperature $vdd $solver $gmin [format %.1f $seconds] $vg $message]
+                puts [join [lrange [lindex $rows end] 0 7]]
+            }
+        }
+    }
+}
+
+set commit [string trim [exec git -C $study::root rev-parse --short HEAD]]
+set lines [list \
+    "The trim's first operating point (bench/sink4/first_op.inc, with the starting guesses of bench/sink4/state.inc)" \
+    "on the extracted sink and on copies with its element lines shuffled under fixed seeds." \
+    "Command: tclsh study/first_op.tcl -seeds {[dict get $options -seeds]}, at commit $commit, netlist [file tail [dict get $options -netlist]]" \
+    "written by the signoff run of that commit. Each run is one ngspice, one thread, VREF 1.2 V, outputs at 1 V." \
+    "Written by study/first_op.tcl." \
+    "" \
+    [format "%-10s %-6s %6s %5s %-8s %-5s %8s %10s  %s" netlist corner temp vdd solver gmin seconds vg message]]
+foreach row $rows {
+    lassign $row name corner temperature vdd solver gmin seconds vg message
+    lappend lines [format "%-10s %-6s %6s %5s %-8s %-5s %8s %10s  %s" $name $corner $temperature $vdd $solver $gmin $seconds $vg $message]
+}
+lappend lines "" "runs: [llength $rows]; ended on KLU: [dict get $counts klu]; repeated with the default solver: [dict get $counts default];\
+ lost on both tries: [dict get $counts failed]; runs that fell back on gmin stepping: $gmin_count"
+study::write [dict get $options -report] [join $lines \n]\n
+puts [lindex $lines end]
