@@ -15,6 +15,7 @@ foreach {key value} $argv {
     }
     dict set options $key $value
 }
+dict set options -netlist [file normalize [dict get $options -netlist]]
 
 set corners {
     tt tt  typ 3.3 27
@@ -103,7 +104,9 @@ echo \"vg = \$&vg_volts\"
     set message ""
     if {$status || $solver eq "failed"} {
         set solver failed
-        regexp -line {^(trim: .*|rails: .*)$} $log message
+        if {![regexp -line {^(trim: .*|rails: .*)$} $log message]} {
+            regexp -line {^\s*(error.*)$} [string tolower $log] -> message
+        }
     }
     list $solver $gmin $seconds $vg $message
 }
@@ -147,8 +150,9 @@ set commit [string trim [exec git -C $study::root rev-parse --short HEAD]]
 set lines [list \
     "The trim's first operating point (bench/sink4/first_op.inc, with the starting guesses of bench/sink4/state.inc)" \
     "on the extracted sink and on copies with its element lines shuffled under fixed seeds." \
-    "Command: tclsh study/first_op.tcl -seeds {[dict get $options -seeds]}, at commit $commit, netlist [file tail [dict get $options -netlist]]" \
-    "written by the signoff run of that commit. Each run is one ngspice, one thread, VREF 1.2 V, outputs at 1 V." \
+    "Command: tclsh study/first_op.tcl -netlist [dict get $options -netlist] -seeds {[dict get $options -seeds]}, at commit $commit." \
+    "The netlist is the sink as \"signoff run signoff/sink4.toml\" extracts the layout of that commit." \
+    "Each run is one ngspice, one thread, VREF 1.2 V, outputs at 1 V, EN at VDD." \
     "Written by study/first_op.tcl." \
     "" \
     [format "%-10s %-6s %6s %5s %-8s %-5s %8s %10s  %s" netlist corner temp vdd solver gmin seconds vg message]]
