@@ -204,3 +204,66 @@ These cases came from a reading of the plan and the specification, without simul
        schematic, and tests/sink4_bench.test shows that a stand-in channel that never
        arrives reads 99.996 %. On the extracted sink (``bash .ci/run`` at commit 9429043) it
        is 0.029 % (ss).
+
+Findings of the third review
+----------------------------
+
+The third review read the plan as revised after the first extracted sign-off. Findings T1,
+T2 and T5 belong to the plan's area steps, which are not built, and are held by the row
+stretch:sink4:area of signoff/pending until they are.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+   * - T1
+     - A separate return for the reference finger's source lifts the channels' sources
+       by 0.8 mV for each 0.1 ohm of channel-only metal, about -1.4 % of ratio error at
+       0.3 ohm, and a dense tiler would join the returns again.
+     - Every finger's source stays on the one array source strap. The divider's low end
+       is taken by its own Kelvin line to a tap beside the reference finger, and the
+       amplifiers, bias and switches return on a line of their own.
+     - Not built. Held by stretch:sink4:area (the floorplan step). Today every finger's
+       source is on the array's source strap, and the divider shares the VSS riser of
+       the amplifiers and bias.
+   * - T2
+     - In a dense row neighbouring fingers are mirror images, and a probe that accepts a
+       finger only by its source terminal finds too few fingers.
+     - The probe finds a finger by its gate and by either diffusion terminal on the
+       named net, and keeps the finger-count check.
+     - Not built. Held by stretch:sink4:area (the dense-row step). The library's rows
+       give every finger its own source and drain today.
+   * - T3
+     - CI extracts again at every run. One extraction lost the trim's first operating
+       point with KLU at tt, 125 C, where the default solver converged on the same
+       netlist.
+     - The trim's first operating point (``bench/sink4/first_op.inc``) is repeated once
+       with ngspice's default solver when KLU fails or lands outside the rails, and a
+       second miss voids the run. Every bench prints trim_solver and trim_tries.
+     - tests/sink4_bench.test: a stand-in with a node held only by capacitors, which
+       KLU cannot solve and the default solver can, ends on the default solver with
+       VREF trimmed; stand-ins that miss on both tries void the run with both messages.
+       ``tclsh study/first_op.tcl`` (study/results/first_op.txt) runs the first
+       operating point at the 27 corner points on an extraction and three shuffled
+       copies. signoff voids a deck's run whenever ngspice prints an error, so a KLU
+       failure in a deck bench still voids that run after the repeat has served it.
+       The loop bench reads its own log and takes the repeat.
+   * - T4
+     - About 28 minutes of serial work and 145 CPU minutes would take about 87 minutes
+       on 2 cores before the next issues' work is added.
+     - .ci/run prints each stage's wall and CPU time and the 2-core estimate, serial
+       stages plus the parallel CPU time over two. The loop bench's cost is cut first.
+     - The stage table of every CI run. Starting guesses for the amplifier and bias
+       nets let each operating point converge without gmin stepping.
+   * - T5
+     - Miller arrays without dummies and a start-up row without its dummies fail the
+       row-end rule, and the cmim_array's Metal3 tracks would short to the rows' tracks
+       if stacked over them.
+     - A compensation-capacitor family with no frame and leads on Metal4 and above. The
+       matched cmim_array keeps its frame and its fault, and the start-up device is
+       folded into shorter fingers with short dummies.
+     - Not built. Held by stretch:sink4:area (the blocks step).

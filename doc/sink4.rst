@@ -221,10 +221,32 @@ Every DC sweep starts at the trim's own point (1 V on the outputs, the run's VDD
 and steps away from it, so that each point starts from the one before it and only the
 first point of a sweep, which repeats the trim's last operating point, is found from
 nothing. ``bench/sink4/state.inc`` gives ngspice starting guesses (.nodeset) for the
-sink's state nets: pbias 0.8 V below VDD, core 1.5 V, VG 1.6 V, the cascode gates 1.35 V,
-the array's drains and XR 0.2 V, kick and ENB at VSS. ngspice holds them for the first
-iterations of each operating point and then releases them, so they choose the working
-state and do not set the figures. After every operating point and sweep,
+sink's state nets and for the nets inside the amplifiers and the bias:
+
+============================== ==================
+Net                            Guess
+============================== ==================
+pbias                          VDD - 0.95 V
+core                           1.65 V
+bias sense node                0.72 V
+VG                             1.6 V
+G1 to G4                       1.35 V
+D1 to D4, XR, VDREF            0.2 V
+amplifier tails                1.65 V
+amplifier mirror node a        0.88 V
+amplifier node b, AR's zero    0.75 V to 0.77 V
+kick, ENB                      0 V
+============================== ==================
+
+ngspice holds them for the first iterations of each operating point and then releases
+them, so they choose the working state and do not set the figures. The guesses are
+written with the schematic's inner names (xdut.xa1.tail), which signoff maps to the
+extracted names (xdut.xa1_tail), and the loop bench maps them in the same way. With the
+state nets alone, every operating point of the extracted sink fell back on ngspice's gmin
+stepping (15 s against 2 s at tt, 125 C). The inner nets give the first Newton step a
+conducting path through every input pair, and the bias and tail guesses sit toward their
+cold ends, because with mid-range values the points at -40 C and 3.6 V still fell back
+on gmin stepping. After every operating point and sweep,
 ``bench/sink4/rails.inc`` holds each state net, VDREF included, within VSS - 50 mV to
 VDD + 50 mV at every point and stops the run with the net's name and value when one lies
 outside, or when a net is missing from the results because the analysis failed.
@@ -245,6 +267,27 @@ digits on the extracted netlists of the CI runs at dcac29c (ff, -40 C, 3.3 V) an
 run, repeated with KLU on its decks and netlist, passed the rail check and gave that run's
 ranges: compliance 0.293 to 0.455 %, quiescent 208.3 to 240.8 uA, line_regulation 0.0015
 to 0.0034 %.
+
+Magic never writes the same extracted netlist twice, and CI extracts again at every run.
+The CI run at commit 0862961 lost the supply bench's first operating point at tt, 125 C
+with KLU ("Transient op failed, timestep too small"), where the default solver converged
+on the same netlist. The trim's first operating point (``bench/sink4/first_op.inc``) is
+therefore repeated once with ngspice's default solver when KLU fails or lands outside the
+rails, and the default solver then serves the rest of the run. A second miss ends the run
+with a message that names both tries. Every bench prints the solver its trim ended on
+(trim_solver, klu or default) and the number of tries (trim_tries), and .ci/run lists the
+runs that took the repeat. A node held only by capacitors is a case that KLU cannot solve
+and the default solver can (tests/sink4_bench.test).
+
+Note that signoff voids a deck's run whenever ngspice prints an error, so in the compliance,
+supply, drift, mc and enable benches a KLU failure still voids the run after the repeat
+has converged. That limit stands as a 'tool:' row in signoff/pending. The loop bench
+reads its own ngspice log, passes over the messages before the repeat and fails on any
+error after it. The starting guesses are the main defence, because an operating point
+that converges by Newton steps alone never reaches the homotopies in which KLU failed.
+``tclsh study/first_op.tcl`` runs the first operating point at the 27 corner points on
+an extraction and on three copies with its element lines shuffled under fixed seeds
+(study/results/first_op.txt).
 
 ratio_error_pct (``bench/sink4/ratio.inc``) is the mean of the four channel currents
 against N times the VREF pin current, less one, with N from the unit counts above. The

@@ -1,4 +1,4 @@
-# tclsh study/first_op.tcl ?-netlist PATH? ?-seeds {1 2 3}? ?-report PATH?
+# tclsh study/first_op.tcl ?-netlist PATH? ?-seeds {1 2 3}? ?-guesses PATH? ?-report PATH?
 # The trim's first operating point (bench/sink4/first_op.inc) on the
 # extracted sink and on copies with its element lines shuffled, at the 27
 # corner, temperature and supply points of the specification.
@@ -8,6 +8,7 @@ source [file join $study::root bench sink4 probe.tcl]
 set options [dict create \
     -netlist [file join $study::root build signoff sink4 netlists sink4.spice] \
     -seeds {1 2 3} \
+    -guesses [file join $study::root bench sink4 state.inc] \
     -report [file join $study::root study results first_op.txt]]
 foreach {key value} $argv {
     if {![dict exists $options $key]} {
@@ -16,6 +17,7 @@ foreach {key value} $argv {
     dict set options $key $value
 }
 dict set options -netlist [file normalize [dict get $options -netlist]]
+dict set options -guesses [file normalize [dict get $options -guesses]]
 
 set corners {
     tt tt  typ 3.3 27
@@ -124,7 +126,7 @@ foreach seed [dict get $options -seeds] {
     study::write $path [join [shuffled $source_lines $seed] \n]\n
     lappend netlists shuffle_$seed $path
 }
-set guesses [probe::flat_nodes [probe::slurp [file join $study::root bench sink4 state.inc] "starting guesses"] xdut]
+set guesses [probe::flat_nodes [probe::slurp [dict get $options -guesses] "starting guesses"] xdut]
 
 set rows {}
 set counts [dict create klu 0 default 0 failed 0]
@@ -148,9 +150,9 @@ foreach {name netlist} $netlists {
 
 set commit [string trim [exec git -C $study::root rev-parse --short HEAD]]
 set lines [list \
-    "The trim's first operating point (bench/sink4/first_op.inc, with the starting guesses of bench/sink4/state.inc)" \
+    "The trim's first operating point (bench/sink4/first_op.inc, with the starting guesses of [file tail [dict get $options -guesses]])" \
     "on the extracted sink and on copies with its element lines shuffled under fixed seeds." \
-    "Command: tclsh study/first_op.tcl -netlist [dict get $options -netlist] -seeds {[dict get $options -seeds]}, at commit $commit." \
+    "Command: tclsh study/first_op.tcl -netlist [dict get $options -netlist] -seeds {[dict get $options -seeds]} -guesses [dict get $options -guesses], at commit $commit." \
     "The netlist is the sink as \"signoff run signoff/sink4.toml\" extracts the layout of that commit." \
     "Each run is one ngspice, one thread, VREF 1.2 V, outputs at 1 V, EN at VDD." \
     "Written by study/first_op.tcl." \

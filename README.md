@@ -11,11 +11,11 @@ The sink's netlist is the hand-written `sink4/sink4.spice` joined with the libra
 | Command | What it does |
 |---|---|
 | `make` | builds every layout (`build/mag/`) and LVS netlist (`build/spice/`) of the library's tables and of the sink's table `sink4/sink4.cells` from source, the sink's netlist `build/spice/sink4.spice`, the amplifier and bias blocks laid out by `sink4/amp.tcl` and `sink4/bias.tcl` (`build/amp/`, `build/bias/`), and the whole sink laid out by `sink4/layout.tcl` (`build/layout/mag/sink4.mag`) |
-| `make test` | runs the project's tests, the layout check (`make check-layout`) and the sign-off, `signoff run signoff/rebar.toml` and then `signoff run signoff/sink4.toml` |
+| `make test` | builds everything, then runs the project's tests, the layout check (`make check-layout`), the short sizing study and the sign-off, `signoff run signoff/rebar.toml` and then `signoff run signoff/sink4.toml`, each as a stage whose wall and CPU time go to `build/stages/times` |
 | `make study` | reruns the sizing study of the sink (`doc/sink4_sizing.rst`) |
 
-On a fresh machine `bash .ci/run` installs the packages the project uses and then calls `make test`.
+On a fresh machine `bash .ci/run` installs the packages the project uses and then calls `make test`. It prints the stage table with an estimate of the run's time on two cores (serial stages whole, the simulations that signoff runs side by side over two cores), the open rows of `signoff/pending` and the known misses of `tests/misses`.
 
 ## Tools
 
-The project needs Magic, ngspice, KLayout, netgen, tclsh with tcllib, python3 with numpy, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`, the sign-off command of this machine. `signoff run` judges the built cells against the locked specification in `signoff/*.limits.toml`. Its last line gives the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of rows not yet met and parts not yet built, which CI prints at every run together with `tests/misses`.
+The project needs Magic, ngspice, KLayout, netgen, tclsh with tcllib, Debian's python3 with its python3-numpy package (the Makefile passes `/usr/bin/python3` to the study as `PYTHON`), the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`, the sign-off command of this machine. `signoff run` judges the built cells against the locked specification in `signoff/*.limits.toml`. Its last line gives the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of rows not yet met and parts not yet built, which CI prints at every run together with `tests/misses`.
