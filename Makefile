@@ -12,7 +12,7 @@ REBAR_CELLS := $(shell awk '!/^[ \t]*(\#|$$)/ {print $$1}' $(TABLES))
 SINK4_TABLE := sink4/sink4.cells
 SINK4_CELLS := $(shell awk '!/^[ \t]*(\#|$$)/ {print $$1}' $(SINK4_TABLE))
 
-.PHONY: all layouts netlists sink4 test unit check-layout signoff clean
+.PHONY: all layouts netlists sink4 test unit check-layout signoff cross-check clean
 all: layouts netlists sink4
 
 include study/study.mk
@@ -64,12 +64,17 @@ signoff: all
 	signoff run signoff/rebar.toml
 	signoff run signoff/sink4.toml
 
+# reads the netlist and figures that the last signoff run of the sink left
+cross-check: sink4
+	$(TCLSH) bench/sink4/cross_check.tcl build/signoff/sink4
+
 test: all
 	$(TCLSH) tests/all.tcl
 	$(MAKE) --no-print-directory check-layout
 	$(MAKE) --no-print-directory study-short
 	signoff run signoff/rebar.toml
 	signoff run signoff/sink4.toml
+	$(MAKE) --no-print-directory cross-check
 
 clean:
 	rm -rf build
