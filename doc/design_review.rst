@@ -70,7 +70,9 @@ Findings DR1 to DR10
        row on the extracted sink and meets them all: ratio_error 0.25 to 0.36 % over the grid,
        against -0.01 to -0.03 % on the schematic, so the wiring term is +0.25 to +0.36 %,
        the same in all four channels, and compliance 0.455 % at worst. The independent
-       DC sweep of the extracted netlist is not written (``unbuilt:sink4:ratio_cross_check``).
+       DC sweep of the extracted netlist (``make cross-check``) gives the compliance
+       bench's ratio_error within 0.00001 point at tt, ss and ff (doc/sink4.rst,
+       Testbenches).
    * - DR4
      - medium
      - The NMOS mirror load adds nearly as much offset as the PMOS pair, so the offset

@@ -251,6 +251,33 @@ against N times the VREF pin current, less one, with N from the unit counts abov
 compliance bench also holds the first point of each sweep to the trim's operating point,
 and the drift bench its sweep at 125 C to an operating point at 125 C (sweep_check_pct).
 
+The ratio cross-check (``make cross-check``, which runs ``bench/sink4/cross_check.tcl``
+with its deck ``bench/sink4/cross_check.sp``) works out ratio_error again from the
+extracted netlist that the last ``signoff run signoff/sink4.toml`` wrote, without the trim
+or ``ratio.inc``. It runs at the three corners' own points and at the point where that
+run's ratio_error is worst, each with the model sections and conditions of signoff's own
+run deck for the point. One DC sweep takes VREF from 1.05 V to 1.45 V in 12.5 mV steps
+(33 points) with every output at 1 V and EN at VDD. The VREF at which the mean channel
+current is 2.000 mA is found by linear interpolation, and the mean there is divided by N
+times the VREF pin current interpolated at the same VREF. The check fails when its figure
+and the run's (``spec/values.csv``) differ by more than 0.1 point, or when the netlist,
+the report, a point's figure or a point's run deck cannot be read. Each point is also
+swept on build/spice/sink4.spice, so the wiring term is printed beside the two figures.
+Every sweep has its own folder under build/cross_check/.
+
+On the netlists of ``signoff sim signoff/sink4.toml compliance`` at commit 3a9cced (the tt
+grid, then ss at -40 C and 2.7 V and ff at 125 C and 3.6 V, each extracted by its own
+call), the two figures agree within 0.00001 point. The check takes 32 s of CPU time for
+the three points, one thread, of which 3.8 s a point is the schematic sweep.
+
+=================== ======== ========= ========== =========
+Point               VREF (V) Extracted Compliance Schematic
+=================== ======== ========= ========== =========
+tt, 27 C, 3.3 V     1.2152   0.3064 %  0.3064 %   -0.0187 %
+ss, -40 C, 2.7 V    1.3231   0.2468 %  0.2468 %   -0.0140 %
+ff, 125 C, 3.6 V    1.1168   0.3621 %  0.3620 %   -0.0267 %
+=================== ======== ========= ========== =========
+
 The loop bench is a command, ``tclsh bench/sink4/loop.tcl`` (with
 ``bench/sink4/probe.tcl``), run once for each corner and grid point. It copies the netlist
 that signoff gives it, flattens it with the inner nets named INSTANCE_NET as signoff names
