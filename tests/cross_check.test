@@ -6,7 +6,7 @@ if {![info exists ::env(PDK_ROOT)]} {set ::env(PDK_ROOT) /opt/pdk}
 source [file join $root bench sink4 cross_check.tcl]
 set cross::runs [file join $root build tests cross runs]
 
-proc case {name} {
+proc cross_case {name} {
     file join $::root tests cases $name
 }
 
@@ -16,14 +16,17 @@ proc standin_signoff {name values} {
     set folder [file join $::root build tests cross $name]
     file delete -force $folder
     file mkdir [file join $folder netlists]
-    file copy [case cross_linear.spice] [file join $folder netlists sink4.spice]
+    file copy [cross_case cross_linear.spice] [file join $folder netlists sink4.spice]
     file mkdir [file join $folder spec]
-    file copy [case $values] [file join $folder spec values.csv]
-    dict for {point value} [cross::read_figures [case $values]] {
+    file copy [cross_case $values] [file join $folder spec values.csv]
+    dict for {point value} [cross::read_figures [cross_case $values]] {
         set run [file join $folder spec compliance [cross::folder_name $point]]
         file mkdir $run
         set channel [open [file join $run run.sp] w]
         puts $channel [join [concat [list "* run at $point"] [cross::header $point]] \n]
+        close $channel
+        set channel [open [file join $run cells.spice] w]
+        puts -nonewline $channel "* The cells of bench compliance\n[cross::slurp [cross_case cross_linear.spice] netlist]"
         close $channel
     }
     return $folder
@@ -55,11 +58,11 @@ test tolerance-inside {0.09 point either way passes} -body {
 
 # report
 test report-points {the corners' own points, then the worst by magnitude} -body {
-    cross::points [cross::read_figures [case cross_values.csv]]
+    cross::points [cross::read_figures [cross_case cross_values.csv]]
 } -result {{tt temp=27 vdd=3.3} {ss temp=-40 vdd=2.7} {ff temp=125 vdd=3.6} {ss temp=125 vdd=3.6}}
 
 test report-points-reversed {the same with the two largest swapped} -body {
-    cross::points [cross::read_figures [case cross_values_reversed.csv]]
+    cross::points [cross::read_figures [cross_case cross_values_reversed.csv]]
 } -result {{tt temp=27 vdd=3.3} {ss temp=-40 vdd=2.7} {ff temp=125 vdd=3.6} {ff temp=-40 vdd=2.7}}
 
 test report-worst-corner {a worst point that is a corner's own is run once} -body {
@@ -67,19 +70,19 @@ test report-worst-corner {a worst point that is a corner's own is run once} -bod
 } -result {{tt temp=27 vdd=3.3} {ss temp=-40.0 vdd=2.7} {ff temp=125 vdd=3.6}}
 
 test report-missing {a report without the ss point fails, naming it} -body {
-    cross::points [cross::read_figures [case cross_values_missing.csv]]
+    cross::points [cross::read_figures [cross_case cross_values_missing.csv]]
 } -returnCodes error -result {no ratio_error figure at ss temp=-40 vdd=2.7 in the report}
 
 test report-garbled {a garbled figure fails, naming its point} -body {
-    cross::read_figures [case cross_values_garbled.csv]
+    cross::read_figures [cross_case cross_values_garbled.csv]
 } -returnCodes error -match glob -result {*garbled ratio_error figure '0.4x6 %' at ff temp=125 vdd=3.6}
 
 test report-absent {no report fails} -body {
-    cross::read_figures [case cross_absent.csv]
+    cross::read_figures [cross_case cross_absent.csv]
 } -returnCodes error -match glob -result {no report at *cross_absent.csv}
 
 test netlist-missing {a signoff folder without the extracted netlist fails} -body {
-    cross::main [case cross_absent]
+    cross::main [cross_case cross_absent]
 } -returnCodes error -match glob -result {no extracted netlist at *cross_absent/netlists/sink4.spice}
 
 test conditions-differ {a run deck of another corner fails} -body {
@@ -87,6 +90,15 @@ test conditions-differ {a run deck of another corner fails} -body {
     cross::same_conditions [cross::header "ss temp=-40 vdd=2.7"] \
         [file join $folder spec compliance tt_temp_27_vdd_3.3 run.sp]
 } -returnCodes error -match glob -result {*run.sp lacks '.lib *cornerMOSlv.lib mos_ss'*}
+
+test netlist-other {cells of a run that are not the extracted netlist fail} -body {
+    set folder [standin_signoff other cross_standin.csv]
+    set cells [file join $folder spec compliance ff_temp_125_vdd_3.6 cells.spice]
+    set channel [open $cells a]
+    puts $channel "rextra VDD VSS 1meg"
+    close $channel
+    cross::main $folder [cross_case cross_linear.spice]
+} -returnCodes error -match glob -output * -result {*ff_temp_125_vdd_3.6/cells.spice is not *netlists/sink4.spice, so the figures come from another extraction}
 
 # interpolation
 test crossing-between {halfway between two points of the sweep} -body {
@@ -113,17 +125,17 @@ test linear-hand {the stand-in's VREF and ratio error match the hand values} -bo
     set ratio [expr {16.0 / (1 + 0.125 / (20.0 / 24 * 24))}]
     set hand [expr {100 * (2e-3 / ($ratio * $vref / 10.6e3) - 1)}]
     set folder [file join $::root build tests cross linear]
-    lassign [cross::measure $folder {".temp 27" ".param vdd=3.3"} [case cross_linear.spice] 1] found_vref found
+    lassign [cross::measure $folder {".temp 27" ".param vdd=3.3"} [cross_case cross_linear.spice] 1] found_vref found
     list [format %.4f $vref] [format %.4f $found_vref] [format %.4f $hand] [format %.4f $found]
 } -result {1.3429 1.3429 -0.7131 -0.7131}
 
 # whole check on the stand-in
 test standin-pass {figures within 0.04 point pass at four points} -body {
-    cross::main [standin_signoff pass cross_standin.csv] [case cross_linear.spice]
+    cross::main [standin_signoff pass cross_standin.csv] [cross_case cross_linear.spice]
 } -match glob -output {*tt temp=125 vdd=3.6 * -0.7131% *-0.7500% *0.0369 *cross-check: pass*}
 
 test standin-far {0.1101 point off at ss and at ff, in opposite signs, fails naming both} -body {
-    cross::main [standin_signoff far cross_standin_far.csv] [case cross_linear.spice]
+    cross::main [standin_signoff far cross_standin_far.csv] [cross_case cross_linear.spice]
 } -returnCodes error -match glob -output * -result {ss temp=-40 vdd=2.7: *0.1101 point apart*
 ff temp=125 vdd=3.6: *-0.1101 point apart*}
 

@@ -113,11 +113,14 @@ proc cross::read_figures {path} {
     set figures {}
     foreach line [lrange $lines 1 end] {
         set fields [split $line ,]
+        if {[lindex $fields 0] ne "ratio_error"} {
+            continue
+        }
         if {[llength $fields] != 5} {
             error "$path: unparsed line '$line'"
         }
         lassign $fields row where value unit netlist
-        if {$row ne "ratio_error" || $netlist ne "layout"} {
+        if {$netlist ne "layout"} {
             continue
         }
         parse_point $where
@@ -206,6 +209,16 @@ proc cross::same_conditions {header deck} {
         if {$line ni $lines} {
             error "$deck lacks '$line', so the cross-check would not run at its conditions"
         }
+    }
+}
+
+# the cells a run simulated are the netlist behind a comment line or two
+proc cross::same_netlist {netlist cells} {
+    set texts [lmap path [list $netlist $cells] what {netlist "run's cells"} {
+        regsub {^(\*[^\n]*\n)*} [slurp $path $what] {}
+    }]
+    if {[lindex $texts 0] ne [lindex $texts 1]} {
+        error "$cells is not $netlist, so the figures come from another extraction"
     }
 }
 
@@ -306,7 +319,9 @@ proc cross::main {signoff {schematic ""}} {
     foreach point $points {
         set name [folder_name $point]
         set header [header $point]
-        same_conditions $header [file join $signoff spec compliance $name run.sp]
+        set run [file join $signoff spec compliance $name]
+        same_conditions $header [file join $run run.sp]
+        same_netlist $netlist [file join $run cells.spice]
         set folder [file join $runs $name]
         lassign [measure [file join $folder extracted] $header $netlist 1] vref ours
         lassign [measure [file join $folder schematic] $header $schematic 0] -> wiring
