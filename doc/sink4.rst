@@ -261,7 +261,8 @@ run deck for the point. One DC sweep takes VREF from 1.05 V to 1.45 V in 12.5 mV
 current is 2.000 mA is found by linear interpolation, and the mean there is divided by N
 times the VREF pin current interpolated at the same VREF. The check fails when its figure
 and the run's (``spec/values.csv``) differ by more than 0.1 point, or when the netlist,
-the report, a point's figure or a point's run deck cannot be read. Each point is also
+the report, a point's figure or a point's run deck cannot be read. It also fails when
+the cells that a point's run simulated are not that netlist. Each point is also
 swept on build/spice/sink4.spice, so the wiring term is printed beside the two figures.
 Every sweep has its own folder under build/cross_check/.
 
