@@ -266,7 +266,7 @@ the cells that a point's run simulated are not that netlist. Each point is also
 swept on build/spice/sink4.spice, so the wiring term is printed beside the two figures.
 Every sweep has its own folder under build/cross_check/.
 
-On the netlists of ``signoff sim signoff/sink4.toml compliance`` at commit 3a9cced (the tt
+On the netlists of ``signoff sim signoff/sink4.toml compliance`` at commit 0862961 (the tt
 grid, then ss at -40 C and 2.7 V and ff at 125 C and 3.6 V, each extracted by its own
 call), the two figures agree within 0.00001 point. The check takes 32 s of CPU time for
 the three points, one thread, of which 3.8 s a point is the schematic sweep.
