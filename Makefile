@@ -16,7 +16,7 @@ REBAR_CELLS := $(shell awk '!/^[ \t]*(\#|$$)/ {print $$1}' $(TABLES))
 SINK4_TABLE := sink4/sink4.cells
 SINK4_CELLS := $(shell awk '!/^[ \t]*(\#|$$)/ {print $$1}' $(SINK4_TABLE))
 
-.PHONY: all layouts netlists sink4 test unit check-layout signoff clean
+.PHONY: all layouts netlists sink4 test unit check-layout signoff cross-check clean
 all: layouts netlists sink4
 
 include study/study.mk
@@ -71,6 +71,10 @@ signoff: all
 # each stage's wall and CPU time go to build/stages for .ci/run's table
 STAGE := bash .ci/stage
 
+# reads the netlist and figures that the last signoff run of the sink left
+cross-check: sink4
+	$(TCLSH) bench/sink4/cross_check.tcl build/signoff/sink4
+
 test:
 	@rm -rf build/stages
 	$(STAGE) build $(MAKE) --no-print-directory all
@@ -79,6 +83,7 @@ test:
 	$(STAGE) study_short $(MAKE) --no-print-directory study-short
 	$(STAGE) signoff_rebar signoff run signoff/rebar.toml
 	$(STAGE) signoff_sink4 signoff run signoff/sink4.toml
+	$(STAGE) cross_check $(MAKE) --no-print-directory cross-check
 
 clean:
 	rm -rf build
