@@ -286,8 +286,14 @@ reads its own ngspice log, passes over the messages before the repeat and fails 
 error after it. The starting guesses are the main defence, because an operating point
 that converges by Newton steps alone never reaches the homotopies in which KLU failed.
 ``tclsh study/first_op.tcl`` runs the first operating point at the 27 corner points on
-an extraction and on three copies with its element lines shuffled under fixed seeds
-(study/results/first_op.txt).
+an extraction and on three copies with its element lines shuffled under fixed seeds.
+On an extraction that ``signoff run signoff/sink4.toml`` made of the layout of commit
+0862961, all 108 runs ended on KLU at the first try and none fell back on gmin stepping,
+at 1.5 s to 4.6 s a run (study/results/first_op.txt, commit abb5d86). With the starting guesses of commit
+0862961 (``-guesses`` given that commit's bench/sink4/state.inc) all 27 runs on the same
+extraction also ended on KLU, and every one fell back on gmin stepping
+(study/results/first_op_guesses_0862961.txt). No run of either study needed the repeat,
+so the repeat is shown working only on the stand-in of tests/sink4_bench.test.
 
 ratio_error_pct (``bench/sink4/ratio.inc``) is the mean of the four channel currents
 against N times the VREF pin current, less one, with N from the unit counts above. The
@@ -380,6 +386,32 @@ reference_ratio (mc.ratio_error_pct, 3 sigma about the mean within plus and minu
 40 samples, from the second review's case 1), power_up (enable.final_error_pct at most
 1 %, from the second review's case 2) and the stretch row line_regulation
 (supply.line_pct at most 0.5 %).
+
+Run time
+--------
+
+CI runs on 8 cores today, and a later machine may have 2. ``bash .ci/run`` prints each
+stage's wall and CPU time and an estimate for 2 cores, in which the serial stages count
+whole and the CPU time of the simulations that signoff runs side by side counts over two.
+
+The loop bench is the largest consumer, with 189 runs each holding a trim and four AC
+analyses, and every AC analysis finds its own operating point. With the starting guesses
+for the state nets alone, each of those operating points fell back on gmin stepping. With
+the amplifier and bias nets guessed as well they converge by Newton steps alone, and one
+loop run takes a quarter to a third of the CPU time:
+
+=============================================== ============= ============
+Loop run (vout 1.0 V, cload 10 pF)              Before (CPU)  After (CPU)
+=============================================== ============= ============
+tt, 27 C, 3.3 V                                 27.3 s        10.1 s
+ss, -40 C, 2.7 V                                34.6 s        8.6 s
+=============================================== ============= ============
+
+Both columns ran ``tclsh bench/sink4/loop.tcl`` by hand, one thread, on the same
+extracted netlist (made by ``signoff sim signoff/sink4.toml loop`` of the layout of commit
+0862961), with the benches of commit 0862961 and of commit
+abb5d86. Of the 10 s at tt, each AC analysis of 121 points takes about 2.2 s and its
+operating point about 0.3 s.
 
 Results
 -------
