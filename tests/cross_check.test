@@ -26,7 +26,7 @@ proc standin_signoff {name values} {
         puts $channel [join [concat [list "* run at $point"] [cross::header $point]] \n]
         close $channel
         set channel [open [file join $run cells.spice] w]
-        puts -nonewline $channel "* The cells of bench compliance\n[cross::slurp [cross_case cross_linear.spice] netlist]"
+        puts -nonewline $channel "* The cells of bench compliance\n[probe::slurp [cross_case cross_linear.spice] netlist]"
         close $channel
     }
     return $folder

@@ -69,20 +69,10 @@ proc cross::crossing {rows target} {
 
 # reading
 
-proc cross::slurp {path what} {
-    if {![file readable $path]} {
-        error "no $what at $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # ngspice wrdata columns: VREF, then i(vout1) to i(vout4) and i(vref), each
 # negative while the sink draws current from its pins
 proc cross::read_sweep {path} {
-    set lines [split [string trim [slurp $path sweep]] \n]
+    set lines [split [string trim [probe::slurp $path sweep]] \n]
     set names [regexp -all -inline {\S+} [lindex $lines 0]]
     set wanted {v-sweep i(vout1) i(vout2) i(vout3) i(vout4) i(vref)}
     if {[string tolower $names] ne $wanted} {
@@ -108,7 +98,7 @@ proc cross::read_sweep {path} {
 
 # ratio_error figures of the extracted netlist, by point ("tt temp=27 vdd=3.3")
 proc cross::read_figures {path} {
-    set lines [split [string trim [slurp $path report]] \n]
+    set lines [split [string trim [probe::slurp $path report]] \n]
     if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
         error "$path: unexpected header '[lindex $lines 0]'"
     }
@@ -206,7 +196,7 @@ proc cross::header {point} {
 
 # every line of the header must stand in the run deck signoff wrote for the point
 proc cross::same_conditions {header deck} {
-    set lines [lmap line [split [slurp $deck "run deck"] \n] {string trim $line}]
+    set lines [lmap line [split [probe::slurp $deck "run deck"] \n] {string trim $line}]
     foreach line $header {
         if {$line ni $lines} {
             error "$deck lacks '$line', so the cross-check would not run at its conditions"
@@ -217,7 +207,7 @@ proc cross::same_conditions {header deck} {
 # the cells a run simulated are the netlist behind a comment line or two
 proc cross::same_netlist {netlist cells} {
     set texts [lmap path [list $netlist $cells] what {netlist "run's cells"} {
-        regsub {^(\*[^\n]*\n)*} [slurp $path $what] {}
+        regsub {^(\*[^\n]*\n)*} [probe::slurp $path $what] {}
     }]
     if {[lindex $texts 0] ne [lindex $texts 1]} {
         error "$cells is not $netlist, so the figures come from another extraction"
@@ -231,7 +221,7 @@ proc cross::sweep {folder header netlist flat} {
     file mkdir $folder
     file copy [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] [file join $folder .spiceinit]
 
-    set guesses [slurp [file join $root bench sink4 state.inc] "starting guesses"]
+    set guesses [probe::slurp [file join $root bench sink4 state.inc] "starting guesses"]
     # the extracted netlist is flat, so xdut.xa1.tail there is xdut.xa1_tail
     if {$flat} {
         set guesses [probe::flat_nodes $guesses xdut]
@@ -240,7 +230,7 @@ proc cross::sweep {folder header netlist flat} {
     puts -nonewline $channel $guesses
     close $channel
 
-    set lines [split [slurp [file join $root bench sink4 cross_check.sp] deck] \n]
+    set lines [split [probe::slurp [file join $root bench sink4 cross_check.sp] deck] \n]
     set head [concat $header [list ".include [file normalize $netlist]"]]
     set channel [open [file join $folder cross_check.sp] w]
     puts $channel [join [linsert $lines 1 {*}$head] \n]
@@ -254,10 +244,10 @@ proc cross::sweep {folder header netlist flat} {
     cd $here
     set log [file join $folder run.log]
     if {$status} {
-        set tail [lrange [split [string trim [slurp $log log]] \n] end-4 end]
+        set tail [lrange [split [string trim [probe::slurp $log log]] \n] end-4 end]
         error "ngspice failed in $folder: [join $tail { / }]"
     }
-    set printed [regexp -inline -line {^sweep_points = (\d+)$} [slurp $log log]]
+    set printed [regexp -inline -line {^sweep_points = (\d+)$} [probe::slurp $log log]]
     set rows [read_sweep [file join $folder sweep.txt]]
     if {![llength $printed] || [lindex $printed 1] != [llength $rows]} {
         error "$folder: the sweep file does not hold the points ngspice reported"
@@ -294,7 +284,7 @@ proc cross::main {signoff {schematic ""}} {
     }
     set netlist [file join $signoff netlists sink4.spice]
     foreach {path what} [list $netlist "extracted netlist" $schematic "schematic netlist"] {
-        set text [slurp $path $what]
+        set text [probe::slurp $path $what]
         if {![regexp -nocase -line {^\.subckt\s+sink4\s+VDD\s+VSS\s+VREF\s+EN\s+OUT1\s+OUT2\s+OUT3\s+OUT4\s*$} $text]} {
             error "$path: no subckt sink4 with ports VDD VSS VREF EN OUT1 OUT2 OUT3 OUT4"
         }
