@@ -60,15 +60,10 @@ if {[catch {
 # break every loop with its own injection, each silent until its AC run
 set injections {}
 foreach {name gate source} $loops {
-    set expected [probe::count $schematic [probe::fingers $schematic $gate $source]]
-    if {$expected == 0} {
-        fail "the schematic has no finger on $gate with its source on $source"
-    }
-    if {[catch {probe::break_loop $devices [probe::fingers $devices $gate $source] probe_$name $expected} broken]} {
+    if {[catch {probe::inject $devices $schematic $name $gate $source} broken]} {
         fail $broken
     }
     lassign $broken devices sensed
-    lappend devices [list Vprobe_$name "" [list probe_$name $sensed] [list dc 0 ac 0]]
     dict set injections $name [string tolower $sensed]
 }
 
@@ -79,34 +74,18 @@ if {[catch {probe::slurp [file join $root bench sink4 state.inc] "starting guess
 }
 
 set deck [open [file join $folder loop.sp] w]
-puts $deck "sink4 loop gain, each loop broken by an injection at a gate
-.include $header
-.option klu
-[probe::flat_nodes $guesses xdut]
-[probe::write_cell sink4 $ports $devices]
-vdd vdd 0 {vdd}
-vref vref 0 1.2
-ven en 0 {vdd}"
-foreach output {1 2 3 4} {
-    puts $deck "vo$output source$output 0 [expr {$vout + 2e-3 * $load_ohm}]"
-    puts $deck "rload$output source$output out$output $load_ohm"
-    puts $deck "cload$output out$output 0 $cload"
-    # the trim reads each output current through vo1 to vo4
-}
-puts $deck "xdut vdd 0 vref en out1 out2 out3 out4 sink4
-.include [file join $root bench sink4 trim.inc]
+puts $deck [probe::bench_deck "sink4 loop gain, each loop broken by an injection at a gate" \
+    $header $guesses $ports $devices $vout $cload $load_ohm]
+# the trim reads each output current through vo1 to vo4
+puts $deck ".include [file join $root bench sink4 trim.inc]
 .control"
 set previous ""
 foreach name [dict keys $injections] {
     if {$previous ne ""} {
         puts $deck "alter v.xdut.vprobe_$previous ac = 0"
     }
-    puts $deck "alter v.xdut.vprobe_$name ac = 1
-ac dec $per_decade [join $frequencies]
-let gain = -v(xdut.[dict get $injections $name]) / v(xdut.probe_$name)
-let gain_db = db(gain)
-let gain_phase = 180 / pi * cph(gain)
-wrdata loop_$name.txt gain_db gain_phase"
+    puts $deck [probe::ac_lines $name "v(xdut.[dict get $injections $name])" "v(xdut.probe_$name)" \
+        $frequencies $per_decade]
     set previous $name
 }
 puts $deck "echo \"trim_steps_done = \$trim_steps\"
@@ -116,33 +95,16 @@ close $deck
 
 cd $folder
 # trim.inc names its own includes under $ROOT
-set status [catch {exec env ROOT=$root ngspice -b loop.sp > loop.log 2>@1} message]
-if {$status} {
-    fail "ngspice failed ($message), see [file join $folder loop.log]"
+if {[catch {probe::run loop.sp loop.log [list ROOT=$root]} lines]} {
+    fail $lines
 }
-set channel [open loop.log]
-set log [read $channel]
-close $channel
-set lines [split $log \n]
-set errors [probe::log_errors $lines]
-if {[llength $errors]} {
-    fail "ngspice: [lindex $errors 0]"
-}
-foreach line $lines {
-    if {[regexp {^(vref_trim_v|trim_steps|trim_solver|trim_tries) = } $line]} {
-        puts $line
-    }
+foreach line [probe::trim_lines $lines] {
+    puts $line
 }
 
 set channel_margins {}
 foreach name [dict keys $injections] {
-    if {[catch {
-        set points [probe::read_loop loop_$name.txt]
-        if {[llength $points] != $per_decade * 8 + 1} {
-            error "[llength $points] points, not [expr {$per_decade * 8 + 1}]"
-        }
-        probe::margins $points
-    } result]} {
+    if {[catch {probe::loop_margins loop_$name.txt [expr {$per_decade * 8 + 1}]} result]} {
         fail "loop $name: $result"
     }
     lassign $result pm fc gm

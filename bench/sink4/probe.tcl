@@ -250,6 +250,22 @@ proc probe::break_loop {devices indices probe expected} {
     return [list $devices $sensed]
 }
 
+# break_loop with the count of fingers the schematic has on gate and source
+proc probe::move_gates {devices schematic gate source node} {
+    set expected [count $schematic [fingers $schematic $gate $source]]
+    if {$expected == 0} {
+        error "the schematic has no finger on $gate with its source on $source"
+    }
+    break_loop $devices [fingers $devices $gate $source] $node $expected
+}
+
+# breaks a loop through a silent injection Vprobe_NAME; returns {devices sensed}
+proc probe::inject {devices schematic name gate source} {
+    lassign [move_gates $devices $schematic $gate $source probe_$name] devices sensed
+    lappend devices [list Vprobe_$name "" [list probe_$name $sensed] [list dc 0 ac 0]]
+    list $devices $sensed
+}
+
 proc probe::write_cell {name ports devices} {
     set lines [list ".subckt $name [join $ports]"]
     foreach device $devices {
@@ -258,6 +274,60 @@ proc probe::write_cell {name ports devices} {
     }
     lappend lines .ends
     return [join $lines \n]\n
+}
+
+# bench
+
+# a deck of the flat sink up to its instance: guesses, cell, supplies, and
+# every output held at vout through load_ohm with cload at the pin
+proc probe::bench_deck {title header guesses ports devices vout cload load_ohm} {
+    set lines [list $title ".include $header" ".option klu" [flat_nodes $guesses xdut] \
+        [write_cell sink4 $ports $devices] "vdd vdd 0 {vdd}" "vref vref 0 1.2" "ven en 0 {vdd}"]
+    foreach output {1 2 3 4} {
+        lappend lines "vo$output source$output 0 [expr {$vout + 2e-3 * $load_ohm}]" \
+            "rload$output source$output out$output $load_ohm" \
+            "cload$output out$output 0 $cload"
+    }
+    lappend lines "xdut vdd 0 vref en out1 out2 out3 out4 sink4"
+    join $lines \n
+}
+
+# control lines of one loop's AC run, its injection switched on
+proc probe::ac_lines {name returned forward frequencies per_decade} {
+    join [list "alter v.xdut.vprobe_$name ac = 1" \
+        "ac dec $per_decade [join $frequencies]" \
+        "let gain = -$returned / $forward" \
+        "let gain_db = db(gain)" \
+        "let gain_phase = 180 / pi * cph(gain)" \
+        "wrdata loop_$name.txt gain_db gain_phase"] \n
+}
+
+# runs ngspice on deck in the current folder and returns the lines of its
+# log; a failed run or an error after the trim's repeat fails
+proc probe::run {deck log {variables {}}} {
+    if {[catch {exec env {*}$variables ngspice -b $deck > $log 2>@1} message]} {
+        error "ngspice failed ($message), see [file normalize $log]"
+    }
+    set lines [split [slurp $log "ngspice log"] \n]
+    set errors [log_errors $lines]
+    if {[llength $errors]} {
+        error "ngspice: [lindex $errors 0]"
+    }
+    return $lines
+}
+
+# the trim's figures as the log prints them
+proc probe::trim_lines {lines} {
+    lsearch -all -inline -regexp $lines {^(vref_trim_v|trim_steps|trim_solver|trim_tries) = }
+}
+
+# {pm fc gm} of loop data that must hold exactly count points
+proc probe::loop_margins {path count} {
+    set points [read_loop $path]
+    if {[llength $points] != $count} {
+        error "[llength $points] points, not $count"
+    }
+    margins $points
 }
 
 # margins
