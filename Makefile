@@ -16,7 +16,7 @@ REBAR_CELLS := $(shell awk '!/^[ \t]*(\#|$$)/ {print $$1}' $(TABLES))
 SINK4_TABLE := sink4/sink4.cells
 SINK4_CELLS := $(shell awk '!/^[ \t]*(\#|$$)/ {print $$1}' $(SINK4_TABLE))
 
-.PHONY: all layouts netlists sink4 test unit check-layout signoff cross-check clean
+.PHONY: all layouts netlists sink4 test unit check-layout signoff cross-check loop-second clean
 all: layouts netlists sink4
 
 include study/study.mk
@@ -75,6 +75,10 @@ STAGE := bash .ci/stage
 cross-check: sink4
 	$(TCLSH) bench/sink4/cross_check.tcl build/signoff/sink4
 
+# channel 1's loop on the same netlist, broken at its amplifier's inputs
+loop-second: sink4
+	$(TCLSH) bench/sink4/loop_second.tcl build/signoff/sink4
+
 test:
 	@rm -rf build/stages
 	$(STAGE) build $(MAKE) --no-print-directory all
@@ -84,6 +88,7 @@ test:
 	$(STAGE) signoff_rebar signoff run signoff/rebar.toml
 	$(STAGE) signoff_sink4 signoff run signoff/sink4.toml
 	$(STAGE) cross_check $(MAKE) --no-print-directory cross-check
+	$(STAGE) loop_second $(MAKE) --no-print-directory loop-second
 
 clean:
 	rm -rf build

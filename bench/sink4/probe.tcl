@@ -1,4 +1,7 @@
-namespace eval probe {}
+namespace eval probe {
+    variable hold_henry 1e6
+    variable hold_farad 1
+}
 
 proc probe::slurp {path what} {
     if {![file readable $path]} {
@@ -264,6 +267,21 @@ proc probe::inject {devices schematic name gate source} {
     lassign [move_gates $devices $schematic $gate $source probe_$name] devices sensed
     lappend devices [list Vprobe_$name "" [list probe_$name $sensed] [list dc 0 ac 0]]
     list $devices $sensed
+}
+
+# Moves the fingers' gates onto hold_NAME, which sits at the operating point
+# of the piece they were on but carries none of its signal, and returns
+# {devices held}. A source cannot hold the node, because the net's operating
+# point moves with every step of the trim. Through 1 MH to the piece and 1 F
+# to ground, the node follows the piece at DC and keeps 2.5e-10 of its
+# signal at 10 Hz (resonance at 0.16 mHz).
+proc probe::hold {devices schematic name gate source} {
+    variable hold_henry
+    variable hold_farad
+    lassign [move_gates $devices $schematic $gate $source hold_$name] devices held
+    lappend devices [list Lhold_$name "" [list $held hold_$name] $hold_henry] \
+        [list Chold_$name "" [list hold_$name 0] $hold_farad]
+    list $devices $held
 }
 
 proc probe::write_cell {name ports devices} {
