@@ -114,7 +114,10 @@ Findings DR1 to DR10
        ``signoff run signoff/sink4.toml`` (``bash .ci/run`` at commit 9429043). There the channel loops are
        broken at their cascodes' gates, not at the sensing input, because the array's
        return raises XR with each channel's current and closes a second path through the
-       amplifier's other input (doc/sink4.rst, Testbenches).
+       amplifier's other input (doc/sink4.rst, Testbenches). ``make loop-second``, a stage
+       of ``make test``, breaks channel 1 at xa1's inverting input with the other input
+       held and v(D1) - v(XR) returned, and holds it within 2 degrees of the cascode break
+       at tt, 27 C and ff, -40 C (0.22 and 0.39 degrees apart at commit 9dc6be2).
    * - DR7
      - medium
      - CI time. The work totals about 45 to 50 CPU minutes, and a later machine may have
@@ -125,8 +128,10 @@ Findings DR1 to DR10
        time. Each rebar bench is one operating point a corner. Every sink4 bench prints
        its points: two DC sweeps from the trim's point, 20 to 42 points together, AC
        analyses of 15 points a decade, one injection a loop at a gate (the cascodes' for
-       the channel loops, the sensing input for the reference loop), each loop run
-       probing only the loops of its own row, and transient steps held to a count.
+       the channel loops, the reference amplifier's input fingers on XR for the reference
+       loop), each loop run probing only the loops of its own row, and transient steps
+       held to a count. The second loop reading of channel 1 adds two runs of one trim
+       and two AC analyses each.
        The time is printed, not gated. With every sink row judged on the extracted layout,
        ``bash .ci/run`` on a clean clone at commit 9429043 took 2399 s on 8 cores, of which
        the sink's spec check took 1552 s (189 loop runs, 40 mc, 27 compliance, 12 supply,

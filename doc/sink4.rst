@@ -374,6 +374,47 @@ from the operating point 46.5 degrees at 1.09 MHz and the step's overshoot 44.2 
 which must agree within 5 degrees and 15 % in crossover. The hand value needs the mirror
 pole of the 28 um load fingers (about 0.8 MHz) and their drain-to-gate transcapacitance.
 
+The second loop reading (``make loop-second``, which runs ``bench/sink4/loop_second.tcl``)
+checks the cascode break against a break at the amplifier's inputs, on the extracted
+netlist that the last ``signoff run signoff/sink4.toml`` wrote. Channel 1 is broken at
+xa1's two inverting-input fingers (gate on D1, source on xa1_tail), and xa1's two
+non-inverting-input fingers (gate on XR, source on xa1_tail) are moved onto a node that
+sits at XR's operating point but carries none of its signal. The node is joined to XR
+through 1 MH and to ground through 1 F, because XR's operating point moves with every
+step of the trim and a fixed source could not follow it. The returned signal is
+v(D1) - v(XR), taken on the pieces that the fingers' gates were on, so both routes from
+the drain back to the amplifier are counted. The same deck, after the same trim, also
+breaks channel 1 at its cascode's gates as the loop bench does, with the hold shorted for
+that analysis. Both points load every output at 1 V through 100 ohm with 10 pF, use the
+model sections, temperature and supply that signoff writes for the point, and run in
+their own folders under build/loop_second/. The check fails when the two margins differ by
+more than 2 degrees, when either loop gain does not cross 0 dB exactly once, or when the
+netlist or a file cannot be read.
+
+================= ======== =================== =================== ==========
+Point             VREF (V) Cascode break       Input break         Difference
+================= ======== =================== =================== ==========
+tt, 27 C, 3.3 V   1.2151   63.52 deg, 538 kHz  63.74 deg, 539 kHz  +0.22 deg
+ff, -40 C, 3.6 V  1.0853   60.52 deg, 754 kHz  60.91 deg, 755 kHz  +0.39 deg
+================= ======== =================== =================== ==========
+
+These readings are ``make loop-second`` at commit 9dc6be2, on the netlist that ``make``
+and ``signoff run signoff/sink4.toml --only lvs,pex`` extracted from the layout of that
+commit. At tt the cascode break gives the same margin and crossover as
+``tclsh bench/sink4/loop.tcl`` on the same netlist. With xa1's non-inverting input left on
+XR, the same tt deck reads 53.7 dB at -179.6 degrees at 10 Hz for the inverting-input
+break, which is the positive route described above. With the input held but v(D1) alone
+taken as the returned signal, it reads 62.95 degrees.
+
+tests/loop_second.test holds the held break to hand calculations on the probe fixture.
+On probe_amp_rc.spice, whose non-inverting input is driven by a source, it reads
+65.57 degrees at 910 kHz against 65.59 degrees by hand. tests/cases/probe_amp_second.spice
+adds a second route, with the non-inverting input at IN + 0.5 (OUT - IN), which halves the
+loop gain. There the held break reads 76.44 degrees at 486 kHz against 76.46 degrees by
+hand, and the inverting input broken alone fails as positive feedback. The file also
+checks the 2 degree limit 0.01 degree outside and inside it in both directions, a missing
+netlist (non-zero exit) and a point whose loop gain crosses 0 dB twice.
+
 The enable bench takes each channel's final value from the trimmed operating point, never
 from the end of the transient. settle_us is the time from EN rising until every channel
 stays within 1 % of that value. final_error_pct is the largest error of any channel at the
@@ -412,6 +453,9 @@ extracted netlist (made by ``signoff sim signoff/sink4.toml loop`` of the layout
 0862961), with the benches of commit 0862961 and of commit
 abb5d86. Of the 10 s at tt, each AC analysis of 121 points takes about 2.2 s and its
 operating point about 0.3 s.
+
+The second loop reading adds 13 s of CPU time to ``make test`` (two ngspice runs of one
+trim and two AC analyses each, one thread, at commit 9dc6be2).
 
 Results
 -------
