@@ -254,11 +254,13 @@ stretch:sink4:area of signoff/pending until they are.
      - tests/sink4_bench.test: a stand-in with a node held only by capacitors, which
        KLU cannot solve and the default solver can, ends on the default solver with
        VREF trimmed; stand-ins that miss on both tries void the run with both messages.
-       ``tclsh study/first_op.tcl`` (study/results/first_op.txt) runs the first
-       operating point at the 27 corner points on an extraction and three shuffled
-       copies. signoff voids a deck's run whenever ngspice prints an error, so a KLU
-       failure in a deck bench still voids that run after the repeat has served it.
-       The loop bench reads its own log and takes the repeat.
+       ``tclsh study/first_op.tcl`` ran the first operating point at the 27 corner
+       points on an extraction and three shuffled copies (commit abb5d86,
+       study/results/first_op.txt). All 108 runs ended on KLU at the first try, none
+       through gmin stepping, so no run needed the repeat. signoff voids a deck's run
+       whenever ngspice prints an error, so a KLU failure in a deck bench still voids
+       that run after the repeat has served it. This stands as a 'tool:' row of
+       signoff/pending, and the loop bench, which reads its own log, takes the repeat.
    * - T4
      - About 28 minutes of serial work and 145 CPU minutes would take about 87 minutes
        on 2 cores before the next issues' work is added.
