@@ -454,6 +454,26 @@ extracted netlist (made by ``signoff sim signoff/sink4.toml loop`` of the layout
 abb5d86. Of the 10 s at tt, each AC analysis of 121 points takes about 2.2 s and its
 operating point about 0.3 s.
 
+``bash .ci/run`` on a clean clone at commit 2804fee, with an empty HOME, on 8 cores shared
+with other simulations, exited 0 after 2152 s. Its stage table:
+
+================ ========== ========== ==============
+Stage            Wall (s)   CPU (s)    2 cores (s)
+================ ========== ========== ==============
+build            5          5          5
+unit             113        114        113
+layout_check     131        131        131
+study_short      30         30         30
+signoff_rebar    458        1288       906
+signoff_sink4    1389       4089       2276
+cross_check      17         17         17
+total            2144       5674       3479
+================ ========== ========== ==============
+
+In signoff_sink4, spec took 1072 s of wall time and the three faults 315 s. The whole
+run took 94.6 CPU minutes against 145 at commit 0862961, and the estimate for 2 cores is
+58 minutes.
+
 The second loop reading adds 13 s of CPU time to ``make test`` (two ngspice runs of one
 trim and two AC analyses each, one thread, at commit 9dc6be2).
 
