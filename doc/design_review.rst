@@ -144,7 +144,8 @@ Findings DR1 to DR10
        half-width finger fault could not land while the mismatch rows are pending.
      - The two half-width entries are added once mismatch_12 and mismatch_41 pass on the
        extracted layout.
-     - Not built: row ``unbuilt:sink4:fault_half_width``.
+     - The fault copy of fault_half_width fails mismatch_12 (doc/sink4.rst, commit
+       4e4591b). No entry for mismatch_41 is written.
    * - DR10
      - low
      - With RSET at its best case IREF and every output rise 11 %, and at ss, 125 C VG

@@ -690,27 +690,60 @@ gave no DRC violation, LVS with 413 devices and 8 ports matching, and an area of
 extraction and every bench ran on this layout in ``bash .ci/run`` at commit 9429043 (see
 Results).
 
-Three planted faults in tests/faults are [[fault]] entries of ``signoff/sink4.toml``, each
+Four planted faults in tests/faults are [[fault]] entries of ``signoff/sink4.toml``, each
 applied by signoff to a copy of the project and built by ``make``.
 
-================== ====== ==================================================================
-Fault              Fails  Change
-================== ====== ==================================================================
-fault_amp_short    LVS    a Metal3 bar with a via3 at each end joins xa1's inm takeoff
-                          (D1_sense) to its out takeoff (G1) below the block
-fault_well_spacing DRC    a 1 um NWell strip along the top of xa2's input-pair well ends
-                          0.61 um from xa1's current-source well (NW.b, 0.62 um, both
-                          wells on VDD)
-fault_ring_open    layout the top side of the guard ring round xa1 is deleted after it is
-                   check  drawn (``make check-layout``: planned p+ ring around xa1 is not
-                          closed around xa1)
-================== ====== ==================================================================
+================== =========== =============================================================
+Fault              Fails       Change
+================== =========== =============================================================
+fault_amp_short    LVS         a Metal3 bar with a via3 at each end joins xa1's inm takeoff
+                               (D1_sense) to its out takeoff (G1) below the block
+fault_well_spacing DRC         a 1 um NWell strip along the top of xa2's input-pair well
+                               ends 0.61 um from xa1's current-source well (NW.b, 0.62 um,
+                               both wells on VDD)
+fault_ring_open    layout      the top side of the guard ring round xa1 is deleted after it
+                   check       is drawn (``make check-layout``: planned p+ ring around xa1
+                               is not closed around xa1)
+fault_half_width   mismatch_12 the first channel 1 finger in the first row of sink4_array
+                               (U0_1) is drawn 10 um wide, so channel 1 has 310 um of
+                               width against 320 um in each other channel
+================== =========== =============================================================
 
 The amplifiers' wells lie at least 20 um inside their boxes, so no placement of a block
 brings two wells within 0.62 um without overlapping its neighbour, and the well fault
 extends one well instead. ``signoff run signoff/sink4.toml --only faults,lock`` at commit
 c6fd00e caught both, with LVS reporting 39 nets against the schematic's 40 and DRC one
 NW.b pair.
+
+The half-width finger is the leaf hvn_w20_l4_half, which the patch adds and the tiler
+places at U0_1 of sink4_array only. Its diffusion, contacts and gate end 10 um up, and
+its Metal1 and gate contact are those of hvn_w20_l4, so the wiring is unchanged. For a
+spec fault, signoff extracts the patched copy and simulates that one row, without DRC or
+LVS. LVS would catch the finger too: on a patched copy of commit 4e4591b, ``signoff run
+signoff/sink4.toml --only lvs`` reports xarray/XU1 as W=320 L=4 in the schematic and
+W=310 L=4 in the layout.
+
+``signoff run signoff/sink4.toml -j 4 --only faults`` at commit 4e4591b gave the figures
+below from the 40 samples at tt of the clean project and of the faulted copy, which share
+their seeds. The bounds are 3 sigma about the mean. Each sample's mismatch_12 moved by
+-3.20 % to -3.22 %. Only mismatch_12 is judged for the fault, but mismatch_41 is outside
+its limit as well.
+
+=========== ======== ========= ======================
+Row         Copy     Mean      Mean plus and minus
+                               3 sigma
+=========== ======== ========= ======================
+mismatch_12 clean    0.175 %   -0.850 % to 1.199 %
+mismatch_12 faulted  -3.037 %  -4.050 % to -2.024 %
+mismatch_41 clean    -0.291 %  -1.400 % to 0.817 %
+mismatch_41 faulted  2.920 %   1.823 % to 4.017 %
+=========== ======== ========= ======================
+
+That run ended with the fault's item in error, not caught. With ``--only faults`` the run
+has no spec results of its own, so signoff reruns every spec row on the clean project at
+one core (4 cores over 4 faults), and that rerun reached its 60 minute time-out in the
+loop bench. Its mc samples had finished by then. A run that includes the spec check, such
+as a full run or ``--only spec,faults``, judges the fault against that check's results.
 
 Output path after extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
