@@ -503,8 +503,94 @@ amplifiers ran 10 uA in their second stage and whose bias, start-up and switches
 hand-written devices of other sizes. The margins of the library-cell netlist are those of
 this table.
 
-Not yet simulated at schematic level: the corner crossings (sf, fs, and transistors and
-resistors at opposite corners) and EN falling.
+EN falling has not been simulated yet. The corner crossings were run on the extracted
+layout only (see Corner crossings).
+
+Corner crossings
+----------------
+
+The compliance, supply, drift, loop and enable benches were also run once, outside CI, at
+ten points that the specification's ranges allow but its three corners do not hold.
+Transistors at sf and fs meet resistors and capacitors at both extremes, each at the hot
+end with the high supply and at the cold end with the low one, and ss and ff are run with
+the opposite supply:
+
+============= ====== ================== ====== =====
+Crossing      MOS    rppd and cap_cmim  Temp   VDD
+============= ====== ================== ====== =====
+sf_wcs_hot    sf     wcs                125 C  3.6 V
+sf_wcs_cold   sf     wcs                -40 C  2.7 V
+sf_bcs_hot    sf     bcs                125 C  3.6 V
+sf_bcs_cold   sf     bcs                -40 C  2.7 V
+fs_wcs_hot    fs     wcs                125 C  3.6 V
+fs_wcs_cold   fs     wcs                -40 C  2.7 V
+fs_bcs_hot    fs     bcs                125 C  3.6 V
+fs_bcs_cold   fs     bcs                -40 C  2.7 V
+ss_cold_high  ss     wcs                -40 C  3.6 V
+ff_hot_low    ff     bcs                125 C  2.7 V
+============= ====== ================== ====== =====
+
+``tclsh study/crossings.tcl`` runs them through ``signoff sim`` with its own
+configuration, signoff/sink4_crossings.toml, which holds these points as corners beside
+the tt corner that signoff requires, the sink's library entry and benches, and every
+row as a stretch row without limits. One call covers all five benches, so the layout is
+extracted once, and at most three ngspice run at a time. The script takes each figure from
+signoff's output, judges it against the limits of signoff/sink4.limits.toml and
+signoff/sink4.toml, and writes study/results/crossings.txt. The loop bench runs the
+channel grid (vout 0.35, 1.0 and 3.3 V with cload 10 pF and 1 nF) and the reference run
+at every crossing, 110 runs in all. A run that gives no figure counts as a miss.
+
+The run at commit 2a07a5d took 64.9 minutes of CPU time, extraction included, and 25.7
+minutes on a machine shared with a CI run. Every trim converged with KLU at the first try,
+with VREF between 1.077 V and 1.362 V. Each table entry is the worst figure of the row at
+that crossing. The channel margin is least at vout 3.3 V and 10 pF at every crossing, and
+every other row has one run at each crossing. line_regulation and settling are stretch
+rows.
+
+============ =========== =========== =========== ============== =========== ===============
+Crossing     ratio_error compliance  ratio_drift quiescent      power_up    line_regulation
+============ =========== =========== =========== ============== =========== ===============
+sf_wcs_hot   0.285 %     0.295 %     0.024 %     204.8 uA       0.0018 %    0.0029 %
+sf_wcs_cold  0.244 %     0.396 %     0.022 %     229.1 uA       0.021 %     0.0029 %
+sf_bcs_hot   0.362 %     0.338 %     0.019 %     225.8 uA       0.0023 %    0.0055 %
+sf_bcs_cold  0.329 %     0.448 %     0.018 %     254.4 uA       0.042 %     0.0038 %
+fs_wcs_hot   0.286 %     0.300 %     0.026 %     197.4 uA       0.0010 %    0.0018 %
+fs_wcs_cold  0.231 %     0.401 %     0.026 %     221.7 uA       0.028 %     0.0009 %
+fs_bcs_hot   0.363 %     0.344 %     0.022 %     216.6 uA       0.0014 %    0.0034 %
+fs_bcs_cold  0.321 %     0.453 %     0.016 %     245.3 uA       0.026 %     0.0018 %
+ss_cold_high 0.257 %     0.394 %     0.025 %     232.6 uA       0.069 %     0.0015 %
+ff_hot_low   0.364 %     0.347 %     0.022 %     212.0 uA       0.0002 %    0.0040 %
+Limit        within 1 %  at most 1 % at most 1 % at most 300 uA at most 1 % at most 0.5 %
+============ =========== =========== =========== ============== =========== ===============
+
+============= ==================== ====================== ===========
+Crossing      phase_margin_channel phase_margin_reference settling
+============= ==================== ====================== ===========
+sf_wcs_hot    66.00 deg            86.97 deg              2.07 us
+sf_wcs_cold   60.26 deg            84.38 deg              1.76 us
+sf_bcs_hot    65.53 deg            86.21 deg              2.71 us
+sf_bcs_cold   60.31 deg            81.53 deg              1.71 us
+fs_wcs_hot    66.19 deg            86.15 deg              2.02 us
+fs_wcs_cold   60.30 deg            82.64 deg              1.75 us
+fs_bcs_hot    65.71 deg            85.48 deg              1.72 us
+fs_bcs_cold   60.49 deg            80.10 deg              1.68 us
+ss_cold_high  61.18 deg            86.14 deg              1.56 us
+ff_hot_low    65.16 deg            84.81 deg              2.78 us
+Limit         at least 50 deg      at least 50 deg        at most 5 us
+============= ==================== ====================== ===========
+
+Every crossing meets every row, the stretch rows line_regulation and settling included.
+The worst figures lie close to those of the three corners (Results). The quiescent
+current reaches 254.4 uA at sf_bcs_cold, 14 uA above the corners' worst and 46 uA under
+the limit, and settling takes up to 2.78 us at ff_hot_low against 1.96 us at the
+corners. The channel margin is least at the cold crossings (60.26 to 61.18 deg), as at ff,
+-40 C.
+
+Note that the drift bench trims at 27 C and sweeps the temperature itself, so at a
+crossing only the models and VDD enter its figure, and the hot and cold points of each
+pair differ by supply alone. Transistors at ss with resistors at bcs, and ff with
+resistors at wcs, were not run. The figures are read from signoff's summary lines, which
+give five significant digits.
 
 Layout
 ------
