@@ -510,9 +510,10 @@ Corner crossings
 ----------------
 
 The compliance, supply, drift, loop and enable benches were also run once, outside CI, at
-ten points that the specification's ranges allow but its three corners do not hold.
-Transistors at sf and fs meet resistors and capacitors at both extremes, each at the hot
-end with the high supply and at the cold end with the low one, and ss and ff are run with
+fourteen points that the specification's ranges allow but its three corners do not hold.
+Transistors at sf and fs meet resistors and capacitors at both extremes, ss and ff meet
+them at the opposite extreme, and each of these is run at the hot end with the high supply
+and at the cold end with the low one. ss and ff with their own passives are also run with
 the opposite supply:
 
 ============= ====== ================== ====== =====
@@ -528,6 +529,10 @@ fs_bcs_hot    fs     bcs                125 C  3.6 V
 fs_bcs_cold   fs     bcs                -40 C  2.7 V
 ss_cold_high  ss     wcs                -40 C  3.6 V
 ff_hot_low    ff     bcs                125 C  2.7 V
+ss_bcs_cold   ss     bcs                -40 C  2.7 V
+ss_bcs_hot    ss     bcs                125 C  3.6 V
+ff_wcs_cold   ff     wcs                -40 C  2.7 V
+ff_wcs_hot    ff     wcs                125 C  3.6 V
 ============= ====== ================== ====== =====
 
 ``tclsh study/crossings.tcl`` runs them through ``signoff sim`` with its own
@@ -536,16 +541,21 @@ the tt corner that signoff requires, the sink's library entry and benches, and e
 row as a stretch row without limits. One call covers all five benches, so the layout is
 extracted once, and at most three ngspice run at a time. The script takes each figure from
 signoff's output, judges it against the limits of signoff/sink4.limits.toml and
-signoff/sink4.toml, and writes study/results/crossings.txt. The loop bench runs the
+signoff/sink4.toml, and writes its report under study/results. The loop bench runs the
 channel grid (vout 0.35, 1.0 and 3.3 V with cload 10 pF and 1 nF) and the reference run
-at every crossing, 110 runs in all. A run that gives no figure counts as a miss.
+at every crossing, 11 runs a crossing. A run that gives no figure counts as a miss.
 
-The run at commit 2a07a5d took 64.9 minutes of CPU time, extraction included, and 25.7
-minutes on a machine shared with a CI run. Every trim converged with KLU at the first try,
-with VREF between 1.077 V and 1.362 V. Each table entry is the worst figure of the row at
-that crossing. The channel margin is least at vout 3.3 V and 10 pF at every crossing, and
-every other row has one run at each crossing. line_regulation and settling are stretch
-rows.
+The first ten crossings were run by ``tclsh study/crossings.tcl`` at commit 2a07a5d
+(study/results/crossings.txt), in 64.9 minutes of CPU time, extraction included, and
+25.7 minutes on a machine shared with a CI run. The last four were run by ``tclsh
+study/crossings.tcl -corners "ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot" -report
+study/results/crossings_passives.txt`` at commit 19077c3, in 25.6 minutes of CPU time and
+12.1 minutes. The layout is the same in both, and each call extracted it again. Every trim
+converged with KLU at the first try, with VREF between 1.077 V and 1.362 V.
+
+Each table entry is the worst figure of the row at that crossing. The channel margin is
+least at vout 3.3 V and 10 pF at every crossing, and every other row has one run at each
+crossing. line_regulation and settling are stretch rows.
 
 ============ =========== =========== =========== ============== =========== ===============
 Crossing     ratio_error compliance  ratio_drift quiescent      power_up    line_regulation
@@ -560,36 +570,43 @@ fs_bcs_hot   0.363 %     0.344 %     0.022 %     216.6 uA       0.0014 %    0.00
 fs_bcs_cold  0.321 %     0.453 %     0.016 %     245.3 uA       0.026 %     0.0018 %
 ss_cold_high 0.257 %     0.394 %     0.025 %     232.6 uA       0.069 %     0.0015 %
 ff_hot_low   0.364 %     0.347 %     0.022 %     212.0 uA       0.0002 %    0.0040 %
+ss_bcs_cold  0.332 %     0.445 %     0.024 %     258.8 uA       0.0062 %    0.0030 %
+ss_bcs_hot   0.363 %     0.336 %     0.025 %     230.1 uA       0.0029 %    0.0054 %
+ff_wcs_cold  0.240 %     0.403 %     0.030 %     218.0 uA       0.017 %     0.0035 %
+ff_wcs_hot   0.285 %     0.303 %     0.026 %     193.7 uA       0.0019 %    0.0018 %
 Limit        within 1 %  at most 1 % at most 1 % at most 300 uA at most 1 % at most 0.5 %
 ============ =========== =========== =========== ============== =========== ===============
 
-============= ==================== ====================== ===========
-Crossing      phase_margin_channel phase_margin_reference settling
-============= ==================== ====================== ===========
-sf_wcs_hot    66.00 deg            86.97 deg              2.07 us
-sf_wcs_cold   60.26 deg            84.38 deg              1.76 us
-sf_bcs_hot    65.53 deg            86.21 deg              2.71 us
-sf_bcs_cold   60.31 deg            81.53 deg              1.71 us
-fs_wcs_hot    66.19 deg            86.15 deg              2.02 us
-fs_wcs_cold   60.30 deg            82.64 deg              1.75 us
-fs_bcs_hot    65.71 deg            85.48 deg              1.72 us
-fs_bcs_cold   60.49 deg            80.10 deg              1.68 us
-ss_cold_high  61.18 deg            86.14 deg              1.56 us
-ff_hot_low    65.16 deg            84.81 deg              2.78 us
-Limit         at least 50 deg      at least 50 deg        at most 5 us
-============= ==================== ====================== ===========
+============ ==================== ====================== ============
+Crossing     phase_margin_channel phase_margin_reference settling
+============ ==================== ====================== ============
+sf_wcs_hot   66.00 deg            86.97 deg              2.07 us
+sf_wcs_cold  60.26 deg            84.38 deg              1.76 us
+sf_bcs_hot   65.53 deg            86.21 deg              2.71 us
+sf_bcs_cold  60.31 deg            81.53 deg              1.71 us
+fs_wcs_hot   66.19 deg            86.15 deg              2.02 us
+fs_wcs_cold  60.30 deg            82.64 deg              1.75 us
+fs_bcs_hot   65.71 deg            85.48 deg              1.72 us
+fs_bcs_cold  60.49 deg            80.10 deg              1.68 us
+ss_cold_high 61.18 deg            86.14 deg              1.56 us
+ff_hot_low   65.16 deg            84.81 deg              2.78 us
+ss_bcs_cold  61.07 deg            82.91 deg              1.88 us
+ss_bcs_hot   66.08 deg            86.73 deg              2.44 us
+ff_wcs_cold  59.81 deg            80.76 deg              1.72 us
+ff_wcs_hot   65.73 deg            85.42 deg              2.02 us
+Limit        at least 50 deg      at least 50 deg        at most 5 us
+============ ==================== ====================== ============
 
 Every crossing meets every row, the stretch rows line_regulation and settling included.
 The worst figures lie close to those of the three corners (Results). The quiescent
-current reaches 254.4 uA at sf_bcs_cold, 14 uA above the corners' worst and 46 uA under
+current reaches 258.8 uA at ss_bcs_cold, 18 uA above the corners' worst and 41 uA under
 the limit, and settling takes up to 2.78 us at ff_hot_low against 1.96 us at the
-corners. The channel margin is least at the cold crossings (60.26 to 61.18 deg), as at ff,
--40 C.
+corners. The channel margin is least at the cold crossings (59.81 to 61.18 deg), as at ff,
+-40 C, and lowest at ff_wcs_cold.
 
 Note that the drift bench trims at 27 C and sweeps the temperature itself, so at a
 crossing only the models and VDD enter its figure, and the hot and cold points of each
-pair differ by supply alone. Transistors at ss with resistors at bcs, and ff with
-resistors at wcs, were not run. The figures are read from signoff's summary lines, which
+pair differ by supply alone. The figures are read from signoff's summary lines, which
 give five significant digits.
 
 Layout
