@@ -48,7 +48,9 @@ Findings DR1 to DR10
        ``signoff run signoff/sink4.toml`` (commit 436f739) the reference loop's margin is
        80.3 degrees (ff, -40 C, 2.7 V) at worst over tt, ss and ff at every temperature
        and supply, and the enable bench settles within 1.32 us (ff, 125 C). The ff corner with wcs
-       resistors is a crossing, not run (``unbuilt:sink4:corner_crossings``). On the
+       resistors is a crossing. There the extracted sink's reference margin is 80.76
+       degrees (-40 C, 2.7 V) and settling 2.02 us (125 C, 3.6 V), from
+       study/results/crossings_passives.txt (doc/sink4.rst, corner crossings). On the
        extracted sink (``bash .ci/run`` at commit 9429043) the reference margin is 78.5
        degrees and settling 1.96 us (ss) at worst.
    * - DR3
