@@ -18,8 +18,7 @@ proc slurp {path} {
     return $text
 }
 
-# the [[spec]] tables of a TOML file, one dict each; values keep TOML's text
-# less the quotes of a string
+# the [[spec]] tables of a TOML file, one dict each
 proc spec_rows {path} {
     set rows {}
     set row {}
@@ -53,8 +52,7 @@ foreach path $limit_files {
     }
 }
 
-# the study's rows, each with the sink's limits; at keeps only the keys
-# that are not the corner's own, and the count of their combinations
+# the study's rows with the sink's limits
 set rows {}
 foreach row [spec_rows [file join $study::root $config]] {
     set name [dict get $row name]
