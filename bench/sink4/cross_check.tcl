@@ -321,13 +321,5 @@ proc cross::main {signoff {schematic ""}} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {![info exists ::env(PDK_ROOT)]} {
-        puts stderr "cross-check: PDK_ROOT is not set"
-        exit 1
-    }
-    set signoff [expr {[llength $argv] ? [lindex $argv 0] : "build/signoff/sink4"}]
-    if {[catch {cross::main $signoff} message]} {
-        puts stderr "cross-check: FAIL: $message"
-        exit 1
-    }
+    probe::main cross-check cross::main $argv
 }

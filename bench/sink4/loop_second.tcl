@@ -182,13 +182,5 @@ proc second::main {signoff} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {![info exists ::env(PDK_ROOT)]} {
-        puts stderr "loop-second: PDK_ROOT is not set"
-        exit 1
-    }
-    set signoff [expr {[llength $argv] ? [lindex $argv 0] : "build/signoff/sink4"}]
-    if {[catch {second::main $signoff} message]} {
-        puts stderr "loop-second: FAIL: $message"
-        exit 1
-    }
+    probe::main loop-second second::main $argv
 }

@@ -424,3 +424,17 @@ proc probe::read_loop {path} {
     }
     return $points
 }
+
+# a check run after signoff: main takes the signoff folder, build/signoff/sink4
+# unless argv gives one, and any error ends the run with status 1
+proc probe::main {label main argv} {
+    if {![info exists ::env(PDK_ROOT)]} {
+        puts stderr "$label: PDK_ROOT is not set"
+        exit 1
+    }
+    set signoff [expr {[llength $argv] ? [lindex $argv 0] : "build/signoff/sink4"}]
+    if {[catch {$main $signoff} message]} {
+        puts stderr "$label: FAIL: $message"
+        exit 1
+    }
+}
