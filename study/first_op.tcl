@@ -5,20 +5,6 @@
 source [file join [file dirname [file normalize [info script]]] ngspice.tcl]
 source [file join $study::root bench sink4 probe.tcl]
 
-set options [dict create \
-    -netlist [file join $study::root build signoff sink4 netlists sink4.spice] \
-    -seeds {1 2 3} \
-    -guesses [file join $study::root bench sink4 state.inc] \
-    -report [file join $study::root study results first_op.txt]]
-foreach {key value} $argv {
-    if {![dict exists $options $key]} {
-        study::fail "unknown option $key"
-    }
-    dict set options $key $value
-}
-dict set options -netlist [file normalize [dict get $options -netlist]]
-dict set options -guesses [file normalize [dict get $options -guesses]]
-
 set corners {
     tt tt  typ 3.3 27
     ss ss  wcs 2.7 -40
@@ -31,7 +17,6 @@ set supplies {2.7 3.3 3.6}
 # and .ends lines keep their places
 proc shuffled {lines seed} {
     expr {srand($seed)}
-    set inside {}
     set first -1
     set last -1
     for {set index 0} {$index < [llength $lines]} {incr index} {
@@ -43,11 +28,11 @@ proc shuffled {lines seed} {
         }
     }
     if {$first < 0 || $last < $first} {
-        study::fail "the netlist has no .subckt ... .ends to shuffle"
+        error "the netlist has no .subckt ... .ends to shuffle"
     }
     set body [lrange $lines [expr {$first + 1}] [expr {$last - 1}]]
     if {[llength [lsearch -all -regexp $body {^\+}]]} {
-        study::fail "the netlist has continuation lines, which a shuffle would break"
+        error "the netlist has continuation lines, which a shuffle would break"
     }
     set keyed [lmap line $body {list [expr {rand()}] $line}]
     set body [lmap pair [lsort -real -index 0 $keyed] {lindex $pair 1}]
@@ -97,9 +82,18 @@ echo \"vg = \$&vg_volts\"
     set status [catch {exec env PDK=ihp-sg13g2 ROOT=$study::root ngspice -b first_op.sp > first_op.log 2>@1}]
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
     cd $here
-    set log [probe::slurp [file join $folder first_op.log] "ngspice log"]
+    lassign [outcome [probe::slurp [file join $folder first_op.log] "ngspice log"] $status] solver gmin vg message
+    list $solver $gmin $seconds $vg $message
+}
+
+# {solver gmin vg message} of a run's log: the solver the trim ended on, or
+# failed when ngspice stopped or printed none
+proc outcome {log status} {
     set solver failed
     regexp -line {^trim_solver = (\S+)} $log -> solver
+    if {$solver ni {klu default}} {
+        set solver failed
+    }
     set vg -
     regexp -line {^vg = (\S+)} $log -> vg
     set gmin [expr {[regexp {gmin stepping} $log] ? "yes" : "no"}]
@@ -110,59 +104,75 @@ echo \"vg = \$&vg_volts\"
             regexp -line {^\s*(error.*)$} [string tolower $log] -> message
         }
     }
-    list $solver $gmin $seconds $vg $message
+    list $solver $gmin $vg $message
 }
 
-if {![file readable [dict get $options -netlist]]} {
-    study::fail "no extracted netlist at [dict get $options -netlist]; run signoff run signoff/sink4.toml --only pex first"
-}
-set folder [file join $study::build first_op]
-file delete -force $folder
-file mkdir $folder
-set source_lines [split [string trimright [probe::slurp [dict get $options -netlist] netlist] \n] \n]
-set netlists [list extracted [dict get $options -netlist]]
-foreach seed [dict get $options -seeds] {
-    set path [file join $folder shuffle_$seed.spice]
-    study::write $path [join [shuffled $source_lines $seed] \n]\n
-    lappend netlists shuffle_$seed $path
-}
-set guesses [probe::flat_nodes [probe::slurp [dict get $options -guesses] "starting guesses"] xdut]
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set options [dict create \
+        -netlist [file join $study::root build signoff sink4 netlists sink4.spice] \
+        -seeds {1 2 3} \
+        -guesses [file join $study::root bench sink4 state.inc] \
+        -report [file join $study::root study results first_op.txt]]
+    foreach {key value} $argv {
+        if {![dict exists $options $key]} {
+            study::fail "unknown option $key"
+        }
+        dict set options $key $value
+    }
+    dict set options -netlist [file normalize [dict get $options -netlist]]
+    dict set options -guesses [file normalize [dict get $options -guesses]]
 
-set rows {}
-set counts [dict create klu 0 default 0 failed 0]
-set gmin_count 0
-foreach {name netlist} $netlists {
-    foreach {corner process res vdd_unused temperature_unused} $corners {
-        foreach temperature $temperatures {
-            foreach vdd $supplies {
-                set run [file join $folder $name ${corner}_${temperature}_$vdd]
-                lassign [first_op $run $netlist $process $res $vdd $temperature $guesses] solver gmin seconds vg message
-                dict incr counts $solver
-                if {$gmin eq "yes"} {
-                    incr gmin_count
+    if {![file readable [dict get $options -netlist]]} {
+        study::fail "no extracted netlist at [dict get $options -netlist]; run signoff run signoff/sink4.toml --only pex first"
+    }
+    set folder [file join $study::build first_op]
+    file delete -force $folder
+    file mkdir $folder
+    set source_lines [split [string trimright [probe::slurp [dict get $options -netlist] netlist] \n] \n]
+    set netlists [list extracted [dict get $options -netlist]]
+    foreach seed [dict get $options -seeds] {
+        set path [file join $folder shuffle_$seed.spice]
+        study::write $path [join [shuffled $source_lines $seed] \n]\n
+        lappend netlists shuffle_$seed $path
+    }
+    set guesses [probe::flat_nodes [probe::slurp [dict get $options -guesses] "starting guesses"] xdut]
+
+    set rows {}
+    set counts [dict create klu 0 default 0 failed 0]
+    set gmin_count 0
+    foreach {name netlist} $netlists {
+        foreach {corner process res vdd_unused temperature_unused} $corners {
+            foreach temperature $temperatures {
+                foreach vdd $supplies {
+                    set run [file join $folder $name ${corner}_${temperature}_$vdd]
+                    lassign [first_op $run $netlist $process $res $vdd $temperature $guesses] solver gmin seconds vg message
+                    dict incr counts $solver
+                    if {$gmin eq "yes"} {
+                        incr gmin_count
+                    }
+                    lappend rows [list $name $corner $temperature $vdd $solver $gmin [format %.1f $seconds] $vg $message]
+                    puts [join [lrange [lindex $rows end] 0 7]]
                 }
-                lappend rows [list $name $corner $temperature $vdd $solver $gmin [format %.1f $seconds] $vg $message]
-                puts [join [lrange [lindex $rows end] 0 7]]
             }
         }
     }
-}
 
-set commit [string trim [exec git -C $study::root rev-parse --short HEAD]]
-set lines [list \
-    "The trim's first operating point (bench/sink4/first_op.inc, with the starting guesses of [file tail [dict get $options -guesses]])" \
-    "on the extracted sink and on copies with its element lines shuffled under fixed seeds." \
-    "Command: tclsh study/first_op.tcl -netlist [dict get $options -netlist] -seeds {[dict get $options -seeds]} -guesses [dict get $options -guesses], at commit $commit." \
-    "The netlist is the sink as \"signoff run signoff/sink4.toml\" extracts the layout of that commit." \
-    "Each run is one ngspice, one thread, VREF 1.2 V, outputs at 1 V, EN at VDD." \
-    "Written by study/first_op.tcl." \
-    "" \
-    [format "%-10s %-6s %6s %5s %-8s %-5s %8s %10s  %s" netlist corner temp vdd solver gmin seconds vg message]]
-foreach row $rows {
-    lassign $row name corner temperature vdd solver gmin seconds vg message
-    lappend lines [format "%-10s %-6s %6s %5s %-8s %-5s %8s %10s  %s" $name $corner $temperature $vdd $solver $gmin $seconds $vg $message]
+    set commit [string trim [exec git -C $study::root rev-parse --short HEAD]]
+    set lines [list \
+        "The trim's first operating point (bench/sink4/first_op.inc, with the starting guesses of [file tail [dict get $options -guesses]])" \
+        "on the extracted sink and on copies with its element lines shuffled under fixed seeds." \
+        "Command: tclsh study/first_op.tcl -netlist [dict get $options -netlist] -seeds {[dict get $options -seeds]} -guesses [dict get $options -guesses], at commit $commit." \
+        "The netlist is the sink as \"signoff run signoff/sink4.toml\" extracts the layout of that commit." \
+        "Each run is one ngspice, one thread, VREF 1.2 V, outputs at 1 V, EN at VDD." \
+        "Written by study/first_op.tcl." \
+        "" \
+        [format "%-10s %-6s %6s %5s %-8s %-5s %8s %10s  %s" netlist corner temp vdd solver gmin seconds vg message]]
+    foreach row $rows {
+        lassign $row name corner temperature vdd solver gmin seconds vg message
+        lappend lines [format "%-10s %-6s %6s %5s %-8s %-5s %8s %10s  %s" $name $corner $temperature $vdd $solver $gmin $seconds $vg $message]
+    }
+    lappend lines "" "runs: [llength $rows]; ended on KLU: [dict get $counts klu]; repeated with the default solver: [dict get $counts default];\
+     lost on both tries: [dict get $counts failed]; runs that fell back on gmin stepping: $gmin_count"
+    study::write [dict get $options -report] [join $lines \n]\n
+    puts [lindex $lines end]
 }
-lappend lines "" "runs: [llength $rows]; ended on KLU: [dict get $counts klu]; repeated with the default solver: [dict get $counts default];\
- lost on both tries: [dict get $counts failed]; runs that fell back on gmin stepping: $gmin_count"
-study::write [dict get $options -report] [join $lines \n]\n
-puts [lindex $lines end]
