@@ -1,0 +1,4 @@
+[[spec]]
+name = "quiescent"
+figure = "supply.iq_ua"
+max 300

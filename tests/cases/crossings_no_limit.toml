@@ -1,0 +1,3 @@
+[[spec]]
+name = "unlimited"
+figure = "supply.line_pct"

@@ -1,0 +1,3 @@
+[[spec]]
+name = "quiescent"
+figure = "supply.iq_total_ua"

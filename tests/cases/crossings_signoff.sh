@@ -1,0 +1,2 @@
+#!/bin/sh
+cat "$CROSSINGS_LOG"

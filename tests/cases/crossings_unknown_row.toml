@@ -1,0 +1,3 @@
+[[spec]]
+name = "offset"
+figure = "supply.offset_mv"
