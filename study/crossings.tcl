@@ -1,5 +1,6 @@
 # tclsh study/crossings.tcl ?-jobs 3? ?-corners {...}? ?-benches {...}? ?-report PATH?
 source [file join [file dirname [file normalize [info script]]] ngspice.tcl]
+source [file join $study::root bench sink4 probe.tcl]
 
 namespace eval crossings {
     variable config signoff/sink4_crossings.toml
@@ -17,12 +18,9 @@ proc crossings::fail {message} {
 }
 
 proc crossings::slurp {path} {
-    if {![file isfile $path] || ![file readable $path]} {
+    if {![file isfile $path] || [catch {probe::slurp $path file} text]} {
         fail "cannot read $path"
     }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
     return $text
 }
 
