@@ -207,7 +207,9 @@ drift       trimmed at 27 C, then DC sweeps of           ratio_drift_pct (larges
             3.35 K steps and up to 125 C in 4.9 K steps  from 27 C)
             (42 points)
 mc          the trimmed operating point, one mismatch    mismatch_12_pct to mismatch_41_pct,
-            sample a run                                 ratio_error_pct
+            sample a run, then a two-point DC sweep of   ratio_error_pct at 1 V,
+            all four outputs from 3.3 V to 0.35 V at     ratio_error_high_pct at 3.3 V,
+            the trimmed VREF                             ratio_error_low_pct at 0.35 V
 loop        each loop broken by a voltage injection at   pm_channel_deg (least of the four)
             a gate, one AC analysis a loop, 10 Hz to     or pm_reference_deg, and each loop's
             1 GHz at 15 points a decade (121 points)     margin, crossover and gain margin
@@ -299,6 +301,13 @@ ratio_error_pct (``bench/sink4/ratio.inc``) is the mean of the four channel curr
 against N times the VREF pin current, less one, with N from the unit counts above. The
 compliance bench also holds the first point of each sweep to the trim's operating point,
 and the drift bench its sweep at 125 C to an operating point at 125 C (sweep_check_pct).
+
+The mc bench reads the same ratio with every output at 3.3 V (ratio_error_high_pct) and
+at 0.35 V (ratio_error_low_pct), at the VREF that its trim found at 1 V. One DC sweep of
+the outputs takes both points. Its first point, at 3.3 V, is a fresh operating point with
+the cascodes out of triode, and the second follows from it, which adds one fresh
+operating point and one step to each sample. On the schematic at tt the value at 0.35 V
+is within 0.001 point of a sweep in 0.05 V steps.
 
 The ratio cross-check (``make cross-check``, which runs ``bench/sink4/cross_check.tcl``
 with its deck ``bench/sink4/cross_check.sp``) works out ratio_error again from the
