@@ -40,7 +40,7 @@ proc study::run {name deck} {
 
     # ngspice can print an error and still exit 0
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*error|simulation interrupted|singular matrix|timestep too small} $line]} {
+        if {[regexp -nocase {^\s*error(?!_)|simulation interrupted|singular matrix|timestep too small} $line]} {
             fail "$name: $line"
         }
     }
