@@ -207,9 +207,9 @@ drift       trimmed at 27 C, then DC sweeps of           ratio_drift_pct (larges
             3.35 K steps and up to 125 C in 4.9 K steps  from 27 C)
             (42 points)
 mc          the trimmed operating point, one mismatch    mismatch_12_pct to mismatch_41_pct,
-            sample a run, then a two-point DC sweep of   ratio_error_pct at 1 V,
-            all four outputs from 3.3 V to 0.35 V at     ratio_error_high_pct at 3.3 V,
-            the trimmed VREF                             ratio_error_low_pct at 0.35 V
+            sample a run, then the compliance bench's    ratio_error_pct at 1 V,
+            two sweeps of all four outputs from 1.0 V    ratio_error_high_pct at 3.3 V,
+            (38 points) at the trimmed VREF              ratio_error_low_pct at 0.35 V
 loop        each loop broken by a voltage injection at   pm_channel_deg (least of the four)
             a gate, one AC analysis a loop, 10 Hz to     or pm_reference_deg, and each loop's
             1 GHz at 15 points a decade (121 points)     margin, crossover and gain margin

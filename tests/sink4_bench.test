@@ -72,7 +72,7 @@ test ratio-sense {a reference current 0.5 % low reads +0.5 %} -body {
 
 test mc-ends {channels rising 0.25 % a volt on average read +0.575 % at 3.3 V and -0.1625 % at 0.35 V, with 1 V untouched} -body {
     figures mc sink4_slope {ratio_error_pct ratio_error_high_pct ratio_error_low_pct points}
-} -result {0.0000 0.5750 -0.1625 4.0000}
+} -result {0.0000 0.5750 -0.1625 40.0000}
 
 test mc-ends-sense {a reference current 0.5 % low adds about 0.5 % at both ends} -body {
     figures mc sink4_slope_reference_low {ratio_error_pct ratio_error_high_pct ratio_error_low_pct}
@@ -158,9 +158,9 @@ test rails-sweep {pbias above VDD only beyond 2 V on OUT1 stops the upward sweep
     figures compliance sink4_rail_sweep {error_pct}
 } -returnCodes error -match glob -result {ngspice failed:*rails: pbias reaches 0.051 V above VDD, more than 50 mV, in the upward sweep*}
 
-test rails-ends {pbias above VDD only beyond 2 V on OUT1 stops the mc bench's sweep from 3.3 V} -body {
+test rails-ends {pbias above VDD only beyond 2 V on OUT1 stops the mc bench's upward output sweep} -body {
     figures mc sink4_rail_sweep {ratio_error_high_pct}
-} -returnCodes error -match glob -result {ngspice failed:*rails: pbias reaches 0.051 V above VDD, more than 50 mV, in the two-point output sweep*}
+} -returnCodes error -match glob -result {ngspice failed:*rails: pbias reaches 0.051 V above VDD, more than 50 mV, in the upward output sweep*}
 
 test rails-missing {a sink without the net core stops the run} -body {
     figures compliance sink4_no_core {error_pct}

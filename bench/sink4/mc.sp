@@ -29,27 +29,38 @@ echo "mismatch_34_pct = $&mismatch_34"
 echo "mismatch_41_pct = $&mismatch_41"
 
 * ratio at the ends of the output range, VREF as trimmed
-* One sweep from 3.3 V straight down to 0.35 V: its first point is found from
-* nothing at 3.3 V, where the cascode is well out of triode, and the second
-* follows from it, so only one fresh operating point is added to the run.
+* Both sweeps start at the trim's own 1.0 V and step away from it, as the
+* compliance bench's do, because a fresh operating point far from it has
+* landed outside the rails there.
 set rails_fatal = 1
-dc vload 3.3 0.35 -2.95
-set rails_step = "two-point output sweep"
+dc vload 1.0 3.3 0.1
+set rails_step = "upward output sweep"
 .include $ROOT/bench/sink4/rails.inc
-let ends_points = 0
-let ends_points = length(i(vo1))
-if ends_points <> 2
-  echo "mc: the two-point output sweep has $&ends_points points"
+set high_plot = $curplot
+dc vload 1.0 0.35 -0.05
+set rails_step = "downward output sweep"
+.include $ROOT/bench/sink4/rails.inc
+set low_plot = $curplot
+let high_points = 0
+let high_points = length({$high_plot}.vo1#branch)
+let low_points = 0
+let low_points = length({$low_plot}.vo1#branch)
+if high_points <> 24 | low_points <> 14
+  echo "mc: the output sweeps have the wrong number of points"
   quit 1
 end
-let ends_mean = -(i(vo1) + i(vo2) + i(vo3) + i(vo4)) / 4
-let ends_error = 100 * (ends_mean / (-i(vref) * {$trim_plot}.ratio_n) - 1)
-let ratio_error_high = ends_error[0]
-let ratio_error_low = ends_error[1]
+
+* the last point of each sweep; a let that fails leaves 1e9 in place
+let high_mean = -({$high_plot}.vo1#branch[23] + {$high_plot}.vo2#branch[23] + {$high_plot}.vo3#branch[23] + {$high_plot}.vo4#branch[23]) / 4
+let low_mean = -({$low_plot}.vo1#branch[13] + {$low_plot}.vo2#branch[13] + {$low_plot}.vo3#branch[13] + {$low_plot}.vo4#branch[13]) / 4
+let ratio_error_high = 1e9
+let ratio_error_high = 100 * (high_mean / (-{$high_plot}.vref#branch[23] * {$trim_plot}.ratio_n) - 1)
+let ratio_error_low = 1e9
+let ratio_error_low = 100 * (low_mean / (-{$low_plot}.vref#branch[13] * {$trim_plot}.ratio_n) - 1)
 echo "ratio_error_high_pct = $&ratio_error_high"
 echo "ratio_error_low_pct = $&ratio_error_low"
 
-let total = $trim_steps + 2
+let total = $trim_steps + 24 + 14
 echo "runs = 1"
 echo "points = $&total"
 .endc
