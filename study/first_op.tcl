@@ -57,7 +57,7 @@ proc first_op {folder netlist process res vdd temperature guesses} {
     study::write [file join $folder first_op.sp] "sink4 first operating point at $process, $vdd V, $temperature C
 [header $process $res $vdd $temperature]
 .include $netlist
-.option klu
+.option klu reltol=1e-4
 vdd vdd 0 {vdd}
 vref vref 0 1.2
 ven en 0 {vdd}

@@ -1,6 +1,6 @@
 sink4 ratio cross-check: VREF swept with every output at 1 V
 
-.option klu
+.option klu reltol=1e-4
 
 vdd vdd 0 {vdd}
 ven en 0 {vdd}

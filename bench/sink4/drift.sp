@@ -1,7 +1,7 @@
 sink4 drift: trimmed at 27 C, then the temperature swept from -40 C to 125 C
 
 * KLU runs the extracted sink about four times faster.
-.option klu
+.option klu reltol=1e-4
 
 vdd vdd 0 {vdd}
 vref vref 0 1.2

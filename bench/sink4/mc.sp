@@ -1,7 +1,7 @@
 sink4 mc: one mismatch sample at the trimmed operating point, outputs at 1 V, then the ratio at 3.3 V and 0.35 V
 
 * KLU runs the extracted sink about four times faster.
-.option klu
+.option klu reltol=1e-4
 
 vdd vdd 0 {vdd}
 vref vref 0 1.2

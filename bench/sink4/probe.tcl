@@ -299,7 +299,7 @@ proc probe::write_cell {name ports devices} {
 # a deck of the flat sink up to its instance: guesses, cell, supplies, and
 # every output held at vout through load_ohm with cload at the pin
 proc probe::bench_deck {title header guesses ports devices vout cload load_ohm} {
-    set lines [list $title ".include $header" ".option klu" [flat_nodes $guesses xdut] \
+    set lines [list $title ".include $header" ".option klu reltol=1e-4" [flat_nodes $guesses xdut] \
         [write_cell sink4 $ports $devices] "vdd vdd 0 {vdd}" "vref vref 0 1.2" "ven en 0 {vdd}"]
     foreach output {1 2 3 4} {
         lappend lines "vo$output source$output 0 [expr {$vout + 2e-3 * $load_ohm}]" \

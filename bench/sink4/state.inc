@@ -15,7 +15,11 @@
 * against 2 s at tt, 125 C. The bias nets, pbias and the tails sit toward
 * their cold ends, because with mid-range guesses the first operating point
 * at -40 C and 3.6 V still fell back on gmin stepping (study/first_op.tcl
-* gives the count for every corner point).
+* gives the count for every corner point). An operating point that starts
+* this close stops within ngspice's default reltol of 1e-3, and the supply
+* bench at tt then read line_pct 0.073 % against 0.002 % (CI run at commit
+* 8e4b648), so every deck that includes these guesses sets reltol=1e-4,
+* which costs about 10 % more CPU time.
 .nodeset v(xdut.pbias)={vdd - 0.95} v(xdut.core)=1.65 v(xdut.kick)=0 v(xdut.enb)=0
 + v(xdut.vg)=1.6 v(xdut.g1)=1.35 v(xdut.g2)=1.35 v(xdut.g3)=1.35 v(xdut.g4)=1.35
 + v(xdut.d1)=0.2 v(xdut.d2)=0.2 v(xdut.d3)=0.2 v(xdut.d4)=0.2 v(xdut.xr)=0.2

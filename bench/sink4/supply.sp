@@ -3,7 +3,7 @@ sink4 supply: VDD swept from 2.7 V to 3.6 V with every output at 1 V
 * KLU: 23 s to 29 s a run against 139 s to 164 s with the default solver, and
 * the same figures to four digits, on the extracted sink of the CI runs at
 * commits dcac29c and bd06bf3.
-.option klu
+.option klu reltol=1e-4
 
 vdd vdd 0 {vdd}
 vref vref 0 1.2
