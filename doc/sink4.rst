@@ -447,21 +447,24 @@ whole and the CPU time of the simulations that signoff runs side by side counts 
 The loop bench is the largest consumer, with 189 runs each holding a trim and four AC
 analyses, and every AC analysis finds its own operating point. With the starting guesses
 for the state nets alone, each of those operating points fell back on gmin stepping. With
-the amplifier and bias nets guessed as well they converge by Newton steps alone, and one
-loop run takes a quarter to a third of the CPU time:
+the amplifier and bias nets guessed as well they converge by Newton steps alone. Such an
+operating point stops within ngspice's default reltol of 1e-3, which moved the figures
+between runs (line_pct 0.073 % against 0.002 % at tt in the CI run at commit 8e4b648), so
+the benches that use the guesses set reltol=1e-4. One loop run then takes a third to half
+of the CPU time it took, and gives the same margin to 0.01 degree:
 
-=============================================== ============= ============
-Loop run (vout 1.0 V, cload 10 pF)              Before (CPU)  After (CPU)
-=============================================== ============= ============
-tt, 27 C, 3.3 V                                 27.3 s        10.1 s
-ss, -40 C, 2.7 V                                34.6 s        8.6 s
-=============================================== ============= ============
+================================== ============= ============= ==============
+Loop run (vout 1.0 V, cload 10 pF)  0862961       abb5d86       987e539
+                                    (CPU, margin) (reltol 1e-3) (reltol 1e-4)
+================================== ============= ============= ==============
+tt, 27 C, 3.3 V                    27.3 s, 63.61 10.1 s, 63.52 13.7 s, 63.61
+ss, -40 C, 2.7 V                   34.6 s, 61.24 8.6 s, 61.22  9.9 s, 61.24
+================================== ============= ============= ==============
 
-Both columns ran ``tclsh bench/sink4/loop.tcl`` by hand, one thread, on the same
-extracted netlist (made by ``signoff sim signoff/sink4.toml loop`` of the layout of commit
-0862961), with the benches of commit 0862961 and of commit
-abb5d86. Of the 10 s at tt, each AC analysis of 121 points takes about 2.2 s and its
-operating point about 0.3 s.
+Each column ran ``tclsh bench/sink4/loop.tcl`` by hand, one thread, on the same extracted
+netlist (made by ``signoff sim signoff/sink4.toml loop`` of the layout of commit 0862961),
+with the benches of the commit it names. Of the 10 s at tt with reltol 1e-3, each AC
+analysis of 121 points takes about 2.2 s and its operating point about 0.3 s.
 
 ``bash .ci/run`` on a clean clone at commit 2804fee, with an empty HOME, on 8 cores shared
 with other simulations, exited 0 after 2152 s. Its stage table:
