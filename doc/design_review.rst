@@ -258,7 +258,7 @@ stretch:sink4:area of signoff/pending until they are.
        KLU cannot solve and the default solver can, ends on the default solver with
        VREF trimmed; stand-ins that miss on both tries void the run with both messages.
        ``tclsh study/first_op.tcl`` ran the first operating point at the 27 corner
-       points on an extraction and three shuffled copies (commit abb5d86,
+       points on an extraction and three shuffled copies (commits abb5d86 and d6710c2,
        study/results/first_op.txt). All 108 runs ended on KLU at the first try, none
        through gmin stepping, so no run needed the repeat. signoff voids a deck's run
        whenever ngspice prints an error, so a KLU failure in a deck bench still voids

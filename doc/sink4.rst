@@ -189,7 +189,12 @@ each corner and point. Each one loads every output with a voltage source and fir
 VREF (``bench/sink4/trim.inc``): an operating point at 1 V on every output, a proportional
 step, then secant steps, until the mean channel current is 2.000 mA within 0.01 %. A trim
 that has not converged after eight operating points, or that would take VREF outside
-0.6 V to 2.4 V, ends the run with exit status 1, which voids it. Every bench prints the
+0.6 V to 2.4 V, ends the run with exit status 1, which voids it. Where two trim points lie
+so close that the secant does not rise, a proportional step is taken again. In the CI run
+at commit 8e4b648 with Debian's default PATH, the supply bench at ss, -40 C, 2.7 V (the
+corner's own point, run twice as corner and as grid point) stopped on such a secant near
+VREF = 1.3233 V, because with reltol 1e-3 the two currents differed by less than their
+own error. The row quiescent then had no value there, and sink4 ended in SIGNOFF FAIL. Every bench prints the
 VREF it found (vref_trim_v), the steps it took and the number of points it simulated.
 
 =========== ============================================ =======================================
@@ -291,7 +296,8 @@ that converges by Newton steps alone never reaches the homotopies in which KLU f
 an extraction and on three copies with its element lines shuffled under fixed seeds.
 On an extraction that ``signoff run signoff/sink4.toml`` made of the layout of commit
 0862961, all 108 runs ended on KLU at the first try and none fell back on gmin stepping,
-at 1.5 s to 4.6 s a run (study/results/first_op.txt, commit abb5d86). With the starting guesses of commit
+at 1.1 s to 2.5 s a run (study/results/first_op.txt, commit d6710c2, reltol 1e-4). The
+same held at commit abb5d86 with reltol 1e-3. With the starting guesses of commit
 0862961 (``-guesses`` given that commit's bench/sink4/state.inc) all 27 runs on the same
 extraction also ended on KLU, and every one fell back on gmin stepping
 (study/results/first_op_guesses_0862961.txt). No run of either study needed the repeat,

@@ -53,6 +53,10 @@ test trim-fallback-rails {a first operating point above VDD with both solvers vo
     figures mc sink4_rail_high {ratio_error_pct}
 } -returnCodes error -match glob -result {ngspice failed:*0.051 V above VDD, more than 50 mV, in the trim's first operating point with klu*0.051 V above VDD, more than 50 mV, in the trim's first operating point with the default solver*failed with KLU and again with the default solver*}
 
+test trim-flat {a sink whose current does not follow VREF scales VREF down until it leaves 0.6 V to 2.4 V} -body {
+    figures mc sink4_flat {ratio_error_pct}
+} -returnCodes error -match glob -result {ngspice failed:*the secant from 1 V to 0.833333 V does not rise; a proportional step follows*2 mA would need VREF outside 0.6 V to 2.4 V*}
+
 # figure arithmetic
 test mc-mismatch-signs {OUT1 high and OUT3 low give each pair its own sign} -body {
     figures mc sink4_spread {mismatch_12_pct mismatch_23_pct mismatch_34_pct mismatch_41_pct}

@@ -1,9 +1,10 @@
 * VREF trim shared by the sink4 benches: alters the source vref until the
 * mean of the currents sunk through vo1 to vo4 is 2.000 mA within 0.01 %,
 * in at most eight operating points. A first step scales VREF in proportion,
-* later ones follow the secant. Leaves trim_vref, and trim_plot holding the
-* last operating point. Quits with status 1 when it does not converge or
-* would take VREF outside 0.6 V to 2.4 V.
+* later ones follow the secant, or scale again where the secant does not
+* rise. Leaves trim_vref, and trim_plot holding the last operating point.
+* Quits with status 1 when it does not converge or would take VREF outside
+* 0.6 V to 2.4 V.
 .control
 set rails_fatal = 1
 set trim_vref = 1.2
@@ -30,13 +31,16 @@ repeat 8
       if $trim_steps = 1
         let trim_next = $trim_vref * 2e-3 / trim_mean
       else
+        * Two points close to 2 mA can differ by less than the solution's
+        * own error and give the secant any sign; the proportional step then
+        * serves, and a sink that never reaches 2 mA still runs out of steps.
         let trim_slope = (trim_mean - $trim_last_current) / ($trim_vref - $trim_last_vref)
-        if trim_slope <= 0
-          echo "trim: the mean current does not rise with VREF near $trim_vref V"
-          set trim_failed = 1
-          set trim_done = 1
+        if trim_slope > 0
+          let trim_next = $trim_vref + (2e-3 - trim_mean) / trim_slope
+        else
+          echo "trim: the secant from $trim_last_vref V to $trim_vref V does not rise; a proportional step follows"
+          let trim_next = $trim_vref * 2e-3 / trim_mean
         end
-        let trim_next = $trim_vref + (2e-3 - trim_mean) / trim_slope
       end
       if trim_next < 0.6 | trim_next > 2.4
         echo "trim: 2 mA would need VREF outside 0.6 V to 2.4 V, after $trim_steps steps"
