@@ -153,8 +153,11 @@ Findings DR1 to DR10
        half-width finger fault could not land while the mismatch rows are pending.
      - The two half-width entries are added once mismatch_12 and mismatch_41 pass on the
        extracted layout.
-     - The fault copy of fault_half_width fails mismatch_12 (doc/sink4.rst, commit
-       4e4591b). No entry for mismatch_41 is written.
+     - fault_half_width is a [[fault]] entry against mismatch_12. In ``bash .ci/run``
+       at commit 8e4b648 its copy failed the row (3-sigma bounds -4.011 % to
+       -2.047 %) and signoff counted four faults caught. One entry proves the row;
+       mismatch_41 of the same fault is recorded in doc/sink4.rst, and a second entry
+       would cost 40 more extracted Monte Carlo runs for the same fault.
    * - DR10
      - low
      - With RSET at its best case IREF and every output rise 11 %, and at ss, 125 C VG

@@ -1030,8 +1030,10 @@ mismatch_41 faulted  2.920 %   1.823 % to 4.017 %
 That run ended with the fault's item in error, not caught. With ``--only faults`` the run
 has no spec results of its own, so signoff reruns every spec row on the clean project at
 one core (4 cores over 4 faults), and that rerun reached its 60 minute time-out in the
-loop bench. Its mc samples had finished by then. A run that includes the spec check, such
-as a full run or ``--only spec,faults``, judges the fault against that check's results.
+loop bench. A full run judges the fault against its own spec results. In ``bash .ci/run``
+on a clean clone at commit 8e4b648 the fault copy failed mismatch_12 with 3-sigma bounds
+of -4.011 % to -2.047 % over its 40 samples, against -2.5 % to 2.5 %, and sink4 ended in
+SIGNOFF PASS with four faults caught.
 
 Output path after extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
