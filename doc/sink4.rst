@@ -309,11 +309,44 @@ compliance bench also holds the first point of each sweep to the trim's operatin
 and the drift bench its sweep at 125 C to an operating point at 125 C (sweep_check_pct).
 
 The mc bench reads the same ratio with every output at 3.3 V (ratio_error_high_pct) and
-at 0.35 V (ratio_error_low_pct), at the VREF that its trim found at 1 V. One DC sweep of
-the outputs takes both points. Its first point, at 3.3 V, is a fresh operating point with
-the cascodes out of triode, and the second follows from it, which adds one fresh
-operating point and one step to each sample. On the schematic at tt the value at 0.35 V
-is within 0.001 point of a sweep in 0.05 V steps.
+at 0.35 V (ratio_error_low_pct), at the VREF that its trim found at 1 V. It takes them
+from the compliance bench's two sweeps, from 1.0 V up to 3.3 V and down to 0.35 V (38
+points), so that no fresh operating point is added. This costs about 2 s of CPU time a
+sample (2.5 s against 4.5 s on one sample of the CI run at commit 2804fee).
+
+Ratio at the ends of the output range
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The project's rows reference_ratio_low and reference_ratio_high hold the mc bench's ratio
+at 0.35 V and at 3.3 V on the outputs to plus and minus 1 % at 3 sigma, as reference_ratio
+holds it at 1 V. At 0.35 V the ratio is that of 1 V. At 3.3 V it is not met, and the row
+stands in signoff/pending. ``signoff sim signoff/sink4.toml mc`` at commit 7fe7c69 (40
+samples at tt, the two outputs then taken in one step from 3.3 V to 0.35 V) gave:
+
+=================== ====================== ======================
+Figure              Schematic              Extracted
+=================== ====================== ======================
+ratio at 1 V        -0.479 % to +0.488 %   -0.282 % to +0.869 %
+ratio at 0.35 V     -0.486 % to +0.493 %   -0.297 % to +0.869 %
+ratio at 3.3 V      +0.140 % to +1.118 %   +0.350 % to +1.528 %
+=================== ====================== ======================
+
+The bounds are 3 sigma about the mean. Of the 3.3 V term, about 0.62 point at tt, 27 C
+is the bulk current of the cascodes (impact ionisation), and about 0.3 point on the
+extracted sink is the VSS wiring term, which the reference ground of the next layout step
+removes. ``tclsh study/cascode_high.tcl`` (study/results/cascode_high.txt, schematic, no
+mismatch) tried the candidates below, and none is taken yet:
+
+============================ ============ ============ =========================================
+Cascode, a channel           3.3 V, tt    3.3 V, ff    Note
+                             27 C         -40 C 3.6 V
+============================ ============ ============ =========================================
+6 x 10 um / 0.45 um (today)  0.606 %      0.746 %
+bulk on source               -0.018 %     -0.017 %     needs an isolated p-well per channel
+12 x 10 um / 1 um            0.362 %      0.467 %      no such leaf yet
+24 x 10 um / 2 um            0.298 %      0.390 %      about four times the gate area
+two stacked, upper gate VDD  -0.016 %     0.003 %      its loop gain crossed 0 dB twice
+============================ ============ ============ =========================================
 
 The ratio cross-check (``make cross-check``, which runs ``bench/sink4/cross_check.tcl``
 with its deck ``bench/sink4/cross_check.sp``) works out ratio_error again from the
