@@ -274,9 +274,9 @@ stretch:sink4:area of signoff/pending until they are.
        stages plus the parallel CPU time over two. The loop bench's cost is cut first.
      - The stage table of every CI run. Starting guesses for the amplifier and bias
        nets let each operating point converge without gmin stepping, and a loop run
-       takes 10 s of CPU time against 27 s at tt. ``bash .ci/run`` on a clean clone at
-       commit 2804fee took 94.6 CPU minutes against 145, and its 2-core estimate is 58
-       minutes (doc/sink4.rst, Run time).
+       takes 10 s to 14 s of CPU time against 27 s at tt. ``bash .ci/run`` on a clean
+       clone at commit dd69624 took 87.9 CPU minutes against 145, and its 2-core
+       estimate is 52.5 minutes (doc/sink4.rst, Run time).
    * - T5
      - Miller arrays without dummies and a start-up row without its dummies fail the
        row-end rule, and the cmim_array's Metal3 tracks would short to the rows' tracks

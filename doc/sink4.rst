@@ -321,7 +321,9 @@ The project's rows reference_ratio_low and reference_ratio_high hold the mc benc
 at 0.35 V and at 3.3 V on the outputs to plus and minus 1 % at 3 sigma, as reference_ratio
 holds it at 1 V. At 0.35 V the ratio is that of 1 V. At 3.3 V it is not met, and the row
 stands in signoff/pending. ``signoff sim signoff/sink4.toml mc`` at commit 7fe7c69 (40
-samples at tt, the two outputs then taken in one step from 3.3 V to 0.35 V) gave:
+samples at tt, the two outputs then taken in one step from 3.3 V to 0.35 V) gave the
+figures below. In ``bash .ci/run`` at commit dd69624, with the two sweeps, the extracted
+ratio at 3.3 V read +0.289 % to +1.466 %.
 
 =================== ====================== ======================
 Figure              Schematic              Extracted
@@ -505,25 +507,30 @@ netlist (made by ``signoff sim signoff/sink4.toml loop`` of the layout of commit
 with the benches of the commit it names. Of the 10 s at tt with reltol 1e-3, each AC
 analysis of 121 points takes about 2.2 s and its operating point about 0.3 s.
 
-``bash .ci/run`` on a clean clone at commit 2804fee, with an empty HOME, on 8 cores shared
-with other simulations, exited 0 after 2152 s. Its stage table:
+``bash .ci/run`` on a clean clone at commit dd69624, with an empty HOME, on 8 cores shared
+with a second clean-clone run, exited 0 after 1776 s. Its stage table:
 
 ================ ========== ========== ==============
 Stage            Wall (s)   CPU (s)    2 cores (s)
 ================ ========== ========== ==============
-build            5          5          5
-unit             113        114        113
-layout_check     131        131        131
-study_short      30         30         30
-signoff_rebar    458        1288       906
-signoff_sink4    1389       4089       2276
-cross_check      17         17         17
-total            2144       5674       3479
+build            6          6          6
+unit             116        117        116
+layout_check     113        113        113
+study_short      23         23         23
+signoff_rebar    312        1039       698
+signoff_sink4    1175       3950       2167
+cross_check      13         13         13
+loop_second      13         13         13
+total            1770       5272       3148
 ================ ========== ========== ==============
 
-In signoff_sink4, spec took 1072 s of wall time and the three faults 315 s. The whole
-run took 94.6 CPU minutes against 145 at commit 0862961, and the estimate for 2 cores is
-58 minutes.
+In signoff_sink4, spec took 916 s of wall time and the four faults 258 s. The whole run
+took 87.9 CPU minutes against 145 at commit 0862961, and the estimate for 2 cores is 52.5
+minutes. The second run, at the same commit with Debian's default PATH and an otherwise
+empty environment, gave 89.1 CPU minutes and 53.8 minutes for 2 cores. The first
+clean-clone run with the guesses, at commit 2804fee with reltol 1e-3 and without the
+fourth fault, the second loop reading or the ends of the output range, took 94.6 CPU
+minutes.
 
 The second loop reading adds 13 s of CPU time to ``make test`` (two ngspice runs of one
 trim and two AC analyses each, one thread, at commit 9dc6be2).
