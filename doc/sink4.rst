@@ -472,11 +472,13 @@ end of the EN step and of both ramps, so a channel that never arrives, as a dead
 would leave it, fails the project's row power_up. Each transient's time step is held to a
 count (at most 1/3000 of the EN step's window and 1/4000 of a ramp's).
 
-Besides the specification's rows, signoff/sink4.toml holds three rows of the project's own:
+Besides the specification's rows, signoff/sink4.toml holds five rows of the project's own:
 reference_ratio (mc.ratio_error_pct, 3 sigma about the mean within plus and minus 1 % over
-40 samples, from the second review's case 1), power_up (enable.final_error_pct at most
-1 %, from the second review's case 2) and the stretch row line_regulation
-(supply.line_pct at most 0.5 %).
+40 samples, from the second review's case 1), reference_ratio_low and reference_ratio_high
+(the same statistic with the outputs at 0.35 V and at 3.3 V), power_up
+(enable.final_error_pct at most 1 %, from the second review's case 2) and the stretch row
+line_regulation (supply.line_pct at most 0.5 %). reference_ratio_high is not met and stands
+in signoff/pending.
 
 Run time
 --------
