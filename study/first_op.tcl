@@ -4,6 +4,9 @@
 # corner, temperature and supply points of the specification.
 source [file join [file dirname [file normalize [info script]]] ngspice.tcl]
 source [file join $study::root bench sink4 probe.tcl]
+if {![info exists ::env(PDK_ROOT)]} {
+    set ::env(PDK_ROOT) $study::pdk_root
+}
 
 set corners {
     tt tt  typ 3.3 27
@@ -39,23 +42,12 @@ proc shuffled {lines seed} {
     return [concat [lrange $lines 0 $first] $body [lrange $lines $last end]]
 }
 
-proc header {process res vdd temperature} {
-    set models [file join $study::pdk_root ihp-sg13g2 libs.tech ngspice models]
-    set lines {}
-    foreach {file section} [list MOSlv mos_$process MOShv mos_$process RES res_$res CAP cap_$res HBT hbt_typ \
-                                DIO dio_[expr {$process eq "tt" ? "tt" : $process}]] {
-        lappend lines ".lib $models/corner$file.lib $section"
-    }
-    lappend lines ".include $models/sg13g2_bondpad.lib" ".temp $temperature" ".param vdd=$vdd"
-    join $lines \n
-}
-
 # one run: {solver gmin seconds vg message}
 proc first_op {folder netlist process res vdd temperature guesses} {
     file mkdir $folder
     file copy -force [file join $study::pdk_root ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
     study::write [file join $folder first_op.sp] "sink4 first operating point at $process, $vdd V, $temperature C
-[header $process $res $vdd $temperature]
+[join [probe::corner_header $process $res $res $temperature $vdd] \n]
 .include $netlist
 .option klu reltol=1e-4
 vdd vdd 0 {vdd}

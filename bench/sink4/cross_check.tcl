@@ -7,11 +7,7 @@ namespace eval cross {
     variable tolerance 0.1
     variable target 2e-3
     variable corners {{tt 27 3.3} {ss -40 2.7} {ff 125 3.6}}
-    variable sections {
-        tt {mos_tt res_typ cap_typ}
-        ss {mos_ss res_wcs cap_wcs}
-        ff {mos_ff res_bcs cap_bcs}
-    }
+    variable passives {tt typ ss wcs ff bcs}
 }
 
 source [file join $cross::root bench sink4 probe.tcl]
@@ -178,20 +174,13 @@ proc cross::folder_name {point} {
 
 # model sections and conditions of a point, as signoff's run decks give them
 proc cross::header {point} {
-    variable sections
+    variable passives
     lassign [parse_point $point] process temp vdd
-    if {![dict exists $sections $process]} {
+    if {![dict exists $passives $process]} {
         error "no model sections for process $process at $point"
     }
-    lassign [dict get $sections $process] mos res cap
-    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
-    list \
-        ".lib $models/cornerMOSlv.lib $mos" \
-        ".lib $models/cornerMOShv.lib $mos" \
-        ".lib $models/cornerRES.lib $res" \
-        ".lib $models/cornerCAP.lib $cap" \
-        ".temp $temp" \
-        ".param vdd=$vdd"
+    set passive [dict get $passives $process]
+    probe::corner_header $process $passive $passive $temp $vdd
 }
 
 # every line of the header must stand in the run deck signoff wrote for the point

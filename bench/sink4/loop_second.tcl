@@ -6,10 +6,7 @@ namespace eval second {
     variable runs [file join $root build loop_second]
     variable tolerance 2.0
     variable points {{tt 27 3.3} {ff -40 3.6}}
-    variable sections {
-        tt {mos_tt res_typ cap_typ dio_tt}
-        ff {mos_ff res_bcs cap_bcs dio_ff}
-    }
+    variable passives {tt typ ff bcs}
     variable vout 1.0
     variable cload 10p
     variable load_ohm 100
@@ -26,24 +23,13 @@ proc second::point_name {point} {
 
 # model sections and conditions of a point, as signoff's run decks give them
 proc second::header {point} {
-    variable sections
+    variable passives
     lassign $point process temp vdd
-    if {![dict exists $sections $process]} {
+    if {![dict exists $passives $process]} {
         error "no model sections for process $process"
     }
-    lassign [dict get $sections $process] mos res cap dio
-    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
-    join [list \
-        "* [point_name $point]" \
-        ".lib $models/cornerMOSlv.lib $mos" \
-        ".lib $models/cornerMOShv.lib $mos" \
-        ".lib $models/cornerRES.lib $res" \
-        ".lib $models/cornerCAP.lib $cap" \
-        ".lib $models/cornerHBT.lib hbt_typ" \
-        ".lib $models/cornerDIO.lib $dio" \
-        ".include $models/sg13g2_bondpad.lib" \
-        ".temp $temp" \
-        ".param vdd=$vdd"] \n
+    set passive [dict get $passives $process]
+    join [concat [list "* [point_name $point]"] [probe::corner_header $process $passive $passive $temp $vdd]] \n
 }
 
 # Channel 1 is broken twice: at its cascode's gates (a1), and at xa1's

@@ -294,6 +294,23 @@ proc probe::write_cell {name ports devices} {
     return [join $lines \n]\n
 }
 
+# model sections and conditions of a corner point, line by line as signoff
+# writes them in its run decks
+proc probe::corner_header {process res cap temp vdd} {
+    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    set diodes [expr {$process in {ss ff} ? $process : "tt"}]
+    list \
+        ".lib $models/cornerMOSlv.lib mos_$process" \
+        ".lib $models/cornerMOShv.lib mos_$process" \
+        ".lib $models/cornerRES.lib res_$res" \
+        ".lib $models/cornerCAP.lib cap_$cap" \
+        ".lib $models/cornerHBT.lib hbt_typ" \
+        ".lib $models/cornerDIO.lib dio_$diodes" \
+        ".include $models/sg13g2_bondpad.lib" \
+        ".temp $temp" \
+        ".param vdd=$vdd"
+}
+
 # bench
 
 # a deck of the flat sink up to its instance: guesses, cell, supplies, and
