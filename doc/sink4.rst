@@ -312,7 +312,8 @@ The mc bench reads the same ratio with every output at 3.3 V (ratio_error_high_p
 at 0.35 V (ratio_error_low_pct), at the VREF that its trim found at 1 V. It takes them
 from the compliance bench's two sweeps, from 1.0 V up to 3.3 V and down to 0.35 V (38
 points), so that no fresh operating point is added. This costs about 2 s of CPU time a
-sample (2.5 s against 4.5 s on one sample of the CI run at commit 2804fee).
+sample (2.5 s against 4.5 s, ngspice run by hand on the deck of one sample of the CI run
+at commit 2804fee, reltol 1e-3).
 
 Ratio at the ends of the output range
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
