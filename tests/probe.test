@@ -189,17 +189,11 @@ test log-errors-found {an error and a lost operating point are reported} -body {
     probe::log_errors {{No. of Data Rows : 1} {Error: Transient op failed, timestep too small} {op simulation(s) aborted}}
 } -result {{Error: Transient op failed, timestep too small} {op simulation(s) aborted}}
 
-test log-errors-repeated {errors before the trim's repeat with the default solver are answered by it} -body {
+test log-errors-anywhere {an error is reported wherever it stands in the log, the first lines included} -body {
     probe::log_errors {{Error: Transient op failed, timestep too small} {op simulation(s) aborted}
-        {trim: the first operating point failed with KLU; repeating it with the default solver}
-        {trim_solver = default}}
-} -result {}
-
-test log-errors-after-repeat {an error after the repeat is reported} -body {
-    probe::log_errors {{Error: first}
-        {trim: the first operating point failed with KLU; repeating it with the default solver}
+        {vref_trim_v = 1.2} {trim_steps = 2}
         {doAnalyses: AC:  Timestep too small}}
-} -result {{doAnalyses: AC:  Timestep too small}}
+} -result {{Error: Transient op failed, timestep too small} {op simulation(s) aborted} {doAnalyses: AC:  Timestep too small}}
 
 test log-errors-warnings {singular-matrix warnings alone are no error} -body {
     probe::log_errors {{Warning: singular matrix:  check node n.xdut.x370.nsg13_hv_pmos#SI} {Note: Starting dynamic gmin stepping}}

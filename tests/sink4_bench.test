@@ -34,24 +34,14 @@ test trim-out-of-reach {a channel current that saturates at 1.5 mA voids the run
     figures supply sink4_saturating {vref_trim_v}
 } -returnCodes error -match glob -result {ngspice failed:*trim: 2 mA would need VREF outside 0.6 V to 2.4 V, after 2 steps*}
 
-test trim-klu {a sink that KLU solves keeps KLU} -body {
+test trim-klu {a sink that KLU solves is trimmed on KLU alone} -body {
     set log [sink4_bench mc mc.sink4_linear.solver [list [sink4_case sink4_linear]]]
-    list [printed $log trim_solver] [printed $log trim_tries] [regexp {Using SPARSE} $log]
-} -result {klu 1 0}
+    list [regexp {Using KLU} $log] [regexp {Using SPARSE} $log] [printed $log trim_steps]
+} -result {1 0 2}
 
-test trim-fallback {a node held only by capacitors loses KLU's first operating point, and the default solver's repeat serves the trim} -body {
-    set log [sink4_bench mc mc.sink4_floating [list [sink4_case sink4_floating]]]
-    list [printed $log trim_solver] [printed $log trim_tries] [format %.4f [printed $log vref_trim_v]] \
-        [regexp {Using SPARSE 1.3} $log] [regexp {repeating it with the default solver} $log]
-} -result {default 2 1.0000 1 1}
-
-test trim-fallback-both {a first operating point that KLU loses and the default solver puts above VDD voids the run} -body {
-    figures mc sink4_floating_rail {ratio_error_pct}
-} -returnCodes error -match glob -result {ngspice failed:*rails: no net * after the trim's first operating point with klu*rails: pbias reaches 0.051 V above VDD, more than 50 mV, in the trim's first operating point with the default solver*failed with KLU and again with the default solver*}
-
-test trim-fallback-rails {a first operating point above VDD with both solvers voids the run} -body {
-    figures mc sink4_rail_high {ratio_error_pct}
-} -returnCodes error -match glob -result {ngspice failed:*0.051 V above VDD, more than 50 mV, in the trim's first operating point with klu*0.051 V above VDD, more than 50 mV, in the trim's first operating point with the default solver*failed with KLU and again with the default solver*}
+test trim-klu-lost {a node held only by capacitors loses KLU's first operating point, which voids the run} -body {
+    figures mc sink4_floating {vref_trim_v}
+} -returnCodes error -match glob -result {ngspice failed:*rails: no net pbias of the sink after the trim's first operating point, which failed or lacks the net*}
 
 test trim-flat {a sink whose current does not follow VREF scales VREF down until it leaves 0.6 V to 2.4 V} -body {
     figures mc sink4_flat {ratio_error_pct}
@@ -148,7 +138,7 @@ test trim-hand {the sink's trimmed VREF at tt is within 0.5 % of the hand value}
 # rail check
 test rails-high {pbias 51 mV above VDD stops the trim's first operating point} -body {
     figures mc sink4_rail_high {ratio_error_pct}
-} -returnCodes error -match glob -result {ngspice failed:*rails: pbias reaches 0.051 V above VDD, more than 50 mV, in the trim*}
+} -returnCodes error -match glob -result {ngspice failed:*rails: pbias reaches 0.051 V above VDD, more than 50 mV, in the trim's first operating point / ngspice-* done*}
 
 test rails-low {VG 51 mV below VSS stops the trim's first operating point} -body {
     figures mc sink4_rail_low {ratio_error_pct}
@@ -168,7 +158,7 @@ test rails-ends {pbias above VDD only beyond 2 V on OUT1 stops the mc bench's up
 
 test rails-missing {a sink without the net core stops the run} -body {
     figures compliance sink4_no_core {error_pct}
-} -returnCodes error -match glob -result {ngspice failed:*rails: no net core of the sink after the trim's first operating point with klu, which failed or lacks the net*with the default solver, which failed or lacks the net*failed with KLU and again with the default solver*}
+} -returnCodes error -match glob -result {ngspice failed:*rails: no net core of the sink after the trim's first operating point, which failed or lacks the net*}
 
 test supply-sweeps-2v7 {trimmed at 2.7 V, the upward sweep alone holds 3.3 V} -body {
     sink4_at_vdd 2.7 sink4_droop

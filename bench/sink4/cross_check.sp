@@ -17,7 +17,6 @@ xdut vdd 0 vref en out1 out2 out3 out4 sink4
 set num_threads=1
 dc vref 1.0 1.468 0.012
 set rails_step = "VREF sweep"
-set rails_fatal = 1
 .include $ROOT/bench/sink4/rails.inc
 
 set wr_singlescale

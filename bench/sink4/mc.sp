@@ -32,7 +32,6 @@ echo "mismatch_41_pct = $&mismatch_41"
 * Both sweeps start at the trim's own 1.0 V and step away from it, as the
 * compliance bench's do, because a fresh operating point far from it has
 * landed outside the rails there.
-set rails_fatal = 1
 dc vload 1.0 3.3 0.1
 set rails_step = "upward output sweep"
 .include $ROOT/bench/sink4/rails.inc

@@ -179,12 +179,10 @@ proc probe::flat_nodes {text instance} {
 
 # lines of an ngspice log that void the run: errors, interruptions and lost
 # operating points. Singular-matrix warnings of the first iterations are not
-# among them, and neither is anything before the trim's repeat of its first
-# operating point with the default solver, which answers those messages.
+# among them.
 proc probe::log_errors {lines} {
-    set repeated [lsearch -glob $lines "trim: the first operating point failed with KLU;*"]
     set found {}
-    foreach line [lrange $lines [expr {$repeated + 1}] end] {
+    foreach line $lines {
         if {[regexp -nocase {^\s*error|simulation interrupted|timestep too small|no convergence|simulation\(s\) aborted} $line]} {
             lappend found $line
         }
@@ -353,7 +351,7 @@ proc probe::run {deck log {variables {}}} {
 
 # the trim's figures as the log prints them
 proc probe::trim_lines {lines} {
-    lsearch -all -inline -regexp $lines {^(vref_trim_v|trim_steps|trim_solver|trim_tries) = }
+    lsearch -all -inline -regexp $lines {^(vref_trim_v|trim_steps) = }
 }
 
 # {pm fc gm} of loop data that must hold exactly count points

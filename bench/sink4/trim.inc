@@ -6,7 +6,6 @@
 * Quits with status 1 when it does not converge or would take VREF outside
 * 0.6 V to 2.4 V.
 .control
-set rails_fatal = 1
 set trim_vref = 1.2
 set trim_steps = 0
 set trim_done = 0

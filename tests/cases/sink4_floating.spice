@@ -1,6 +1,5 @@
-* stand-in sink4 as sink4_linear, with a node held only by two capacitors;
-* with no DC path KLU loses the operating point, and ngspice's default
-* solver finds it through its transient operating point
+* stand-in sink4 as sink4_linear, with a node held only by two capacitors,
+* which KLU cannot solve at DC
 .subckt sink4 VDD VSS VREF EN OUT1 OUT2 OUT3 OUT4
 bout1 OUT1 VSS i = 2e-3 * v(VREF)
 bout2 OUT2 VSS i = 2e-3 * v(VREF)
