@@ -42,7 +42,7 @@ proc shuffled {lines seed} {
     return [concat [lrange $lines 0 $first] $body [lrange $lines $last end]]
 }
 
-# one run: {solver gmin seconds vg message}
+# one run: {outcome seconds vg message}
 proc first_op {folder netlist process res vdd temperature guesses} {
     file mkdir $folder
     file copy -force [file join $study::pdk_root ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
@@ -74,29 +74,30 @@ echo \"vg = \$&vg_volts\"
     set status [catch {exec env PDK=ihp-sg13g2 ROOT=$study::root ngspice -b first_op.sp > first_op.log 2>@1}]
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
     cd $here
-    lassign [outcome [probe::slurp [file join $folder first_op.log] "ngspice log"] $status] solver gmin vg message
-    list $solver $gmin $seconds $vg $message
+    lassign [outcome [probe::slurp [file join $folder first_op.log] "ngspice log"] $status] result vg message
+    list $result $seconds $vg $message
 }
 
-# {solver gmin vg message} of a run's log: the solver the trim ended on, or
-# failed when ngspice stopped or printed none
+# {outcome vg message} of a run's log. The outcome is newton when Newton steps
+# alone converged, homotopy when ngspice got there through gmin or source
+# stepping or its transient operating point, and lost when ngspice stopped,
+# printed an error line or gave no VG. signoff voids a run on any error line.
 proc outcome {log status} {
-    set solver failed
-    regexp -line {^trim_solver = (\S+)} $log -> solver
-    if {$solver ni {klu default}} {
-        set solver failed
-    }
     set vg -
     regexp -line {^vg = (\S+)} $log -> vg
-    set gmin [expr {[regexp {gmin stepping} $log] ? "yes" : "no"}]
-    set message ""
-    if {$status || $solver eq "failed"} {
-        set solver failed
-        if {![regexp -line {^(trim: .*|rails: .*)$} $log message]} {
-            regexp -line {^\s*(error.*)$} [string tolower $log] -> message
+    set errors [probe::log_errors [split $log \n]]
+    if {$status || [llength $errors] || ![string is double -strict $vg]} {
+        set message [string trim [lindex $errors 0]]
+        regexp -line {^rails: .*$} $log message
+        if {$message eq "" && ![string is double -strict $vg]} {
+            set message "no VG in the log"
         }
+        return [list lost $vg $message]
     }
-    list $solver $gmin $vg $message
+    if {[regexp -nocase {gmin stepping|source stepping|transient op started} $log]} {
+        return [list homotopy $vg ""]
+    }
+    list newton $vg ""
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
@@ -130,20 +131,16 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     set guesses [probe::flat_nodes [probe::slurp [dict get $options -guesses] "starting guesses"] xdut]
 
     set rows {}
-    set counts [dict create klu 0 default 0 failed 0]
-    set gmin_count 0
+    set counts [dict create newton 0 homotopy 0 lost 0]
     foreach {name netlist} $netlists {
         foreach {corner process res vdd_unused temperature_unused} $corners {
             foreach temperature $temperatures {
                 foreach vdd $supplies {
                     set run [file join $folder $name ${corner}_${temperature}_$vdd]
-                    lassign [first_op $run $netlist $process $res $vdd $temperature $guesses] solver gmin seconds vg message
-                    dict incr counts $solver
-                    if {$gmin eq "yes"} {
-                        incr gmin_count
-                    }
-                    lappend rows [list $name $corner $temperature $vdd $solver $gmin [format %.1f $seconds] $vg $message]
-                    puts [join [lrange [lindex $rows end] 0 7]]
+                    lassign [first_op $run $netlist $process $res $vdd $temperature $guesses] result seconds vg message
+                    dict incr counts $result
+                    lappend rows [list $name $corner $temperature $vdd $result [format %.1f $seconds] $vg $message]
+                    puts [join [lrange [lindex $rows end] 0 6]]
                 }
             }
         }
@@ -155,16 +152,17 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         "on the extracted sink and on copies with its element lines shuffled under fixed seeds." \
         "Command: tclsh study/first_op.tcl -netlist [dict get $options -netlist] -seeds {[dict get $options -seeds]} -guesses [dict get $options -guesses], at commit $commit." \
         "The netlist is the sink as \"signoff run signoff/sink4.toml\" extracts the layout of that commit." \
-        "Each run is one ngspice, one thread, VREF 1.2 V, outputs at 1 V, EN at VDD." \
+        "Each run is one ngspice on KLU, one thread, VREF 1.2 V, outputs at 1 V, EN at VDD." \
+        "A run is newton when Newton steps alone converged, homotopy when gmin or source stepping or the transient" \
+        "operating point was needed, and lost when ngspice stopped, printed an error line or gave no VG." \
         "Written by study/first_op.tcl." \
         "" \
-        [format "%-10s %-6s %6s %5s %-8s %-5s %8s %10s  %s" netlist corner temp vdd solver gmin seconds vg message]]
+        [format "%-10s %-6s %6s %5s %-9s %8s %10s  %s" netlist corner temp vdd outcome seconds vg message]]
     foreach row $rows {
-        lassign $row name corner temperature vdd solver gmin seconds vg message
-        lappend lines [format "%-10s %-6s %6s %5s %-8s %-5s %8s %10s  %s" $name $corner $temperature $vdd $solver $gmin $seconds $vg $message]
+        lappend lines [format "%-10s %-6s %6s %5s %-9s %8s %10s  %s" {*}$row]
     }
-    lappend lines "" "runs: [llength $rows]; ended on KLU: [dict get $counts klu]; repeated with the default solver: [dict get $counts default];\
-     lost on both tries: [dict get $counts failed]; runs that fell back on gmin stepping: $gmin_count"
+    lappend lines "" "runs: [llength $rows], by Newton steps alone: [dict get $counts newton],\
+        through a homotopy: [dict get $counts homotopy], lost: [dict get $counts lost]"
     study::write [dict get $options -report] [join $lines \n]\n
     puts [lindex $lines end]
 }

@@ -24,28 +24,40 @@ test shuffle-no-cell {a netlist without .subckt and .ends fails} -body {
 } -returnCodes error -result {the netlist has no .subckt ... .ends to shuffle}
 
 # outcomes
-test outcome-klu {a first try on KLU, without gmin stepping} -body {
-    outcome "Using KLU as Direct Linear Solver\ntrim_solver = klu\ntrim_tries = 1\nvg = 1.57\n" 0
-} -result {klu no 1.57 {}}
+test outcome-newton {a point that Newton steps alone converge} -body {
+    outcome "Using KLU as Direct Linear Solver\nNo. of Data Rows : 1\nvg = 1.57\n" 0
+} -result {newton 1.57 {}}
 
-test outcome-default {a repeat on the default solver after gmin stepping} -body {
-    outcome "Note: Starting dynamic gmin stepping\ntrim: the first operating point failed with KLU; repeating it with the default solver\ntrim_solver = default\nvg = 1.9\n" 0
-} -result {default yes 1.9 {}}
+test outcome-gmin {a point reached through gmin stepping} -body {
+    outcome "Warning: singular matrix:  check node xdut.pbias\nNote: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\nvg = 1.9\n" 0
+} -result {homotopy 1.9 {}}
 
-test outcome-both {a run lost on both tries is failed, with the trim's message} -body {
-    outcome "rails: pbias reaches 0.051 V above VDD\ntrim: the first operating point failed with KLU and again with the default solver\n" 1
-} -result {failed no - {rails: pbias reaches 0.051 V above VDD}}
+test outcome-source {a point reached through source stepping after gmin stepping failed} -body {
+    lindex [outcome "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\nNote: Starting source stepping\nNote: Source stepping completed\nvg = 1.6\n" 0] 0
+} -result homotopy
 
-test outcome-crash {a run that printed no solver is failed, with ngspice's error} -body {
+test outcome-rails {a point outside the rails is lost, with the rail check's message} -body {
+    outcome "No. of Data Rows : 1\nrails: pbias reaches 0.051 V above VDD, more than 50 mV, in the trim's first operating point\n" 1
+} -result {lost - {rails: pbias reaches 0.051 V above VDD, more than 50 mV, in the trim's first operating point}}
+
+test outcome-lost {a point that KLU loses is lost, with the rail check's message ahead of ngspice's error} -body {
+    outcome "Error: Transient op failed, timestep too small\nrails: no net pbias of the sink after the trim's first operating point, which failed or lacks the net\n" 1
+} -result {lost - {rails: no net pbias of the sink after the trim's first operating point, which failed or lacks the net}}
+
+test outcome-crash {a run that stopped before the trim is lost, with ngspice's error} -body {
     outcome "Error: Could not find include file sink4.spice\n" 1
-} -result {failed no - {error: could not find include file sink4.spice}}
+} -result {lost - {Error: Could not find include file sink4.spice}}
 
-test outcome-garbled {a solver name that is neither klu nor default is failed} -body {
-    lindex [outcome "trim_solver = \$trim_solver\nvg = 1.5\n" 0] 0
-} -result failed
+test outcome-error-line {an error line is lost even when ngspice exits cleanly and prints VG} -body {
+    outcome "Note: Starting dynamic gmin stepping\nError: Transient op failed, timestep too small\nvg = 1.5\n" 0
+} -result {lost 1.5 {Error: Transient op failed, timestep too small}}
 
-test outcome-status {a non-zero exit is failed even after a solver line} -body {
-    lindex [outcome "trim_solver = klu\n" 1] 0
-} -result failed
+test outcome-garbled {a VG that is no number is lost} -body {
+    outcome "vg = \$&vg_volts\n" 0
+} -result {lost {$&vg_volts} {no VG in the log}}
+
+test outcome-status {a non-zero exit is lost even after a VG} -body {
+    lindex [outcome "vg = 1.57\n" 1] 0
+} -result lost
 
 cleanupTests
