@@ -254,19 +254,16 @@ stretch:sink4:area of signoff/pending until they are.
      - CI extracts again at every run. One extraction lost the trim's first operating
        point with KLU at tt, 125 C, where the default solver converged on the same
        netlist.
-     - The trim's first operating point (``bench/sink4/first_op.inc``) is repeated once
-       with ngspice's default solver when KLU fails or lands outside the rails, and a
-       second miss voids the run. Every bench prints trim_solver and trim_tries.
-     - tests/sink4_bench.test: a stand-in with a node held only by capacitors, which
-       KLU cannot solve and the default solver can, ends on the default solver with
-       VREF trimmed; stand-ins that miss on both tries void the run with both messages.
-       ``tclsh study/first_op.tcl`` ran the first operating point at the 27 corner
-       points on an extraction and three shuffled copies (commits abb5d86 and d6710c2,
-       study/results/first_op.txt). All 108 runs ended on KLU at the first try, none
-       through gmin stepping, so no run needed the repeat. signoff voids a deck's run
-       whenever ngspice prints an error, so a KLU failure in a deck bench still voids
-       that run after the repeat has served it. This stands as a 'tool:' row of
-       signoff/pending, and the loop bench, which reads its own log, takes the repeat.
+     - The starting guesses (``bench/sink4/state.inc``) are the protection. With them the
+       first operating point converges by Newton steps and never reaches the homotopies in
+       which KLU failed. signoff voids a run on any ngspice error line, so no repeat inside
+       a deck can rescue a run, and a lost first operating point voids the run.
+     - ``tclsh study/first_op.tcl`` runs the first operating point at the 27 corner points
+       on an extraction and on three copies with its element lines shuffled. At commits
+       abb5d86 and d6710c2 all 108 runs converged by Newton steps alone, none through gmin
+       stepping (study/results/first_op.txt). The study is rerun whenever the layout or
+       the bias changes. tests/sink4_bench.test shows that a stand-in whose first
+       operating point KLU loses voids the run.
    * - T4
      - About 28 minutes of serial work and 145 CPU minutes would take about 87 minutes
        on 2 cores before the next issues' work is added.

@@ -279,29 +279,23 @@ Magic never writes the same extracted netlist twice, and CI extracts again at ev
 The CI run at commit 0862961 lost the supply bench's first operating point at tt, 125 C
 with KLU ("Transient op failed, timestep too small"), where the default solver converged
 on the same netlist. The trim's first operating point (``bench/sink4/first_op.inc``) is
-therefore repeated once with ngspice's default solver when KLU fails or lands outside the
-rails, and the default solver then serves the rest of the run. A second miss ends the run
-with a message that names both tries. Every bench prints the solver its trim ended on
-(trim_solver, klu or default) and the number of tries (trim_tries), and .ci/run lists the
-runs that took the repeat. A node held only by capacitors is a case that KLU cannot solve
-and the default solver can (tests/sink4_bench.test).
+not tried again with another solver. signoff voids a run whenever ngspice prints an error
+line, so a repeat inside a deck can never rescue the run. A first operating point that KLU
+loses, or that lies outside the rails, ends the run at the rail check
+(tests/sink4_bench.test), and the loop bench, which reads its own ngspice log, fails on
+any error line in it.
 
-Note that signoff voids a deck's run whenever ngspice prints an error, so in the compliance,
-supply, drift, mc and enable benches a KLU failure still voids the run after the repeat
-has converged. That limit stands as a 'tool:' row in signoff/pending. The loop bench
-reads its own ngspice log, passes over the messages before the repeat and fails on any
-error after it. The starting guesses are the main defence, because an operating point
-that converges by Newton steps alone never reaches the homotopies in which KLU failed.
+The starting guesses are the protection, because an operating point that converges by
+Newton steps alone never reaches the homotopies in which KLU failed.
 ``tclsh study/first_op.tcl`` runs the first operating point at the 27 corner points on
-an extraction and on three copies with its element lines shuffled under fixed seeds.
-On an extraction that ``signoff run signoff/sink4.toml`` made of the layout of commit
-0862961, all 108 runs ended on KLU at the first try and none fell back on gmin stepping,
-at 1.1 s to 2.5 s a run (study/results/first_op.txt, commit d6710c2, reltol 1e-4). The
-same held at commit abb5d86 with reltol 1e-3. With the starting guesses of commit
-0862961 (``-guesses`` given that commit's bench/sink4/state.inc) all 27 runs on the same
-extraction also ended on KLU, and every one fell back on gmin stepping
-(study/results/first_op_guesses_0862961.txt). No run of either study needed the repeat,
-so the repeat is shown working only on the stand-in of tests/sink4_bench.test.
+an extraction and on three copies with its element lines shuffled under fixed seeds. It
+is rerun whenever the layout or the bias changes. On an extraction that
+``signoff run signoff/sink4.toml`` made of the layout of commit 0862961, all 108 runs
+converged by Newton steps alone and none fell back on gmin stepping, at 1.1 s to 2.5 s a
+run (study/results/first_op.txt, commit d6710c2, reltol 1e-4). The same held at commit
+abb5d86 with reltol 1e-3. With the starting guesses of commit 0862961 (``-guesses`` given
+that commit's bench/sink4/state.inc) all 27 runs on the same extraction converged, and
+every one fell back on gmin stepping (study/results/first_op_guesses_0862961.txt).
 
 ratio_error_pct (``bench/sink4/ratio.inc``) is the mean of the four channel currents
 against N times the VREF pin current, less one, with N from the unit counts above. The
