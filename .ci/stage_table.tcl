@@ -1,7 +1,10 @@
 # tclsh .ci/stage_table.tcl FOLDER: the stage table of build/stages, written
 # by .ci/stage, with the estimate for two cores
 
-namespace eval stages {}
+namespace eval stages {
+    variable limit_minutes 60.0
+    variable target_minutes 45.0
+}
 
 proc stages::slurp {path} {
     if {![file isfile $path]} {
@@ -63,6 +66,21 @@ proc stages::estimate {name wall cpu checks} {
     expr {$serial + max(0.0, $cpu - $serial) / 2.0}
 }
 
+# the 2-core estimate against the specification's CI limit and the target for
+# a run alone, printed only, because the run's limits are counts and not seconds
+proc stages::budget {seconds} {
+    variable limit_minutes
+    variable target_minutes
+    set minutes [expr {$seconds / 60.0}]
+    set lines {}
+    foreach {limit against} [list $limit_minutes "the specification's %.0f min" $target_minutes "the %.0f min target for a run alone"] {
+        set margin [expr {$limit - $minutes}]
+        set words [expr {$margin > 0 ? "to spare" : "over"}]
+        lappend lines [format "2-core estimate %.1f min against $against (%.1f min %s)" $minutes $limit [expr {abs($margin)}] $words]
+    }
+    return $lines
+}
+
 proc stages::table {folder} {
     set lines {}
     set totals {0.0 0.0 0.0}
@@ -83,6 +101,7 @@ proc stages::table {folder} {
     lassign $totals total_wall total_cpu total_two
     lappend lines [format "%-22s wall %8.1f  cpu %8.1f  2-core %8.1f s (%.1f min)" total $total_wall $total_cpu $total_two \
         [expr {$total_two / 60.0}]]
+    lappend lines {*}[budget $total_two]
     join $lines \n
 }
 

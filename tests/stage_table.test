@@ -24,8 +24,45 @@ proc case_text {name} {
 # stage counts 300 + (3000 - 300) / 2 = 1650 s, and the total 5 + 100 + 1650
 test estimate-hand {the two-core total is worked out by hand} -body {
     set folder [stage_folder hand [case_text stages_times.txt] stages_signoff_sink4.out]
-    lindex [split [stages::table $folder] \n] end
+    lsearch -inline [split [stages::table $folder] \n] total*
 } -result {total                  wall    905.0  cpu   3103.0  2-core   1755.0 s (29.2 min)}
+
+test budget-after-total {the table ends on the total and the estimate against 60 and 45 minutes} -body {
+    set folder [stage_folder budget [case_text stages_times.txt] stages_signoff_sink4.out]
+    lrange [split [stages::table $folder] \n] end-2 end
+} -match glob -result {{total *} {2-core estimate 29.2 min against the specification's 60 min (30.8 min to spare)} {2-core estimate 29.2 min against the 45 min target for a run alone (15.8 min to spare)}}
+
+test budget-under {an estimate just under 60 minutes is within the limit and over the target} -body {
+    stages::budget 3594.0
+} -result {{2-core estimate 59.9 min against the specification's 60 min (0.1 min to spare)} {2-core estimate 59.9 min against the 45 min target for a run alone (14.9 min over)}}
+
+test budget-over {an estimate just over 60 minutes is over the limit} -body {
+    lindex [stages::budget 3606.0] 0
+} -result {2-core estimate 60.1 min against the specification's 60 min (0.1 min over)}
+
+test budget-target {an estimate just under 45 minutes meets the target for a run alone} -body {
+    lindex [stages::budget 2694.0] 1
+} -result {2-core estimate 44.9 min against the 45 min target for a run alone (0.1 min to spare)}
+
+test budget-script {the script prints the estimate over the limit and still exits 0} -body {
+    set over [stage_folder over "unit 3606.0 3606.0 0\n"]
+    set status [catch {exec tclsh [file join $::root .ci stage_table.tcl] $over} output]
+    list $status [lindex [split $output \n] end-1]
+} -result {0 {2-core estimate 60.1 min against the specification's 60 min (0.1 min over)}}
+
+test script-garbled {the script exits 1 on a garbled times file, after a message} -body {
+    set garbled [stage_folder script_garbled "unit 100.0 lots 0\n"]
+    set status [catch {exec tclsh [file join $::root .ci stage_table.tcl] $garbled} output]
+    list $status [string match {stage table: *unparsed line 'unit 100.0 lots 0'*} $output]
+} -result {1 1}
+
+test script-missing {the script exits 1 on a folder without times} -body {
+    set missing [file join $::root build tests stages script_missing]
+    file delete -force $missing
+    file mkdir $missing
+    set status [catch {exec tclsh [file join $::root .ci stage_table.tcl] $missing} output]
+    list $status [string match {stage table: no file *times*} $output]
+} -result {1 1}
 
 test estimate-serial {a serial stage counts its wall time, whatever its CPU time} -body {
     stages::estimate unit 100.0 180.0 {}

@@ -16,7 +16,7 @@ The sink's netlist is the hand-written `sink4/sink4.spice` joined with the libra
 | `tclsh study/first_op.tcl` | runs the trim's first operating point at the 27 corner points on the last extraction and on shuffled copies of it (`study/results/first_op.txt`), outside CI, and is rerun whenever the layout or the bias changes |
 | `tclsh study/crossings.tcl` | runs the sink's benches at the corner crossings through `signoff sim` (`study/results/crossings.txt`), outside CI |
 
-On a fresh machine `bash .ci/run` installs the packages the project uses and then calls `make test`. It prints the stage table (`.ci/stage_table.tcl`) with an estimate of the run's time on two cores (serial stages whole, the simulations that signoff runs side by side over two cores), the open rows of `signoff/pending` and the known misses of `tests/misses`.
+On a fresh machine `bash .ci/run` installs the packages the project uses and then calls `make test`. It prints the stage table (`.ci/stage_table.tcl`) with an estimate of the run's time on two cores (serial stages whole, the simulations that signoff runs side by side over two cores) set against the specification's 60 minutes and the 45-minute target for a run alone, the open rows of `signoff/pending` and the known misses of `tests/misses`.
 
 ## Tools
 
