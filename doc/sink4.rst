@@ -291,8 +291,8 @@ Newton steps alone never reaches the homotopies in which KLU failed.
 an extraction and on three copies with its element lines shuffled under fixed seeds. It
 is rerun whenever the layout or the bias changes. On an extraction that
 ``signoff run signoff/sink4.toml`` made of the layout of commit 0862961, all 108 runs
-converged by Newton steps alone and none fell back on gmin stepping, at 1.1 s to 2.5 s a
-run (study/results/first_op.txt, commit d6710c2, reltol 1e-4). The same held at commit
+converged by Newton steps alone, at 1.1 s to 2.5 s a run (study/results/first_op.txt,
+commit d6710c2, reltol 1e-4). The same held at commit
 abb5d86 with reltol 1e-3. With the starting guesses of commit 0862961 (``-guesses`` given
 that commit's bench/sink4/state.inc) all 27 runs on the same extraction converged, and
 every one fell back on gmin stepping (study/results/first_op_guesses_0862961.txt).
