@@ -216,8 +216,9 @@ mc          the trimmed operating point, one mismatch    mismatch_12_pct to mism
             two sweeps of all four outputs from 1.0 V    ratio_error_high_pct at 3.3 V,
             (38 points) at the trimmed VREF              ratio_error_low_pct at 0.35 V
 loop        each loop broken by a voltage injection at   pm_channel_deg (least of the four)
-            a gate, one AC analysis a loop, 10 Hz to     or pm_reference_deg, and each loop's
-            1 GHz at 15 points a decade (121 points)     margin, crossover and gain margin
+            a gate, a coarse AC sweep a loop, 10 Hz to   or pm_reference_deg, and each loop's
+            1 GHz at 3 points a decade, then 15 points   margin, crossover and gain margin
+            a decade about its crossings
 enable      transient: EN rises at 20 us with VDD up     settle_us, final_error_pct
             (60 us); then VDD ramps from 0 V over 10 us
             and over 1 ms with EN tied to it, every node
@@ -389,6 +390,32 @@ fingers found must equal the schematic's (build/spice/sink4.spice), or the run f
 loop gain is T = -v(net)/v(gate side), and the margin is 180 degrees plus its phase where
 its magnitude crosses 0 dB. A loop whose gain never crosses 0 dB, crosses it more than
 once, or starts near 180 degrees (positive feedback) fails the run.
+
+Each loop is swept twice. A coarse AC sweep from 10 Hz to 1 GHz at 3 points a decade (25
+points) finds the first step where the gain crosses 0 dB and the first step where the
+phase falls to -180 degrees. A second sweep at 15 points a decade then covers a decade
+centred on the first step, stretched to a decade centred on the second where there is one,
+and is moved inside the band where it would leave it. Its points lie on the grid of a full
+sweep of 121 points, and its phase is moved by whole turns onto the coarse sweep's
+continuous phase at its first point. The phase margin and crossover come from the second
+sweep, and so does the gain margin, or from the coarse sweep's last point when the phase
+never reaches -180 degrees. Every AC analysis solves its own operating point, which costs
+about as much as 26 points on the extracted sink, so one fine sweep serves both margins.
+Note that the coarse sweep alone decides that the gain crosses 0 dB once, so two crossings
+within one coarse step outside the fine sweep would go unseen. ``tclsh bench/sink4/loop.tcl
+-sweep full`` runs the full sweep instead.
+
+``tclsh study/loop_sweep.tcl`` runs both on the netlist and headers of a sign-off run. On
+the clean-clone run of commit e135acf, at tt, 27 C, 3.3 V (vout 1 V, 10 pF) and at ff,
+-40 C, 2.7 V (vout 3.3 V, 10 pF), where pm_channel is least, every channel and reference
+margin and gain margin agreed with the full sweep to the 0.01 that the bench prints
+(study/results/loop_sweep.txt). A channel run took 6.6 s and 6.8 s of CPU time against
+7.6 s and 7.5 s with the full sweep, and a reference run 2.9 s and 3.2 s against 3.2 s and
+3.1 s, because each run also parses the netlist (about 1.5 s) and trims VREF. The same
+comparison is held in tests/probe.test on the extracted two-stage fixture and on linear
+loops with the crossover at 1 MHz, in the band's first and last coarse step and three
+decades below the -180 degree crossing, each within 0.2 degrees and 0.2 dB. Loops that
+stay below or above 0 dB over the band fail.
 
 A run of the channel row probes the four channel loops, each broken at its cascode's six
 fingers (gate on Gk, source on Dk). A run of the reference row probes the reference loop

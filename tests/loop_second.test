@@ -28,7 +28,7 @@ proc fixture_loop {case schematic input hold} {
     set text "probe fixture, second reading\n[join [lmap words $outside {join $words}] \n]\n"
     append text [probe::write_cell fixture $ports $devices]
     append text "vdd vdd 0 3\nvin in 0 1\nxdut vdd 0 in out fixture\n.control\n"
-    append text [probe::ac_lines inm $returned $forward {10 1g} 15]
+    append text [probe::ac_lines inm $returned $forward]
     append text "\n.endc\n.end\n"
 
     set folder [file join $::root build tests loop_second $case.$hold]
@@ -39,12 +39,15 @@ proc fixture_loop {case schematic input hold} {
     set channel [open deck.sp w]
     puts $channel $text
     close $channel
-    set status [catch {probe::run deck.sp run.log} message]
+    set status [catch {
+        probe::run deck.sp run.log
+        lrange [probe::sweep_margins inm] 0 2
+    } result]
     cd $here
     if {$status} {
-        error $message
+        error $result
     }
-    probe::loop_margins [file join $folder loop_inm.txt] 121
+    return $result
 }
 
 proc fixture_node {piece} {

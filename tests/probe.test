@@ -29,26 +29,37 @@ proc ngspice_in {run text {kit 0}} {
 }
 
 # the fixture's follower loop broken at the sensing fingers, as the sink's
-# loop bench breaks its loops; returns {pm fc gm}
-proc probe_fixture {case {schematic probe_amp} {gate OUT} {source tail}} {
+# loop bench breaks its loops, and swept in the bench's scheme unless
+# another is given; returns {pm fc gm points}
+proc probe_fixture {case {schematic probe_amp} {gate OUT} {source tail} {scheme windowed}} {
     lassign [probe::subcircuits [probe::read_lines [case_path $schematic]]] reference
     set expected [probe::count [probe::flatten $reference fixture] \
         [probe::fingers [probe::flatten $reference fixture] $gate $source]]
     lassign [probe::subcircuits [probe::read_lines [case_path $case]]] cells outside
     set devices [probe::flatten $cells fixture]
-    lassign [probe::break_loop $devices [probe::fingers $devices $gate $source] probe $expected] devices sensed
-    lappend devices [list Vprobe "" [list probe $sensed] {dc 0 ac 1}]
+    lassign [probe::break_loop $devices [probe::fingers $devices $gate $source] probe_fix $expected] devices sensed
+    lappend devices [list Vprobe_fix "" [list probe_fix $sensed] {dc 0 ac 0}]
     set text "probe fixture\n[join [lmap words $outside {join $words}] \n]\n"
     append text [probe::write_cell fixture [dict get $cells fixture ports] $devices]
-    append text "vdd vdd 0 3\nvin in 0 1\nxf vdd 0 in out fixture\n.control\nac dec 15 10 1g\n"
+    append text "vdd vdd 0 3\nvin in 0 1\nxdut vdd 0 in out fixture\n.control\n"
     set outside_nodes {vdd vdd vss 0 in in out out}
     set sensed [string tolower $sensed]
-    set node [expr {[dict exists $outside_nodes $sensed] ? [dict get $outside_nodes $sensed] : "xf.$sensed"}]
-    append text "let gain = -v($node) / v(xf.probe)\n"
-    append text "let gain_db = db(gain)\nlet gain_phase = 180 / pi * cph(gain)\n"
-    append text "wrdata loop.txt gain_db gain_phase\n.endc\n.end\n"
-    lassign [ngspice_in $case.$gate $text] folder
-    probe::margins [probe::read_loop [file join $folder loop.txt]]
+    set node [expr {[dict exists $outside_nodes $sensed] ? [dict get $outside_nodes $sensed] : "xdut.$sensed"}]
+    append text [probe::ac_lines fix "v($node)" "v(xdut.probe_fix)" $scheme]
+    append text "\n.endc\n.end\n"
+    lassign [ngspice_in $case.$gate.$scheme $text] folder
+    in_folder $folder {probe::sweep_margins fix $scheme}
+}
+
+proc in_folder {folder script} {
+    set here [pwd]
+    cd $folder
+    set status [catch {uplevel 1 $script} result]
+    cd $here
+    if {$status} {
+        error $result
+    }
+    return $result
 }
 
 # hand calculation: each side 10 uA at W/L 20 and kp 100 uA/V2 gives
@@ -132,7 +143,7 @@ test probe-fingers-rc {both sensing fingers are found on their pieces} -body {
 
 test probe-finger-lost {an extraction with one sensing finger fewer fails} -body {
     probe_fixture probe_amp_one_finger
-} -returnCodes error -result {found 1 fingers for probe, and the schematic has 2}
+} -returnCodes error -result {found 1 fingers for probe_fix, and the schematic has 2}
 
 test probe-no-crossing {a loop gain that never reaches 0 dB fails} -body {
     probe_fixture probe_amp_weak
@@ -555,5 +566,164 @@ test agrees-limits {margins 5 degrees apart, or crossovers 15 % apart, do not ag
         [agrees hand 45 1e6 50.1 1e6] [agrees hand 50.1 1e6 45 1e6] \
         [agrees hand 45 1e6 45 1.151e6] [agrees hand 45 1.151e6 45 1e6] [agrees hand 45 2e6 45 1e6]
 } -result {ok ok {probe 45.0 deg at 1e+06 Hz, hand 50.1 deg at 1e+06 Hz} {probe 50.1 deg at 1e+06 Hz, hand 45.0 deg at 1e+06 Hz} {probe 45.0 deg at 1e+06 Hz, hand 45.0 deg at 1.15e+06 Hz} {probe 45.0 deg at 1.15e+06 Hz, hand 45.0 deg at 1e+06 Hz} {probe 45.0 deg at 2e+06 Hz, hand 45.0 deg at 1e+06 Hz}}
+
+# windowed sweep against the full one
+
+# A loop of one transconductor and unity buffers with a pole at each of
+# poles (Hz), scaled so that it crosses 0 dB at fc, or held at gain when
+# fc is empty; returns {pm fc gm points} in scheme.
+proc linear_loop {run poles fc {scheme windowed} {gain ""}} {
+    if {$gain eq ""} {
+        set gain 1.0
+        foreach pole $poles {
+            set gain [expr {$gain * sqrt(1 + ($fc / $pole) ** 2)}]
+        }
+    }
+    set lines [list "linear loop" ".subckt linear gnd" "vprobe_lin probe ret dc 0 ac 0" \
+        "g1 node0 gnd probe gnd [expr {$gain / 1e3}]"]
+    set index 0
+    foreach pole $poles {
+        set next [expr {$index + 1}]
+        set capacitor [expr {1 / (2 * acos(-1) * 1e3 * $pole)}]
+        if {$index == 0} {
+            lappend lines "r0 node0 gnd 1k" "c0 node0 gnd $capacitor"
+        } else {
+            lappend lines "e$index buffer$index gnd node[expr {$index - 1}] gnd 1" \
+                "r$index buffer$index node$index 1k" "c$index node$index gnd $capacitor"
+        }
+        set index $next
+    }
+    lappend lines "eret ret gnd node[expr {$index - 1}] gnd 1" ".ends" "xdut 0 linear" ".control" \
+        [probe::ac_lines lin "v(xdut.ret)" "v(xdut.probe)" $scheme] ".endc" ".end"
+    lassign [ngspice_in linear.$run.$scheme [join $lines \n]] folder
+    in_folder $folder {probe::sweep_margins lin $scheme}
+}
+
+proc hand_linear {poles fc} {
+    set phase 0.0
+    foreach pole $poles {
+        set phase [expr {$phase + 180 / acos(-1) * atan($fc / $pole)}]
+    }
+    expr {180 - $phase}
+}
+
+# the windowed sweep's {pm gm} against the full sweep's, each to 0.2
+proc sweeps_agree {windowed full} {
+    lassign $windowed pm - gm
+    lassign $full full_pm - full_gm
+    if {abs($pm - $full_pm) > 0.2 || abs($gm - $full_gm) > 0.2} {
+        return [format "windowed %.3f deg %.3f dB, full %.3f deg %.3f dB" $pm $gm $full_pm $full_gm]
+    }
+    return ok
+}
+
+test sweep-fixture {the windowed sweep of the extracted fixture agrees with the full sweep} -body {
+    set windowed [probe_fixture probe_amp_rc]
+    set full [probe_fixture probe_amp_rc probe_amp OUT tail full]
+    list [sweeps_agree $windowed $full] [lindex $windowed 3] [lindex $full 3]
+} -result {ok 41 121}
+
+test sweep-decade-edge {a crossover on a decade's edge is read as the full sweep reads it} -body {
+    set poles {10 2e6 2e7}
+    set windowed [linear_loop edge $poles 1e6]
+    set full [linear_loop edge $poles 1e6 full]
+    list [sweeps_agree $windowed $full] [format %.3g [lindex $windowed 1]] \
+        [expr {abs([lindex $windowed 0] - [hand_linear $poles 1e6]) < 0.2}]
+} -result {ok 1e+06 1}
+
+test sweep-band-low {a crossover in the band's first coarse step moves the window up to the band} -body {
+    set poles {1 300 3000}
+    list [sweeps_agree [linear_loop low $poles 12] [linear_loop low $poles 12 full]] \
+        [format %.3g [lindex [probe::window [probe::read_loop [file join $root build tests probe linear.low.windowed loop_lin_coarse.txt]]] 0]]
+} -result {ok 0}
+
+test sweep-band-high {a crossover in the band's last coarse step moves the window down to the band} -body {
+    set poles {1e3 2e9}
+    set windowed [linear_loop high $poles 8e8]
+    list [sweeps_agree $windowed [linear_loop high $poles 8e8 full]] [lindex $windowed 3]
+} -result {ok 41}
+
+test sweep-far-phase {a -180 degree crossing decades above the crossover stretches the window} -body {
+    set poles {1 1e5 1e6}
+    set windowed [linear_loop far $poles 1e3]
+    list [sweeps_agree $windowed [linear_loop far $poles 1e3 full]] [lindex $windowed 3]
+} -result {ok 76}
+
+test sweep-no-crossing {a loop gain below 0 dB over the whole band fails} -body {
+    linear_loop weak {1e3 1e6} "" windowed 0.5
+} -returnCodes error -result {the loop gain crosses 0 dB 0 times}
+
+test sweep-always-above {a loop gain above 0 dB over the whole band fails} -body {
+    linear_loop strong {1e3 1e12} "" windowed 1e8
+} -returnCodes error -result {the loop gain crosses 0 dB 0 times}
+
+test sweep-scheme-unknown {an unknown sweep scheme fails} -body {
+    probe::ac_lines a1 v(a) v(b) dense
+} -returnCodes error -result {no sweep scheme dense}
+
+# coarse points a third of a decade apart from 10 Hz to 1 GHz, with the gain
+# crossing 0 dB after point gain_step and the phase falling to -180 degrees
+# after point phase_step
+proc coarse_points {gain_step phase_step} {
+    set points {}
+    for {set index 0} {$index < 25} {incr index} {
+        set f [expr {10 * 10 ** ($index / 3.0)}]
+        set db [expr {$index <= $gain_step ? 10.0 : -10.0}]
+        set phase [expr {$phase_step ne "" && $index > $phase_step ? -200.0 : -100.0}]
+        lappend points [list $f $db $phase]
+    }
+    return $points
+}
+
+test window-gain-alone {a decade about the crossing step, without a -180 degree crossing} -body {
+    probe::window [coarse_points 10 ""]
+} -result {9 12 0}
+
+test window-phase-order {the window stretches to the phase crossing above or below the gain crossing} -body {
+    list [probe::window [coarse_points 10 15]] [probe::window [coarse_points 10 4]] \
+        [probe::window [coarse_points 10 10]]
+} -result {{9 17 1} {3 12 1} {9 12 1}}
+
+test window-band-ends {a window is moved inside the band at either end} -body {
+    list [probe::window [coarse_points 0 ""]] [probe::window [coarse_points 23 ""]] \
+        [probe::window [coarse_points 0 23]]
+} -result {{0 3 0} {21 24 0} {0 24 1}}
+
+test window-no-crossing {coarse points that never cross 0 dB fail} -body {
+    probe::window [coarse_points 30 ""]
+} -returnCodes error -result {the coarse sweep never crosses 0 dB}
+
+# a fine sweep file of count points from low to high with the given phase
+proc fine_file {name low high count phase} {
+    set path [file join $::root build tests probe fine $name.txt]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    for {set index 0} {$index < $count} {incr index} {
+        set f [expr {$low * ($high / $low) ** ($index / double($count - 1))}]
+        puts $channel [format "%.8e %.8e %.8e %.8e" $f [expr {5.0 - $index}] $f $phase]
+    }
+    close $channel
+    return $path
+}
+
+test window-points-turn {the fine phase is moved by whole turns onto the coarse phase} -body {
+    set coarse [coarse_points 10 ""]
+    set path [fine_file turn [lindex $coarse 9 0] [lindex $coarse 12 0] 16 260.0]
+    format %.1f [lindex [probe::window_points $coarse 9 12 $path] 0 2]
+} -result -100.0
+
+test window-points-count {a fine sweep with a point too few fails} -body {
+    set coarse [coarse_points 10 ""]
+    probe::window_points $coarse 9 12 [fine_file short [lindex $coarse 9 0] [lindex $coarse 12 0] 15 -100.0]
+} -returnCodes error -match glob -result {*short.txt: 15 points, not 16}
+
+test window-points-span {a fine sweep over another decade fails} -body {
+    set coarse [coarse_points 10 ""]
+    probe::window_points $coarse 9 12 [fine_file other [lindex $coarse 10 0] [lindex $coarse 13 0] 16 -100.0]
+} -returnCodes error -match glob -result {*other.txt runs from * Hz to * Hz, not from * Hz to * Hz}
+
+test window-points-missing {a missing fine sweep fails} -body {
+    probe::window_points [coarse_points 10 ""] 9 12 [file join $root build tests probe fine none.txt]
+} -returnCodes error -match glob -result {no loop gain data at *}
 
 cleanupTests

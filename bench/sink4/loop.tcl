@@ -1,4 +1,4 @@
-# tclsh bench/sink4/loop.tcl, run by signoff from the project's root
+# tclsh bench/sink4/loop.tcl ?-sweep full?, run by signoff from the project's root
 source [file join [file dirname [file normalize [info script]]] probe.tcl]
 
 proc fail {message} {
@@ -14,8 +14,14 @@ proc setting {name} {
 }
 
 set load_ohm 100
-set frequencies {10 1e9}
-set per_decade 15
+
+# the full sweep serves study/loop_sweep.tcl as the reference for the windowed one
+set scheme windowed
+if {$argv eq "-sweep full"} {
+    set scheme full
+} elseif {[llength $argv]} {
+    fail "usage: tclsh bench/sink4/loop.tcl ?-sweep full?"
+}
 
 set root [pwd]
 set folder [setting DIR]
@@ -84,8 +90,7 @@ foreach name [dict keys $injections] {
     if {$previous ne ""} {
         puts $deck "alter v.xdut.vprobe_$previous ac = 0"
     }
-    puts $deck [probe::ac_lines $name "v(xdut.[dict get $injections $name])" "v(xdut.probe_$name)" \
-        $frequencies $per_decade]
+    puts $deck [probe::ac_lines $name "v(xdut.[dict get $injections $name])" "v(xdut.probe_$name)" $scheme]
     set previous $name
 }
 puts $deck "echo \"trim_steps_done = \$trim_steps\"
@@ -103,11 +108,13 @@ foreach line [probe::trim_lines $lines] {
 }
 
 set channel_margins {}
+set points 0
 foreach name [dict keys $injections] {
-    if {[catch {probe::loop_margins loop_$name.txt [expr {$per_decade * 8 + 1}]} result]} {
+    if {[catch {probe::sweep_margins $name $scheme} result]} {
         fail "loop $name: $result"
     }
-    lassign $result pm fc gm
+    lassign $result pm fc gm count
+    incr points $count
     puts [format "pm_%s_deg = %.2f" $name $pm]
     puts [format "fc_%s_hz = %.4g" $name $fc]
     puts [format "gm_%s_db = %.2f" $name $gm]
@@ -127,4 +134,4 @@ if {$figure eq "pm_channel_deg"} {
 puts "vout = $vout"
 puts "cload_f = [string map {p e-12 n e-9} $cload]"
 puts "runs = 1"
-puts "points = [expr {[llength $loops] / 3 * ($per_decade * 8 + 1)}]"
+puts "points = $points"

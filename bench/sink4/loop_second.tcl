@@ -10,8 +10,6 @@ namespace eval second {
     variable vout 1.0
     variable cload 10p
     variable load_ohm 100
-    variable frequencies {10 1e9}
-    variable per_decade 15
 }
 
 source [file join $second::root bench sink4 probe.tcl]
@@ -45,19 +43,17 @@ proc second::break_channel {devices schematic} {
 # The cascode break needs xa1's non-inverting input on XR, so the hold is
 # shorted for its run (1 fH, 1e-24 F) and restored for the input break.
 proc second::control {gate drain reference} {
-    variable frequencies
-    variable per_decade
     set inductor l.xdut.lhold_a1_inp
     set capacitor c.xdut.chold_a1_inp
     join [list \
         "alter $inductor = 1e-15" \
         "alter $capacitor = 1e-24" \
-        [probe::ac_lines a1 "v(xdut.$gate)" "v(xdut.probe_a1)" $frequencies $per_decade] \
+        [probe::ac_lines a1 "v(xdut.$gate)" "v(xdut.probe_a1)"] \
         "alter v.xdut.vprobe_a1 ac = 0" \
         "alter $inductor = $probe::hold_henry" \
         "alter $capacitor = $probe::hold_farad" \
         [probe::ac_lines a1_inm "(v(xdut.$drain) - v(xdut.$reference))" \
-            "(v(xdut.probe_a1_inm) - v(xdut.hold_a1_inp))" $frequencies $per_decade]] \n
+            "(v(xdut.probe_a1_inm) - v(xdut.hold_a1_inp))"]] \n
 }
 
 # both readings of one point in its own folder: {vref cascode input}, each
@@ -68,7 +64,6 @@ proc second::measure {point devices ports pieces guesses} {
     variable vout
     variable cload
     variable load_ohm
-    variable per_decade
     lassign $point process temp vdd
     set folder [file join $runs ${process}_${temp}_$vdd]
     file delete -force $folder
@@ -104,10 +99,10 @@ set num_threads=1
         }
         set readings [list $vref]
         foreach {name what} {a1 "cascode break" a1_inm "input break"} {
-            if {[catch {probe::loop_margins loop_$name.txt [expr {$per_decade * 8 + 1}]} result]} {
+            if {[catch {probe::sweep_margins $name} result]} {
                 error "$what: $result"
             }
-            lappend readings $result
+            lappend readings [lrange $result 0 2]
         }
         set readings
     } result]

@@ -1,6 +1,9 @@
 namespace eval probe {
     variable hold_henry 1e6
     variable hold_farad 1
+    variable band {10 1e9}
+    variable coarse_per_decade 3
+    variable fine_per_decade 15
 }
 
 proc probe::slurp {path what} {
@@ -327,14 +330,82 @@ proc probe::bench_deck {title header guesses ports devices vout cload load_ohm} 
     join $lines \n
 }
 
-# control lines of one loop's AC run, its injection switched on
-proc probe::ac_lines {name returned forward frequencies per_decade} {
-    join [list "alter v.xdut.vprobe_$name ac = 1" \
-        "ac dec $per_decade [join $frequencies]" \
-        "let gain = -$returned / $forward" \
+# control lines of one loop's AC runs, its injection switched on. The full
+# scheme sweeps the band at the fine density. The windowed scheme sweeps it
+# coarsely, then once more at the fine density over a decade about the first
+# 0 dB crossing, stretched to a decade about the first fall to -180 degrees
+# where there is one, so that both margins are read from points of the full
+# sweep's grid. Every AC analysis solves its own operating point, worth about
+# 26 points of the extracted sink, so one fine sweep serves both margins.
+# ngspice rounds the fine sweep's ends to six digits and drops a point when
+# the span rounds short, so the end is passed 0.01 % high.
+proc probe::ac_lines {name returned forward {scheme windowed}} {
+    variable band
+    variable coarse_per_decade
+    variable fine_per_decade
+    set lines [list "alter v.xdut.vprobe_$name ac = 1"]
+    if {$scheme eq "full"} {
+        lappend lines "ac dec $fine_per_decade [join $band]" {*}[gain_lines $returned $forward] \
+            "wrdata loop_$name.txt gain_db gain_phase"
+        return [join $lines \n]
+    }
+    if {$scheme ne "windowed"} {
+        error "no sweep scheme $scheme"
+    }
+    set offset [expr {($coarse_per_decade - 1) / 2}]
+    lappend lines "ac dec $coarse_per_decade [join $band]" {*}[gain_lines $returned $forward] \
+        "wrdata loop_${name}_coarse.txt gain_db gain_phase" \
+        "set window_plot = \$curplot" \
+        "setplot new" \
+        "let window_count = length({\$window_plot}.gain_db)" \
+        "let window_steps = vector(window_count - 1)" \
+        "let window_side = {\$window_plot}.gain_db ge 0" \
+        "let window_changed = window_side\[0,window_count - 2\] ne window_side\[1,window_count - 1\]" \
+        "let window_gain = vecmin(window_steps + 1e9 * (1 - window_changed))" \
+        "let window_side = {\$window_plot}.gain_phase gt -180" \
+        "let window_changed = window_side\[0,window_count - 2\] * (1 - window_side\[1,window_count - 1\])" \
+        "let window_phase = vecmin(window_steps + 1e9 * (1 - window_changed))" \
+        "set window_low = 0" \
+        "if window_gain < 1e9" \
+        "  let window_first = window_gain - $offset" \
+        "  let window_last = window_first + $coarse_per_decade" \
+        "  if window_phase < 1e9" \
+        "    if window_phase - $offset < window_first" \
+        "      let window_first = window_phase - $offset" \
+        "    end" \
+        "    if window_phase - $offset + $coarse_per_decade > window_last" \
+        "      let window_last = window_phase - $offset + $coarse_per_decade" \
+        "    end" \
+        "  end" \
+        "  if window_first < 0" \
+        "    let window_last = window_last - window_first" \
+        "    let window_first = 0" \
+        "  end" \
+        "  if window_last > window_count - 1" \
+        "    let window_first = window_first - (window_last - window_count + 1)" \
+        "    let window_last = window_count - 1" \
+        "  end" \
+        "  if window_first < 0" \
+        "    let window_first = 0" \
+        "  end" \
+        "  let window_low = real({\$window_plot}.frequency\[window_first\])" \
+        "  let window_high = 1.0001 * real({\$window_plot}.frequency\[window_last\])" \
+        "  set window_low = \"\$&window_low\"" \
+        "  set window_high = \"\$&window_high\"" \
+        "end" \
+        "setplot \$window_plot" \
+        "if \$window_low > 0" \
+        "  ac dec $fine_per_decade \$window_low \$window_high" \
+        {*}[lmap line [gain_lines $returned $forward] {string cat "  " $line}] \
+        "  wrdata loop_${name}_fine.txt gain_db gain_phase" \
+        "end"
+    join $lines \n
+}
+
+proc probe::gain_lines {returned forward} {
+    list "let gain = -$returned / $forward" \
         "let gain_db = db(gain)" \
-        "let gain_phase = 180 / pi * cph(gain)" \
-        "wrdata loop_$name.txt gain_db gain_phase"] \n
+        "let gain_phase = 180 / pi * cph(gain)"
 }
 
 # runs ngspice on deck in the current folder and returns the lines of its
@@ -365,12 +436,126 @@ proc probe::loop_margins {path count} {
     margins $points
 }
 
+# points a sweep of per_decade a decade holds from low to high
+proc probe::sweep_count {low high per_decade} {
+    expr {round($per_decade * log10(double($high) / $low)) + 1}
+}
+
+# {pm fc gm points} of loop NAME's data in the current folder, as
+# probe::ac_lines wrote it in its scheme
+proc probe::sweep_margins {name {scheme windowed}} {
+    variable band
+    variable coarse_per_decade
+    variable fine_per_decade
+    if {$scheme eq "full"} {
+        set count [sweep_count {*}$band $fine_per_decade]
+        return [list {*}[loop_margins loop_$name.txt $count] $count]
+    }
+    set coarse [read_loop loop_${name}_coarse.txt]
+    set count [sweep_count {*}$band $coarse_per_decade]
+    if {[llength $coarse] != $count} {
+        error "coarse sweep: [llength $coarse] points, not $count"
+    }
+    lassign [margins $coarse] - - coarse_gm
+    lassign [window $coarse] first last phase_found
+    set fine [window_points $coarse $first $last loop_${name}_fine.txt]
+    lassign [crossings $fine] fc phase
+    if {$phase_found} {
+        set gm [below $fine]
+        if {$gm eq ""} {
+            error "the fine sweep about the coarse sweep's -180 degree crossing never reaches -180 degrees"
+        }
+    } else {
+        set gm $coarse_gm
+    }
+    list [expr {180 + $phase}] $fc $gm [expr {$count + [llength $fine]}]
+}
+
+# The coarse indices {first last phase_found} that the fine sweep spans: a
+# decade about the first step where the gain crosses 0 dB, stretched to a
+# decade about the first step where the phase falls to -180 degrees if there
+# is one, and moved inside the band. This is the rule of probe::ac_lines.
+proc probe::window {points} {
+    variable coarse_per_decade
+    set offset [expr {($coarse_per_decade - 1) / 2}]
+    set gain_step ""
+    set phase_step ""
+    set index 0
+    foreach previous [lrange $points 0 end-1] next [lrange $points 1 end] {
+        lassign $previous - g0 p0
+        lassign $next - g1 p1
+        if {$gain_step eq "" && ($g0 >= 0) != ($g1 >= 0)} {
+            set gain_step $index
+        }
+        if {$phase_step eq "" && $p0 > -180 && $p1 <= -180} {
+            set phase_step $index
+        }
+        incr index
+    }
+    if {$gain_step eq ""} {
+        error "the coarse sweep never crosses 0 dB"
+    }
+    set first [expr {$gain_step - $offset}]
+    set last [expr {$first + $coarse_per_decade}]
+    if {$phase_step ne ""} {
+        set first [expr {min($first, $phase_step - $offset)}]
+        set last [expr {max($last, $phase_step - $offset + $coarse_per_decade)}]
+    }
+    if {$first < 0} {
+        set last [expr {$last - $first}]
+        set first 0
+    }
+    set end [expr {[llength $points] - 1}]
+    if {$last > $end} {
+        set first [expr {max($first - ($last - $end), 0)}]
+        set last $end
+    }
+    list $first $last [expr {$phase_step ne ""}]
+}
+
+# The fine sweep's points, which must run from coarse point first to coarse
+# point last at the fine density, with their phase shifted by whole turns
+# onto the coarse sweep's continuous phase at the first point.
+proc probe::window_points {coarse first last path} {
+    variable coarse_per_decade
+    variable fine_per_decade
+    set points [read_loop $path]
+    set count [expr {($last - $first) * $fine_per_decade / $coarse_per_decade + 1}]
+    if {[llength $points] != $count} {
+        error "$path: [llength $points] points, not $count"
+    }
+    set low [lindex $coarse $first 0]
+    set high [lindex $coarse $last 0]
+    if {abs([lindex $points 0 0] / $low - 1) > 1e-3 || abs([lindex $points end 0] / $high - 1) > 1e-3} {
+        error "$path runs from [lindex $points 0 0] Hz to [lindex $points end 0] Hz, not from $low Hz to $high Hz"
+    }
+    set turns [expr {round(([lindex $coarse $first 2] - [lindex $points 0 2]) / 360.0)}]
+    lmap point $points {
+        lassign $point f db phase
+        list $f $db [expr {$phase + 360 * $turns}]
+    }
+}
+
 # margins
 
 # frequency, gain in dB and continuous phase in degrees of a loop gain, in
 # rising frequency; returns {pm fc gm} with gm the attenuation in dB where
 # the phase reaches -180 degrees, or at the last point if it never does
 proc probe::margins {points} {
+    check_points $points
+    set first_phase [lindex $points 0 2]
+    if {abs($first_phase) > 90} {
+        error "the loop gain starts at [format %.1f $first_phase] degrees, so the feedback is positive"
+    }
+    lassign [crossings $points] fc phase
+    set gm [below $points]
+    if {$gm eq ""} {
+        set gm [expr {-[lindex $points end 1]}]
+    }
+    return [list [expr {180 + $phase}] $fc $gm]
+}
+
+proc probe::check_points {points} {
     if {[llength $points] < 2} {
         error "the loop gain has [llength $points] points"
     }
@@ -384,12 +569,12 @@ proc probe::margins {points} {
             }
         }
     }
-    set first_phase [lindex $points 0 2]
-    if {abs($first_phase) > 90} {
-        error "the loop gain starts at [format %.1f $first_phase] degrees, so the feedback is positive"
-    }
+}
+
+# {fc phase} of the one 0 dB crossing, interpolated in log frequency
+proc probe::crossings {points} {
+    check_points $points
     set crossings {}
-    set below {}
     foreach previous [lrange $points 0 end-1] next [lrange $points 1 end] {
         lassign $previous f0 g0 p0
         lassign $next f1 g1 p1
@@ -398,19 +583,25 @@ proc probe::margins {points} {
             set f [expr {exp(log($f0) + $share * (log($f1) - log($f0)))}]
             lappend crossings [list $f [expr {$p0 + $share * ($p1 - $p0)}]]
         }
-        if {$below eq "" && $p0 > -180 && $p1 <= -180} {
-            set share [expr {($p0 + 180.0) / ($p0 - $p1)}]
-            set below [expr {-($g0 + $share * ($g1 - $g0))}]
-        }
     }
     if {[llength $crossings] != 1} {
         error "the loop gain crosses 0 dB [llength $crossings] times"
     }
-    lassign [lindex $crossings 0] fc phase
-    if {$below eq ""} {
-        set below [expr {-[lindex $points end 1]}]
+    lindex $crossings 0
+}
+
+# the attenuation in dB where the phase first falls to -180 degrees, or ""
+proc probe::below {points} {
+    check_points $points
+    foreach previous [lrange $points 0 end-1] next [lrange $points 1 end] {
+        lassign $previous f0 g0 p0
+        lassign $next f1 g1 p1
+        if {$p0 > -180 && $p1 <= -180} {
+            set share [expr {($p0 + 180.0) / ($p0 - $p1)}]
+            return [expr {-($g0 + $share * ($g1 - $g0))}]
+        }
     }
-    return [list [expr {180 + $phase}] $fc $below]
+    return ""
 }
 
 # the least of the margins given as name value pairs, and its name
