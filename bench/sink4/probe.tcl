@@ -407,7 +407,7 @@ proc probe::gain_lines {returned forward} {
 }
 
 # runs ngspice on deck in the current folder and returns the lines of its
-# log; a failed run or an error after the trim's repeat fails
+# log; a failed run or any error in the log fails
 proc probe::run {deck log {variables {}}} {
     if {[catch {exec env {*}$variables ngspice -b $deck > $log 2>@1} message]} {
         error "ngspice failed ($message), see [file normalize $log]"
