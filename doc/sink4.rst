@@ -400,12 +400,15 @@ within one coarse step outside the fine sweep would go unseen. ``tclsh bench/sin
 -sweep full`` runs the full sweep instead.
 
 ``tclsh study/loop_sweep.tcl`` runs both on the netlist and headers of a sign-off run. On
-the clean-clone run of commit e135acf, at tt, 27 C, 3.3 V (vout 1 V, 10 pF) and at ff,
+``signoff run signoff/sink4.toml`` in a clean clone of commit e135acf, at tt, 27 C, 3.3 V (vout 1 V, 10 pF) and at ff,
 -40 C, 2.7 V (vout 3.3 V, 10 pF), where pm_channel is least, every channel and reference
 margin and gain margin agreed with the full sweep to the 0.01 that the bench prints
-(study/results/loop_sweep.txt). A channel run took 6.6 s and 6.8 s of CPU time against
-7.6 s and 7.5 s with the full sweep, and a reference run 2.9 s and 3.2 s against 3.2 s and
-3.1 s, because each run also parses the netlist (about 1.5 s) and trims VREF. The same
+(study/results/loop_sweep.txt, run at commit 439a580). A channel run took 6.2 s and
+6.6 s of CPU time against 6.6 s and 7.2 s with the full sweep. Repeated by hand on the
+same decks, its ngspice took 3.8 to 4.9 s against 5.0 to 5.6 s, of which the AC analyses
+took 1.5 to 1.6 s against 2.8 to 3.4 s. The rest is the netlist's parsing (about 1.5 s),
+the trim and the Tcl that writes the deck (0.4 s). A reference run, with one loop, took
+2.5 to 2.9 s either way. The same
 comparison is held in tests/probe.test on the extracted two-stage fixture and on linear
 loops with the crossover at 1 MHz, in the band's first and last coarse step and three
 decades below the -180 degree crossing, each within 0.2 degrees and 0.2 dB. Loops that
