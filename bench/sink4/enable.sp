@@ -1,9 +1,9 @@
 sink4 enable: EN stepped high with VDD up, then VDD ramped from 0 V with EN tied to VDD
 
 * KLU runs the extracted sink about four times faster.
-.option klu
+.option klu reltol=1e-4
 
-.param vref_trim=1.2 vdd_start={vdd} vdd_end=1n en_start=20u en_end=20.01u
+.param vref_trim=1.2 vdd_start={vdd} vdd_end=1n en_start=20u en_end=20.01u en_low=0
 vdd vdd 0 dc {vdd} pwl(0 {vdd_start} {vdd_end} {vdd})
 vref vref 0 dc {vref_trim}
 ven en 0 dc {vdd} pwl(0 0 {en_start} 0 {en_end} {vdd})
@@ -13,6 +13,12 @@ vo3 o3 0 1
 vo4 o4 0 1
 xdut vdd 0 vref en o1 o2 o3 o4 sink4
 
+* guesses for EN high, or for EN low at the start of the EN step
+.if (en_low == 1)
+.include $ROOT/bench/sink4/state_en_low.inc
+.else
+.include $ROOT/bench/sink4/state.inc
+.endif
 .include $ROOT/bench/sink4/trim.inc
 
 .control
@@ -24,6 +30,8 @@ set worst_final = 0
 set total = $trim_steps
 
 * EN rises at 20 us; settled from the last time any channel is outside 1 %
+alterparam en_low = 1
+reset
 tran 10n 60u 0 20n
 let settle = 0
 let final = 0
@@ -51,6 +59,7 @@ set total = "$&count"
 
 * VDD from 0 V in 10 us and in 1 ms, EN following it, every node from 0 V
 foreach ramp 10u 1m
+  alterparam en_low = 0
   alterparam vdd_start = 0
   alterparam vdd_end = $ramp
   alterparam en_start = 1p
