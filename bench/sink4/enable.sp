@@ -33,6 +33,12 @@ set total = $trim_steps
 alterparam en_low = 1
 reset
 tran 10n 60u 0 20n
+let steps = 0
+let steps = length(time)
+if steps = 0
+  echo "enable: the transient of the EN step failed"
+  quit 1
+end
 let settle = 0
 let final = 0
 foreach output vo1 vo2 vo3 vo4
@@ -68,6 +74,12 @@ foreach ramp 10u 1m
   let window = $ramp + 100u
   let largest_step = window / 4000
   tran $&largest_step $&window 0 $&largest_step uic
+  let steps = 0
+  let steps = length(time)
+  if steps = 0
+    echo "enable: the transient of the $ramp ramp failed"
+    quit 1
+  end
   let final = 0
   foreach output vo1 vo2 vo3 vo4
     let error = abs({$output}#branch / {$trimmed}.{$output}#branch - 1)
