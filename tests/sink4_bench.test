@@ -193,6 +193,17 @@ test enable-dead {a channel that never arrives reads its whole current as the fi
     figures enable sink4_dead {en_step_final_pct ramp_final_pct final_error_pct}
 } -result {99.9960 {99.9895 99.9400} 99.9960}
 
+test enable-figures {every figure of the EN step and of both ramps is printed, once a step} -body {
+    set log [sink4_bench enable enable.sink4_slow.figures [list [sink4_case sink4_slow]]]
+    lmap name {settle_us en_step_final_pct ramp_final_pct final_error_pct runs points} {
+        llength [printed $log $name]
+    }
+} -result {1 1 2 1 1 1}
+
+test enable-low-fails {a sink with no operating point while EN is low stops the run at the EN step} -body {
+    figures enable sink4_en_low_fails {final_error_pct}
+} -returnCodes error -match glob -result {ngspice failed:*enable: the transient of the EN step failed*}
+
 # broken inputs
 test bench-misnamed {a netlist with no sink4 stops the bench} -body {
     figures compliance sink4_misnamed {error_pct}
