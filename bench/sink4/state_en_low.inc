@@ -8,10 +8,13 @@
 * VSS so are the array and the cascodes. The amplifier tails, their mirror nets
 * and the array's drains then carry only femtoamperes, and Newton steps on the
 * extracted sink at 27 C and at -40 C wander in them from any guess. They are
-* held at VSS for the operating point and released when the transient starts.
-.ic v(xdut.xar.tail)=0 v(xdut.xar.a)=0 v(xdut.xar.b)=0 v(xdut.xar.zero)=0
-+ v(xdut.xa1.tail)=0 v(xdut.xa1.a)=0 v(xdut.xa1.b)=0
-+ v(xdut.xa2.tail)=0 v(xdut.xa2.a)=0 v(xdut.xa2.b)=0
-+ v(xdut.xa3.tail)=0 v(xdut.xa3.a)=0 v(xdut.xa3.b)=0
-+ v(xdut.xa4.tail)=0 v(xdut.xa4.a)=0 v(xdut.xa4.b)=0
-+ v(xdut.d1)=0 v(xdut.d2)=0 v(xdut.d3)=0 v(xdut.d4)=0
+* held for the operating point near the levels that gmin stepping finds for
+* them on the schematic at tt, and released when the transient starts. Held at
+* VSS instead, they stay there through the 20 us before EN rises, and the
+* schematic then settles 0.14 us sooner than from its EN-low operating point.
+.ic v(xdut.xar.tail)=1.1 v(xdut.xar.a)=0.08 v(xdut.xar.b)=0.005 v(xdut.xar.zero)=0.005
++ v(xdut.xa1.tail)=1 v(xdut.xa1.a)=0.08 v(xdut.xa1.b)=0.005
++ v(xdut.xa2.tail)=1 v(xdut.xa2.a)=0.08 v(xdut.xa2.b)=0.005
++ v(xdut.xa3.tail)=1 v(xdut.xa3.a)=0.08 v(xdut.xa3.b)=0.005
++ v(xdut.xa4.tail)=1 v(xdut.xa4.a)=0.08 v(xdut.xa4.b)=0.005
++ v(xdut.d1)=0.015 v(xdut.d2)=0.015 v(xdut.d3)=0.015 v(xdut.d4)=0.015
