@@ -3,7 +3,7 @@ sink4 enable: EN stepped high with VDD up, then VDD ramped from 0 V with EN tied
 * KLU runs the extracted sink about four times faster.
 .option klu reltol=1e-4
 
-.param vref_trim=1.2 vdd_start={vdd} vdd_end=1n en_start=20u en_end=20.01u en_low=0
+.param vref_trim=1.2 vdd_start={vdd} vdd_end=1n en_start=20u en_end=20.01u guesses=1
 vdd vdd 0 dc {vdd} pwl(0 {vdd_start} {vdd_end} {vdd})
 vref vref 0 dc {vref_trim}
 ven en 0 dc {vdd} pwl(0 0 {en_start} 0 {en_end} {vdd})
@@ -13,11 +13,11 @@ vo3 o3 0 1
 vo4 o4 0 1
 xdut vdd 0 vref en o1 o2 o3 o4 sink4
 
-* guesses for EN high, or for EN low at the start of the EN step
-.if (en_low == 1)
-.include $ROOT/bench/sink4/state_en_low.inc
-.else
+* starting guesses: 1 for EN high, 2 for EN low, 0 for none
+.if (guesses == 1)
 .include $ROOT/bench/sink4/state.inc
+.elseif (guesses == 2)
+.include $ROOT/bench/sink4/state_en_low.inc
 .endif
 .include $ROOT/bench/sink4/trim.inc
 
@@ -30,7 +30,7 @@ set worst_final = 0
 set total = $trim_steps
 
 * EN rises at 20 us; settled from the last time any channel is outside 1 %
-alterparam en_low = 1
+alterparam guesses = 2
 reset
 tran 10n 60u 0 20n
 let steps = 0
@@ -64,8 +64,10 @@ let count = $total + length(time)
 set total = "$&count"
 
 * VDD from 0 V in 10 us and in 1 ms, EN following it, every node from 0 V
+* With uic ngspice starts a node from its .nodeset value, so the ramps run
+* without guesses.
 foreach ramp 10u 1m
-  alterparam en_low = 0
+  alterparam guesses = 0
   alterparam vdd_start = 0
   alterparam vdd_end = $ramp
   alterparam en_start = 1p
