@@ -204,6 +204,12 @@ test enable-low-fails {a sink with no operating point while EN is low stops the 
     figures enable sink4_en_low_fails {final_error_pct}
 } -returnCodes error -match glob -result {ngspice failed:*enable: the transient of the EN step failed*}
 
+# pbias sits at 15/16 of VDD on the net chain, and 1 uF keeps it at 0 V through
+# a ramp, so the ramps end 0.003 * 3.09375 / (1 + 0.003 * 3.09375) = 0.9196 % low
+test enable-ramps-from-zero {the ramps start pbias from 0 V, not from a starting guess} -body {
+    figures enable sink4_held {ramp_final_pct}
+} -result {{0.9196 0.9196}}
+
 # broken inputs
 test bench-misnamed {a netlist with no sink4 stops the bench} -body {
     figures compliance sink4_misnamed {error_pct}
