@@ -10,8 +10,8 @@
 * extracted sink at 27 C and at -40 C wander in them from any guess. They are
 * held for the operating point near the levels that gmin stepping finds for
 * them on the schematic at tt, and released when the transient starts. Held at
-* VSS instead, they stay there through the 20 us before EN rises, and the
-* schematic then settles 0.14 us sooner than from its EN-low operating point.
+* VSS instead, they stay there through the 20 us before EN rises, and the EN
+* step then settles sooner than from the EN-low operating point.
 .ic v(xdut.xar.tail)=1.1 v(xdut.xar.a)=0.08 v(xdut.xar.b)=0.005 v(xdut.xar.zero)=0.005
 + v(xdut.xa1.tail)=1 v(xdut.xa1.a)=0.08 v(xdut.xa1.b)=0.005
 + v(xdut.xa2.tail)=1 v(xdut.xa2.a)=0.08 v(xdut.xa2.b)=0.005
