@@ -174,11 +174,11 @@ is low:
   off and the outputs carry only leakage;
 - the divider alone keeps drawing from VREF (0.78 uA at 1.2 V).
 
-Note that a DC operating point with EN low does not converge by Newton iteration at
--40 C: most nodes are then held only by off devices, and ngspice falls back to its
-transient operating point, whose pin currents are not a DC result. The enable bench
-therefore starts each EN step from that state and holds EN low for 20 us before it rises,
-and no row reads a DC operating point with EN low.
+Note that with EN low the amplifier tails, their mirror nodes and the array's drains are
+held only by off devices, so a DC operating point with EN low does not converge by Newton
+iteration on the extracted sink at 27 C and at -40 C. The enable bench therefore holds
+those nets for the operating point that starts its EN step (see Testbenches) and holds EN
+low for 20 us before it rises, and no row reads a DC operating point with EN low.
 
 Testbenches
 -----------
@@ -473,6 +473,63 @@ end of the EN step and of both ramps, so a channel that never arrives, as a dead
 would leave it, fails the project's row power_up. Each transient's time step is held to a
 count (at most 1/3000 of the EN step's window and 1/4000 of a ramp's).
 
+The enable bench trims with the guesses of ``bench/sink4/state.inc`` and sets reltol=1e-4,
+as the DC benches do. Its EN step starts from an operating point with EN low, which takes
+the guesses of ``bench/sink4/state_en_low.inc`` instead: pbias and ENB at VDD, the bias
+core, kick, VG and G1 to G4 at VSS, XR at 1.2 V and VDREF at 0.2 V. With EN low the
+amplifier tails, the mirror nodes a and b, AR's zero and D1 to D4 carry only
+femtoamperes. From every guess tried, Newton steps on the extracted sink kept moving in
+these nets at 27 C and at -40 C until gmin stepping, source stepping and at last ngspice's
+transient operating point took over, and that fallback left D1 to D4 near 1.4 V at tt. The
+include therefore holds these nets with .ic for the operating point, and the transient
+releases them. They are held near the levels that gmin stepping finds for them on the
+schematic at tt:
+
+=================== =======
+Net                 Held at
+=================== =======
+channel tails       1.0 V
+AR's tail           1.1 V
+mirror node a       80 mV
+node b, AR's zero   5 mV
+D1 to D4            15 mV
+=================== =======
+
+Held at VSS instead, these nets stay near VSS until EN rises, and the schematic then
+settled 0.14 us sooner than from its EN-low operating point (ngspice by hand on the EN
+step at tt).
+
+The deck includes state.inc, state_en_low.inc or neither under ``.if`` on its parameter
+guesses (1, 2 or 0), which the control block changes with alterparam before each reset.
+The ramps take neither, because under uic ngspice starts a node from its .nodeset value,
+and the ramps start every node from 0 V. tests/sink4_bench.test holds this on a stand-in
+whose pbias keeps its starting level through a ramp. A transient that fails stops the run.
+
+``signoff sim signoff/sink4.toml enable --corner tt`` (and ``--corner ss``,
+``--corner ff``) at commit 633b130 converged every operating point of each run by Newton
+steps alone, the trim's and the EN step's, with no gmin stepping, source stepping or
+transient operating point in the logs. The same held with ``--schematic`` at tt and with
+``--corner ff --at temp=-40 --at vdd=3.6`` and ``--corner ss --at temp=125 --at vdd=2.7``,
+points at which no row runs the bench. With the deck of commit e135acf, every trim
+operating point took gmin stepping, and the EN step started from the transient
+fallback at tt, ss and ff, -40 C, 3.6 V and from gmin stepping at ff, ss, 125 C, 2.7 V
+and on the schematic. The CPU time is that of ngspice alone on each run's deck, one
+thread:
+
+====== ===================== ===================== ===================== ==============
+Corner settle_us             final_error_pct       points                CPU time
+       (before / after)      (before / after)      (before / after)      (before / after)
+====== ===================== ===================== ===================== ==============
+tt     1.724 / 1.691 us      0.0282 / 0.00053 %    11148 / 11375         83 / 76 s
+ss     1.960 / 1.763 us      0.0271 / 0.00031 %    11150 / 11416         84 / 74 s
+ff     1.664 / 1.702 us      0.0019 / 0.00009 %    11140 / 11292         75 / 83 s
+====== ===================== ===================== ===================== ==============
+
+At ff, where the EN step's operating point needed only gmin stepping before, the run now
+takes 8 s more at reltol 1e-4. At tt and ss the transient fallback is
+no longer taken, and the run takes 7 s and 10 s less. final_error_pct falls because the
+trim and the transients now stop within reltol 1e-4, and it stays far below the row's 1 %.
+
 Besides the specification's rows, signoff/sink4.toml holds five rows of the project's own:
 reference_ratio (mc.ratio_error_pct, 3 sigma about the mean within plus and minus 1 % over
 40 samples, from the second review's case 1), reference_ratio_low and reference_ratio_high
@@ -620,8 +677,9 @@ goal, and the reference loop 80.3 degrees. Both are least at ff, -40 C, where th
 amplifiers' bandwidth and the reference loop factor are highest. The sink settles 1.00 us
 (ss) to 1.32 us (ff, 125 C) after EN rises, and after both VDD ramps every channel ends
 within 0.00001 % of its trimmed current, so neither the bias nor the loops have a dead
-state at these corners. The EN-low state that each EN step starts from is ngspice's
-transient operating point (see Bias and enable), which signoff notes for the enable bench.
+state at these corners. In these runs the EN-low state that each EN step started from was
+ngspice's transient operating point, which signoff noted for the enable bench (see
+Testbenches for the bench as it is now).
 
 The compensation attempts above were made with the earlier netlist, whose channel
 amplifiers ran 10 uA in their second stage and whose bias, start-up and switches were
