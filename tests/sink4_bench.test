@@ -183,6 +183,41 @@ test enable-dead {a channel that never arrives reads its whole current as the fi
     figures enable sink4_dead {en_step_final_pct ramp_final_pct final_error_pct}
 } -result {99.9960 {99.9895 99.9400} 99.9960}
 
+# a jump of 10.2 % on one channel and 9.8 % on another, in either order,
+# reads the larger, just past the enable_overshoot row's 10 %
+test enable-overshoot {the largest jump over the trimmed current of any channel is read} -body {
+    list [figures enable sink4_overshoot {overshoot_pct}] [figures enable sink4_overshoot_reversed {overshoot_pct}] \
+        [passes [figures enable sink4_overshoot {overshoot_pct}] 10]
+} -result {10.2000 10.2000 0}
+
+test enable-overshoot-none {channels that only rise to their trimmed current read no overshoot} -body {
+    figures enable sink4_slow {overshoot_pct}
+} -result 0.0000
+
+# After the 10 us ramp a 1 us lag leaves 10 % and settles within 1 % in
+# ln(10) = 2.30 us, a 1.8 us lag leaves 18 % and takes 1.8 ln(18) = 5.20 us,
+# just past the power_up_settle row's 5 us. The 1 ms ramp leaves less than
+# 1 % and reads 0.
+test enable-ramp-settle {a 1 us lag settles 2.3 us after the 10 us ramp and at once after the 1 ms ramp} -body {
+    lassign [figures enable sink4_slow {ramp_settle_us power_up_settle_us}] ramps worst
+    list [expr {abs([lindex $ramps 0] - 2.303) < 0.03}] [lindex $ramps 1] [expr {$worst == [lindex $ramps 0]}]
+} -result {1 0.0000 1}
+
+test enable-ramp-settle-worst {the slowest channel sets the figure whichever channel it is} -body {
+    set worst [lmap case {sink4_ramp_slow sink4_ramp_slow_reversed} {figures enable $case {power_up_settle_us}}]
+    list [expr {abs([lindex $worst 0] - 5.203) < 0.03}] [expr {[lindex $worst 0] == [lindex $worst 1]}] \
+        [passes [lindex $worst 0] 5]
+} -result {1 1 0}
+
+test enable-ramp-dead {a channel that never arrives reads the whole window after the ramp} -body {
+    figures enable sink4_dead {ramp_settle_us power_up_settle_us}
+} -result {{100.0000 100.0000} 100.0000}
+
+# the stand-in holds kick at 13/16 and core at 14/16 of VDD
+test enable-peaks {the kick and core peaks of the EN step and of each ramp are read from their nets} -body {
+    figures enable sink4_slow {en_kick_peak_v en_core_peak_v ramp_kick_peak_v ramp_core_peak_v}
+} -result {2.6812 2.8875 {2.6812 2.6812} {2.8875 2.8875}}
+
 # broken inputs
 test bench-misnamed {a netlist with no sink4 stops the bench} -body {
     figures compliance sink4_misnamed {error_pct}

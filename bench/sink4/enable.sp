@@ -21,14 +21,17 @@ option noinit
 alterparam vref_trim = $trim_vref
 set trimmed = $trim_plot
 set worst_final = 0
+set worst_settle = 0
 set total = $trim_steps
 
 * EN rises at 20 us; settled from the last time any channel is outside 1 %
 tran 10n 60u 0 20n
 let settle = 0
 let final = 0
+let peak = 0
 foreach output vo1 vo2 vo3 vo4
-  let error = abs({$output}#branch / {$trimmed}.{$output}#branch - 1)
+  let ratio = {$output}#branch / {$trimmed}.{$output}#branch
+  let error = abs(ratio - 1)
   let outside = (error gt 0.01) * vector(length(error))
   let last = vecmax(outside)
   let leaves = time[last] - 20u
@@ -38,9 +41,19 @@ foreach output vo1 vo2 vo3 vo4
   if error[length(error) - 1] > final
     let final = error[length(error) - 1]
   end
+  if vecmax(ratio) - 1 > peak
+    let peak = vecmax(ratio) - 1
+  end
 end
 let settle_us = 1e6 * settle
 echo "settle_us = $&settle_us"
+* a channel that never rises above its trimmed current reads 0
+let overshoot_pct = 100 * peak
+echo "overshoot_pct = $&overshoot_pct"
+let kick_peak = vecmax(v(xdut.kick))
+let core_peak = vecmax(v(xdut.core))
+echo "en_kick_peak_v = $&kick_peak"
+echo "en_core_peak_v = $&core_peak"
 let final_pct = 100 * final
 echo "en_step_final_pct = $&final_pct"
 if final_pct > $worst_final
@@ -60,10 +73,17 @@ foreach ramp 10u 1m
   let largest_step = window / 4000
   tran $&largest_step $&window 0 $&largest_step uic
   let final = 0
+  let settle = 0
   foreach output vo1 vo2 vo3 vo4
     let error = abs({$output}#branch / {$trimmed}.{$output}#branch - 1)
     if error[length(error) - 1] > final
       let final = error[length(error) - 1]
+    end
+    let outside = (error gt 0.01) * vector(length(error))
+    let last = vecmax(outside)
+    let leaves = time[last] - $ramp
+    if leaves > settle
+      let settle = leaves
     end
   end
   let final_pct = 100 * final
@@ -73,11 +93,22 @@ foreach ramp 10u 1m
   if final_pct > $worst_final
     set worst_final = "$&final_pct"
   end
+  * a channel already within 1 % when the ramp ends reads 0
+  let settle_us = 1e6 * settle
+  echo "ramp_settle_us = $&settle_us"
+  let kick_peak = vecmax(v(xdut.kick))
+  let core_peak = vecmax(v(xdut.core))
+  echo "ramp_kick_peak_v = $&kick_peak"
+  echo "ramp_core_peak_v = $&core_peak"
+  if settle_us > $worst_settle
+    set worst_settle = "$&settle_us"
+  end
   let count = $total + length(time)
   set total = "$&count"
 end
 
 echo "final_error_pct = $worst_final"
+echo "power_up_settle_us = $worst_settle"
 echo "runs = 1"
 echo "points = $total"
 .endc
