@@ -219,10 +219,12 @@ loop        each loop broken by a voltage injection at   pm_channel_deg (least o
             a gate, a coarse AC sweep a loop, 10 Hz to   or pm_reference_deg, and each loop's
             1 GHz at 3 points a decade, then 15 points   margin, crossover and gain margin
             a decade about its crossings
-enable      transient: EN rises at 20 us with VDD up     settle_us, final_error_pct
-            (60 us); then VDD ramps from 0 V over 10 us
-            and over 1 ms with EN tied to it, every node
-            from 0 V, each followed by 100 us
+enable      transient: EN rises at 20 us with VDD up     settle_us, overshoot_pct (largest
+            (60 us); then VDD ramps from 0 V over 10 us  channel current over its trimmed
+            and over 1 ms with EN tied to it, every node value), power_up_settle_us (the
+            from 0 V, each followed by 100 us            longer ramp settling from the ramp's
+                                                         end), final_error_pct, and the kick
+                                                         and core peaks of each step
 =========== ============================================ =======================================
 
 Every DC sweep starts at the trim's own point (1 V on the outputs, the run's VDD, 27 C)
@@ -495,7 +497,14 @@ from the end of the transient. settle_us is the time from EN rising until every 
 stays within 1 % of that value. final_error_pct is the largest error of any channel at the
 end of the EN step and of both ramps, so a channel that never arrives, as a dead bias
 would leave it, fails the project's row power_up. Each transient's time step is held to a
-count (at most 1/3000 of the EN step's window and 1/4000 of a ramp's).
+count (at most 1/3000 of the EN step's window and 1/4000 of a ramp's). overshoot_pct is
+the largest current of any channel over its trimmed value during the EN step, and reads 0
+where no channel rises above it. For each ramp, ramp_settle_us is the time from the ramp's
+end until every channel stays within 1 % of its trimmed value, 0 where every channel is
+already inside when the ramp ends, and power_up_settle_us is the longer of the two. The
+bench also prints the peaks of kick and core in the EN step (en_kick_peak_v,
+en_core_peak_v) and in each ramp (ramp_kick_peak_v, ramp_core_peak_v), which show whether
+the start-up fired.
 
 The enable bench trims with the guesses of ``bench/sink4/state.inc`` and sets reltol=1e-4,
 as the DC benches do. Its EN step starts from an operating point with EN low, which takes
@@ -554,13 +563,14 @@ takes 8 s more at reltol 1e-4. At tt and ss the transient fallback is
 no longer taken, and the run takes 7 s and 10 s less. final_error_pct falls because the
 trim and the transients now stop within reltol 1e-4, and it stays far below the row's 1 %.
 
-Besides the specification's rows, signoff/sink4.toml holds five rows of the project's own:
+Besides the specification's rows, signoff/sink4.toml holds seven rows of the project's own:
 reference_ratio (mc.ratio_error_pct, 3 sigma about the mean within plus and minus 1 % over
 40 samples, from the second review's case 1), reference_ratio_low and reference_ratio_high
 (the same statistic with the outputs at 0.35 V and at 3.3 V), power_up
-(enable.final_error_pct at most 1 %, from the second review's case 2) and the stretch row
-line_regulation (supply.line_pct at most 0.5 %). reference_ratio_high is not met and stands
-in signoff/pending.
+(enable.final_error_pct at most 1 %, from the second review's case 2), enable_overshoot
+(enable.overshoot_pct at most 10 %), power_up_settle (enable.power_up_settle_us at most
+5 us) and the stretch row line_regulation (supply.line_pct at most 0.5 %).
+reference_ratio_high is not met and stands in signoff/pending.
 
 Run time
 --------

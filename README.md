@@ -14,6 +14,7 @@ The sink's netlist is the hand-written `sink4/sink4.spice` joined with the libra
 | `make test` | builds everything, then runs the project's tests, the layout check (`make check-layout`), the short sizing study, the sign-off, `signoff run signoff/rebar.toml` and then `signoff run signoff/sink4.toml`, the ratio cross-check of that sign-off (`make cross-check`) and the second loop reading of channel 1 on its extracted netlist (`make loop-second`), each as a stage whose wall and CPU time go to `build/stages/times` |
 | `make study` | reruns the sizing study of the sink (`doc/sink4_sizing.rst`) |
 | `tclsh study/first_op.tcl` | runs the trim's first operating point at the 27 corner points on the last extraction and on shuffled copies of it (`study/results/first_op.txt`), outside CI, and is rerun whenever the layout or the bias changes |
+| `tclsh study/loop_sweep.tcl` | runs the loop bench with its windowed sweep and with the full sweep on the netlist and headers of the last sign-off run, and compares every margin (`study/results/loop_sweep.txt`), outside CI |
 | `tclsh study/crossings.tcl` | runs the sink's benches at the corner crossings through `signoff sim` (`study/results/crossings.txt`), outside CI |
 
 On a fresh machine `bash .ci/run` installs the packages the project uses and then calls `make test`. It prints the stage table (`.ci/stage_table.tcl`) with an estimate of the run's time on two cores (serial stages whole, the simulations that signoff runs side by side over two cores) set against the specification's 60 minutes and the 45-minute target for a run alone, the open rows of `signoff/pending` and the known misses of `tests/misses`.
