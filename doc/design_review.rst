@@ -282,3 +282,40 @@ stretch:sink4:area of signoff/pending until they are.
        matched cmim_array keeps its frame and its fault, and the start-up device is
        folded into shorter fingers with short dummies.
      - Not built. Held by stretch:sink4:area (the blocks step).
+
+Findings of the project's own runs
+----------------------------------
+
+Application runs of the sink on the schematic and on the extraction of commit 0862961
+found three behaviours that no row limited. Each now has a row of the project's own in
+signoff/sink4.toml.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+   * - P1
+     - When EN rises, the kick device drags pbias below its working value, the amplifiers
+       run over their currents and the reference amplifier slews the gate line ahead of
+       the reference finger. The schematic peaked at +120.6 % at tt, -40 C, 3.6 V.
+     - Not mended yet (doc/sink4.rst, Enable and power-up transients).
+     - Row enable_overshoot (enable.overshoot_pct at most 10 %), which reads 10.45 % at ss
+       in the clean-clone run at commit a0bfaaf and stands in signoff/pending.
+   * - P2
+     - After a 10 us VDD ramp with EN tied to VDD, the start-up at ff, 125 C, 3.6 V does
+       not fire (kick peaks at 0.11 V), and the bias comes up through leakage, so the
+       channels settle 4.10 us after the ramp's end.
+     - Not mended yet. The bench prints the kick and core peaks of every step.
+     - Row power_up_settle (enable.power_up_settle_us at most 5 us), met at the three
+       corners in the same run (4.10 us at ff).
+   * - P3
+     - ratio_error is held at 1 V on the outputs. At 3.3 V the cascode's impact
+       ionisation and the VSS wiring term lift the extracted ratio by about 0.9 %.
+     - Not mended yet. The wiring share goes with the reference ground of the floorplan
+       step.
+     - Rows reference_ratio_low (0.869 % at 3 sigma, met) and reference_ratio_high (1.466 %,
+       in signoff/pending), same run.

@@ -180,6 +180,45 @@ iteration on the extracted sink at 27 C and at -40 C. The enable bench therefore
 those nets for the operating point that starts its EN step (see Testbenches) and holds EN
 low for 20 us before it rises, and no row reads a DC operating point with EN low.
 
+Enable and power-up transients
+------------------------------
+
+When EN rises, the weak pull-up lifts kick and the 10 um x 0.45 um kick device pulls pbias
+down hard until the core conducts. It drags pbias below its working value, so every
+amplifier tail and second stage runs over its current for a moment. The reference
+amplifier then slews the gate line up while XR still sits at VREF, since the reference
+finger is off, and the reference loop overshoots before it settles. Every channel's current
+follows the gate line. An earlier schematic study found VG at 1.82 V against 1.43 V settled
+at tt, -40 C, 3.6 V, with channel 1 at 4.41 mA. A try with kick and pull devices of 3.5 um
+x 14 um held the peak to 2.2 to 5.6 % at nine cold points but 13.1 % at ff, -40 C, 2.7 V,
+and slowed both the EN step and the start, so it was not taken. The circuit is not mended
+yet, and the row enable_overshoot stands in signoff/pending.
+
+After a 10 us VDD ramp with EN tied to VDD, the start-up fires at tt and ss, but at ff
+(3.6 V, 125 C) the core rises with VDD through leakage, turns on the pull device and holds
+kick near 0.1 V. The bias then comes up about 1 us after the ramp ends, and the channels
+settle as the reference loop lifts the gate line. This start relies on leakage and is not
+mended yet, although power_up_settle is met at the three corners.
+
+The enable bench gave these figures on the extraction in a clean-clone run of ``bash
+.ci/run`` at commit a0bfaaf:
+
+====== ============= =========== =========== ================= ================ ===============
+Corner overshoot_pct settle_us   EN step      10 us ramp:      10 us ramp:      1 ms ramp:
+                                 kick, core   ramp_settle_us   kick, core       kick, core
+                                 peaks (V)                     peaks (V)        peaks (V)
+====== ============= =========== =========== ================= ================ ===============
+tt     4.60          1.69        1.04, 1.96   0.21             0.76, 1.55       0.63, 1.55
+ss     10.45         1.78        1.13, 2.16   0.12             0.91, 1.78       0.79, 1.77
+ff     7.44          1.70        0.87, 1.56   4.10             0.11, 1.22       0.37, 1.22
+====== ============= =========== =========== ================= ================ ===============
+
+The 1 ms ramp settles before it ends at every corner (ramp_settle_us 0). Note that
+overshoot_pct depends on the state the floating EN-low nets start from (see
+Testbenches). With the EN step started from ngspice's transient fallback instead, ss read
+6.79 % on an extraction of commit e135acf (``signoff sim signoff/sink4.toml enable`` at
+commit ef78500).
+
 Testbenches
 -----------
 
