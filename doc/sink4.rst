@@ -441,15 +441,16 @@ within one coarse step outside the fine sweep would go unseen. ``tclsh bench/sin
 -sweep full`` runs the full sweep instead.
 
 ``tclsh study/loop_sweep.tcl`` runs both on the netlist and headers of a sign-off run. On
-``signoff run signoff/sink4.toml`` in a clean clone of commit e135acf, at tt, 27 C, 3.3 V (vout 1 V, 10 pF) and at ff,
--40 C, 2.7 V (vout 3.3 V, 10 pF), where pm_channel is least, every channel and reference
-margin and gain margin agreed with the full sweep to the 0.01 that the bench prints
-(study/results/loop_sweep.txt, run at commit 439a580). A channel run took 6.2 s and
-6.6 s of CPU time against 6.6 s and 7.2 s with the full sweep. Repeated by hand on the
-same decks, its ngspice took 3.8 to 4.9 s against 5.0 to 5.6 s, of which the AC analyses
-took 1.5 to 1.6 s against 2.8 to 3.4 s. The rest is the netlist's parsing (about 1.5 s),
-the trim and the Tcl that writes the deck (0.4 s). A reference run, with one loop, took
-2.5 to 2.9 s either way. The same
+the clean-clone run of ``bash .ci/run`` at commit f303db9, at tt, 27 C, 3.3 V (vout 1 V,
+10 pF) and at ff, -40 C, 2.7 V (vout 3.3 V, 10 pF), where pm_channel is least, every
+channel and reference margin and gain margin agreed with the full sweep to the 0.01 that
+the bench prints (study/results/loop_sweep.txt, run at commit f303db9). The sweep saves
+less than its points suggest. A channel run of loop.tcl took 3.97 s and 4.00 s of CPU time
+against 3.89 s and 4.25 s with the full sweep, and a reference run 1.78 s and 1.90 s
+against 1.91 s and 1.86 s. In three more runs of the tt channel run's decks with ngspice's rusage, its
+ngspice took 3.7 to 4.2 s against 3.8 to 4.5 s. Its AC analyses took 1.14 to 1.17 s against
+2.08 to 2.31 s, but the netlist's parsing (about 1 s), the trim's operating points and the
+four more AC operating points (40 more Newton iterations) are the same or more. The same
 comparison is held in tests/probe.test on the extracted two-stage fixture and on linear
 loops with the crossover at 1 MHz, in the band's first and last coarse step and three
 decades below the -180 degree crossing, each within 0.2 degrees and 0.2 dB. Loops that
