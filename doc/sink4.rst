@@ -618,6 +618,31 @@ Run time
 CI runs on 8 cores today, and a later machine may have 2. ``bash .ci/run`` prints each
 stage's wall and CPU time and an estimate for 2 cores, in which the serial stages count
 whole and the CPU time of the simulations that signoff runs side by side counts over two.
+The table then sets the estimate against the specification's 60 minutes and against 45
+minutes for a run that has the machine to itself.
+
+``bash .ci/run`` on a clean clone at commit f303db9, with an empty HOME and no other CI
+run on the machine, exited 0 after 653 s. Its stage table:
+
+================ ========== ========== ==============
+Stage            Wall (s)   CPU (s)    2 cores (s)
+================ ========== ========== ==============
+build            3          3          3
+unit             60         61         60
+layout_check     52         52         52
+study_short      12         12         12
+signoff_rebar    150        490        333
+signoff_sink4    363        1488       832
+cross_check      6          6          6
+loop_second      4          4          4
+total            651        2116       1302
+================ ========== ========== ==============
+
+The estimate for 2 cores is 21.7 minutes. The same stages took 5469 CPU seconds in a
+clean-clone run at commit 734ba6a that shared the machine with a second CI run. Most of
+the difference lies in the machine's load and not in the change, because ``signoff run
+signoff/sink4.toml`` in a clean clone of commit e135acf, with the full loop sweep, took
+2038 CPU seconds on the same machine shortly before this run.
 
 The loop bench is the largest consumer, with 189 runs each holding a trim and four AC
 analyses, and every AC analysis finds its own operating point. With the starting guesses
