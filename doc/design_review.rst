@@ -260,8 +260,8 @@ stretch:sink4:area of signoff/pending until they are.
        a deck can rescue a run, and a lost first operating point voids the run.
      - ``tclsh study/first_op.tcl`` runs the first operating point at the 27 corner points
        on an extraction and on three copies with its element lines shuffled. At commits
-       abb5d86 and d6710c2 all 108 runs converged by Newton steps alone, none through gmin
-       stepping (study/results/first_op.txt). The study is rerun whenever the layout or
+       abb5d86, d6710c2 and 453eb44 all 108 runs converged by Newton steps alone, none
+       through gmin stepping (study/results/first_op.txt holds the last). The study is rerun whenever the layout or
        the bias changes. tests/sink4_bench.test shows that a stand-in whose first
        operating point KLU loses voids the run.
    * - T4

@@ -331,11 +331,11 @@ The starting guesses are the protection, because an operating point that converg
 Newton steps alone never reaches the homotopies in which KLU failed.
 ``tclsh study/first_op.tcl`` runs the first operating point at the 27 corner points on
 an extraction and on three copies with its element lines shuffled under fixed seeds. It
-is rerun whenever the layout or the bias changes. On an extraction that
-``signoff run signoff/sink4.toml`` made of the layout of commit 0862961, all 108 runs
-converged by Newton steps alone, at 1.1 s to 2.5 s a run (study/results/first_op.txt,
-commit d6710c2, reltol 1e-4). The same held at commit
-abb5d86 with reltol 1e-3. With the starting guesses of commit 0862961 (``-guesses`` given
+is rerun whenever the layout or the bias changes. On the extraction of the clean-clone
+CI run at commit f303db9, all 108 runs converged by Newton steps alone, at 0.8 s to 1.1 s
+a run (study/results/first_op.txt, run at commit 453eb44). The same held on an extraction
+of the layout of commit 0862961 at commits d6710c2 (reltol 1e-4) and abb5d86 (reltol
+1e-3). With the starting guesses of commit 0862961 (``-guesses`` given
 that commit's bench/sink4/state.inc) all 27 runs on the same extraction converged, and
 every one fell back on gmin stepping (study/results/first_op_guesses_0862961.txt).
 
