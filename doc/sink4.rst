@@ -332,7 +332,7 @@ Newton steps alone never reaches the homotopies in which KLU failed.
 ``tclsh study/first_op.tcl`` runs the first operating point at the 27 corner points on
 an extraction and on three copies with its element lines shuffled under fixed seeds. It
 is rerun whenever the layout or the bias changes. On the extraction of the clean-clone
-CI run at commit f303db9, all 108 runs converged by Newton steps alone, at 0.8 s to 1.1 s
+CI run at commit f303db9, all 108 runs converged by Newton steps alone, at 0.7 s to 0.9 s
 a run (study/results/first_op.txt, run at commit 453eb44). The same held on an extraction
 of the layout of commit 0862961 at commits d6710c2 (reltol 1e-4) and abb5d86 (reltol
 1e-3). With the starting guesses of commit 0862961 (``-guesses`` given
