@@ -274,6 +274,59 @@ core away from its operating point. Each run has at most 2000 time steps, and
 settling times within 0.1 us. Power-up with the enable switches, the real amplifiers and
 their compensation, and EN switching with VDD up, was not simulated.
 
+Enable and power-up
+~~~~~~~~~~~~~~~~~~~
+
+The start-up is studied on the whole schematic sink (build/spice/sink4.spice) with its
+amplifiers, compensation and enable switches, at tt, ss, ff, sf and fs, -40 C, 27 C and
+125 C, and 2.7 V, 3.3 V and 3.6 V. At each of the 45 points VREF is first trimmed as in the
+benches, and three transients follow. In the EN step EN falls and, 19 us later, rises again
+in 10 ns with VDD up, as in bench/sink4/enable.sp. The first enable raises VDD in 1 us with
+EN low and EN 19 us later. The ramp raises VDD and EN together from 0 V in 10 us. Both
+later transients start from the operating point at VDD = 0 V, because uic stopped the ramp
+on its first step at 125 C. The targets are a channel peak at most 10 % over the trimmed
+current and settling within 1 % at most 5 us after EN rises or after the ramp ends.
+
+The present start-up overshoots by up to 108 % (EN step at ff, -40 C, 3.6 V) and misses at
+22 of the 45 points. Its kick device pulls pbias towards VSS with a current that nothing
+bounds, so all five amplifiers wake with up to 1.6 V of source-gate drive against 0.9 V
+settled. On the ramp the bias comes up with VDD before the weak pull-up conducts, and kick
+peaks at only 0.61 V (ff, 125 C, 2.7 V), so the start there relies on leakage.
+
+Four changes were simulated at every point and two more at ff, -40 C only. In sense_vg the
+kick device's source moves from VSS to the bias's sense node, so it works in parallel with
+m2 and its current is bounded by the bias resistor. The pull device's gate moves from core
+to VG, because with the kick into sense m1 holds core low until the kick is released.
+
+Run: ``tclsh study/enable_step.tcl`` with ``-variants`` (reports study/results/enable_step.txt
+and study/results/enable_step_screen.txt). The variants are string maps on the netlist in
+study/enable_variants.tcl.
+
+================== ============================================ ====== ====== ====== ======= ====== ======
+variant            change                                       EN     first  ramp   EN      ramp   misses
+                                                                peak   peak   peak   settle  kick
+                                                                (%)    (%)    (%)    (us)    (V)
+================== ============================================ ====== ====== ====== ======= ====== ======
+baseline           none                                         108.3  86.3   4.7    1.55    0.61   22
+follow_pbias       kick source to core (follower)               9.5    3.8    5.0    never   0.54   45
+follow_vdd         kick drain to VDD, source to core            9.5    3.8    5.0    never   0.54   45
+sense_vg           kick source to sense, pull gate to VG        14.0   4.1    5.6    4.05    1.30   3
+sense_vg_hold      sense_vg, G1 to G4 also held while kick high 13.6   4.1    4.0    4.66    1.26   3
+sense_vg_slow      sense_vg, pull device 3.5 um x 14 um         20.9   4.6    2.9    1.60    1.63   3 of 3
+sense_vg_hold_slow sense_vg_hold, pull device 3.5 um x 14 um    14.7   4.7    1.5    2.15    1.68   2 of 3
+================== ============================================ ====== ====== ====== ======= ====== ======
+
+The followers bound the kick, but they lift core only to the pull device's threshold, where
+m2 barely conducts, and the bias then takes tens of microseconds or never starts. sense_vg
+keeps VDD - pbias within 0.1 V of its settled value at every point, lifts kick to at least
+1.30 V on the ramp and leaves the quiescent current unchanged, and it misses only at ff,
+-40 C, where the EN step overshoots by 14.0 % at every supply. There the reference loop pulls
+XR down faster than the channel amplifiers can follow it, and each drain ends about 45 mV
+above XR. The first enable at the same points stays at 3.3 %. No variant meets every target,
+so the sink is unchanged. Note that sense_vg releases the kick only when VG rises. With VREF
+held at 0 V through the ramp at tt, 27 C, 3.3 V, kick stayed at VDD, VDD - pbias settled at
+1.11 V against 0.90 V and the VDD pin drew 327 uA.
+
 Reference drain voltage
 ~~~~~~~~~~~~~~~~~~~~~~~
 

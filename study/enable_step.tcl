@@ -1,5 +1,5 @@
 # tclsh study/enable_step.tcl ?-netlist PATH? ?-variants {NAME ...}? ?-corners {tt ss}?
-#     ?-temperatures {-40 27 125}? ?-supplies {2.7 3.3 3.6}? ?-jobs 4? ?-report PATH?
+#     ?-temperatures {-40 27 125}? ?-supplies {2.7 3.3 3.6}? ?-jobs 4? ?-reuse no? ?-report PATH?
 # EN stepped high with VDD up, and VDD ramped from 0 V with EN tied to it, on
 # the schematic sink and on variants of it, each after the benches' VREF trim.
 source [file join [file dirname [file normalize [info script]]] ngspice.tcl]
@@ -18,6 +18,7 @@ namespace eval step {
         v(xdut.pbias) v(xdut.vg)}
     variable running 0
     variable queue {}
+    variable worst {}
     variable failures {}
 }
 
@@ -125,8 +126,9 @@ proc step::columns {path} {
     return $columns
 }
 
-# figures of one transient from start, with the trimmed state
-proc step::figures {columns start trim} {
+# figures of one transient with the trimmed state: peaks from first on,
+# settling from start
+proc step::figures {columns first start trim} {
     set time [dict get $columns time]
     set peak -1e9
     set worst 0.0
@@ -134,7 +136,7 @@ proc step::figures {columns start trim} {
     foreach output {1 2 3 4} {
         set settled [dict get $trim i$output]
         foreach t $time current [dict get $columns vo$output#branch] {
-            if {$t < $start} continue
+            if {$t < $first} continue
             set error [expr {$current / $settled - 1}]
             set peak [expr {max($peak, $error)}]
             if {abs($error) > 0.01 && $t > $last} {
@@ -150,7 +152,7 @@ proc step::figures {columns start trim} {
     foreach t $time supply [dict get $columns v(vdd)] kick_volts [dict get $columns v(xdut.kick)] \
             core_volts [dict get $columns v(xdut.core)] pbias [dict get $columns v(xdut.pbias)] \
             vg [dict get $columns v(xdut.vg)] {
-        if {$t < $start} continue
+        if {$t < $first} continue
         set kick [expr {max($kick, $kick_volts)}]
         set core [expr {max($core, $core_volts)}]
         set drive [expr {max($drive, $supply - $pbias)}]
@@ -216,6 +218,34 @@ proc step::launch {} {
     }
 }
 
+# worst figures of each variant, kept in step::worst
+proc step::tally {variant process temperature vdd trim enable first power} {
+    variable worst
+    if {![dict exists $worst $variant]} {
+        dict set worst $variant [dict create en_pk -1e9 fi_pk -1e9 pu_pk -1e9 en_us 0.0 fi_us 0.0 pu_us 0.0 \
+            pu_kick 1e9 iq_ua 0.0 misses 0]
+    }
+    set row [dict get $worst $variant]
+    set missed 0
+    foreach name {en fi pu} figures [list $enable $first $power] {
+        set peak [dict get $figures peak_pct]
+        dict set row ${name}_pk [expr {max([dict get $row ${name}_pk], $peak)}]
+        set settle [dict get $figures settle_us]
+        if {$settle eq "never" || [dict get $row ${name}_us] eq "never"} {
+            dict set row ${name}_us never
+        } else {
+            dict set row ${name}_us [expr {max([dict get $row ${name}_us], $settle)}]
+        }
+        if {$peak > 10 || $settle eq "never" || $settle > 5} {
+            set missed 1
+        }
+    }
+    dict set row pu_kick [expr {min([dict get $row pu_kick], [dict get $power kick])}]
+    dict set row iq_ua [expr {max([dict get $row iq_ua], [dict get $trim iq_ua])}]
+    dict incr row misses $missed
+    dict set worst $variant $row
+}
+
 proc step::read_point {folder} {
     variable en_at
     variable ramp
@@ -252,7 +282,7 @@ proc step::read_point {folder} {
             error "a transient stopped early, see $folder/run.log"
         }
     }
-    list $trim [figures $enable $en_at $trim] [figures $first $en_at $trim] [figures $power $ramp $trim]
+    list $trim [figures $enable $en_at $en_at $trim] [figures $first $en_at $en_at $trim] [figures $power 0 $ramp $trim]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
@@ -263,6 +293,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         -temperatures {-40 27 125} \
         -supplies {2.7 3.3 3.6} \
         -jobs 4 \
+        -reuse no \
         -report [file join $study::root study results enable_step.txt]]
     foreach {key value} $argv {
         if {![dict exists $options $key]} {
@@ -283,16 +314,20 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             foreach temperature [dict get $options -temperatures] {
                 foreach vdd [dict get $options -supplies] {
                     set run [file join $folder $variant ${process}_${temperature}_$vdd]
-                    step::prepare $run $text $process [dict get $step::resistors $process] $temperature $vdd
-                    lappend step::queue $run
+                    if {![dict get $options -reuse]} {
+                        step::prepare $run $text $process [dict get $step::resistors $process] $temperature $vdd
+                        lappend step::queue $run
+                    }
                     lappend points [list $variant $process $temperature $vdd $run]
                 }
             }
         }
     }
     set start [clock seconds]
-    step::launch
-    vwait ::step::done
+    if {[llength $step::queue]} {
+        step::launch
+        vwait ::step::done
+    }
 
     set columns "%7s %6s %6s %4s %4s %4s %4s"
     set header [format "%-12s %-3s %4s %4s %6s %6s | $columns | $columns | $columns" variant cor T VDD iq_ua vref \
@@ -310,7 +345,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         "over the same spans and vsg the peak of VDD - pbias, in volts. The trimmed operating points' VDD - pbias," \
         "core and VG follow the table. iq_ua is VDD and VREF together at that point, and lost counts the trim's" \
         "operating points that ngspice lost before the trim went on." \
-        "Written by study/enable_step.tcl." \
+        "With -reuse yes the figures are read from the run folders of an earlier call. Written by study/enable_step.tcl." \
         "" $header]
     set settled {}
     foreach point $points {
@@ -322,6 +357,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             continue
         }
         lassign $result trim enable first power
+        step::tally $variant $process $temperature $vdd $trim $enable $first $power
         set row [format "%-12s %-3s %4s %4s %6.1f %6.4f |" $variant $process $temperature $vdd \
             [dict get $trim iq_ua] [dict get $trim vref]]
         foreach figures [list $enable $first $power] {
@@ -337,6 +373,28 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         lappend settled [format "%-12s %-3s %4s %4s  vsg %.3f core %.3f vg %.3f lost %d" $variant $process \
             $temperature $vdd [dict get $trim drive] [dict get $trim core] [dict get $trim vg] [dict get $trim lost]]
     }
+    lappend lines "" "worst of each variant over its points; misses count points with a peak over 10 % or a" \
+        "settling time over 5 us in any of the three transients" \
+        [format "%-18s %6s %6s %6s %6s %6s %6s %8s %6s %6s" variant en_pk% fi_pk% pu_pk% en_us fi_us pu_us \
+            pu_kick iq_ua misses]
+    foreach variant [dict get $options -variants] {
+        if {![dict exists $step::worst $variant]} continue
+        set worst [dict get $step::worst $variant]
+        set row [format "%-18s" $variant]
+        foreach key {en_pk fi_pk pu_pk} {
+            append row [format " %6.1f" [dict get $worst $key]]
+        }
+        foreach key {en_us fi_us pu_us} {
+            set value [dict get $worst $key]
+            if {$value ne "never"} {
+                set value [format %.2f $value]
+            }
+            append row [format " %6s" $value]
+        }
+        append row [format " %8.2f %6.1f %6d" [dict get $worst pu_kick] [dict get $worst iq_ua] [dict get $worst misses]]
+        lappend lines $row
+    }
+    lappend lines "pu_kick is the lowest peak of kick over the ramp's points, iq_ua the highest quiescent current"
     lappend lines "" "trimmed operating points" {*}$settled
     lappend lines "" "[llength $points] points in [expr {[clock seconds] - $start}] s, [dict get $options -jobs] at once"
     study::write [dict get $options -report] [join $lines \n]\n

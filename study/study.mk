@@ -15,6 +15,8 @@ study:
 	STUDY_BUILD=$(STUDY_FULL) tclsh study/reference_finger.tcl -samples 400 -gate_figures $(STUDY_FULL)/gate_voltage.figures -amplifier_figures $(STUDY_FULL)/amplifier.figures -report study/results/reference_finger.txt
 	STUDY_BUILD=$(STUDY_FULL) tclsh study/bias.tcl -report study/results/bias.txt
 	STUDY_BUILD=$(STUDY_FULL) tclsh study/startup.tcl -report study/results/startup.txt
+	STUDY_BUILD=$(STUDY_FULL) tclsh study/enable_step.tcl -jobs 1 -variants "baseline follow_pbias follow_vdd sense_vg sense_vg_hold" -report study/results/enable_step.txt
+	STUDY_BUILD=$(STUDY_FULL) tclsh study/enable_step.tcl -jobs 1 -variants "sense_vg_slow sense_vg_hold_slow" -corners ff -temperatures -40 -report study/results/enable_step_screen.txt
 	STUDY_BUILD=$(STUDY_FULL) tclsh study/drain_voltage.tcl -report study/results/drain_voltage.txt
 
 study-short:
