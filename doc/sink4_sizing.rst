@@ -320,10 +320,13 @@ The followers bound the kick, but they lift core only to the pull device's thres
 m2 barely conducts, and the bias then takes tens of microseconds or never starts. sense_vg
 keeps VDD - pbias within 0.1 V of its settled value at every point, lifts kick to at least
 1.30 V on the ramp and leaves the quiescent current unchanged, and it misses only at ff,
--40 C, where the EN step overshoots by 14.0 % at every supply. There the reference loop pulls
-XR down faster than the channel amplifiers can follow it, and each drain ends about 45 mV
-above XR. The first enable at the same points stays at 3.3 %. No variant meets every target,
-so the sink is unchanged. Note that sense_vg releases the kick only when VG rises. With VREF
+-40 C, where the EN step overshoots by 14.0 % at every supply. There each channel amplifier
+leaves its EN-low state with its output at about 0.8 V and slews up at about 1 V/us, because
+XR is still near VREF. The output reaches its settled 1.22 V while XR is still falling, goes
+on to 1.33 V, and the drain ends about 45 mV above XR. After the first enable the outputs
+start from 0.56 V, arrive after XR has settled, and the peak stays at 3.3 %. Holding G1 to G4
+until the kick is released does not help, because each output returns to about 0.8 V within
+20 ns of the release. No variant meets every target, so the sink is unchanged. Note that sense_vg releases the kick only when VG rises. With VREF
 held at 0 V through the ramp at tt, 27 C, 3.3 V, kick stayed at VDD, VDD - pbias settled at
 1.11 V against 0.90 V and the VDD pin drew 327 uA.
 
