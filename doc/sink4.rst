@@ -191,8 +191,13 @@ finger is off, and the reference loop overshoots before it settles. Every channe
 follows the gate line. An earlier schematic study found VG at 1.82 V against 1.43 V settled
 at tt, -40 C, 3.6 V, with channel 1 at 4.41 mA. A try with kick and pull devices of 3.5 um
 x 14 um held the peak to 2.2 to 5.6 % at nine cold points but 13.1 % at ff, -40 C, 2.7 V,
-and slowed both the EN step and the start, so it was not taken. The circuit is not mended
-yet, and the row enable_overshoot stands in signoff/pending.
+and slowed both the EN step and the start, so it was not taken. doc/sink4_sizing.rst
+(Enable and power-up) compares further start-ups on the schematic at 45 points. The best,
+with the kick device's source on the bias's sense node so that the bias resistor bounds
+its current, holds pbias within 0.1 V of its working value and fires the kick on every
+ramp, but the EN step still overshoots by 14.0 % at ff, -40 C, where the channel
+amplifiers slew past their settled outputs while XR is still falling. The circuit is not
+mended yet, and the row enable_overshoot stands in signoff/pending.
 
 After a 10 us VDD ramp with EN tied to VDD, the start-up fires at tt and ss, but at ff
 (3.6 V, 125 C) the core rises with VDD through leakage, turns on the pull device and holds
