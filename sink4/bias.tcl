@@ -89,7 +89,7 @@ if {[catch {
 
     # ports along the lower edge
     set edge [expr {$weak_bottom - $gap}]
-    foreach name {pbias core kick enb vdd vss} {
+    foreach name {pbias core kick enb vdd vss sense} {
         wire::pin $name $edge
     }
     wire::trunks

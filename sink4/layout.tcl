@@ -95,7 +95,7 @@ if {[catch {
     wire::read_cell sink4_switch_p {DINV GINV SINV DPBIAS GPBIAS SPBIAS NW}
     wire::read_cell sink4_amp {inp inm out pbias vdd vss}
     wire::read_cell sink4_amp_ref {inp inm out pbias vdd vss}
-    wire::read_cell sink4_bias {pbias core kick enb vdd vss}
+    wire::read_cell sink4_bias {pbias core kick enb vdd vss sense}
 
     file delete [file join $env(SINK4_OUT) sink4.mag]
     load sink4 -silent
@@ -135,7 +135,7 @@ if {[catch {
     set lower_bottom [channel low. [expr {$array_bottom - $gap}] down {
         VSS VSS 400 XR XR 100 XR_sense XR 100
         D3_sense D3_sense 100 D4_sense D4_sense 100 VG VG 100 VDD VDD 200 pbias pbias 100
-        core core 100 kick kick 100 ENB ENB 100 EN EN 100 VREF VREF 100 VDREF VDREF 100
+        core core 100 kick kick 100 sense sense 100 ENB ENB 100 EN EN 100 VREF VREF 100 VDREF VDREF 100
         G1 G1 100 G2 G2 100 G3 G3 100 G4 G4 100
     }]
 
@@ -187,7 +187,7 @@ if {[catch {
         xar sink4_amp_ref right $upper_top {inp XR inm VDREF out VG pbias pbias vdd VDD vss VSS} \
         xa3 sink4_amp left $lower_top [format $channel_pins 3] \
         xa4 sink4_amp left $lower_top [format $channel_pins 4] \
-        xbias sink4_bias right $lower_top {pbias pbias core core kick kick enb ENB vdd VDD vss VSS}] {
+        xbias sink4_bias right $lower_top {pbias pbias core core kick kick enb ENB vdd VDD vss VSS sense sense}] {
         if {![dict exists $edges $side $bottom]} {
             dict set edges $side $bottom [expr {$side eq "left" ? $zone_left : $zone_right}]
         }
@@ -254,7 +254,7 @@ if {[catch {
     set edge [expr {min($top, [lindex [wire::bounds xcascodes] 1])}]
     set resistors {}
     foreach {cell use ringed connections} {
-        sink4_switch_n xswitch_n 0 {DKICK pbias GKICK kick SKICK VSS DPULL kick GPULL core SPULL VSS
+        sink4_switch_n xswitch_n 0 {DKICK pbias GKICK kick SKICK sense DPULL kick GPULL VG SPULL VSS
             DCORE core GCORE ENB SCORE VSS DHOLD kick GHOLD ENB SHOLD VSS DINV ENB GINV EN SINV VSS
             DVG VG GVG ENB SVG VSS DG1 G1 GG1 ENB SG1 VSS DG2 G2 GG2 ENB SG2 VSS
             DG3 G3 GG3 ENB SG3 VSS DG4 G4 GG4 ENB SG4 VSS VSS VSS}

@@ -25,8 +25,9 @@ xmiller zero out vss sink4_miller_ref
 .ends
 
 * VGS/R current reference, about 4 uA a branch, with start-up and enable;
-* the weak pull-up lifts kick, which pulls pbias down until the core conducts
-.subckt sink4_bias pbias core kick enb vdd vss
+* the weak pull-up lifts kick, whose device beside m2 draws pbias down into
+* sense, so the bias resistor bounds the start-up current
+.subckt sink4_bias pbias core kick enb vdd vss sense
 xn core sense vss pbias core sense vss sink4_bias_n
 xr sense vss vss sink4_rbias
 xp core pbias vdd pbias pbias vdd vdd sink4_bias_p
@@ -51,11 +52,12 @@ xa4 XR D4 G4 pbias VDD VSS sink4_amp
 * cascodes, six 10 um fingers each
 xcascodes OUT1 G1 D1 OUT2 G2 D2 OUT3 G3 D3 OUT4 G4 D4 VSS sink4_cascodes
 
-xbias pbias core kick ENB VDD VSS sink4_bias
+xbias pbias core kick ENB VDD VSS sense sink4_bias
 
-* start-up kick, enable inverter, and with EN low the bias core, the start-up,
-* the gate line and every cascode gate held at VSS and pbias at VDD
-xswitch_n pbias kick VSS kick core VSS core ENB VSS kick ENB VSS ENB EN VSS
+* start-up kick into the bias's sense node, released once the gate line
+* rises, enable inverter, and with EN low the bias core, the start-up, the
+* gate line and every cascode gate held at VSS and pbias at VDD
+xswitch_n pbias kick sense kick VG VSS core ENB VSS kick ENB VSS ENB EN VSS
 + VG ENB VSS G1 ENB VSS G2 ENB VSS G3 ENB VSS G4 ENB VSS VSS sink4_switch_n
 xswitch_p ENB EN VDD pbias EN VDD VDD sink4_switch_p
 .ends

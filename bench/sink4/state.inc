@@ -23,7 +23,7 @@
 .nodeset v(xdut.pbias)={vdd - 0.95} v(xdut.core)=1.65 v(xdut.kick)=0 v(xdut.enb)=0
 + v(xdut.vg)=1.6 v(xdut.g1)=1.35 v(xdut.g2)=1.35 v(xdut.g3)=1.35 v(xdut.g4)=1.35
 + v(xdut.d1)=0.2 v(xdut.d2)=0.2 v(xdut.d3)=0.2 v(xdut.d4)=0.2 v(xdut.xr)=0.2
-+ v(xdut.vdref)=0.2 v(xdut.xbias.sense)=0.72
++ v(xdut.vdref)=0.2 v(xdut.sense)=0.72
 + v(xdut.xar.tail)=1.65 v(xdut.xar.a)=0.88 v(xdut.xar.b)=0.75 v(xdut.xar.zero)=0.75
 + v(xdut.xa1.tail)=1.65 v(xdut.xa1.a)=0.88 v(xdut.xa1.b)=0.77
 + v(xdut.xa2.tail)=1.65 v(xdut.xa2.a)=0.88 v(xdut.xa2.b)=0.77

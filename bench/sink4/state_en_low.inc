@@ -2,7 +2,7 @@
 * ENB at VDD and the bias core, kick, VG and G1 to G4 at VSS
 .nodeset v(xdut.pbias)={vdd} v(xdut.enb)={vdd} v(xdut.core)=0 v(xdut.kick)=0
 + v(xdut.vg)=0 v(xdut.g1)=0 v(xdut.g2)=0 v(xdut.g3)=0 v(xdut.g4)=0
-+ v(xdut.xr)=1.2 v(xdut.vdref)=0.2 v(xdut.xbias.sense)=0
++ v(xdut.xr)=1.2 v(xdut.vdref)=0.2 v(xdut.sense)=0
 
 * With pbias at VDD every amplifier's tail is off, and with VG and G1 to G4 at
 * VSS so are the array and the cascodes. The amplifier tails, their mirror nets
