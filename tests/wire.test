@@ -381,7 +381,7 @@ test bias-unset {the bias script fails without its folders} -body {
     unset output
 } -result {sink4_bias layout failed: BIAS_CELLS is not set}
 
-test bias-builds {the bias script places its four cells and labels its six ports} -setup {
+test bias-builds {the bias script places its four cells and labels its seven ports} -setup {
     set folder [file join $root build tests wire_bias]
     file delete -force $folder
     file mkdir $folder
@@ -398,7 +398,7 @@ test bias-builds {the bias script places its four cells and labels its six ports
         [lsort [lmap {- name} [regexp -all -inline -line {^rlabel metal4 .* (\S+)$} $text] {set name}]]
 } -cleanup {
     unset folder text channel
-} -result {{{use sink4_bias_n} {use sink4_bias_p} {use sink4_rbias} {use sink4_weak}} {core enb kick pbias vdd vss}}
+} -result {{{use sink4_bias_n} {use sink4_bias_p} {use sink4_rbias} {use sink4_weak}} {core enb kick pbias sense vdd vss}}
 
 # the whole sink's script
 test layout-unset {the sink's layout script fails without its folders} -body {
