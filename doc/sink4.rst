@@ -162,8 +162,9 @@ The bias generator sets the current of one sg13_hv_nmos (20 um x 4 um) from its 
 gate-source voltage across three rppd units in series (192 kohm), about 4 uA a branch, and
 its PMOS mirror (pbias, 20 um x 5 um fingers) feeds the tails and second stages of all five
 amplifiers. A weak PMOS pull-up (0.5 um x 100 um) and two 10 um x 0.45 um NMOS devices
-form the start-up: the pull-up lifts kick, which pulls pbias down until the core conducts
-and the core pulls kick low again.
+form the start-up: the pull-up lifts kick, whose device draws pbias down into the bias's
+sense node beside m2 until the bias conducts, and the pull device discharges kick once the
+gate line VG has risen (see Enable and power-up transients).
 
 When EN is high, ENB is low, the start-up pull-up is on and every pull-down is off. When EN
 is low:
@@ -183,46 +184,47 @@ low for 20 us before it rises, and no row reads a DC operating point with EN low
 Enable and power-up transients
 ------------------------------
 
-When EN rises, the weak pull-up lifts kick and the 10 um x 0.45 um kick device pulls pbias
-down hard until the core conducts. It drags pbias below its working value, so every
-amplifier tail and second stage runs over its current for a moment. The reference
-amplifier then slews the gate line up while XR still sits at VREF, since the reference
-finger is off, and the reference loop overshoots before it settles. Every channel's current
-follows the gate line. An earlier schematic study found VG at 1.82 V against 1.43 V settled
-at tt, -40 C, 3.6 V, with channel 1 at 4.41 mA. A try with kick and pull devices of 3.5 um
-x 14 um held the peak to 2.2 to 5.6 % at nine cold points but 13.1 % at ff, -40 C, 2.7 V,
-and slowed both the EN step and the start, so it was not taken. doc/sink4_sizing.rst
-(Enable and power-up) compares further start-ups on the schematic at 45 points. The best,
-with the kick device's source on the bias's sense node so that the bias resistor bounds
-its current, holds pbias within 0.1 V of its working value and fires the kick on every
-ramp, but the EN step still overshoots by 14.0 % at ff, -40 C, where the channel
-amplifiers slew past their settled outputs while XR is still falling. The circuit is not
-mended yet, and the row enable_overshoot stands in signoff/pending.
+The start-up first drew pbias straight to VSS. When EN rose, the weak pull-up lifted kick
+and the kick device dragged pbias far below its working value, so every amplifier tail and
+second stage ran over its current for a moment. The reference amplifier then slewed the
+gate line up while XR still sat at VREF, since the reference finger was off, and the
+reference loop overshot before it settled. Every channel's current followed the gate line.
+On the schematic the EN step peaked at 108 % over the trimmed current (ff, -40 C, 3.6 V),
+and after a 10 us VDD ramp at ff, 125 C the core rose with VDD through leakage, turned the
+pull device on and held kick near 0.1 V, so the start relied on leakage.
 
-After a 10 us VDD ramp with EN tied to VDD, the start-up fires at tt and ss, but at ff
-(3.6 V, 125 C) the core rises with VDD through leakage, turns on the pull device and holds
-kick near 0.1 V. The bias then comes up about 1 us after the ramp ends, and the channels
-settle as the reference loop lifts the gate line. This start relies on leakage and is not
-mended yet, although power_up_settle is met at the three corners.
+The kick device's source is now on the bias's sense node, so it works beside m2 and the
+bias resistor bounds its current, and the pull device's gate is on VG. With the kick into
+sense, m1 holds core low until the kick is released, so core cannot release it, and VG
+does once the reference loop lifts the gate line. doc/sink4_sizing.rst (Enable and
+power-up) compares this start-up with five others on the schematic at 45 points. It holds
+VDD - pbias within 0.1 V of its working value and lifts kick to at least 1.30 V on every
+10 us ramp. It misses only in the EN step at ff, -40 C, where the channel amplifiers slew
+past their settled outputs while XR is still falling and the peak reaches 14.0 %. Note that
+with VREF absent the gate line never rises and kick stays on, so the bias runs above its
+current (327 uA from VDD at tt, 27 C, 3.3 V on the schematic).
 
-The enable bench gave these figures on the extraction in a clean-clone run of ``bash
-.ci/run`` at commit a0bfaaf:
+The enable bench gave these figures on the extraction in clean-clone runs of ``bash
+.ci/run``, before the change at commit a0bfaaf and after it at commit a0af709:
 
-====== ============= =========== =========== ================= ================ ===============
-Corner overshoot_pct settle_us   EN step      10 us ramp:      10 us ramp:      1 ms ramp:
-                                 kick, core   ramp_settle_us   kick, core       kick, core
-                                 peaks (V)                     peaks (V)        peaks (V)
-====== ============= =========== =========== ================= ================ ===============
-tt     4.60          1.69        1.04, 1.96   0.21             0.76, 1.55       0.63, 1.55
-ss     10.45         1.78        1.13, 2.16   0.12             0.91, 1.78       0.79, 1.77
-ff     7.44          1.70        0.87, 1.56   4.10             0.11, 1.22       0.37, 1.22
-====== ============= =========== =========== ================= ================ ===============
+====== =============== ============= ============= ================= ================
+Corner overshoot_pct   settle_us     EN step kick  10 us ramp:       10 us ramp:
+       (before/after)  (before/      peak (V)      ramp_settle_us    kick peak (V)
+                       after)        (before/      (before/after)    (before/after)
+                                     after)
+====== =============== ============= ============= ================= ================
+tt     4.60 / 6.75     1.69 / 2.97   1.04 / 2.73   0.21 / 0.21       0.76 / 1.72
+ss     10.45 / 2.70    1.78 / 3.50   1.13 / 2.47   0.12 / 0          0.91 / 1.90
+ff     7.44 / 5.76     1.70 / 4.32   0.87 / 2.48   4.10 / 0.59       0.11 / 1.28
+====== =============== ============= ============= ================= ================
 
-The 1 ms ramp settles before it ends at every corner (ramp_settle_us 0). Note that
-overshoot_pct depends on the state the floating EN-low nets start from (see
-Testbenches). With the EN step started from ngspice's transient fallback instead, ss read
-6.79 % on an extraction of commit e135acf (``signoff sim signoff/sink4.toml enable`` at
-commit ef78500).
+Both enable_overshoot and power_up_settle are met. EN settling is slower, because kick now
+holds the bias until the gate line has risen, and it stays within the stretch row's 5 us.
+The 1 ms ramp settles before it ends at every corner (ramp_settle_us 0), with its kick
+peaking at 0.51 V to 0.95 V. Note that overshoot_pct depends on the state the floating
+EN-low nets start from (see Testbenches). With the EN step of the first start-up started
+from ngspice's transient fallback instead, ss read 6.79 % on an extraction of commit
+e135acf (``signoff sim signoff/sink4.toml enable`` at commit ef78500).
 
 Testbenches
 -----------
@@ -337,10 +339,11 @@ Newton steps alone never reaches the homotopies in which KLU failed.
 ``tclsh study/first_op.tcl`` runs the first operating point at the 27 corner points on
 an extraction and on three copies with its element lines shuffled under fixed seeds. It
 is rerun whenever the layout or the bias changes. On the extraction of the clean-clone
-CI run at commit f303db9, all 108 runs converged by Newton steps alone, at 0.7 s to 0.9 s
-a run (study/results/first_op.txt, run at commit 453eb44). The same held on an extraction
-of the layout of commit 0862961 at commits d6710c2 (reltol 1e-4) and abb5d86 (reltol
-1e-3). With the starting guesses of commit 0862961 (``-guesses`` given
+CI run at commit a0af709, with the start-up's kick into the sense node, all 108 runs
+converged by Newton steps alone, at 0.7 s to 1.1 s a run (study/results/first_op.txt, run
+at commit eac4493). The same held on the extraction of the run at commit f303db9, before
+that change (run at commit 453eb44), and on an extraction of the layout of commit 0862961
+at commits d6710c2 (reltol 1e-4) and abb5d86 (reltol 1e-3). With the starting guesses of commit 0862961 (``-guesses`` given
 that commit's bench/sink4/state.inc) all 27 runs on the same extraction converged, and
 every one fell back on gmin stepping (study/results/first_op_guesses_0862961.txt).
 
@@ -1023,8 +1026,11 @@ sink4_rbias  xr           174.67, 6.60    15.30 x 52.22
 ============ ============ =============== ================
 
 The ports are labelled on Metal4 pads from y = -8.40 um to -7.40 um, at x = 110.23 um
-(enb), 112.23 um (kick), 114.23 um (vdd), 145.07 um (pbias), 147.07 um (core) and
-191.97 um (vss).
+(enb), 112.23 um (kick), 114.23 um (vdd), 145.07 um (pbias), 147.07 um (core), 172.67 um
+(sense) and 191.97 um (vss).
+The sense port reaches the start-up's kick device on a track of its own in the lower
+channel, so the sink's area grew to 398,999 um2 (sink4.area_um2 in the clean-clone run at
+commit a0af709).
 
 Whole sink
 ~~~~~~~~~~

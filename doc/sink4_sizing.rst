@@ -326,9 +326,12 @@ XR is still near VREF. The output reaches its settled 1.22 V while XR is still f
 on to 1.33 V, and the drain ends about 45 mV above XR. After the first enable the outputs
 start from 0.56 V, arrive after XR has settled, and the peak stays at 3.3 %. Holding G1 to G4
 until the kick is released does not help, because each output returns to about 0.8 V within
-20 ns of the release. No variant meets every target, so the sink is unchanged. Note that sense_vg releases the kick only when VG rises. With VREF
-held at 0 V through the ramp at tt, 27 C, 3.3 V, kick stayed at VDD, VDD - pbias settled at
-1.11 V against 0.90 V and the VDD pin drew 327 uA.
+20 ns of the release. No variant meets every target, and the sink takes sense_vg, which
+misses at the fewest points and fires the kick on every ramp. On the extraction it meets
+enable_overshoot and power_up_settle at the enable bench's three corners (doc/sink4.rst,
+Enable and power-up transients). Note that sense_vg releases the kick only when VG rises.
+With VREF held at 0 V through the ramp at tt, 27 C, 3.3 V, kick stayed at VDD, VDD - pbias
+settled at 1.11 V against 0.90 V and the VDD pin drew 327 uA.
 
 Reference drain voltage
 ~~~~~~~~~~~~~~~~~~~~~~~
