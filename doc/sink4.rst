@@ -887,7 +887,7 @@ ff_wcs_hot   65.73 deg            85.42 deg              2.02 us
 Limit        at least 50 deg      at least 50 deg        at most 5 us
 ============ ==================== ====================== ============
 
-Every crossing meets every row, the stretch rows line_regulation and settling included.
+In these runs every crossing met every row, the stretch rows line_regulation and settling included.
 The worst figures lie close to those of the three corners (Results). The quiescent
 current reaches 258.8 uA at ss_bcs_cold, 18 uA above the corners' worst and 41 uA under
 the limit, and settling takes up to 2.78 us at ff_hot_low against 1.96 us at the
@@ -898,6 +898,40 @@ Note that the drift bench trims at 27 C and sweeps the temperature itself, so at
 crossing only the models and VDD enter its figure, and the hot and cold points of each
 pair differ by supply alone. The figures are read from signoff's summary lines, which
 give five significant digits.
+
+The enable bench was run again at all fourteen crossings for the rows enable_overshoot and
+power_up_settle, with the start-up of the first layout and with the kick into the sense
+node, by ``tclsh study/crossings.tcl -benches enable -corners "..." -jobs 4`` on each
+(study/results/crossings_enable_before.txt at commit b8e0de6, with the two rows added to
+signoff/sink4_crossings.toml, and study/results/crossings_enable.txt at commit 2ab19ce):
+
+============ =============== ================== ===============
+Crossing     overshoot_pct   power_up_settle_us settle_us
+             (before/after)  (before/after)     (before/after)
+============ =============== ================== ===============
+sf_wcs_hot   2.00 / 3.79     4.51 / 0.59        1.88 / 4.59
+sf_wcs_cold  12.31 / 2.60    0.12 / 0.18        1.66 / 3.31
+sf_bcs_hot   5.41 / 4.38     4.28 / 0.73        1.64 / 4.44
+sf_bcs_cold  7.54 / 11.56    0.12 / 0.12        1.66 / 3.14
+fs_wcs_hot   2.24 / 4.58     4.71 / 0.65        2.05 / 3.96
+fs_wcs_cold  10.50 / 4.39    0.12 / 0.18        1.72 / 3.37
+fs_bcs_hot   6.28 / 5.21     4.84 / 0.65        1.74 / 4.46
+fs_bcs_cold  6.52 / 13.07    0.12 / 0.12        1.72 / 3.23
+ss_cold_high 54.94 / 2.79    0.15 / 0.14        1.31 / 2.76
+ff_hot_low   7.40 / 5.56     7.30 / 1.17        2.05 / 4.99
+ss_bcs_cold  7.02 / 10.14    0.12 / 0.18        1.75 / 3.31
+ss_bcs_hot   4.58 / 3.78     3.79 / 0.92        1.68 / 4.69
+ff_wcs_cold  12.05 / 5.98    0.12 / 0.15        1.63 / 3.21
+ff_wcs_hot   2.43 / 5.21     4.02 / 0.59        2.02 / 3.92
+Limit        at most 10 %    at most 5 us       at most 5 us
+============ =============== ================== ===============
+
+With the first start-up, enable_overshoot missed at four crossings (54.94 % at
+ss_cold_high) and power_up_settle at ff_hot_low. With the kick into sense, power_up_settle
+is met everywhere, and enable_overshoot misses at the three cold crossings with best-case
+passives, sf_bcs_cold, fs_bcs_cold and ss_bcs_cold (at most 13.07 %), where the channel
+amplifiers slew past their settled outputs. These three stand in tests/misses. EN settling
+takes up to 4.99 us (ff_hot_low), within the stretch row.
 
 Layout
 ------
