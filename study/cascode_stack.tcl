@@ -8,6 +8,7 @@ set options [study::arguments {
     loops subset
     ratio yes
     detail all
+    step {}
     report build/study/cascode_stack.txt
 } $argv]
 dict with options {}
@@ -20,11 +21,12 @@ set all {
     stack_vdd   {12 12 0.45}
     stack_6_12  {6 12 0.45}
     stack_6_16  {6 16 0.45}
-    stack_6_20  {6 20 0.45}
     stack_6_24  {6 24 0.45}
+    stack_6_28  {6 28 0.45}
+    stack_7_14  {7 14 0.45}
+    stack_7_21  {7 21 0.45}
     stack_8_12  {8 12 0.45}
     stack_8_16  {8 16 0.45}
-    stack_8_20  {8 20 0.45}
     stack_10_10 {10 10 0.45}
 }
 if {$candidates eq "all"} {set candidates [dict keys $all]}
@@ -292,6 +294,73 @@ wrdata second_loop.txt gain_db gain_phase
     return $figures
 }
 
+# A 20 uA step into channel 1's drain with every loop closed, after the
+# bench's own trim. G1 answers with the closed loop's step, whose overshoot
+# read as a second-order loop gives a margin, and a loop that rang at a
+# second crossing would leave a residue above a 10 ns moving average.
+proc step_reading {folder} {
+    set handle [open [file join $folder loop.sp]]
+    set deck [read $handle]
+    close $handle
+    set start [string first "\n.control\nalter v.xdut.vprobe_" $deck]
+    if {$start < 0} {study::fail "$folder: no loop control in loop.sp"}
+    set deck [string range $deck 0 $start]
+    set deck [string map [list "\n.ends\n" "\nIstep 0 D1 dc 0 pulse(0 20u 1u 1n 1n 10u 20u)\n.ends\n"] $deck]
+    append deck {.control
+tran 0.2n 6u 0 0.2n
+wrdata step.txt v(xdut.g1)
+.endc
+.end
+}
+    set run [file join $folder step]
+    file delete -force $run
+    file mkdir $run
+    file copy [file join $::study::pdk_root ihp-sg13g2 libs.tech ngspice .spiceinit] $run
+    study::write [file join $run step.sp] $deck
+    set here [pwd]
+    cd $run
+    set status [catch {exec ngspice -b step.sp > step.log 2>@1} message]
+    cd $here
+    if {$status} {study::fail "$run: ngspice failed ($message)"}
+
+    set times {}
+    set gates {}
+    foreach line [split [string trim [probe::slurp [file join $run step.txt] "step data"]] \n] {
+        lassign $line t g
+        lappend times $t
+        lappend gates $g
+    }
+    set before [lindex $gates [expr {[lsearch -sorted -real -bisect $times 0.99e-6]}]]
+    set final [lindex $gates end]
+
+    # a uniform grid of 0.1 ns from 1 us
+    set grid {}
+    set index 0
+    set count [llength $times]
+    for {set t 1e-6} {$t < 6e-6} {set t [expr {$t + 1e-10}]} {
+        while {$index < $count - 2 && [lindex $times [expr {$index + 1}]] < $t} {incr index}
+        lassign [lrange $times $index [expr {$index + 1}]] t0 t1
+        lassign [lrange $gates $index [expr {$index + 1}]] g0 g1
+        lappend grid [expr {$g0 + ($g1 - $g0) * ($t - $t0) / ($t1 - $t0)}]
+    }
+    set lowest [tcl::mathfunc::min {*}$grid]
+    set overshoot [expr {($final - $lowest) / ($before - $final)}]
+    set residue 0
+    set width 100
+    set sum [tcl::mathop::+ {*}[lrange $grid 0 [expr {$width - 1}]]]
+    for {set i $width} {$i < [llength $grid]} {incr i} {
+        set sum [expr {$sum + [lindex $grid $i] - [lindex $grid [expr {$i - $width}]]}]
+        set centre [lindex $grid [expr {$i - $width / 2}]]
+        if {$i - $width / 2 >= 500} {
+            set residue [expr {max($residue, abs($centre - $sum / $width))}]
+        }
+    }
+    set log [expr {log(max($overshoot, 1e-6))}]
+    set zeta [expr {-$log / sqrt(acos(-1) ** 2 + $log ** 2)}]
+    set margin [expr {atan(2 * $zeta / sqrt(sqrt(1 + 4 * $zeta ** 4) - 2 * $zeta ** 2)) * 180 / acos(-1)}]
+    list [expr {($before - $final) * 1e3}] [expr {100 * $overshoot}] $margin [expr {$residue * 1e6}]
+}
+
 set ::env(ROOT) $::study::root
 set env(PDK_ROOT) $::study::pdk_root
 set env(PDK) ihp-sg13g2
@@ -362,17 +431,22 @@ if {$loops ne "none"} {
         }
     }
 
-    append text [format "%-16s %5s %6s %8s %8s %9s %8s  %s\n" candidate runs failed channel ref "multiple" "peak dB" "least channel margin at"]
+    append text [format "%-16s %5s %6s %8s %8s %9s %5s %8s  %s\n" candidate runs failed channel ref "multiple" none "peak dB" "least channel margin at"]
     foreach candidate $candidates {
         set channel ""
         set reference ""
         set multiple 0
+        set none 0
         set highest ""
         set worst ""
         foreach reading [dict get $readings $candidate] {
             lassign $reading point loop crossings peak
-            if {[llength $crossings] != 1} {incr multiple}
-            set margin [expr {[llength $crossings] ? [lindex $crossings 0 1] : -999}]
+            if {[llength $crossings] > 1} {incr multiple}
+            if {![llength $crossings]} {
+                incr none
+                continue
+            }
+            set margin [lindex $crossings 0 1]
             if {$loop eq "ar"} {
                 if {$reference eq "" || $margin < $reference} {set reference $margin}
                 continue
@@ -383,24 +457,25 @@ if {$loops ne "none"} {
             }
             if {$highest eq "" || $peak > $highest} {set highest $peak}
         }
-        append text [format "%-16s %5d %6d %8.2f %8.2f %9d %8.2f  %s\n" $candidate \
+        append text [format "%-16s %5d %6d %8.2f %8.2f %9d %5d %8.2f  %s\n" $candidate \
             [llength [lsort -unique [lmap reading [dict get $readings $candidate] {lindex $reading 0}]]] \
             [expr {[dict exists $failures $candidate] ? [llength [dict get $failures $candidate]] : 0}] \
-            $channel $reference $multiple $highest $worst]
+            $channel $reference $multiple $none $highest $worst]
     }
     append text "runs: loop bench runs; failed: runs that loop.tcl failed; channel, ref: least margin at the\n"
-    append text "first 0 dB crossing in degrees; multiple: loops crossing 0 dB more than once; peak dB: highest\n"
-    append text "channel loop gain from 10 MHz to 1 GHz\n"
+    append text "first 0 dB crossing in degrees; multiple, none: loops crossing 0 dB more than once, never;\n"
+    append text "peak dB: highest channel loop gain from 10 MHz to 1 GHz\n"
 
     # where the loops cross more than once
     foreach candidate $detail {
         if {![dict exists $readings $candidate]} continue
         append text "\n$candidate, channel loops by load over the corners of the grid\n"
-        append text [format "%-6s %-6s %6s %9s %12s %12s %8s %8s\n" vout cload loops multiple "second low" "second high" "peak dB" margin]
+        append text [format "%-6s %-6s %6s %9s %5s %12s %12s %8s %8s\n" vout cload loops multiple none "second low" "second high" "peak dB" margin]
         foreach vout {0.35 1.0 3.3} {
             foreach cload {10p 1n} {
                 set count 0
                 set multiple 0
+                set none 0
                 set low ""
                 set high ""
                 set highest ""
@@ -410,6 +485,10 @@ if {$loops ne "none"} {
                     if {$loop eq "ar" || [lindex $point 3] ne $vout || [lindex $point 4] ne $cload} continue
                     incr count
                     if {$highest eq "" || $peak > $highest} {set highest $peak}
+                    if {![llength $crossings]} {
+                        incr none
+                        continue
+                    }
                     set margin [lindex $crossings 0 1]
                     if {$least eq "" || $margin < $least} {set least $margin}
                     if {[llength $crossings] < 2} continue
@@ -421,14 +500,15 @@ if {$loops ne "none"} {
                 set range [lmap f [list $low $high] {
                     if {$f eq ""} {string cat -} else {format %.3g $f}
                 }]
-                append text [format "%-6s %-6s %6d %9d %12s %12s %8.2f %8.2f\n" $vout $cload $count $multiple \
-                    {*}$range $highest $least]
+                set least [expr {$least eq "" ? "-" : [format %.2f $least]}]
+                append text [format "%-6s %-6s %6d %9d %5d %12s %12s %8.2f %8s\n" $vout $cload $count $multiple \
+                    $none {*}$range $highest $least]
             }
         }
         append text "second low, high: range of the second crossing in Hz; margin: least at the first crossing\n"
 
         append text "\n$candidate, channel 1 read by the bench (voltage injection) and by Middlebrook's two injections\n"
-        append text [format "%-22s %9s %21s %9s %21s %9s\n" point crossings "bench first" "T at 1G" "Middlebrook first" crossings]
+        append text [format "%-22s %9s %18s %11s %18s %9s\n" point crossings "bench first" "T at 1G" "Middlebrook first" crossings]
         foreach point $second_points {
             if {$point ni [lmap reading [dict get $readings $candidate] {join [lindex $reading 0] _}]} continue
             set folder [file join $::study::build cascode_stack $candidate loop $point]
@@ -437,10 +517,32 @@ if {$loops ne "none"} {
             set true [dict get $figures loop]
             set last [lindex [probe::read_loop [file join $folder second second_voltage.txt]] end 1]
             set last_true [lindex [probe::read_loop [file join $folder second second_loop.txt]] end 1]
-            append text [format "%-22s %9d %9.4g Hz %5.2f %4.1f/%4.1f %9.4g Hz %5.2f %9d\n" $point [llength $bench] \
-                {*}[lindex $bench 0] $last $last_true {*}[lindex $true 0] [llength $true]]
+            set first [lmap reading [list $bench $true] {
+                if {[llength $reading]} {format "%9.4g Hz %5.2f" {*}[lindex $reading 0]} else {string cat none}
+            }]
+            append text [format "%-22s %9d %18s %5.1f/%5.1f %18s %9d\n" $point [llength $bench] \
+                [lindex $first 0] $last $last_true [lindex $first 1] [llength $true]]
         }
         append text "T at 1G: bench reading / Middlebrook's loop gain at 1 GHz in dB\n"
     }
 }
+# closed-loop steps
+if {[llength $step]} {
+    set point {tt 27 3.3 3.3 10p}
+    foreach candidate $step {
+        queue_loops $candidate [dict get $cells_of $candidate] [dict get $root_of $candidate] [list $point]
+    }
+    set results [pool::run]
+    append text "\nchannel 1, 20 uA step into D1 at [join $point /], all loops closed\n"
+    append text [format "%-16s %8s %10s %10s %10s %10s\n" candidate "G1 mV" "overshoot" "margin" "bench" "residue uV"]
+    foreach candidate $step {
+        set folder [file join $::study::build cascode_stack $candidate loop [join $point _]]
+        set bench [lindex [all_crossings [file join $folder loop_a1.txt]] 0 1]
+        lassign [step_reading $folder] change overshoot margin residue
+        append text [format "%-16s %8.3f %9.2f%% %10.2f %10.2f %10.3f\n" $candidate $change $overshoot $margin $bench $residue]
+    }
+    append text "margin: second-order reading of the overshoot in degrees; bench: loop.tcl's margin of a1;\n"
+    append text "residue: largest departure of G1 from its 10 ns moving average after 1.05 us\n"
+}
+
 study::report $report $text
