@@ -387,6 +387,50 @@ bulk on source               -0.018 %     -0.017 %     needs an isolated p-well 
 two stacked, upper gate VDD  -0.016 %     0.003 %      its loop gain crossed 0 dB twice
 ============================ ============ ============ =========================================
 
+The stacked pair was followed up with ``tclsh study/cascode_stack.tcl -loops all -step "base
+stack_vdd stack_7_21"`` (study/results/cascode_stack.txt, run at commit 415c6da). The study
+replaces the cascodes of build/spice/sink4.spice as cascode_high.tcl does and runs the loop bench with its
+full sweep over the 27 corner points and the six loads, with ratio and compliance from the
+mc and compliance benches without mismatch. With 12 lower and 12 upper fingers, 544 of
+the 648 channel loops cross 0 dB a second time, between 45 MHz and 111 MHz at 0.35 V and
+between 408 MHz and 985 MHz at 1 V and 3.3 V, at either load. The loop itself is stable.
+A voltage injection reads T (1 + Zs/Zl) + Zs/Zl, where Zs is the amplifier's output
+impedance and Zl that of the gates it drives. Both are capacitive at high frequency, so
+the reading settles on the ratio of the gate capacitance to the amplifier's output
+capacitance once T has fallen. Today's six fingers leave that plateau at -4.7 dB to
+-5.4 dB (-2.6 dB at 0.35 V, where the cascode is in triode), and twelve lower fingers
+raise it by 5 dB to 6 dB, above 0 dB. Middlebrook's two injections at the same break read
+one crossing, within 0.4 degrees of the bench's first, and T at 1 GHz of -25 dB to
+-46 dB. A 20 uA step into D1 at
+tt, 27 C, 3.3 V with the outputs at 3.3 V overshoots by 7.1 %, which reads as 62.0
+degrees against the bench's 62.3, and leaves no ringing above 0.31 uV.
+
+The bench can therefore take the stack only where the lower device keeps about today's
+gate capacitance. The upper device then carries the width that compliance needs.
+
+==================== ======= ========== ============ =========== ============ ===========
+Fingers, lower/upper 3.3 V   Compliance G1 at 0.35 V Least       Bench peak   Per channel
+                     step    ss 125 C   ss 125 C     channel     above 10 MHz fingers
+                             2.7 V      2.7 V        margin
+==================== ======= ========== ============ =========== ============ ===========
+6 (today)            0.762 % 0.309 %    2.129 V      61.56 deg   -2.55 dB     6
+12/12                0.020 % 0.000 %    1.834 V      2 crossings +3.02 dB     24
+6/12                 0.014 % 2.371 %    2.700 V      no crossing -2.32 dB     18
+6/24                 0.022 % 0.001 %    2.420 V      61.57 deg   -2.43 dB     30
+6/28                 0.024 % 0.001 %    2.367 V      61.57 deg   -2.45 dB     34
+7/21                 0.022 % 0.001 %    2.218 V      61.06 deg   -1.22 dB     28
+8/16                 0.020 % 0.001 %    2.144 V      60.65 deg   -0.14 dB     24
+10/10                0.016 % 0.001 %    2.171 V      2 crossings +1.72 dB     20
+==================== ======= ========== ============ =========== ============ ===========
+
+The step is the largest difference of the ratios at 3.3 V and at 1 V over seven points
+(each process at both temperature extremes, and tt at 27 C). The reference loop reads
+80.25 to 80.26 degrees for every candidate. Seven lower and 21 upper fingers keep G1 0.48 V below
+VDD at the compliance corner and leave the bench's reading 1.2 dB below 0 dB. In layout
+they take 112 fingers of hvn_w10_l0p45 against today's 24, about 11,800 um2 against
+2,650 um2 at the present 2.17 um pitch and 47 um row, with the nets M1 to M4 between the
+devices and VDD on the upper gates.
+
 The ratio cross-check (``make cross-check``, which runs ``bench/sink4/cross_check.tcl``
 with its deck ``bench/sink4/cross_check.sp``) works out ratio_error again from the
 extracted netlist that the last ``signoff run signoff/sink4.toml`` wrote, without the trim
