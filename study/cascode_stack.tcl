@@ -7,6 +7,7 @@ set options [study::arguments {
     candidates all
     loops subset
     ratio yes
+    corners no
     detail all
     step {}
     report build/study/cascode_stack.txt
@@ -409,6 +410,45 @@ if {$ratio} {
     }
     append text "compl: compliance; gate: G1 in V with the outputs at 0.35 V;\n"
     append text "step: largest |ratio at 3.3 V - ratio at 1 V| over the points\n\n"
+}
+
+# ratio over every corner point, and the supply bench
+if {$corners} {
+    set points {}
+    foreach corner {tt ss ff} {
+        foreach temperature {-40 27 125} {
+            foreach vdd {2.7 3.3 3.6} {lappend points [list $corner $temperature $vdd]}
+        }
+    }
+    append text [format "%-16s %-14s %8s %8s %8s\n" candidate point 1V 3.3V step]
+    foreach candidate $candidates {
+        set cells [dict get $cells_of $candidate]
+        set worst 0
+        set worst_point ""
+        foreach point $points {
+            set values [bench mc $cells {*}$point]
+            set low [study::value $values ratio_error_pct]
+            set high [study::value $values ratio_error_high_pct]
+            set difference [expr {$high - $low}]
+            if {abs($difference) > abs($worst)} {
+                set worst $difference
+                set worst_point [join $point /]
+            }
+            append text [format "%-16s %-14s %8.3f %8.3f %8.3f\n" $candidate [join $point /] $low $high $difference]
+        }
+        append text [format "%-16s %-14s %26.3f\n" $candidate "worst $worst_point" $worst]
+    }
+    append text "step: ratio at 3.3 V less ratio at 1 V, in %\n\n"
+
+    append text [format "%-16s %-14s %8s %8s\n" candidate point "iq uA" "line %"]
+    foreach candidate $candidates {
+        foreach point {{tt 27 3.3} {ss -40 2.7} {ff 125 3.6}} {
+            set values [bench supply [dict get $cells_of $candidate] {*}$point]
+            append text [format "%-16s %-14s %8.2f %8.4f\n" $candidate [join $point /] \
+                [study::value $values iq_ua] [study::value $values line_pct]]
+        }
+    }
+    append text "from bench/sink4/supply.sp, VDD swept 2.7 V to 3.6 V with the outputs at 1 V\n\n"
 }
 
 # loops
