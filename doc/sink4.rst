@@ -426,7 +426,10 @@ Fingers, lower/upper 3.3 V   Compliance G1 at 0.35 V Least       Bench peak   Pe
 The step is the largest difference of the ratios at 3.3 V and at 1 V over seven points
 (each process at both temperature extremes, and tt at 27 C). The reference loop reads
 80.25 to 80.26 degrees for every candidate. Seven lower and 21 upper fingers keep G1 0.48 V below
-VDD at the compliance corner and leave the bench's reading 1.2 dB below 0 dB. In layout
+VDD at the compliance corner and leave the bench's reading 1.2 dB below 0 dB. Over all
+27 corner points (``-corners yes``, study/results/cascode_stack_corners.txt, commit
+44337c8) their step is at most 0.022 % (ff, -40 C, 3.6 V), and the supply bench's
+quiescent current and line figures equal today's to 0.01 uA. In layout
 they take 112 fingers of hvn_w10_l0p45 against today's 24, about 11,800 um2 against
 2,650 um2 at the present 2.17 um pitch and 47 um row, with the nets M1 to M4 between the
 devices and VDD on the upper gates.
