@@ -230,7 +230,7 @@ proc queue_loops {name cells root points} {
     }
 }
 
-# {loop crossings} of every loop a run wrote
+# {loop {crossings peak}} of every loop a run wrote
 proc run_crossings {folder} {
     set loops {}
     foreach path [lsort [glob -nocomplain -directory $folder loop_*.txt]] {
