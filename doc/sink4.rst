@@ -708,13 +708,13 @@ between runs (line_pct 0.073 % against 0.002 % at tt in the CI run at commit 8e4
 the benches that use the guesses set reltol=1e-4. One loop run then takes a third to half
 of the CPU time it took, and gives the same margin to 0.01 degree:
 
-================================== ============= ============= ==============
-Loop run (vout 1.0 V, cload 10 pF)  0862961       abb5d86       987e539
-                                    (CPU, margin) (reltol 1e-3) (reltol 1e-4)
-================================== ============= ============= ==============
-tt, 27 C, 3.3 V                    27.3 s, 63.61 10.1 s, 63.52 13.7 s, 63.61
-ss, -40 C, 2.7 V                   34.6 s, 61.24 8.6 s, 61.22  9.9 s, 61.24
-================================== ============= ============= ==============
+================================== ============== ============== ==============
+Loop run (vout 1.0 V, cload 10 pF) 0862961        abb5d86        987e539
+                                   (CPU, margin)  (reltol 1e-3)  (reltol 1e-4)
+================================== ============== ============== ==============
+tt, 27 C, 3.3 V                    27.3 s, 63.61  10.1 s, 63.52  13.7 s, 63.61
+ss, -40 C, 2.7 V                   34.6 s, 61.24  8.6 s, 61.22   9.9 s, 61.24
+================================== ============== ============== ==============
 
 Each column ran ``tclsh bench/sink4/loop.tcl`` by hand, one thread, on the same extracted
 netlist (made by ``signoff sim signoff/sink4.toml loop`` of the layout of commit 0862961),
