@@ -165,18 +165,10 @@ proc pool::run {} {
 
 # every 0 dB crossing of a loop's full sweep as {hz margin}
 proc all_crossings {path} {
-    set points [probe::read_loop $path]
-    set found {}
-    foreach previous [lrange $points 0 end-1] next [lrange $points 1 end] {
-        lassign $previous f0 g0 p0
-        lassign $next f1 g1 p1
-        if {($g0 >= 0) != ($g1 >= 0)} {
-            set share [expr {double($g0) / ($g0 - $g1)}]
-            set f [expr {exp(log($f0) + $share * (log($f1) - log($f0)))}]
-            lappend found [list $f [expr {180 + $p0 + $share * ($p1 - $p0)}]]
-        }
+    lmap crossing [probe::all_crossings [probe::read_loop $path]] {
+        lassign $crossing f phase
+        list $f [expr {180 + $phase}]
     }
-    return $found
 }
 
 # the highest gain in dB from 10 MHz up

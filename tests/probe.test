@@ -157,6 +157,13 @@ test margins-two-crossings {a loop gain that crosses 0 dB twice fails} -body {
     probe::margins {{10 20 -10} {100 -5 -60} {1000 3 -90} {10000 -10 -120}}
 } -returnCodes error -result {the loop gain crosses 0 dB 3 times}
 
+# shares 20/25, 5/8 and 3/13 of their steps in log frequency and in phase
+test all-crossings {every crossing is given in rising frequency, with its phase} -body {
+    lmap crossing [probe::all_crossings {{10 20 -10} {100 -5 -60} {1000 3 -90} {10000 -10 -120}}] {
+        lmap value $crossing {format %.4g $value}
+    }
+} -result {{63.1 -50} {421.7 -78.75} {1701 -96.92}}
+
 test margins-interpolated {the crossing is found between two points, in log frequency} -body {
     lassign [probe::margins {{100 10 -20} {1000 -10 -100} {10000 -30 -200}}] pm fc gm
     list [format %.1f $pm] [format %.0f $fc] [format %.1f $gm]

@@ -569,8 +569,8 @@ proc probe::check_points {points} {
     }
 }
 
-# {fc phase} of the one 0 dB crossing, interpolated in log frequency
-proc probe::crossings {points} {
+# {fc phase} of every 0 dB crossing, interpolated in log frequency
+proc probe::all_crossings {points} {
     check_points $points
     set crossings {}
     foreach previous [lrange $points 0 end-1] next [lrange $points 1 end] {
@@ -582,6 +582,12 @@ proc probe::crossings {points} {
             lappend crossings [list $f [expr {$p0 + $share * ($p1 - $p0)}]]
         }
     }
+    return $crossings
+}
+
+# {fc phase} of the one 0 dB crossing
+proc probe::crossings {points} {
+    set crossings [all_crossings $points]
     if {[llength $crossings] != 1} {
         error "the loop gain crosses 0 dB [llength $crossings] times"
     }
