@@ -163,6 +163,32 @@ proc pool::run {} {
     return $results
 }
 
+# the loop bench's deck in folder up to its AC control, with one more
+# element in the sink's cell
+proc loop_deck_with {folder element} {
+    set handle [open [file join $folder loop.sp]]
+    set deck [read $handle]
+    close $handle
+    set start [string first "\n.control\nalter v.xdut.vprobe_" $deck]
+    if {$start < 0} {study::fail "$folder: no loop control in loop.sp"}
+    string map [list "\n.ends\n" "\n$element\n.ends\n"] [string range $deck 0 $start]
+}
+
+# writes deck as NAME.sp in a fresh folder run beside the kit's .spiceinit,
+# runs ngspice there and returns the folder
+proc run_deck {run name deck} {
+    file delete -force $run
+    file mkdir $run
+    file copy [file join $::study::pdk_root ihp-sg13g2 libs.tech ngspice .spiceinit] $run
+    study::write [file join $run $name.sp] $deck
+    set here [pwd]
+    cd $run
+    set status [catch {exec ngspice -b $name.sp > $name.log 2>@1} message]
+    cd $here
+    if {$status} {study::fail "$run: ngspice failed ($message)"}
+    return $run
+}
+
 # every 0 dB crossing of a loop's full sweep as {hz margin}
 proc all_crossings {path} {
     lmap crossing [probe::all_crossings [probe::read_loop $path]] {
@@ -238,13 +264,7 @@ proc run_crossings {folder} {
 # injection into the same node reads T + (1 + T) Zl/Zs, and the two together
 # give T. The trim and the rest of the bench's deck are kept.
 proc second_reading {folder loop} {
-    set handle [open [file join $folder loop.sp]]
-    set deck [read $handle]
-    close $handle
-    set start [string first "\n.control\nalter v.xdut.vprobe_" $deck]
-    if {$start < 0} {study::fail "$folder: no loop control in loop.sp"}
-    set deck [string range $deck 0 $start]
-    set deck [string map [list "\n.ends\n" "\nIinject_$loop 0 probe_$loop dc 0 ac 0\n.ends\n"] $deck]
+    set deck [loop_deck_with $folder "Iinject_$loop 0 probe_$loop dc 0 ac 0"]
     regexp {a(\d)} $loop -> channel
     append deck ".control
 alter v.xdut.vprobe_$loop ac = 1
@@ -270,16 +290,7 @@ wrdata second_loop.txt gain_db gain_phase
 .endc
 .end
 "
-    set run [file join $folder second]
-    file delete -force $run
-    file mkdir $run
-    file copy [file join $::study::pdk_root ihp-sg13g2 libs.tech ngspice .spiceinit] $run
-    study::write [file join $run second.sp] $deck
-    set here [pwd]
-    cd $run
-    set status [catch {exec ngspice -b second.sp > second.log 2>@1} message]
-    cd $here
-    if {$status} {study::fail "$run: ngspice failed ($message)"}
+    set run [run_deck [file join $folder second] second $deck]
     set figures {}
     foreach kind {voltage current loop} {
         dict set figures $kind [all_crossings [file join $run second_$kind.txt]]
@@ -292,29 +303,14 @@ wrdata second_loop.txt gain_db gain_phase
 # read as a second-order loop gives a margin, and a loop that rang at a
 # second crossing would leave a residue above a 10 ns moving average.
 proc step_reading {folder} {
-    set handle [open [file join $folder loop.sp]]
-    set deck [read $handle]
-    close $handle
-    set start [string first "\n.control\nalter v.xdut.vprobe_" $deck]
-    if {$start < 0} {study::fail "$folder: no loop control in loop.sp"}
-    set deck [string range $deck 0 $start]
-    set deck [string map [list "\n.ends\n" "\nIstep 0 D1 dc 0 pulse(0 20u 1u 1n 1n 10u 20u)\n.ends\n"] $deck]
+    set deck [loop_deck_with $folder "Istep 0 D1 dc 0 pulse(0 20u 1u 1n 1n 10u 20u)"]
     append deck {.control
 tran 0.2n 6u 0 0.2n
 wrdata step.txt v(xdut.g1)
 .endc
 .end
 }
-    set run [file join $folder step]
-    file delete -force $run
-    file mkdir $run
-    file copy [file join $::study::pdk_root ihp-sg13g2 libs.tech ngspice .spiceinit] $run
-    study::write [file join $run step.sp] $deck
-    set here [pwd]
-    cd $run
-    set status [catch {exec ngspice -b step.sp > step.log 2>@1} message]
-    cd $here
-    if {$status} {study::fail "$run: ngspice failed ($message)"}
+    set run [run_deck [file join $folder step] step $deck]
 
     set times {}
     set gates {}
