@@ -275,8 +275,8 @@ stretch:sink4:area of signoff/pending until they are.
        clone at commit dd69624 took 87.9 CPU minutes against 145, and its 2-core
        estimate is 52.5 minutes. The loop bench now finds each crossing with a coarse
        sweep and reads the margins from one fine sweep, which halves its AC time but
-       saves only about a tenth of a run. At commit f303db9 the 2-core estimate of a run
-       alone on the machine is 21.7 minutes (doc/sink4.rst, Run time).
+       saves only about a tenth of a run. At commit 0f7167e the 2-core estimate of a run
+       alone on the machine is 19.2 minutes (doc/sink4.rst, Run time).
    * - T5
      - Miller arrays without dummies and a start-up row without its dummies fail the
        row-end rule, and the cmim_array's Metal3 tracks would short to the rows' tracks

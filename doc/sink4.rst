@@ -676,24 +676,25 @@ whole and the CPU time of the simulations that signoff runs side by side counts 
 The table then sets the estimate against the specification's 60 minutes and against 45
 minutes for a run that has the machine to itself.
 
-``bash .ci/run`` on a clean clone at commit f303db9, with an empty HOME and no other CI
-run on the machine, exited 0 after 653 s. Its stage table:
+``bash .ci/run`` on a clean clone at commit 0f7167e, with an empty HOME and no other CI
+run on the machine, exited 0 after 561 s. Its stage table:
 
 ================ ========== ========== ==============
 Stage            Wall (s)   CPU (s)    2 cores (s)
 ================ ========== ========== ==============
-build            3          3          3
-unit             60         61         60
-layout_check     52         52         52
-study_short      12         12         12
-signoff_rebar    150        490        333
-signoff_sink4    363        1488       832
-cross_check      6          6          6
+build            2          2          2
+unit             47         49         47
+layout_check     45         45         45
+study_short      13         13         13
+signoff_rebar    120        431        286
+signoff_sink4    320        1340       747
+cross_check      7          7          7
 loop_second      4          4          4
-total            651        2116       1302
+total            559        1892       1151
 ================ ========== ========== ==============
 
-The estimate for 2 cores is 21.7 minutes. The same stages took 5469 CPU seconds in a
+The estimate for 2 cores is 19.2 minutes, and the clean-clone run at commit f303db9, before
+the start-up change, gave 21.7 minutes. The same stages took 5469 CPU seconds in a
 clean-clone run at commit 734ba6a that shared the machine with a second CI run. Most of
 the difference lies in the machine's load and not in the change, because ``signoff run
 signoff/sink4.toml`` in a clean clone of commit e135acf, with the full loop sweep, took
