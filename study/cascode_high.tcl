@@ -45,17 +45,8 @@ proc cascodes {fingers width length arrangement} {
 
 # the netlist with its cascodes replaced and VDD taken to their TOP port
 proc variant {netlist name subckt} {
-    set handle [open $netlist]
-    set text [read $handle]
-    close $handle
-    if {![regsub {\.subckt sink4_cascodes .*?\.ends\n} $text $subckt text]} {
-        study::fail "$netlist has no sink4_cascodes"
-    }
-    if {![regsub {(\n[xX]cascodes [^\n]*) VSS sink4_cascodes} $text {\1 VSS VDD sink4_cascodes} text]} {
-        study::fail "$netlist has no xcascodes instance"
-    }
     set path [file join $::study::build cascode_high $name.spice]
-    study::write $path $text
+    study::write $path [study::replace_cascodes $netlist $subckt]
     return $path
 }
 
