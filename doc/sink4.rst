@@ -485,8 +485,10 @@ Each loop is swept twice. A coarse AC sweep from 10 Hz to 1 GHz at 3 points a de
 points) finds the first step where the gain crosses 0 dB and the first step where the
 phase falls to -180 degrees. A second sweep at 15 points a decade then covers a decade
 centred on the first step, stretched to a decade centred on the second where there is one,
-and is moved inside the band where it would leave it. Its points lie on the grid of a full
-sweep of 121 points, and its phase is moved by whole turns onto the coarse sweep's
+and is moved inside the band where it would leave it. Its points lie within 0.01 % of those
+of a full sweep of 121 points (its end is passed 0.01 % high, because ngspice rounds the
+ends to six digits and would otherwise drop the last point), and its phase is moved by
+whole turns onto the coarse sweep's
 continuous phase at its first point. The phase margin and crossover come from the second
 sweep, and so does the gain margin, or from the coarse sweep's last point when the phase
 never reaches -180 degrees. Every AC analysis solves its own operating point, which costs

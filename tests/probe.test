@@ -718,6 +718,16 @@ test window-points-count {a fine sweep with a point too few fails} -body {
     probe::window_points $coarse 9 12 [fine_file short [lindex $coarse 9 0] [lindex $coarse 12 0] 15 -100.0]
 } -returnCodes error -match glob -result {*short.txt: 15 points, not 16}
 
+# the ends may lie 0.1 % from the coarse points, no further
+test window-points-ends {ends 0.09 % off pass, ends 0.11 % off fail, low or high} -body {
+    set coarse [coarse_points 10 ""]
+    set low [lindex $coarse 9 0]
+    set high [lindex $coarse 12 0]
+    list [llength [probe::window_points $coarse 9 12 [fine_file near $low [expr {$high * 1.0009}] 16 -100.0]]] \
+        [catch {probe::window_points $coarse 9 12 [fine_file far_high $low [expr {$high * 1.0011}] 16 -100.0]}] \
+        [catch {probe::window_points $coarse 9 12 [fine_file far_low [expr {$low * 0.9989}] $high 16 -100.0]}]
+} -result {16 1 1}
+
 test window-points-span {a fine sweep over another decade fails} -body {
     set coarse [coarse_points 10 ""]
     probe::window_points $coarse 9 12 [fine_file other [lindex $coarse 10 0] [lindex $coarse 13 0] 16 -100.0]

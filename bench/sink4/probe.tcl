@@ -332,8 +332,8 @@ proc probe::bench_deck {title header guesses ports devices vout cload load_ohm} 
 # scheme sweeps the band at the fine density. The windowed scheme sweeps it
 # coarsely, then once more at the fine density over a decade about the first
 # 0 dB crossing, stretched to a decade about the first fall to -180 degrees
-# where there is one, so that both margins are read from points of the full
-# sweep's grid. Every AC analysis solves its own operating point, worth about
+# where there is one, so that both margins are read from points within
+# 0.01 % of the full sweep's. Every AC analysis solves its own operating point, worth about
 # 26 points of the extracted sink, so one fine sweep serves both margins.
 # ngspice rounds the fine sweep's ends to six digits and drops a point when
 # the span rounds short, so the end is passed 0.01 % high.
