@@ -202,7 +202,12 @@ VDD - pbias within 0.1 V of its working value and lifts kick to at least 1.30 V 
 10 us ramp. It misses only in the EN step at ff, -40 C, where the channel amplifiers slew
 past their settled outputs while XR is still falling and the peak reaches 14.0 %. Note that
 with VREF absent the gate line never rises and kick stays on, so the bias runs above its
-current (327 uA from VDD at tt, 27 C, 3.3 V on the schematic).
+current. With VREF held at 0 V through a 10 us ramp, the VDD pin draws 326.9 uA at tt,
+27 C, 3.3 V, 218.0 uA at ss, -40 C, 2.7 V and 408.7 uA at ff, 125 C, 3.6 V, against 102.8,
+107.9 and 87.5 uA with the first start-up (``tclsh study/no_vref.tcl`` on the schematic,
+study/results/no_vref.txt and, with ``-netlist`` of commit b8e0de6's schematic,
+study/results/no_vref_before.txt). No row holds the sink without VREF, and this stands in
+tests/misses.
 
 The enable bench gave these figures on the extraction in clean-clone runs of ``bash
 .ci/run``, before the change at commit a0bfaaf and after it at commit a0af709:
