@@ -308,7 +308,9 @@ signoff/sink4.toml.
      - The kick device draws pbias into the bias's sense node, so the bias resistor bounds
        its current, and VG releases it (doc/sink4.rst, Enable and power-up transients).
        The schematic still peaks at 14.0 % at ff, -40 C, where the channel amplifiers
-       slew past their outputs, a point at which no row runs the bench.
+       slew past their outputs, a point at which no row runs the bench. With VREF absent
+       the kick stays on and the VDD pin draws up to 408.7 uA (study/results/no_vref.txt,
+       listed in tests/misses).
      - Row enable_overshoot (enable.overshoot_pct at most 10 %): 10.45 % at ss in the
        clean-clone run at commit a0bfaaf, before the change, and 6.75 % at tt at commit
        a0af709, after it.

@@ -331,7 +331,7 @@ misses at the fewest points and fires the kick on every ramp. On the extraction 
 enable_overshoot and power_up_settle at the enable bench's three corners (doc/sink4.rst,
 Enable and power-up transients). Note that sense_vg releases the kick only when VG rises.
 With VREF held at 0 V through the ramp at tt, 27 C, 3.3 V, kick stayed at VDD, VDD - pbias
-settled at 1.11 V against 0.90 V and the VDD pin drew 327 uA.
+settled at 1.11 V against 0.90 V and the VDD pin drew 327 uA (study/results/no_vref.txt).
 
 Reference drain voltage
 ~~~~~~~~~~~~~~~~~~~~~~~
