@@ -189,9 +189,10 @@ and the kick device dragged pbias far below its working value, so every amplifie
 second stage ran over its current for a moment. The reference amplifier then slewed the
 gate line up while XR still sat at VREF, since the reference finger was off, and the
 reference loop overshot before it settled. Every channel's current followed the gate line.
-On the schematic the EN step peaked at 108 % over the trimmed current (ff, -40 C, 3.6 V),
-and after a 10 us VDD ramp at ff, 125 C the core rose with VDD through leakage, turned the
-pull device on and held kick near 0.1 V, so the start relied on leakage.
+In the schematic study (study/results/enable_step.txt) the EN step peaked at 108 % over the
+trimmed current (ff, -40 C, 3.6 V). On the extraction, after a 10 us VDD ramp at ff, 125 C,
+3.6 V, the core rose with VDD through leakage, turned the pull device on and held kick at
+0.11 V (CI run at commit a0bfaaf, below), so the start relied on leakage.
 
 The kick device's source is now on the bias's sense node, so it works beside m2 and the
 bias resistor bounds its current, and the pull device's gate is on VG. With the kick into
