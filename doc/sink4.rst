@@ -24,7 +24,8 @@ VDD      supply    2.7 V to 3.6 V
 VSS      ground    ground and substrate
 VREF     input     reference voltage, about 1.2 V, trimmed; sources IREF and the
                    divider current
-EN       input     3.3 V logic, high enables the sink
+EN       input     CMOS input at VDD's levels (low at VSS, high at VDD), driven
+                   with a logic edge; high enables the sink
 OUT1-4   output    current sink outputs, 0.35 V to 3.3 V
 ======== ========= ==============================================================
 
@@ -174,6 +175,11 @@ is low:
 - VG and the four cascode gates are pulled to VSS, so every output finger and cascode is
   off and the outputs carry only leakage;
 - the divider alone keeps drawing from VREF (0.78 uA at 1.2 V).
+
+The pbias pull-up is gated by EN itself, so an EN high level more than a PMOS threshold
+below VDD leaves the sink off or partly on. EN must also rise with a logic edge: a slow
+ramp can leave the bias dead after EN is high, until leakage lowers VG. No bench drives
+EN below VDD or with an edge slower than 10 ns.
 
 Note that with EN low the amplifier tails, their mirror nodes and the array's drains are
 held only by off devices, so a DC operating point with EN low does not converge by Newton
