@@ -414,17 +414,21 @@ test plan-tie-rows-pmos {a PMOS pair plans an n+ tie row pair on NW in nwell} {
     rebar::check::planned_tie_rows pair_p_l [list [file join $root cells sink_devices.cells]]
 } {{kind n+ net NW well nwell model sg13_hv_pmos count 6}}
 
-test plan-tie-rows-nmos {an NMOS mirror plans no tie row for the check} {
+test plan-tie-rows-nmos {a w20 NMOS array plans a p+ tie row pair round each of its three rows} {
     rebar::check::planned_tie_rows mirror_cc_w20_s [list [file join $root cells sink_devices.cells]]
+} [lrepeat 3 {kind p+ net VSS well {} model sg13_hv_nmos count 5}]
+
+test plan-tie-rows-short {a w10 NMOS mirror plans no tie row for the check} {
+    rebar::check::planned_tie_rows mirror_cc_s [list [file join $root cells rebar.cells]]
 } {}
 
 test plan-tie-rows-switch {the sink's switch row plans a p+ tie row pair on VSS in no well} {
     rebar::check::planned_tie_rows sink4_switch_n [list [file join $root sink4 sink4.cells]]
 } {{kind p+ net VSS well {} model sg13_hv_nmos count 12}}
 
-test plan-tie-rows-cascode {the cascode row of four devices plans no tie row} {
+test plan-tie-rows-cascode {the sink's cascode row plans a p+ tie row pair on VSS} {
     rebar::check::planned_tie_rows sink4_cascodes [list [file join $root sink4 sink4.cells]]
-} {}
+} {{kind p+ net VSS well {} model sg13_hv_nmos count 26}}
 
 foreach {name tie_row} {
     p-in-well {kind p+ net VSS well nwell model sg13_hv_nmos count 12}

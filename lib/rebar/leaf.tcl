@@ -46,10 +46,14 @@ namespace eval rebar::leaf {
     }
     variable ties {
         ptap_row {width 340 height 60}
-        ptap_row_5p4 {width 540 height 60}
+        ptap_row_5p4 {width 540 height 60 over ptap_over_5p4}
         ptap_row_29p4 {width 2940 height 60}
         ptap_row_15p4 {width 1540 height 60}
-        ptap_row_2p17 {width 217 height 60}
+        ptap_row_2p17 {width 217 height 60 over ptap_over_2p17}
+        ptap_over_2p17 {width 217 height 100 gap {136 202} head ptap_over_head end ptap_over_end}
+        ptap_over_5p4 {width 540 height 100 gap {459 525} head ptap_over_head end ptap_over_end}
+        ptap_over_head {width 40 height 100}
+        ptap_over_end {width 40 height 100}
         ntap_row_3p4 {width 340 height 60 well nwell}
         ntap_row_6p4 {width 640 height 60 well nwell}
         ntap_row_101p4 {width 10140 height 60 well nwell}

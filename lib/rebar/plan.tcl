@@ -171,18 +171,22 @@ proc rebar::family::cascode::plan {parameters} {
 
 # The tie rows that the layout check holds a row plan to, one below and one
 # above each row on the bulk net: every row whose tie leaf lies in a well,
-# and a row on the substrate that the tiler gives an upper tie row as well.
+# and every row on the substrate that its own tie bus alone leaves too far
+# from a tie, whose tie row above is the next row's bus or the tiler's
+# upper tie row.
 proc rebar::TieRows {plan} {
     set finger [leaf::drawn [dict get $plan finger]]
     set tie [leaf::tie [dict get $finger tie]]
     if {[dict exists $tie well]} {
         set kind n+
         set well [dict get $tie well]
-    } elseif {[dict get [RowTracks $plan] top_tie] ne ""} {
+    } else {
+        set layout [RowTracks $plan]
+        if {[dict get $layout over_tie] eq "" && [dict get $layout closing_tie] eq ""} {
+            return {}
+        }
         set kind p+
         set well {}
-    } else {
-        return {}
     }
     set tie_rows {}
     foreach row [dict get $plan rows] {

@@ -10,6 +10,7 @@ namespace eval rebar {
     variable well_margin 62
     variable tie_reach 2000
     variable tie_strap 40
+    variable metal_space 18
     variable track_per_ma 150
 }
 
@@ -154,40 +155,84 @@ proc rebar::RowTracks {plan} {
     dict set tracks $bus [list [expr {$y - $bus_height}] $y]
     set bus_top $y
     set row_bottom [expr {$y - $bus_height}]
+
+    # A row on the substrate that its tie bus leaves farther than rule LU.b
+    # allows gets a second tie row right over its fingers, open where the
+    # drain columns pass. The rows of an array share the next row's bus
+    # instead, and the top row gets a closing tie row where the next bus
+    # would lie.
+    variable tie_reach
+    variable tie_strap
+    set tie [leaf::tie [dict get $finger tie]]
+    set diffusion [expr {round(100 * [dict get $finger w])}]
+    set below [expr {-$bus_top}]
+    set over_tie {}
+    set closing_tie {}
+    set margin 0
     set y [expr {[dict get $finger top] + $track_gap}]
+    set alone [expr {![dict exists $tie well] && [Farthest $below {} $diffusion] > $tie_reach}]
+    if {$alone && [llength $rows] == 1} {
+        if {![dict exists $tie over]} {
+            error "the fingers of [dict get $plan finger] reach [expr {[Farthest $below {} $diffusion] / 100.0}] um\
+                from their tie row, more than rule LU.b allows, and [dict get $finger tie] has no tie row to lie over them"
+        }
+        set over [leaf::tie [dict get $tie over]]
+        lassign [dict get $over gap] gap_left gap_right
+        lassign [dict get $finger drain] drain_left drain_right
+        variable metal_space
+        if {$drain_left - $gap_left < $metal_space || $gap_right - $drain_right < $metal_space} {
+            error "[dict get $tie over] leaves no room for the drain columns of [dict get $plan finger]"
+        }
+        set over_tie [list $y [expr {$y + [dict get $over height]}]]
+        CheckReach $plan $below [expr {$y - $diffusion}] $diffusion
+        set y [expr {$y + [dict get $over height] + $track_gap}]
+        set margin $tie_strap
+    }
     foreach net $drain_nets {
         set height [CarryHeight $plan [dict get $per_row $net]]
         dict set tracks $net [list $y [expr {$y + $height}]]
         set y [expr {$y + $height + $track_gap}]
     }
 
-    # A row in a well has a second tie row above its drain tracks, and the
-    # well reaches past both tie rows. A row on the substrate gets one too
-    # when so many tracks lie below that its fingers end up farther than
-    # rule LU.b allows from the lower tie row.
-    variable tie_reach
-    variable tie_strap
-    set tie [leaf::tie [dict get $finger tie]]
-    set diffusion [expr {round(100 * [dict get $finger w])}]
+    # a row in a well has its second tie row above its drain tracks, and
+    # the well reaches past both tie rows
     set top_tie {}
-    set margin 0
     if {[dict exists $tie well]} {
         variable well_margin
         set top_tie [list $y [expr {$y + [dict get $tie height]}]]
         set y [expr {$y + [dict get $tie height] + $well_margin + $track_gap}]
         set margin $well_margin
-    } elseif {-$bus_top > $tie_reach} {
-        if {$y - $diffusion > $tie_reach} {
-            error "the fingers of [dict get $plan finger] lie [expr {-$bus_top / 100.0}] um above the lower tie row\
-                and [expr {($y - $diffusion) / 100.0}] um below an upper one, more than rule LU.b allows"
-        }
-        set top_tie [list $y [expr {$y + [dict get $tie height]}]]
-        set y [expr {$y + [dict get $tie height] + $track_gap}]
+    }
+    set row_pitch [expr {$y - $row_bottom}]
+    if {$alone && [llength $rows] > 1} {
+        set low [expr {$row_pitch + $bus_top - [dict get $tie height]}]
+        set closing_tie [list $low [expr {$row_pitch + $bus_top}]]
+        CheckReach $plan $below [expr {$low - $diffusion}] $diffusion
         set margin $tie_strap
     }
     return [dict create tracks $tracks drain_nets $drain_nets source_nets $source_nets \
-        gate_nets $gate_nets bus $bus top_tie $top_tie margin $margin \
-        row_bottom $row_bottom row_top [expr {$y - $track_gap}] row_pitch [expr {$y - $row_bottom}]]
+        gate_nets $gate_nets bus $bus top_tie $top_tie over_tie $over_tie closing_tie $closing_tie \
+        margin $margin row_bottom $row_bottom row_top [expr {$y - $track_gap}] row_pitch $row_pitch]
+}
+
+# The farthest any part of a finger's diffusion, h tall, lies from the
+# nearer of a tie row below its bottom and one above its top, all in lambda.
+proc rebar::Farthest {below above height} {
+    if {$above eq ""} {
+        return [expr {double($below + $height)}]
+    }
+    set y [expr {max(0.0, min(double($height), ($above + $height - $below) / 2.0))}]
+    expr {min($below + $y, $above + $height - $y)}
+}
+
+proc rebar::CheckReach {plan below above height} {
+    variable tie_reach
+    set farthest [Farthest $below $above $height]
+    if {$farthest > $tie_reach} {
+        error "the fingers of [dict get $plan finger] lie [expr {$below / 100.0}] um above their tie row and\
+            [expr {$above / 100.0}] um below the upper one, so part of them lies [format %.2f [expr {$farthest / 100.0}]] um\
+            from a tie, more than rule LU.b allows"
+    }
 }
 
 # Rows of fingers, each with its gate tracks and tie bus below and a drain
@@ -225,6 +270,33 @@ proc rebar::TileRows {name plan} {
         return
     }
     Straps $plan $rows $layout $width
+
+    # closing tie row over the top row
+    if {$closing_tie ne ""} {
+        set y0 [expr {([llength $rows] - 1) * $row_pitch}]
+        lassign $closing_tie low high
+        UpperTie [dict get $finger tie] C [llength [lindex $rows 0]] $pitch \
+            [expr {$y0 + [lindex [dict get $tracks $bus] 0]}] [expr {$y0 + $low}] [expr {$y0 + $high}]
+    }
+}
+
+# A tie row of count leaves from low up, joined to the bus of its row by
+# Metal1 at both ends. A leaf contacted from its left edge gets a piece of
+# diffusion before the row, which the first contact needs round it, and an
+# end piece that contacts the last stretch.
+proc rebar::UpperTie {leaf prefix count pitch bus_bottom low high} {
+    variable tie_strap
+    for {set column 0} {$column < $count} {incr column} {
+        Place $leaf ${prefix}_$column [expr {$column * $pitch}] $low
+    }
+    set width [expr {$count * $pitch}]
+    set size [leaf::tie $leaf]
+    if {[dict exists $size end]} {
+        Place [dict get $size head] ${prefix}_head -[dict get [leaf::tie [dict get $size head]] width] $low
+        Place [dict get $size end] ${prefix}_end $width $low
+    }
+    Paint metal1 -$tie_strap $bus_bottom 0 $high
+    Paint metal1 $width $bus_bottom [expr {$width + $tie_strap}] $high
 }
 
 # one row of leaves, its tie row, tracks and columns
@@ -258,17 +330,15 @@ proc rebar::DrawRow {plan finger row index y0 layout width} {
     # 20 um at most). Metal1 at both ends joins the upper row to the bus,
     # and one well covers both rows and the fingers.
     if {[dict get $layout top_tie] ne ""} {
-        variable tie_strap
         lassign [dict get $layout top_tie] low high
-        set low [expr {$y0 + $low}]
-        set high [expr {$y0 + $high}]
-        set column 0
-        foreach unit $row {
-            Place $tie V${index}_$column [expr {$column * $pitch}] $low
-            incr column
-        }
-        Paint metal1 -$tie_strap $bus_bottom 0 $high
-        Paint metal1 $width $bus_bottom [expr {$width + $tie_strap}] $high
+        UpperTie $tie V$index [llength $row] $pitch $bus_bottom [expr {$y0 + $low}] [expr {$y0 + $high}]
+    }
+
+    # substrate tie row over the fingers
+    if {[dict get $layout over_tie] ne ""} {
+        lassign [dict get $layout over_tie] low high
+        UpperTie [dict get $tie_size over] W$index [llength $row] $pitch $bus_bottom \
+            [expr {$y0 + $low}] [expr {$y0 + $high}]
     }
     if {[dict exists $tie_size well]} {
         lassign [dict get $layout top_tie] low high
