@@ -16,7 +16,7 @@ REBAR_CELLS := $(shell awk '!/^[ \t]*(\#|$$)/ {print $$1}' $(TABLES))
 SINK4_TABLE := sink4/sink4.cells
 SINK4_CELLS := $(shell awk '!/^[ \t]*(\#|$$)/ {print $$1}' $(SINK4_TABLE))
 
-.PHONY: all layouts netlists sink4 test unit check-layout signoff cross-check loop-second clean
+.PHONY: all layouts netlists sink4 test unit check-layout check-latchup signoff cross-check loop-second clean
 all: layouts netlists sink4
 
 include study/study.mk
@@ -61,6 +61,23 @@ check-layout: layouts build/layout/mag/sink4.mag
 	    $(TABLES:%=-table %) -table $(SINK4_TABLE) -table sink4/layout.cells \
 	    $(REBAR_CELLS:%=build/mag/%.mag) $(SINK4_CELLS:%=build/mag/%.mag) build/layout/mag/sink4.mag
 
+# LU.b as the rule is written, judged on the GDS that Magic writes of each
+# cell. A check is named by its entry in LATCHUP_CELLS, whose last field is
+# the cell.
+LATCHUP := build/latchup
+LATCHUP_PATH := build/mag build/amp/mag build/bias/mag build/layout/mag
+LATCHUP_CELLS := $(REBAR_CELLS:%=rebar:drc:%) $(SINK4_CELLS:%=rebar:drc:%) \
+    $(addprefix sink4:drc:,sink4_amp sink4_amp_ref sink4_bias sink4)
+
+check-latchup: layouts build/layout/mag/sink4.mag
+	@rm -rf $(LATCHUP)
+	@mkdir -p $(LATCHUP)
+	GDS_PATH="$(LATCHUP_PATH)" GDS_OUT=$(LATCHUP)/gds \
+	    GDS_CELLS="$(foreach entry,$(LATCHUP_CELLS),$(lastword $(subst :, ,$(entry))))" \
+	    $(MAGIC) lib/rebar/gds.tcl > $(LATCHUP)/gds.log 2>&1 || { cat $(LATCHUP)/gds.log; exit 1; }
+	klayout -b -r lib/rebar/latchup.py -rd gds=$(LATCHUP)/gds -rd cells="$(LATCHUP_CELLS)" \
+	    -rd report=$(LATCHUP)/report.txt
+
 unit:
 	$(TCLSH) tests/all.tcl
 
@@ -84,6 +101,7 @@ test:
 	$(STAGE) build $(MAKE) --no-print-directory all
 	$(STAGE) unit $(TCLSH) tests/all.tcl
 	$(STAGE) layout_check $(MAKE) --no-print-directory check-layout
+	$(STAGE) latchup $(MAKE) --no-print-directory check-latchup
 	$(STAGE) study_short $(MAKE) --no-print-directory study-short
 	$(STAGE) signoff_rebar signoff run signoff/rebar.toml
 	$(STAGE) signoff_sink4 signoff run signoff/sink4.toml

@@ -11,7 +11,8 @@ The sink's netlist is the hand-written `sink4/sink4.spice` joined with the libra
 | Command | What it does |
 |---|---|
 | `make` | builds every layout (`build/mag/`) and LVS netlist (`build/spice/`) of the library's tables and of the sink's table `sink4/sink4.cells` from source, the sink's netlist `build/spice/sink4.spice`, the amplifier and bias blocks laid out by `sink4/amp.tcl` and `sink4/bias.tcl` (`build/amp/`, `build/bias/`), and the whole sink laid out by `sink4/layout.tcl` (`build/layout/mag/sink4.mag`) |
-| `make test` | builds everything, then runs the project's tests, the layout check (`make check-layout`), the short sizing study, the sign-off, `signoff run signoff/rebar.toml` and then `signoff run signoff/sink4.toml`, the ratio cross-check of that sign-off (`make cross-check`) and the second loop reading of channel 1 on its extracted netlist (`make loop-second`), each as a stage whose wall and CPU time go to `build/stages/times` |
+| `make test` | builds everything, then runs the project's tests, the layout check (`make check-layout`), the latch-up check (`make check-latchup`), the short sizing study, the sign-off, `signoff run signoff/rebar.toml` and then `signoff run signoff/sink4.toml`, the ratio cross-check of that sign-off (`make cross-check`) and the second loop reading of channel 1 on its extracted netlist (`make loop-second`), each as a stage whose wall and CPU time go to `build/stages/times` |
+| `make check-latchup` | writes the GDS of every library cell, of the amplifier and bias blocks and of the whole sink with Magic (`build/latchup/gds/`) and checks that every part of their N+ active in PWell lies within 20 um of a substrate tie, as the latch-up rule LU.b is written (`build/latchup/report.txt`) |
 | `make study` | reruns the sizing study of the sink (`doc/sink4_sizing.rst`) |
 | `tclsh study/first_op.tcl` | runs the trim's first operating point at the 27 corner points on the last extraction and on shuffled copies of it (`study/results/first_op.txt`), outside CI, and is rerun whenever the layout or the bias changes |
 | `tclsh study/loop_sweep.tcl` | runs the loop bench with its windowed sweep and with the full sweep on the netlist and headers of the last sign-off run, and compares every margin (`study/results/loop_sweep.txt`), outside CI |
