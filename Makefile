@@ -68,6 +68,7 @@ LATCHUP := build/latchup
 LATCHUP_PATH := build/mag build/amp/mag build/bias/mag build/layout/mag
 LATCHUP_CELLS := $(REBAR_CELLS:%=rebar:drc:%) $(SINK4_CELLS:%=rebar:drc:%) \
     $(addprefix sink4:drc:,sink4_amp sink4_amp_ref sink4_bias sink4)
+LATCHUP_BARE := $(shell awk '$$2 == "cmim_array" {print $$1}' $(TABLES) $(SINK4_TABLE))
 
 check-latchup: layouts build/layout/mag/sink4.mag
 	@rm -rf $(LATCHUP)
@@ -76,7 +77,7 @@ check-latchup: layouts build/layout/mag/sink4.mag
 	    GDS_CELLS="$(foreach entry,$(LATCHUP_CELLS),$(lastword $(subst :, ,$(entry))))" \
 	    $(MAGIC) lib/rebar/gds.tcl > $(LATCHUP)/gds.log 2>&1 || { cat $(LATCHUP)/gds.log; exit 1; }
 	klayout -b -r lib/rebar/latchup.py -rd gds=$(LATCHUP)/gds -rd cells="$(LATCHUP_CELLS)" \
-	    -rd report=$(LATCHUP)/report.txt
+	    -rd report=$(LATCHUP)/report.txt -rd bare="$(LATCHUP_BARE)"
 
 unit:
 	$(TCLSH) tests/all.tcl

@@ -59,6 +59,14 @@ clear the source column, so its source and drain diffusions are 0.16 um wider on
 side. A PMOS leaf holds its own NWell, 0.62 um past its diffusion, and so does its n+ tie
 strip.
 
+The p+ tie strips of hvn_w10_l0p45 and hvn_w20_l4 have a second form for a tie row that
+lies over the fingers (see Wiring), ptap_over_2p17 and ptap_over_5p4, 1 um tall. Its
+Metal1 is open 0.18 um either side of the drain column, which passes through, its contact
+starts at the leaf's left edge, and a Via1 bar joins the Metal1 to a Metal2 strip as wide
+as the leaf. ptap_over_head carries the diffusion that the first contact of a row needs
+on its left, and ptap_over_end contacts the last stretch of diffusion at the right end.
+Both are 0.4 um wide.
+
 ============== ============= ======== ========== ============= ============== ==============
 Finger         Model         W x L    Pitch (um) Box (um2)     Dummy          Tie strip
                              (um)
@@ -218,15 +226,34 @@ well tie and a 20 um finger with its tracks below is farther than that from the 
 the bus, and one NWell covers both tie rows and the fingers, 0.62 um past the tie rows
 and the row's ends.
 
-An NMOS row gets a second p+ tie row above its drain tracks, joined to the bus in the same
-way, only when its tracks below put its fingers more than 20 um above the lower tie row
-(rule LU.b). Of all the tables, only sink4_switch_n needs it. Its ten devices have a
-source and a gate track each, which leave the fingers 21.4 um above the lower row, and the
-upper row lies 11.1 um above them. The kit's LU.b check passes an N+ active area when any
-part of it lies within 20 um of a tie, and that holds for every finger, but the lower edge
-of each finger stays about 21 um from both tie rows. The tiler refuses a row whose upper
-tie row would lie more than 20 um above its fingers too. tests/rows.test holds these
-distances, and the layout check holds both tie rows of such a row to its plan.
+An NMOS row on the substrate must keep every part of its fingers within 20 um of a p+
+tie (rule LU.b). The tiler works out the farthest part of a finger from the nearer of the
+tie rows below and above it. A single row whose bus leaves the top of its fingers farther
+than that gets a second p+ tie row right over its fingers, 1.1 um above their diffusion and under
+the drain tracks, drawn from the over form of its tie strip. Metal1 at both ends of the
+row joins it to the bus. The rows of an array use the next row's bus as their upper tie
+row, and the top row gets a closing tie row where a further row's bus would lie, joined
+to its own bus in the same way, so every row sees the same tie rows. The tiler refuses a
+row that still lies farther than 20 um from both tie rows, or whose tie strip has no over
+form when it needs one. tests/rows.test holds these distances, and the layout check holds
+both tie rows of every such row to its plan.
+
+============== ============ =================================== ==============
+Cell           Second row   Farthest part of a finger (um)      Bus alone (um)
+============== ============ =================================== ==============
+cascode_m      over         10.75                               20.40
+cascode_l      over         11.10                               23.40
+mirror_cc_w20  closing      14.45 (s), 15.45 (m), 16.45 (l)     22.40
+sink4_array    closing      16.45                               22.40
+sink4_cascodes over         11.10                               29.40
+sink4_amp_n    over         12.25                               23.40
+sink4_ar_n     over         12.50                               23.90
+sink4_bias_n   over         13.25                               25.40
+sink4_switch_n over         11.10                               31.40
+============== ============ =================================== ==============
+
+The distances are the tiler's, from the plan. Every other NMOS row keeps the bus alone,
+at most 15.4 um from the top of its fingers (cascode_s).
 
 A single row is labelled mid-row on its tracks. Rows of a common-centroid array are
 stacked in one orientation and joined by vertical straps of Metal3 and Metal4 over the
@@ -388,10 +415,12 @@ check-layout`` passed the fifteen cells, and ``signoff run signoff/rebar.toml`` 
 SIGNOFF PASS with the three faults caught. The review's forty random faults were not drawn
 again against this check.
 
-A fourth fault, tie_row_gap.patch, leaves out the middle leaf of the upper tie row of
-every PMOS row, and the comparison of the tie rows with the plan catches it in pair_p_s,
-pair_p_m and pair_p_l. Since the sink's cells were added, it also cuts the upper tie rows
-of their PMOS rows and the p+ row above sink4_switch_n, and the check catches every one.
+A fourth fault, tie_row_gap.patch, leaves out the middle leaf of every upper tie row, and
+the comparison of the tie rows with the plan catches it in pair_p_s, pair_p_m and
+pair_p_l. It cuts the n+ rows of every PMOS row, the p+ rows over the fingers of the NMOS
+rows listed in Wiring and the closing rows of the w20 arrays. Applied to a copy of the
+project at commit 9a4dce7, it made ``make check-layout`` fail all 20 cells that have an
+upper tie row.
 At commit 860b66c, ``make test`` from an empty build folder ran ``tclsh tests/all.tcl``,
 which passed its 421 tests, ``make check-layout``, which passed the 27 cells, and
 ``signoff run signoff/rebar.toml``, which ended in SIGNOFF PASS with the four faults
@@ -402,6 +431,30 @@ unit leaf in place of the dummy at the right end of every rppd array, and
 cmim_frame.patch places a unit leaf in place of the dummy in the middle of the top row of
 every cmim array. Each unit is left with one terminal on VSS and the other on nothing, so
 it is no dummy.
+
+Latch-up check
+--------------
+
+Rule LU.b of the SG13G2 layout rules (section 7.2, Latch-up) wants every part of N+ active
+in PWell within 20 um of a substrate tie. The kit's KLayout deck passes an N+ area when
+any part of it reaches the 20 um zone, and so does the sign-off, which runs that deck.
+``make check-latchup`` holds the library's cells, the amplifier and bias blocks and the
+whole sink to the rule as it is written. It writes each cell's GDS with Magic and the
+kit's magicrc (``lib/rebar/gds.tcl``), and ``lib/rebar/latchup.py`` derives PWell, the
+ties (pSD active in PWell) and the N+ active as the kit's deck does, grows the ties in 40
+octagonal steps of 0.5 um and reports what of the N+ active lies outside. A failing
+cell's line gives the number of pieces outside, the centres of the first three sorted by
+y and then x, and the farthest distance from a tie, found by growing further in 0.1 um
+steps. A passing cell's line gives the farthest distance too.
+
+A cell also fails when its GDS is missing or cannot be read, when its top cell is absent,
+when it has N+ active in PWell and no tie, and when it holds no Activ at all, unless it
+is a cmim array, which is drawn without diffusion. The report is written to
+``build/latchup/report.txt``, and its last line counts the cells that passed and failed.
+tests/latchup.test holds the check to cases drawn in tests/cases, among them N+ active
+exactly 20.00 um and 20.01 um from a tie. The planted fault tie_reach.patch sets the
+tiler's reach to 30 um, so the rows listed in Wiring lose their second tie row, and
+signoff's fault run of ``signoff/rebar.toml`` expects the check to name cascode_l.
 
 Cells
 -----
@@ -583,7 +636,7 @@ sink4_rbias      rppd_array rppd_w0p5_l126, 3 units in series              802.1
 sink4_bias_n     cascode    hvn_w20_l4, m1 1 and m2 1                      686.3
 sink4_bias_p     cascode    hvp_w20_l5, m3 1 and m4 1                      878.2
 sink4_switch_n   cascode    hvn_w10_l0p45, 10 devices of 1, with a p+ tie  1244.6
-                            row above its drain tracks
+                            row over its fingers
 sink4_switch_p   cascode    hvp_w10_l2, inv 1 and pbias 1                  337.2
 sink4_weak       cascode    hvp_w0p5_l100, pull 1                          3121.6
 ================ ========== ============================================== =========
@@ -596,5 +649,5 @@ take 98841 um2 before wiring and guard rings.
 
 sink4_weak holds a single device but is larger than the cascode row of 26 fingers,
 because its finger and both dummies are 101.4 um long. Its row is 304.2 um long, so the
-floorplan must give it a long edge. sink4_switch_n is the only row that needs a second
-tie row under rule LU.b (see Wiring).
+floorplan must give it a long edge. Six of the sink's NMOS rows have a second tie row
+under rule LU.b (see Wiring).

@@ -27,9 +27,9 @@ proc run {args} {
     return [list $status $output]
 }
 
-proc check {gds report cells} {
+proc check {gds report cells bare} {
     run klayout -b -r $::script -rd gds=$gds -rd cells=[join [lmap cell $cells {set cell test:$cell}]] \
-        -rd report=$report
+        -rd report=$report -rd bare=$bare
 }
 
 # text of a cell's line in the full run
@@ -69,8 +69,10 @@ set channel [open [file join $gds latchup_garbled.gds] w]
 puts $channel "latchup_garbled: not a GDS stream"
 close $channel
 unset channel
-set full [check $gds [file join $folder full.txt] [concat $drawn latchup_missing latchup_garbled latchup_renamed]]
-set clean [check $gds [file join $folder clean.txt] {latchup_20p00 latchup_pmos}]
+set full [check $gds [file join $folder full.txt] [concat $drawn latchup_missing latchup_garbled latchup_renamed] \
+    latchup_20p10]
+set clean [check $gds [file join $folder clean.txt] {latchup_20p00 latchup_pmos latchup_no_activ} \
+    {latchup_no_activ latchup_20p00}]
 
 # distance
 test reach-at {N+ active whose top edge is 20.0 um above a tie passes} {
@@ -81,7 +83,7 @@ test reach-grid-step {N+ active one 0.01 um step past 20.0 um fails} {
     verdict latchup_20p01
 } "1 of $rule at (2.225, 20.605); farthest 20.1 um"
 
-test reach-past {N+ active 20.1 um above a tie fails} {
+test reach-past {N+ active 20.1 um above a tie fails, though its cell is named as one without diffusion} {
     verdict latchup_20p10
 } "1 of $rule at (2.225, 20.65); farthest 20.1 um"
 
@@ -106,7 +108,7 @@ test no-tie {N+ active with no tie fails} {
     verdict latchup_no_tie
 } {no substrate tie for the N+ active in PWell}
 
-test no-activ {a cell without Activ fails} {
+test no-activ {a cell without Activ that is not named as one without diffusion fails} {
     verdict latchup_no_activ
 } {cannot be checked: no Activ (1/0) in latchup_no_activ}
 
@@ -127,11 +129,12 @@ test command-fails {a failing cell makes the exit code nonzero, and the last lin
     list [lindex $full 0] [lindex [split [lindex $full 1] \n] end]
 } {1 {latch-up check: 12 cells, 2 passed, 10 failed}}
 
-test command-clean {clean cells exit 0} {
+test command-clean {clean cells exit 0, a cell named as one without diffusion among them} {
     set clean
 } {0 {test:latchup_20p00/LU.b: pass, farthest 20.0 um
 test:latchup_pmos/LU.b: pass, farthest 5.0 um
-latch-up check: 2 cells, 2 passed, 0 failed}}
+test:latchup_no_activ/LU.b: pass, no Activ in a cell drawn without diffusion
+latch-up check: 3 cells, 3 passed, 0 failed}}
 
 test command-report {the report holds the printed lines} -body {
     set channel [open [file join $folder full.txt]]

@@ -1,6 +1,8 @@
-# klayout -b -r lib/rebar/latchup.py -rd gds=FOLDER -rd cells="rebar:drc:cascode_l sink4:drc:sink4" -rd report=FILE
+# klayout -b -r lib/rebar/latchup.py -rd gds=FOLDER -rd cells="rebar:drc:cascode_l sink4:drc:sink4" -rd report=FILE \
+#     [-rd bare="cmim_array_s ..."]
 # Each entry of cells names a check, and its last field after a colon is the
-# cell, read from FOLDER/CELL.gds. The check is named ENTRY/LU.b.
+# cell, read from FOLDER/CELL.gds. The check is named ENTRY/LU.b. A cell
+# named in bare is drawn without diffusion and may hold no Activ.
 import os
 import sys
 
@@ -98,9 +100,11 @@ def refine(zone, left, limit):
     return growth
 
 
-def judge(path, cell_name):
+def judge(path, cell_name, bare):
     layout, cell, layers = read(path, cell_name)
     if layers["activ"].is_empty():
+        if cell_name in bare:
+            return True, "pass, no Activ in a cell drawn without diffusion"
         raise ValueError("no Activ (1/0) in %s" % cell_name)
     ties, devices = derive(cell, layers)
     if devices.is_empty():
@@ -127,6 +131,7 @@ def main():
             print("latch-up check: -rd %s=... is not given" % variable)
             return 1
     entries = cells.split()
+    bare = set((globals().get("bare") or "").split())
     if not entries:
         print("latch-up check: no cells given")
         return 1
@@ -136,7 +141,7 @@ def main():
             name = entry + "/LU.b"
             cell_name = entry.split(":")[-1]
             try:
-                verdict, text = judge(os.path.join(gds, cell_name + ".gds"), cell_name)
+                verdict, text = judge(os.path.join(gds, cell_name + ".gds"), cell_name, bare)
             except Exception as problem:
                 verdict, text = False, "cannot be checked: %s" % problem
             passed += verdict
