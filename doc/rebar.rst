@@ -607,25 +607,24 @@ check-layout`` checks them, and signoff/rebar.toml lists them for DRC, LVS and e
 They have no ratio bench, because the library's cells of the same families and fingers
 are measured already. Five of them hold exactly the entry of a library cell under another
 name, given in brackets, and have its area. Every area below comes from ``signoff run
-signoff/rebar.toml`` at commit e8e24e1 (SIGNOFF PASS, all six planted faults caught).
-At the same commit, after ``make`` from an empty build folder, ``tclsh tests/all.tcl``
-passed its 552 tests and ``make check-layout`` passed the 53 cells. sink4_cascodes got
-its 2 mA tracks later, and its area is from the same run at commit 2709d50, which also
-ended in SIGNOFF PASS with all six faults caught.
+signoff/rebar.toml`` in the clean-clone run of ``bash .ci/run`` at commit ea04ab7, which
+printed ``SIGNOFF PASS rebar: 6 passed; not applicable: lef, rebuilt, goals`` with all
+seven planted faults caught. In the same run ``tclsh tests/all.tcl`` passed its 837 tests
+and ``make check-layout`` passed the 54 cells.
 
 ================ ========== ============================================== =========
 Cell             Family     Contents                                       Area
                                                                            (um2)
 ================ ========== ============================================== =========
-sink4_array      mirror_cc  hvn_w20_l4, 4 outputs of 16 and a reference,   13617.2
+sink4_array      mirror_cc  hvn_w20_l4, 4 outputs of 16 and a reference,   13969.0
                             5 rows (mirror_cc_w20_l)
-sink4_cascodes   cascode    hvn_w10_l0p45, 4 devices of 6, 2 mA tracks     2677.1
+sink4_cascodes   cascode    hvn_w10_l0p45, 4 devices of 6, 2 mA tracks     2801.4
 sink4_input      pair       hvp_w20_l5, 2 + 2 units (pair_p_l)             1277.2
 sink4_load       pair       hvn_w7_l28, 2 + 2 units (pair_long_l)          2831.0
 sink4_amp_p      cascode    hvp_w20_l5, tail 1 and source 3                1316.8
-sink4_amp_n      cascode    hvn_w20_l4, second 1                           468.7
+sink4_amp_n      cascode    hvn_w20_l4, second 1                           517.4
 sink4_ar_p       cascode    hvp_w20_l5, tail 1 and source 10               3100.6
-sink4_ar_n       cascode    hvn_w20_l4, second 4                           955.3
+sink4_ar_n       cascode    hvn_w20_l4, second 4                           1029.1
 sink4_miller     cmim_array cmim_w14_l14, 8 units in 2 rows                7226.8
 sink4_miller_ref cmim_array cmim_w14_l14, 12 units in 3 rows               9033.5
 sink4_rnull      rppd_array rppd_w0p5_l126, 1 unit                         464.0
@@ -633,19 +632,21 @@ sink4_rset       rppd_array rppd_w0p5_l126, 8 units in parallel            1539.
 sink4_rdiv       rppd_array rppd_w0p5_l126, 20 + 4 units in series         4476.2
                             (rppd_long_l)
 sink4_rbias      rppd_array rppd_w0p5_l126, 3 units in series              802.1
-sink4_bias_n     cascode    hvn_w20_l4, m1 1 and m2 1                      686.3
+sink4_bias_n     cascode    hvn_w20_l4, m1 1 and m2 1                      745.6
 sink4_bias_p     cascode    hvp_w20_l5, m3 1 and m4 1                      878.2
-sink4_switch_n   cascode    hvn_w10_l0p45, 10 devices of 1, with a p+ tie  1244.6
+sink4_switch_n   cascode    hvn_w10_l0p45, 10 devices of 1, with a p+ tie  1273.2
                             row over its fingers
 sink4_switch_p   cascode    hvp_w10_l2, inv 1 and pbias 1                  337.2
 sink4_weak       cascode    hvp_w0p5_l100, pull 1                          3121.6
 ================ ========== ============================================== =========
 
-The cells of the table add up to 55371 um2. Each of the four channel amplifiers places
-sink4_input, sink4_load, sink4_amp_p, sink4_amp_n and sink4_miller (13120.6 um2), and the
+The areas of the table add up to 56741 um2. Each of the four channel amplifiers places
+sink4_input, sink4_load, sink4_amp_p, sink4_amp_n and sink4_miller (13169.3 um2), and the
 reference amplifier places sink4_input, sink4_load, sink4_ar_p, sink4_ar_n, sink4_rnull
-and sink4_miller_ref (17661.7 um2). As sink4/sink4.spice places them, the sink's cells
-take 98841 um2 before wiring and guard rings.
+and sink4_miller_ref (17735.5 um2). The bias block places sink4_bias_n, sink4_bias_p,
+sink4_rbias and sink4_weak, and the top cell places sink4_array, sink4_cascodes,
+sink4_rset, sink4_rdiv and both switch rows. As sink4/sink4.spice places them, the sink's
+cells take 100357 um2 before wiring and guard rings.
 
 sink4_weak holds a single device but is larger than the cascode row of 26 fingers,
 because its finger and both dummies are 101.4 um long. Its row is 304.2 um long, so the

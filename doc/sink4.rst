@@ -1006,8 +1006,9 @@ tiles from their entries in sink4/sink4.cells into build/amp/mag. No device is d
 the top cell. The load pair runs along the bottom, and the input pair is centred over it.
 The current-source row (sink4_amp_p) is placed left of the input pair, the second-stage
 NMOS (sink4_amp_n) right of it, and the Miller array above both, with its top plate right
-over the trunk of b. Places are the lower left corners of the cells' boxes, in the block's
-own coordinates.
+over the trunk of b. Places are the lower left corners of the cells' boxes in Magic, in
+the block's own coordinates, and the places and sizes of the three block tables are read
+from the build of the clean-clone run of ``bash .ci/run`` at commit ea04ab7.
 
 ============ ============ ============= ================
 Cell         Instance     Place (um)    Size (um)
@@ -1015,7 +1016,7 @@ Cell         Instance     Place (um)    Size (um)
 sink4_load   xload        0, -6.40      176.40 x 16.00
 sink4_input  xinput       68.38, 12.35  39.64 x 32.22
 sink4_amp_p  xp           20.74, 11.60  39.64 x 33.22
-sink4_amp_n  xn           114.02, 13.85 16.20 x 28.00
+sink4_amp_n  xn           114.02, 13.85 17.00 x 29.50
 sink4_miller xmiller      68.52, 53.82  101.50 x 70.10
 ============ ============ ============= ================
 
@@ -1055,7 +1056,7 @@ PMOS row its own well ties, as rules LU.a and LU.b want.
 ``signoff/sink4_amp.toml`` checks the block alone against the sink4_amp subcircuit of
 build/spice/sink4.spice and its five library cells, which ``make`` copies into
 build/amp/sink4_amp.spice. It has no rows of its own, so it is run with
-``--only drc,lvs,pex``. At commit ff26c9d, from an empty build folder, ``make`` and then
+``--only drc,lvs,pex``. At commit ea04ab7, from an empty build folder, ``make`` and then
 ``signoff run signoff/sink4_amp.toml --only drc,lvs,pex`` gave these results.
 
 =========== ===========================================================================
@@ -1063,7 +1064,7 @@ Check       Result
 =========== ===========================================================================
 DRC         no violation on the kit's KLayout deck (density and antenna rules not run)
 LVS         45 devices and 6 ports match
-extraction  553.6 fF and 366 resistors of wiring ("rc")
+extraction  555.1 fF and 389 resistors of wiring ("rc")
 area        23607 um2 (sink4_amp.area_um2), a box of 176.94 um x 133.42 um
 =========== ===========================================================================
 
@@ -1091,14 +1092,14 @@ Cell             Instance     Place (um)      Size (um)
 sink4_load       xload        0, -6.40        176.40 x 16.00
 sink4_input      xinput       68.38, 14.10    39.64 x 32.22
 sink4_ar_p       xp           -24.06, 11.60   84.44 x 36.72
-sink4_ar_n       xn           114.02, 15.10   32.40 x 29.00
-sink4_rnull      xnull        148.42, 23.50   9.18 x 50.22
-sink4_miller_ref xmiller      118.10, 82.72   101.50 x 87.90
+sink4_ar_n       xn           114.02, 15.10   33.20 x 30.50
+sink4_rnull      xnull        149.22, 23.50   9.18 x 50.22
+sink4_miller_ref xmiller      118.90, 82.72   101.50 x 87.90
 ================ ============ =============== ================
 
 The ports lie along the lower edge as in the channel amplifier, on Metal4 pads from
 y = -8.40 um to -7.40 um, at x = -30.06 um (vdd), -28.06 um (pbias), 64.38 um (inm),
-112.02 um (inp), 221.60 um (out) and 223.60 um (vss).
+112.02 um (inp), 222.40 um (out) and 224.40 um (vss).
 
 Bias block
 ~~~~~~~~~~
@@ -1116,17 +1117,18 @@ of the PMOS row.
 Cell         Instance     Place (um)      Size (um)
 ============ ============ =============== ================
 sink4_weak   xweak        -0.62, -6.40    305.44 x 10.22
-sink4_bias_p xp           116.23, 5.82    26.84 x 32.72
-sink4_bias_n xn           149.07, 5.82    21.60 x 31.00
-sink4_rbias  xr           174.67, 6.60    15.30 x 52.22
+sink4_bias_p xp           115.83, 5.82    26.84 x 32.72
+sink4_bias_n xn           148.67, 5.82    22.40 x 32.50
+sink4_rbias  xr           175.07, 6.60    15.30 x 52.22
 ============ ============ =============== ================
 
-The ports are labelled on Metal4 pads from y = -8.40 um to -7.40 um, at x = 110.23 um
-(enb), 112.23 um (kick), 114.23 um (vdd), 145.07 um (pbias), 147.07 um (core), 172.67 um
-(sense) and 191.97 um (vss).
+The ports are labelled on Metal4 pads from y = -8.40 um to -7.40 um, at x = 109.83 um
+(enb), 111.83 um (kick), 113.83 um (vdd), 144.67 um (pbias), 146.67 um (core), 173.07 um
+(sense) and 192.37 um (vss).
 The sense port reaches the start-up's kick device on a track of its own in the lower
 channel, so the sink's area grew to 398,999 um2 (sink4.area_um2 in the clean-clone run at
-commit a0af709).
+commit a0af709). With the second tie rows of rule LU.b it is 402,863 um2 (sink4.area_um2
+in the clean-clone run of ``bash .ci/run`` at commit ea04ab7).
 
 Whole sink
 ~~~~~~~~~~
@@ -1155,25 +1157,27 @@ share an x.
 =============== ============ ================= ================= ============
 Cell            Instance     Place (um)        Size (um)         Area (um2)
 =============== ============ ================= ================= ============
-sink4_array     xarray       0, -5.40          81.00 x 167.00    13617
-sink4_amp       xa1          -188.00, 197.20   176.40 x 132.32   23607
-sink4_amp       xa2          -375.40, 197.20   176.40 x 132.32   23607
-sink4_amp       xa3          -188.00, -4.00    176.40 x 132.32   23607
-sink4_amp       xa4          -375.40, -4.00    176.40 x 132.32   23607
-sink4_amp_ref   xar          121.60, 197.20    254.66 x 179.02   45869
-sink4_bias      xbias        121.60, -4.00     305.44 x 67.22    20532
-sink4_cascodes  xcascodes    -12.20, -97.00    56.42 x 47.00     2677.1
-sink4_switch_n  xswitch_n    -378.40, -96.10   26.84 x 46.10     1244.6
-sink4_switch_p  xswitch_p    -325.56, -72.72   14.84 x 22.72     337.16
-sink4_rset      xrset        -294.98, -103.22  30.60 x 50.22     1539.7
-sink4_rdiv      xrdiv        -251.82, -109.22  79.56 x 56.22     4476.2
+sink4_array     xarray       -0.40, -5.40      81.80 x 170.50    13969
+sink4_amp       xa1          -188.40, 201.20   176.40 x 132.32   23607
+sink4_amp       xa2          -375.80, 201.20   176.40 x 132.32   23607
+sink4_amp       xa3          -188.40, -4.00    176.40 x 132.32   23607
+sink4_amp       xa4          -375.80, -4.00    176.40 x 132.32   23607
+sink4_amp_ref   xar          122.20, 201.20    255.46 x 179.02   46013
+sink4_bias      xbias        122.20, -4.00     305.44 x 67.22    20532
+sink4_cascodes  xcascodes    -12.20, -100.50   57.22 x 48.50     2801.4
+sink4_switch_n  xswitch_n    -378.80, -98.50   26.84 x 46.50     1273.2
+sink4_switch_p  xswitch_p    -323.96, -74.72   14.84 x 22.72     337.16
+sink4_rset      xrset        -294.12, -105.22  30.60 x 50.22     1539.7
+sink4_rdiv      xrdiv        -252.22, -111.22  79.56 x 56.22     4476.2
 =============== ============ ================= ================= ============
 
-Places and sizes are the boxes of the placed cells in Magic, in the sink's coordinates.
-The areas are signoff's figures (CELL.area_um2) from ``signoff run signoff/rebar.toml`` for
-the tiled cells and from the block configurations below for the blocks. The placed cells
-take 184,700 um2 of the sink's 397,400 um2. The five amplifiers alone take 140,300 um2, so
-the sink cannot reach the area goal of 0.06 mm2 with these blocks.
+Places and sizes are the boxes of the placed cells in Magic, in the sink's coordinates,
+in the build of the clean-clone run of ``bash .ci/run`` at commit ea04ab7. The areas are
+signoff's figures (CELL.area_um2) from ``signoff run signoff/rebar.toml`` in that run for
+the tiled cells and from the block configurations below, run at the same commit, for the
+blocks. The placed cells take 185,400 um2 of the sink's 402,900 um2, and the sink's box
+in Magic is 808.60 um x 497.62 um. The five amplifiers alone take 140,400 um2, so the sink
+cannot reach the area goal of 0.06 mm2 with these blocks.
 
 Wiring follows finding DR3 as follows.
 
@@ -1203,7 +1207,7 @@ Wiring follows finding DR3 as follows.
 * The tracks carry 1 um of Metal3. VSS is 4 um wide in both channels and VDD 2 um.
 
 The ports are labelled on Metal4 at the lower ends of their trunks, along the lower edge
-of the sink from y = -112.82 um to -111.82 um.
+of the sink from y = -114.82 um to -113.82 um.
 
 ===== ================ ============================================
 Port  Centre x (um)    Trunk
@@ -1212,9 +1216,9 @@ OUT1  -9.20            cascode drain A, 4 um wide
 OUT2  -4.20            cascode drain B, 4 um wide
 OUT3  0.80             cascode drain C, 4 um wide
 OUT4  5.80             cascode drain D, 4 um wide
-EN    -305.72          enable switch row, PMOS
-VDD   -303.72          enable switch row, PMOS
-VREF  -261.38          RSET
+EN    -304.12          enable switch row, PMOS
+VDD   -302.12          enable switch row, PMOS
+VREF  -260.52          RSET
 VSS   63.80            array source strap, 29.5 um wide; the label
                        spans 56.50 um to 71.10 um of it
 ===== ================ ============================================
@@ -1232,15 +1236,15 @@ the rings' outer edges in the sink's coordinates.
 =============== ================================== ===========================================
 Ring around     Box (um)                           Tied to
 =============== ================================== ===========================================
-xarray          -1.60, -7.00 to 82.60, 163.20      source trunk, above and below the array
-xa1             -189.60, 195.60 to -9.40, 331.80   up.VSS, through xa1's vss trunk
-xa2             -377.00, 195.60 to -196.80, 331.80 up.VSS, through xa2's vss trunk
-xar             120.00, 195.60 to 378.20, 378.80   up.VSS, through xar's vss trunk
-xa3             -189.60, -5.60 to -9.40, 130.60    low.VSS, through xa3's vss trunk
-xa4             -377.00, -5.60 to -196.80, 130.60  low.VSS, through xa4's vss trunk
-xbias           120.00, -5.60 to 429.20, 65.60     low.VSS, through xbias's vss trunk
-xrset, xrdiv    -296.58, -110.82 to -162.38,       low.VSS, through the VSS trunks of xrset
-                -50.62                             and xrdiv
+xarray          -2.00, -7.00 to 83.20, 167.20      source trunk, above and below the array
+xa1             -190.00, 199.60 to -9.80, 335.80   up.VSS, through xa1's vss trunk
+xa2             -377.40, 199.60 to -197.20, 335.80 up.VSS, through xa2's vss trunk
+xar             120.60, 199.60 to 379.80, 382.80   up.VSS, through xar's vss trunk
+xa3             -190.00, -5.60 to -9.80, 130.60    low.VSS, through xa3's vss trunk
+xa4             -377.40, -5.60 to -197.20, 130.60  low.VSS, through xa4's vss trunk
+xbias           120.60, -5.60 to 429.80, 65.60     low.VSS, through xbias's vss trunk
+xrset, xrdiv    -295.72, -112.82 to -162.52,       low.VSS, through the VSS trunks of xrset
+                -52.62                             and xrdiv
 =============== ================================== ===========================================
 
 The bias block's ring also encloses its bias resistor. The switch rows and the cascode row
@@ -1258,30 +1262,30 @@ Three block configurations check the layouts with ``--only drc,lvs,pex``:
 ``make`` copies from build/spice/sink4.spice into build/amp/sink4_amp_ref.spice and
 build/bias/sink4_bias.spice, and ``signoff/sink4_layout.toml`` against the whole of
 build/spice/sink4.spice. ``signoff/sink4.toml`` names the same layout, so its runs check
-DRC, LVS and extraction of the whole sink before the benches. At commit a183fa7, from
-an empty build folder, ``make`` and then each of these runs gave the results below for the
-two blocks, whose layouts have not changed since. The sink's row is from the same runs at
-commit 37eb06b, from an empty build folder. An earlier run at commit 2709d50, whose layout
-is the same, on a build made over an older one, reported 6126 resistors.
+DRC, LVS and extraction of the whole sink before the benches. At commit ea04ab7, from an
+empty build folder, ``make`` and then the runs of the two block configurations gave the
+results below for the blocks. The sink's row is from ``signoff run signoff/sink4.toml`` in
+the clean-clone run of ``bash .ci/run`` at the same commit.
 
 ============== ============== ================ =========================================
 Block          DRC            LVS              Extraction ("rc")
 ============== ============== ================ =========================================
-sink4_amp_ref  no violation   64 devices,      836.9 fF and 536 resistors of wiring
+sink4_amp_ref  no violation   64 devices,      842.5 fF and 568 resistors of wiring
                               6 ports match
-sink4_bias     no violation   16 devices,      325.4 fF and 208 resistors of wiring
-                              6 ports match
-sink4          no violation   413 devices,     6887 fF and 6114 resistors of wiring
+sink4_bias     no violation   16 devices,      330.8 fF and 222 resistors of wiring
+                              7 ports match
+sink4          no violation   413 devices,     7035 fF and 5859 resistors of wiring
                               8 ports match
 ============== ============== ================ =========================================
 
-DRC is the kit's KLayout deck without the density and antenna rules. Before the guard
-rings, the sink's area was 376,047 um2 (sink4.area_um2), and its box in Magic was
-784.24 um x 478.24 um.
+The block runs gave areas of 46,013 um2 (sink4_amp_ref.area_um2) and 20,532 um2
+(sink4_bias.area_um2). DRC is the kit's KLayout deck without the density and antenna
+rules. Before the guard rings, the sink's area was 376,047 um2 (sink4.area_um2), and its
+box in Magic was 784.24 um x 478.24 um.
 
 With the rings, ``make`` and then ``signoff run signoff/sink4_layout.toml --only drc,lvs``
 gave no DRC violation, LVS with 413 devices and 8 ports matching, and an area of
-397,383 um2 (sink4.area_um2). The sink's box in Magic is 807.60 um x 491.62 um. The
+397,383 um2 (sink4.area_um2). The sink's box in Magic was 807.60 um x 491.62 um. The
 extraction and every bench ran on this layout in ``bash .ci/run`` at commit 9429043 (see
 Results).
 
