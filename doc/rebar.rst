@@ -456,6 +456,10 @@ exactly 20.00 um and 20.01 um from a tie. The planted fault tie_reach.patch sets
 tiler's reach to 30 um, so the rows listed in Wiring lose their second tie row, and
 signoff's fault run of ``signoff/rebar.toml`` expects the check to name cascode_l.
 
+In the clean-clone run of ``bash .ci/run`` at commit ea04ab7 the check passed all 57 cells
+in 6.7 s. The farthest part of any N+ active from a tie lay 16.5 um away, in the whole
+sink, where sink4_array sets it.
+
 Cells
 -----
 
