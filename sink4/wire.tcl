@@ -60,18 +60,7 @@ proc wire::Get {dictionary key default} {
 # bounding box and port labels of a tiled cell, in its own lambda
 proc wire::read_cell {cell ports} {
     variable cells
-    # Magic makes an empty cell of a name it cannot find
-    set found 0
-    foreach folder [path search] {
-        if {[file exists [file join $folder $cell.mag]]} {
-            set found 1
-            break
-        }
-    }
-    if {!$found} {
-        error "no layout of $cell on the search path"
-    }
-    load $cell -silent
+    rebar::load_layout $cell
     select top cell
     set box [Lambda [box values]]
     set labels {}

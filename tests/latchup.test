@@ -145,6 +145,12 @@ test command-report {the report holds the printed lines} -body {
     unset channel text
 } -result 1
 
+test gds-no-layout {writing the GDS of a cell with no layout on the search path fails} -body {
+    run env GDS_PATH=$cases GDS_CELLS=latchup_nothing GDS_OUT=[file join $folder nothing] \
+        magic -dnull -noconsole -rcfile [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc] \
+        lib/rebar/gds.tcl
+} -match glob -result {1 {*gds write failed: no layout of latchup_nothing on the search path*}}
+
 test make-no-klayout {the Makefile's target fails without klayout and leaves no report} -body {
     list [lindex $made 0] [string match {*klayout*not found*} [lindex $made 1]] \
         [file exists [file join $folder make report.txt]] [llength [glob -directory $gds latchup_*.gds]]

@@ -3,6 +3,8 @@
 # Writes GDS_OUT/CELL.gds for each cell, as the sign-off reads a layout. The
 # inputs come in through the environment, as for lib/rebar/build.tcl.
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+lappend auto_path [file join $root lib]
+package require rebar
 
 foreach variable {GDS_PATH GDS_CELLS GDS_OUT} {
     if {![info exists env($variable)] || $env($variable) eq ""} {
@@ -20,18 +22,7 @@ foreach folder $env(GDS_PATH) {
 
 if {[catch {
     foreach cell $env(GDS_CELLS) {
-        # Magic makes an empty cell of a name it cannot find
-        set found 0
-        foreach folder [path search] {
-            if {[file exists [file join $folder $cell.mag]]} {
-                set found 1
-                break
-            }
-        }
-        if {!$found} {
-            error "no layout of $cell on the search path"
-        }
-        load $cell -silent
+        rebar::load_layout $cell
         set file [file join $env(GDS_OUT) $cell.gds]
         file delete $file
         gds write $file

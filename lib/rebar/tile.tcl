@@ -41,6 +41,18 @@ proc rebar::Label {text layer x0 y0 x1 y1} {
     label $text c $layer
 }
 
+# Magic makes an empty cell of a name it cannot find, so a layout missing
+# from the search path fails here instead.
+proc rebar::load_layout {cell} {
+    foreach folder [path search] {
+        if {[file exists [file join $folder $cell.mag]]} {
+            load $cell -silent
+            return
+        }
+    }
+    error "no layout of $cell on the search path"
+}
+
 proc rebar::Place {leaf use x y} {
     Box $x $y $x $y
     getcell $leaf child 0 0
