@@ -419,7 +419,7 @@ A fourth fault, tie_row_gap.patch, leaves out the middle leaf of every upper tie
 the comparison of the tie rows with the plan catches it in pair_p_s, pair_p_m and
 pair_p_l. It cuts the n+ rows of every PMOS row, the p+ rows over the fingers of the NMOS
 rows listed in Wiring and the closing rows of the w20 arrays. Applied to a copy of the
-project at commit 9a4dce7, it made ``make check-layout`` fail all 20 cells that have an
+project at commit 49ac6b9, it made ``make check-layout`` fail all 20 cells that have an
 upper tie row.
 At commit 860b66c, ``make test`` from an empty build folder ran ``tclsh tests/all.tcl``,
 which passed its 421 tests, ``make check-layout``, which passed the 27 cells, and

@@ -764,6 +764,33 @@ minutes.
 The second loop reading adds 13 s of CPU time to ``make test`` (two ngspice runs of one
 trim and two AC analyses each, one thread, at commit 9dc6be2).
 
+The latch-up check and the second tie rows came in at commit 49ac6b9. ``bash .ci/run`` on a
+clean clone of that commit exited 0 after 854 s, and a clean clone of commit a7b41d5, the
+commit before them, exited 0 after 780 s when it was run next on the same machine. Each
+run had the machine to itself. The machine was slower than in the runs above.
+
+================ ============== ==============
+Stage            a7b41d5        49ac6b9
+                 CPU (s)        CPU (s)
+================ ============== ==============
+build            2.6            3.4
+unit             68.1           76.4
+layout_check     63.0           78.4
+latchup                         5.9
+study_short      19.4           17.1
+signoff_rebar    594.5          725.5
+signoff_sink4    1811.5         1895.3
+cross_check      8.6            5.8
+loop_second      6.5            4.5
+total            2574.2         2812.3
+2 cores (min)    26.3           28.8
+================ ============== ==============
+
+The latch-up stage takes 6 s and its tests about 5 s of the unit stage. The layout check
+takes 15 s more, and it now holds 20 cells to two tie rows where it held 10. signoff_rebar
+also runs the tie_reach fault and one clean run of the latch-up check, and six of its
+faults run the layout check. signoff_sink4 runs the same benches on the new extraction.
+
 Results
 -------
 
