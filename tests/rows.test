@@ -62,6 +62,26 @@ test rows-no-over-leaf {a finger whose tie strip has no tie row to lie over it f
     rebar::RowTracks [single_row 10 hvn_w10_l2]
 } -returnCodes error -result {the fingers of hvn_w10_l2 reach 31.4 um from their tie row, more than rule LU.b allows, and ptap_row has no tie row to lie over them}
 
+proc with_gap {gap script} {
+    set saved $rebar::leaf::ties
+    dict set rebar::leaf::ties ptap_over_2p17 gap $gap
+    try {
+        uplevel 1 $script
+    } finally {
+        set rebar::leaf::ties $saved
+    }
+}
+
+test rows-gap-limit {a drain column exactly 0.18 um clear of the over tie's Metal1 on both sides is allowed} -body {
+    with_gap {136 202} {dict get [rebar::RowTracks [single_row 5]] over_tie}
+} -result {1110 1210}
+
+foreach {side gap} {left {137 202} right {136 201}} {
+    test rows-gap-$side "Metal1 10 nm closer to the drain column on the $side fails" -body {
+        with_gap $gap {rebar::RowTracks [single_row 5]}
+    } -returnCodes error -result {ptap_over_2p17 leaves no room for the drain columns of hvn_w10_l0p45}
+}
+
 test rows-nmos-extent {the metal joining an upper p+ tie row widens the row by 0.4 um a side} -body {
     list [dict get [rebar::RowTracks [single_row 4]] margin] [dict get [rebar::RowTracks [single_row 5]] margin]
 } -result {0 40}
